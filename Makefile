@@ -1,0 +1,37 @@
+# KRIVT read-data receiver
+
+PYTHON := .venv/bin/python
+CORNER ?= typical
+LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
+          time_comparator dfe_mux deserializer
+
+.PHONY: setup test unit signoff lane channel benches
+
+setup: .venv/installed
+
+.venv/installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/krivt.toml
+
+# PRBS7 lane at one corner, with the pad eye
+lane: setup
+	mkdir -p build/lane
+	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/lane/$(CORNER) --eye build/lane/eye_$(CORNER).png
+
+# regenerates benches/channel.sp and doc/channel_loss.png
+channel: setup
+	$(PYTHON) -m krivt.channel write
+
+bench-%: setup
+	$(PYTHON) -m krivt.deck benches/$*_tb.sp --corner $(CORNER) --run-dir build/bench/$*/$(CORNER)
+
+benches: $(addprefix bench-,$(LEAVES))

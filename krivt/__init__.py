@@ -1,0 +1,1 @@
+"""KRIVT read-data receiver: channel, benches and measurements."""
