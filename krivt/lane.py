@@ -254,8 +254,8 @@ def choose_dqs_code(sample_even, curve, target, ui=UI):
 
 # the lane
 
-def lane_run(setting, codes, bit_count, name="lane"):
-    start = START
+def lane_run(setting, codes, bit_count, name="lane", skew=0.0):
+    start = START + skew
     data = prbs.prbs7(bit_count)
     stop = start + bit_count * UI
     text = deck_head(setting, "PRBS7 lane")
@@ -290,16 +290,27 @@ def evaluate(table, setting, slicer, bit_count, stop):
                             "p_term_mw": p_term * 1e3, "words": len(words)}
 
 
-def plan(setting, log):
+def plan(setting, log, forced_code=None):
+    """Codes for the lane, and the DQ launch skew that centres a forced strobe code."""
     ui_offset = channel.best_sample_offset(UI)
     main_cursor, h1 = channel.cursors(UI, ui_offset)[:2]
-    log(f"channel: best offset {ui_offset * 1e12:.1f} ps, main {main_cursor * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV")
+    # the toggling strobe crosses at the pad earlier than a lone data edge
+    target = channel.edge_crossing() + ui_offset - channel.strobe_crossing(UI)
+    log(f"channel: eye centre {target * 1e12:.1f} ps after the strobe crossing, "
+        f"main {main_cursor * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV")
     curve = strobe_line(setting)
     log("strobe line: " + " ".join(f"{delay * 1e12:.0f}" for delay in curve) + " ps above code 0")
     even, odd = front_end(setting)
     log(f"front end at code 0: even samples {even * 1e12:.1f} ps, odd {odd * 1e12:.1f} ps after the strobe crossing")
-    code, error = choose_dqs_code(even, curve, ui_offset)
-    log(f"dqs code {code}, {error * 1e12:.1f} ps from the eye centre")
+    if forced_code is None:
+        code, error = choose_dqs_code(even, curve, target)
+        skew = 0.0
+        log(f"dqs code {code}, {error * 1e12:.1f} ps from the eye centre")
+    else:
+        code = forced_code
+        late = even + curve[code] - target
+        skew = late - UI * round(late / UI)
+        log(f"dqs code {code} forced, DQ launched {skew * 1e12:.1f} ps late to centre it")
     slicer = slicer_runs(setting)
     log("slicer: offset {:.2f} mV, gain {:.3f} mV/ps, step {:.3f} mV (up {:.3f}, down {:.3f}), "
         "vref {:.4f} V, termination {:.2f} ohm".format(
@@ -309,7 +320,7 @@ def plan(setting, log):
     h1_code = round(h1 / slicer["step"])
     codes = Codes(dqs=code, plus={p: trim + h1_code for p in "eo"}, minus={p: trim - h1_code for p in "eo"})
     log(f"codes: trim {trim}, h1 {h1_code}, plus {codes.plus}, minus {codes.minus}")
-    return codes, slicer
+    return codes, slicer, skew, target
 
 
 def main(argv=None):
@@ -317,6 +328,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", help="outside signoff only")
     parser.add_argument("--run-dir")
     parser.add_argument("--eye", help="write a PNG of the pad eye here")
+    parser.add_argument("--dqs-code", type=int, choices=range(32), metavar="0..31",
+                        help="force the strobe code and move the DQ launch to centre it")
     args = parser.parse_args(argv)
 
     def log(text):
@@ -325,8 +338,8 @@ def main(argv=None):
     bit_count = (SKIP_WORDS + COMPARED_WORDS + 1) * prbs.WORD_BITS + LEAD_BITS
     try:
         setting = spice.setting(args.run_dir, args.corner)
-        codes, slicer = plan(setting, log)
-        table, data, start, stop = lane_run(setting, codes, bit_count)
+        codes, slicer, skew, target = plan(setting, log, args.dqs_code)
+        table, data, start, stop = lane_run(setting, codes, bit_count, skew=skew)
         result, energy, powers = evaluate(table, setting, slicer, bit_count, stop)
     except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError) as error:
         log(f"lane: {error}")
@@ -334,7 +347,7 @@ def main(argv=None):
     log(f"lane: {powers}, shift {result.shift}, ones {result.ones}")
     if args.eye:
         from . import plots
-        plots.pad_eye(table, start, UI, args.eye, setting.corner.name, channel.best_sample_offset(UI))
+        plots.pad_eye(table, start, UI, args.eye, setting.corner.name, target)
     print(f"bits_simulated = {bit_count}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")

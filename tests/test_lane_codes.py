@@ -14,12 +14,15 @@ def test_sign_magnitude_bits():
 
 def test_dqs_code_known_answer():
     curve = [code * 40e-12 for code in range(32)]
-    # even phase samples 150 ps after the crossing at code 0, eye centre 330 ps after it
+    # even phase samples 150 ps after the crossing at code 0, eye centre 330 ps after it:
+    # code 4 is 20 ps early, code 20 is 5 ps late in the next eye
     code, error = lane.choose_dqs_code(150e-12, curve, 330e-12)
+    assert (code, error) == (20, pytest.approx(5e-12))
+    code, error = lane.choose_dqs_code(150e-12, curve[:10], 330e-12)
     assert (code, error) == (4, pytest.approx(20e-12))
     # a target behind the code 0 instant is reached one UI later
     code, error = lane.choose_dqs_code(400e-12, curve, 330e-12)
-    assert code == 14 and error == pytest.approx(15e-12)
+    assert code == 14 and error == pytest.approx(5e-12)
 
 
 def test_dqs_code_prefers_the_lowest_of_equal_errors():

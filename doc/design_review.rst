@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any design work, against the specification and its locked limits.
+Each finding below was shown with a concrete failing case, the plan was changed, and the last
+column names the run or test that carries it. Where that part is not built yet, the row says so
+and the item stands in signoff/pending.
+
+A second reading of the plan and the specification added three cases (R1 to R3). Nothing was
+simulated for them before the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - At the slow corner with 0.95 mV/ps and a 7-bit trim sitting at mid code, a threshold of
+       VREF + 160 mV resolved 730 to 780 ps after sampling, past the retime edge, and the
+       cycle overran the 1250 ps strobe period.
+     - serious
+     - Sign and magnitude trim over two 6-bit cells with no fixed latency, converter gain 1.3 to
+       2.2 mV/ps, detector trip 30 to 50 mV below VREF - 160 mV, gain 2 only for high levels,
+       and a window budget of 600 ps at slow counted term by term.
+     - Converter bench (window slack and the VREF + 160 mV edge time, typical). The h1 bench at
+       slow with h1 at 120 mV and trim at +40 mV is not built yet.
+   * - DR2
+     - Words reach the sequencer five to seven words after a code write, so a search judged a
+       code on words made with the previous code and ended 75 mV off.
+     - serious
+     - Discard 12 words after every code write, step the LMS once per counted block on summed
+       signs, and average the last 16 codes.
+     - Logic bench cases with a doubled discard and with a known offset. Not built yet.
+   * - DR3
+     - All zeros is a fixed point of x^7 + x^6 + 1, so a self-synchronising checker passes a
+       dead lane.
+     - serious
+     - Lock only on a non-zero state with 60 to 68 ones per 127 bits, and flag a sweep whose
+       error-free run spans all codes.
+     - The lane bench aligns the received bits with the sequence sent, and its unit tests hold a
+       lane stuck at 0 and at 1 to at least 63 errors. The logic bench cases are not built yet.
+   * - DR4
+     - After the sweep the checker stayed locked one bit ahead, the LMS tracked wrong levels and
+       h1 saturated near 160 mV.
+     - serious
+     - Relock at the chosen code with h1 at zero, gain 1 and no forced select, require 16
+       error-free words, and reject an h1 result outside 0 < L10 < L11, h1 < L10.
+     - Logic bench case whose last passing code lies in the next eye. Not built yet.
+   * - DR5
+     - At gain 2 and the slow corner a bottom plate holding a zero fell to -0.58 V, where off
+       switches and junctions conduct and disturb the pad.
+     - moderate
+     - A ramp floor, the gain bounded at 2.2 mV/ps and the gain-2 span limited.
+     - Converter bench, lowest bottom-plate voltage at both gains (typical; the other corners
+       come with the corner closure).
+   * - DR6
+     - With 700 ps of reach at the fast corner the widest error-free run could be clipped by
+       code 0 or 31, 67 to 106 ps from the eye centre.
+     - moderate
+     - Strobe line reach at least 1000 ps at fast with steps up to 60 ps at slow.
+     - Strobe line bench (reach and steps at typical). A logic case with the eye centre near
+       code 0 is not built yet.
+   * - DR7
+     - h1 measured 33 to 48 codes above zero but applied within 15 codes of it, where the trim
+       step differed, so 40 mV of h1 came out as 60 mV.
+     - moderate
+     - Trim step 2.6 to 3.2 mV with any 16-code average within 5% of the mid-range step, both
+       levels measured by one slicer, level codes averaged.
+     - Trim delay bench (worst 16-code step ratio, typical). The h1 bench is not built yet.
+   * - DR8
+     - The deserializer clock port was named like the undelayed strobe, words were captured on
+       it, and between two strobe codes the serial order became b2 b1 b4 b3.
+     - moderate
+     - Each stream is captured on its own phase's decide clock (decide_e, decide_o).
+     - Deserializer bench (word order with the two decide clocks), and the lane run at dqs codes
+       0 and 31 in the datasheet.
+   * - DR9
+     - About half the codes at the fast corner sit in the crossing where the checker never
+       locks, and a per-code time-out aborted training.
+     - moderate
+     - A code that does not lock within 8 words counts as failing, and the time-out covers the
+       whole sweep.
+     - Logic bench case with an eye half a UI wide. Not built yet.
+   * - DR10
+     - At 2 Gb/s the 1150 ps cycle exceeded the 1000 ps period, and the stretch runs added 27
+       CPU minutes.
+     - moderate
+     - A 600 ps window with 300 ps of track at 2 Gb/s, and a CPU table with stretch runs and
+       faults.
+     - The 2 Gb/s lane bench (not built yet) and the CI wall time printed by .ci/run.
+   * - R1
+     - With one floating top plate shared by both converters, a pad slewing at 2 mV/ps moves
+       the shared node during the 30 ps between the top switch and the input switch opening,
+       so the sample becomes pad(t0 + 30 ps) with the input switch's charge in it.
+     - moderate
+     - Each converter has its own top plate and reset switch, and joins the ramp node through
+       its own switch only while ramp_en is high, after the input switches have opened.
+     - Converter bench, sample error with the pad slewing at 2 mV/ps through the sampling
+       instant (typical).
+   * - R2
+     - The only configuration is of kind models, so the extracted-lane rows pass on schematics
+       and no drawn block is planned.
+     - serious
+     - A slicer_core cell (two converters and the time comparator) with its own configuration
+       of kind analog, and the lane using its extracted netlist.
+     - Not built yet. prbs_errors and prbs_bits stay pending until the extracted core is in the
+       lane, and slicer_core stands in signoff/pending.
+   * - R3
+     - The strobe pads had no termination in the plan's diagram; a bench resistor would hide
+       open strobe pads, and resistors inside each lane would load the byte's strobe with 7.5
+       ohm.
+     - moderate
+     - A strobe_pads level with one rx_term on each strobe pad, placed once per byte, and used
+       by the lane bench.
+     - Lane bench (the strobe is terminated only by strobe_pads).
+
+The plan's energy budget, the DFE loop inside one UI with retimed decisions, the trim reach for
+40 mV of offset plus 120 mV of h1, the 2 mV quantisation residual, the eye estimate and the kT/C
+noise were rechecked by the same reviews and held.
