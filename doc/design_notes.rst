@@ -53,3 +53,114 @@ VREF kick with free-running capacitors
    VREF this way, because the top plate is reset before the input switch closes and each bottom
    plate returns to its own sample first. The bench's kick figure is kept as a worst case, and
    the lane's own VREF is printed by the lane bench.
+
+Converters and ramp
+-------------------
+
+Slow crossing detector
+   With the trip near 0.64 V on a 1.2 V supply, the detector's devices sit near threshold, so
+   at 1.7 mV/ps the edge lagged its DC trip by about 190 ps. The DC trip was raised to 0.67 V and
+   a low-threshold second stage added. The lag still costs window (the edge for VREF + 160 mV
+   comes 578 ps after sampling at typical), and a biased or regenerative detector is the fix
+   still to come.
+
+Source-switched sink pulled nbias down
+   Switching the ramp sink in its source pulled the shared nbias down by 0.2 V. The sink is now
+   switched at its drain behind a cascode, and each branch's mirror gate has its own rhigh and
+   MIM filter.
+
+Switch acting as cascode
+   The enable switch at the top of the sink, used as the cascode, left only 0.55 V of linear
+   swing on the ramp node. A separate cascode biased near 0.78 V replaced it.
+
+Floor clamp overshoot
+   A gate-sensed floor overshot by 150 mV or more, for the same reason as the detector.
+   Source-follower clamps from a two-diode level near 1.1 V replaced it, with a second clamp
+   switched in at gain 2.
+
+Sink ahead of the join
+   With ramp_en driving the sink directly, the ramp node fell 0.3 V before the top plates were
+   joined and the conversion was 9% nonlinear. The precharge release and the sink start now come
+   from one gated enable, with the join within two or three gate delays.
+
+Input switch dead zone
+   With the NMOS body effect and the PMOS near threshold, tracking after a 160 mV step stopped
+   9 mV short near 0.68 V, about 4% nonlinearity. The PMOS was widened; it still limits Ron Cs
+   (50 to 70 ps at 0.55 to 0.7 V, against the 30 ps budget).
+
+Reset switch in the tracking path
+   The 1.5 um top-plate reset PMOS is in series with the input switch while tracking, and added
+   aperture lag. It is now 6 um.
+
+Start-of-ramp kick, open
+   Gate feedthrough of the join and sink enables lifts the ramp node and the top plates by 0.1
+   to 0.2 V as the ramp starts, which costs 60 to 80 ps of window. Not fixed yet.
+
+Trim delay and time comparator
+------------------------------
+
+Floating node in the LSB
+   The series-capacitor LSB had a midpoint with no DC path, and the operating point stopped on
+   "timestep too small". One minimum off NMOS junction on that node gives it a path.
+
+Switches on the wrong plate
+   Transmission gates on the top plates put every switch junction on the delay node, and with a
+   three-stage restore the shortest delay was about 240 ps. NMOS switches at the bottom plates
+   and one output inverter brought it to about 115 ps.
+
+Sink kicked its own bias
+   The rising sink drain kicked the local bias gate up by 80 mV. A 220 fF MIM decoupling capacitor
+   holds it.
+
+Short low-code steps
+   The first steps were 5 to 8% short because of the switch RC lag. Wider two-finger unit switches
+   and a narrower input switch fixed it at typical and fast. At slow the worst 16-code average is
+   still 8.25% off the mid-range step, against 5%; a decoupling capacitor on the sink gate only
+   brought it to 7.7%.
+
+Bit 0 weight
+   Bit 0's weight depended on its switch junction (0.40 to 0.48 of bit 1). Its switch is now
+   0.22 um wide.
+
+Slow mutex
+   A NAND3 mutex with a Seitz filter took over 400 ps to resolve edges 1 ps apart. A precharged
+   latch replaced it (93.5 ps at typical, 146 ps at slow against 100 ps).
+
+Latch memory
+   The latch remembered its last decision: after a weak precharge its sides were 35 mV apart and
+   decisions at opposite skews went wrong. A stronger precharge and an equalising PMOS fixed it.
+
+Phase generator, DFE mux and deserializer
+-----------------------------------------
+
+Slow enables from kit gates
+   A kit nand2_2 driving an inv_8, with one node fanning out to four branches, gave 70 to 90 ps
+   edges. The fan-out was split, and transistor-level NAND gates drive each inv_8 in one stage.
+   cmp_en (83 ps) and decide (75 ps) are still slower than the 50 ps aimed at, because the real
+   loads are heavier than first estimated (each comparator enable is about 25 fF, and decide
+   drives 14 clock pins).
+
+Late ramp enable
+   ramp_en rises 111 ps after top_rst_b at typical and about 150 ps at slow, where about 50 ps
+   was planned, which takes 60 to 100 ps from the conversion window. Not fixed yet.
+
+DFE loop at slow
+   At slow the dfe_mux bench gave 4 to 16 errors. The path from the retime flops through two
+   muxes to the decision flop (about 730 ps) was longer than the retime-to-decide window (about
+   560 ps), and the decision flop went metastable. decide now comes three inverters later, and
+   the forced select moved into a pass gate on sel, which leaves one mux in the data path (loop
+   slack 220 ps at typical, 40 ps at slow).
+
+Output register power
+   With load-enable muxes the output register took 1.13 mW, and a clock gate that idled low left
+   the master latches open to the shifting data (0.82 mW). A latch and nand2b gate that idle high,
+   and no local clock buffers, brought the deserializer to 0.68 mW.
+
+Load race
+   Loading the whole word on one clock raced one of the shift registers. The even half now loads
+   on decide_o and the odd half on decide_e, each 625 ps from its own shift edge.
+
+Bench maximum step
+   `tran 1p` makes 1 ps ngspice's largest internal step, and a leaf bench took 36 s. A 5 to 10 ps
+   step gives the same edges within 2 ps, because ngspice shortens its steps at every edge by
+   itself. The lane decks use 10 to 20 ps for the same reason.

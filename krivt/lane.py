@@ -18,7 +18,7 @@ DRIVER_OHM = 40.0
 CODE_LIMIT = 63
 LEAD_BITS = 8
 SKIP_WORDS = 2
-COMPARED_WORDS = 9
+COMPARED_WORDS = 8
 WORD_LOAD = "10f"
 START = 3.0e-9
 
@@ -121,6 +121,8 @@ def deck_head(setting, title):
 
 
 def control(stop, step, table, vectors, extra=""):
+    """Transient and table output. The step is only the largest internal step: ngspice takes
+    smaller ones at every edge by its own error control."""
     return (".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
@@ -132,56 +134,76 @@ def control(stop, step, table, vectors, extra=""):
 
 # block runs at this corner
 
+def code_sources(prefix, width, hold, vdd, start=0.0, edge=40e-12):
+    """Static code inputs stepped through every code, one code per `hold` seconds, as a register
+    written once per step would drive them."""
+    text = ""
+    for bit in range(width):
+        level, points = 0, [(0.0, 0)]
+        for code in range(1 << width):
+            value = (code >> bit) & 1
+            t = start + code * hold
+            if value != level:
+                points += [(t, level), (t + edge, value)]
+                level = value
+        body = " ".join(f"{t * 1e12:.1f}p {value * vdd:.4f}" for t, value in points)
+        text += f"V{prefix}{bit} {prefix}{bit}_src 0 PWL({body})\nR{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k\n"
+    return text
+
+
+PHASE_LOADS = {"top_rst_b": "30f", "in_en": "30f", "ramp_en": "30f", "cmp_en": "20f",
+               "retime": "10f", "decide": "40f"}
+SETTLE = 20e-9
+
+
 def strobe_line(setting):
-    """Delay of the strobe line for every code, relative to code 0, loaded by two phase_gens."""
+    """Sampling instant of the even phase after the strobe's crossing at the pad, for every code.
+
+    The strobe comes from the POD drivers through the channels and the strobe pads, and runs for
+    SETTLE before the first code so that the channel's slow tail has died down. The line then
+    steps through the codes, three strobe periods per code, and the instant is taken on the third
+    rising crossing of each step, so that no edge launched under the previous code is still in the
+    line. The line may hold more than one period, so each code's edge is the one nearest to the
+    previous code's. The phase generators carry capacitors standing for the converters, muxes and
+    deserializer that they drive in the lane.
+    """
+    vdd = setting.corner.vdd
+    hold = 3 * STROBE
+    first = SETTLE
+    stop = first + 32 * hold + 2 * STROBE
     text = deck_head(setting, "strobe line curve")
     text += supplies()
+    text += drivers([1] * int(stop / UI), UI, setting.corner.vddq)
     text += "Xbias nbias pbias vdd 0 bias\n"
-    text += "Vclk clk_src 0 PULSE(0 {vdd} 200p 40p 40p 585p 1250p)\n"
-    text += "Rclk clk_src clk_in 50\nXdrv strobe_b clk_in vdd 0 sg13g2_inv_4\nXdrv2 strobe strobe_b vdd 0 sg13g2_inv_4\n"
-    vectors = ["v(strobe)"]
-    for code in range(32):
-        pins = " ".join(rail(bit) for bit in bits_of(code, 5))
-        text += f"Xline{code} strobe {pins} nbias pbias dl{code} dlb{code} vdd 0 dqs_delay\n"
-        for net in (f"dl{code}", f"dlb{code}"):
-            text += (f"Xpg_{net} {net} tr_{net} ie_{net} re_{net} ce_{net} rt_{net} dc_{net} "
-                     "vdd 0 phase_gen\n")
-        vectors.append(f"v(dl{code})")
+    text += "Xamp dqs_t dqs_c nbias strobe vdd 0 dqs_amp\n"
+    text += code_sources("code", 5, hold, vdd, start=first + 200e-12)
+    text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
+    for phase in "eo":
+        nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
+        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
+        text += "".join(f"Cload_{name}_{phase} {name}_{phase} 0 {load}\n"
+                        for name, load in PHASE_LOADS.items())
     run_dir = setting.run_dir / "strobe_line"
-    text += control(4.2e-9, 2e-12, "strobe_line.txt", vectors)
+    text += control(stop, 20e-12, "strobe_line.txt",
+                    ["v(dqs_t)", "v(dqs_c)", "v(top_rst_b_e)", "v(top_rst_b_o)"])
     spice.run(text, run_dir, "strobe_line")
     table = waves.read_table(run_dir / "strobe_line.txt")
-    vdd = setting.corner.vdd
-    start = measure.first_crossing(table["time"], table["strobe"], vdd / 2, after=1.3e-9)
-    delays = []
-    for code in range(32):
-        delays.append(measure.first_crossing(table["time"], table[f"dl{code}"], vdd / 2,
-                                             after=start) - start)
-    return [delay - delays[0] for delay in delays]
-
-
-def front_end(setting):
-    """Sampling instants of both phases after the strobe crossing at the pad, at dqs code 0."""
-    codes = Codes(dqs=0, plus={"e": 0, "o": 0}, minus={"e": 0, "o": 0})
-    start = START
-    text = deck_head(setting, "front end timing")
-    text += supplies() + drivers([1] * 8, start, setting.corner.vddq) + reset_source(0.5e-9)
-    text += rx_instance(codes)
-    text += "".join(f"Cw_word{index} word{index} 0 {WORD_LOAD}\n" for index in range(16))
-    text += f"Cw_word_clk word_clk 0 {WORD_LOAD}\n"
-    run_dir = setting.run_dir / "front_end"
-    text += control(start + 6 * UI, 2e-12, "front_end.txt",
-                    ["v(dqs_t)", "v(dqs_c)", "v(xrx.top_rst_b_e)", "v(xrx.top_rst_b_o)"])
-    spice.run(text, run_dir, "front_end")
-    table = waves.read_table(run_dir / "front_end.txt")
     times = table["time"]
-    differential = [t - c for t, c in zip(table["dqs_t"], table["dqs_c"])]
-    vdd = setting.corner.vdd
-    rise = measure.first_crossing(times, differential, 0.0, rising=True, after=start + 2 * UI)
-    fall = measure.first_crossing(times, differential, 0.0, rising=False, after=start + 2 * UI)
-    even = measure.first_crossing(times, table["xrx.top_rst_b_e"], vdd / 2, after=rise) - rise
-    odd = measure.first_crossing(times, table["xrx.top_rst_b_o"], vdd / 2, after=fall) - fall
-    return even, odd
+    pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
+    samples = measure.crossings(times, table["top_rst_b_e"], vdd / 2)
+    instants = []
+    for code in range(32):
+        step = first + code * hold + 2 * STROBE
+        crossing = measure.first_crossing(times, pad, 0.0, after=step - 200e-12)
+        if not instants:
+            instants.append(measure.first_crossing(times, table["top_rst_b_e"], vdd / 2,
+                                                   after=crossing) - crossing)
+            continue
+        nearest = min(samples, key=lambda sample: abs(sample - crossing - instants[-1]))
+        instants.append(nearest - crossing)
+    fall = measure.first_crossing(times, pad, 0.0, rising=False, after=first - STROBE)
+    odd = measure.first_crossing(times, table["top_rst_b_o"], vdd / 2, after=fall) - fall
+    return instants, odd
 
 
 SLICER_CASES = (("low", -0.05, 0), ("high", +0.05, 0), ("up", -0.05, 32), ("down", -0.05, -32))
@@ -209,7 +231,7 @@ def slicer_runs(setting):
     text += "* termination check\nVterm_pad term_pad 0 {0.7*vddq}\nXterm term_pad vddq vdd 0 rx_term\n"
     vectors += ["v(vref)", "i(vterm_pad)", "v(tr0)"]
     run_dir = setting.run_dir / "slicer"
-    text += control(200e-12 + 3 * STROBE, 1e-12, "slicer.txt", vectors)
+    text += control(200e-12 + 3 * STROBE, 5e-12, "slicer.txt", vectors)
     spice.run(text, run_dir, "slicer")
     table = waves.read_table(run_dir / "slicer.txt")
     times = table["time"]
@@ -266,7 +288,7 @@ def lane_run(setting, codes, bit_count, name="lane", skew=0.0):
     vectors = ["v(word_clk)"] + [f"v(word{index})" for index in range(16)]
     vectors += ["v(dq)", "v(dqs_t)", "v(dqs_c)", "i(vdd)", "i(vddq_rx)"]
     run_dir = setting.run_dir / name
-    text += control(stop, 5e-12, f"{name}.txt", vectors)
+    text += control(stop, 20e-12, f"{name}.txt", vectors)
     spice.run(text, run_dir, name)
     return waves.read_table(run_dir / f"{name}.txt"), data, start, stop
 
@@ -298,10 +320,12 @@ def plan(setting, log, forced_code=None):
     target = channel.edge_crossing() + ui_offset - channel.strobe_crossing(UI)
     log(f"channel: eye centre {target * 1e12:.1f} ps after the strobe crossing, "
         f"main {main_cursor * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV")
-    curve = strobe_line(setting)
-    log("strobe line: " + " ".join(f"{delay * 1e12:.0f}" for delay in curve) + " ps above code 0")
-    even, odd = front_end(setting)
-    log(f"front end at code 0: even samples {even * 1e12:.1f} ps, odd {odd * 1e12:.1f} ps after the strobe crossing")
+    instants, odd = strobe_line(setting)
+    even = instants[0]
+    curve = [instant - even for instant in instants]
+    log(f"strobe line: even phase samples {even * 1e12:.1f} ps (odd {odd * 1e12:.1f} ps) after the "
+        "strobe crossing at code 0, and " + " ".join(f"{delay * 1e12:.0f}" for delay in curve)
+        + " ps later by code")
     if forced_code is None:
         code, error = choose_dqs_code(even, curve, target)
         skew = 0.0

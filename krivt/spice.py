@@ -133,7 +133,7 @@ def setting(run_dir=None, corner_name="typical", strict=True):
     table = corners()
     if corner_name not in table:
         raise SpiceError(f"unknown corner {corner_name!r}; known: {', '.join(table)}")
-    run_dir = pathlib.Path(run_dir or ROOT / "build" / "run" / corner_name)
+    run_dir = pathlib.Path(run_dir or ROOT / "build" / "run" / corner_name).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
     header.write_text(header_text(table[corner_name]))

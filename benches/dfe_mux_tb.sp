@@ -1,0 +1,186 @@
+* supplies
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+
+* complementary strobe phases behind 50 ohm, 40 ps 10-90 edges
+Vclk_e clk_e_src 0 pulse(0 {vdd} 200p 50p 50p 575p 1250p)
+Rclk_e clk_e_src clk_e 50
+Vclk_o clk_o_src 0 pulse({vdd} 0 200p 50p 50p 575p 1250p)
+Rclk_o clk_o_src clk_o 50
+Xphase_e clk_e top_e in_e ramp_e cmp_e retime_e decide_e vdd 0 phase_gen
+Xphase_o clk_o top_o in_o ramp_o cmp_o retime_o decide_o vdd 0 phase_gen
+
+* comparator decisions, high from cmp_en rising to cmp_en falling in the cycles set by each level
+Vplus_e plus_e_level_src 0 pwl(
++ 0 {vdd} 1350p {vdd} 1400p 0 2600p 0 2650p {vdd} 5100p {vdd} 5150p 0 6350p 0 6400p {vdd}
++ 7600p {vdd} 7650p 0 8850p 0 8900p {vdd})
+Rplus_e plus_e_level_src plus_e_level 50
+Xplus_e plus_e cmp_e plus_e_level vdd 0 sg13g2_and2_1
+Vminus_e minus_e_level_src 0 pwl(
++ 0 {vdd} 2600p {vdd} 2650p 0 6350p 0 6400p {vdd} 8850p {vdd} 8900p 0)
+Rminus_e minus_e_level_src minus_e_level 50
+Xminus_e minus_e cmp_e minus_e_level vdd 0 sg13g2_and2_1
+Vplus_o plus_o_level_src 0 pwl(
++ 0 0 1975p 0 2025p {vdd} 4475p {vdd} 4525p 0 5725p 0 5775p {vdd} 6975p {vdd} 7025p 0
++ 8225p 0 8275p {vdd})
+Rplus_o plus_o_level_src plus_o_level 50
+Xplus_o plus_o cmp_o plus_o_level vdd 0 sg13g2_and2_1
+Vminus_o minus_o_level_src 0 pwl(
++ 0 {vdd} 1975p {vdd} 2025p 0 4475p 0 4525p {vdd} 6975p {vdd} 7025p 0 9475p 0 9525p {vdd})
+Rminus_o minus_o_level_src minus_o_level 50
+Xminus_o minus_o cmp_o minus_o_level vdd 0 sg13g2_and2_1
+
+* static force levels
+Vhigh high 0 {vdd}
+Vlow low 0 0
+
+* data mode, each sel driven by the other phase's q
+Xmux_ea plus_e minus_e q_oa retime_e decide_e low low q_ea vdd 0 dfe_mux
+Xmux_oa plus_o minus_o q_ea retime_o decide_o low low q_oa vdd 0 dfe_mux
+Xdes_ea des_ea decide_e q_ea vload vload 0 sg13g2_dfrbpq_1
+Xdes_oa des_oa decide_o q_oa vload vload 0 sg13g2_dfrbpq_1
+
+* forced plus and forced minus on the even phase
+Xmux_eb plus_e minus_e q_oa retime_e decide_e low high q_eb vdd 0 dfe_mux
+Xmux_ec plus_e minus_e q_oa retime_e decide_e high low q_ec vdd 0 dfe_mux
+
+* loop probes: plus high, minus low, sel toggled 420 ps down to 75 ps before the typical decide_e edge
+Vsel_probe0 sel_probe0_src 0 pwl(
++ 0 0 2607p 0 2657p {vdd} 3902p {vdd} 3952p 0 5197p 0 5247p {vdd} 6492p {vdd} 6542p 0
++ 7787p 0 7837p {vdd} 9082p {vdd} 9132p 0 10377p 0 10427p {vdd} 11672p {vdd} 11722p 0)
+Rsel_probe0 sel_probe0_src sel_probe0 50
+Xprobe0 high low sel_probe0 retime_e decide_e low low q_probe0 vdd 0 dfe_mux
+Vsel_probe1 sel_probe1_src 0 pwl(
++ 0 0 2622p 0 2672p {vdd} 3917p {vdd} 3967p 0 5212p 0 5262p {vdd} 6507p {vdd} 6557p 0
++ 7802p 0 7852p {vdd} 9097p {vdd} 9147p 0 10392p 0 10442p {vdd} 11687p {vdd} 11737p 0)
+Rsel_probe1 sel_probe1_src sel_probe1 50
+Xprobe1 high low sel_probe1 retime_e decide_e low low q_probe1 vdd 0 dfe_mux
+Vsel_probe2 sel_probe2_src 0 pwl(
++ 0 0 2637p 0 2687p {vdd} 3932p {vdd} 3982p 0 5227p 0 5277p {vdd} 6522p {vdd} 6572p 0
++ 7817p 0 7867p {vdd} 9112p {vdd} 9162p 0 10407p 0 10457p {vdd} 11702p {vdd} 11752p 0)
+Rsel_probe2 sel_probe2_src sel_probe2 50
+Xprobe2 high low sel_probe2 retime_e decide_e low low q_probe2 vdd 0 dfe_mux
+
+.control
+set noaskquit
+tran 10p 12.7n
+
+let supply = v(vdd)[0]
+let half = supply/2
+
+* decisions against the expected sequences
+let errors = 0
+compose want values 1 1 1 1 0 1 1 1
+let k = 0
+while k < 8
+  let t_sample = 2375p + 1250p*k
+  meas tran level find v(q_ea) at=$&t_sample
+  let bit = level gt half
+  if bit ne want[k]
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+compose want values 0 1 1 0 1 0 1 1
+let k = 0
+while k < 8
+  let t_sample = 3000p + 1250p*k
+  meas tran level find v(q_oa) at=$&t_sample
+  let bit = level gt half
+  if bit ne want[k]
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+compose want values 1 0 1 1 0 1 0 1
+let k = 0
+while k < 8
+  let t_sample = 2375p + 1250p*k
+  meas tran level find v(q_eb) at=$&t_sample
+  let bit = level gt half
+  if bit ne want[k]
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+compose want values 1 1 0 0 0 1 1 0
+let k = 0
+while k < 8
+  let t_sample = 2375p + 1250p*k
+  meas tran level find v(q_ec) at=$&t_sample
+  let bit = level gt half
+  if bit ne want[k]
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* smallest sel lead still registered by decide_e
+* Without a failing lead in the sweep the boundary is unknown, so the figure is voided.
+let mux_setup_ps = 1000
+let failed = 0
+let level = 0
+let k = 0
+while k < 8
+  let level = 1 - level
+  let t_window = 2.4n + 1250p*k
+  meas tran t_decide when v(decide_e)=$&half rise=1 td=$&t_window
+  let t_check = t_decide + 450p
+  let lead0 = t_decide - (3.052n + 1250p*k - 420p + 45p*k)
+  let lead1 = lead0 - 15p
+  let lead2 = lead0 - 30p
+  meas tran q0 find v(q_probe0) at=$&t_check
+  meas tran q1 find v(q_probe1) at=$&t_check
+  meas tran q2 find v(q_probe2) at=$&t_check
+  if (q0 gt half) eq level
+    if lead0*1e12 lt mux_setup_ps
+      let mux_setup_ps = lead0*1e12
+    end
+  else
+    let failed = 1
+  end
+  if (q1 gt half) eq level
+    if lead1*1e12 lt mux_setup_ps
+      let mux_setup_ps = lead1*1e12
+    end
+  else
+    let failed = 1
+  end
+  if (q2 gt half) eq level
+    if lead2*1e12 lt mux_setup_ps
+      let mux_setup_ps = lead2*1e12
+    end
+  else
+    let failed = 1
+  end
+  let k = k + 1
+end
+if failed eq 0
+  let mux_setup_ps = 1000
+end
+
+* clock-to-q of the decision flop into its lane load, both edges
+meas tran t_fall_clock when v(decide_e)=$&half rise=1 td=6.6n
+meas tran t_fall_q when v(q_ea)=$&half fall=1 td=6.6n
+meas tran t_rise_clock when v(decide_e)=$&half rise=1 td=7.8n
+meas tran t_rise_q when v(q_ea)=$&half rise=1 td=7.8n
+let clk_to_q_ps = 1e12*max(t_fall_q - t_fall_clock, t_rise_q - t_rise_clock)
+
+* select mux alone, sel to the decision flop input
+meas tran t_sel when v(sel_probe0)=$&half rise=1 td=2.4n
+meas tran t_next when v(xprobe0.next)=$&half rise=1 td=2.4n
+let mux_ps = (t_next - t_sel)*1e12
+
+* one UI, from the odd decide edge to the even one
+let t_before = t_rise_clock - 900p
+meas tran t_decide_o when v(decide_o)=$&half rise=1 td=$&t_before
+let ui_ps = (t_rise_clock - t_decide_o)*1e12
+let loop_slack_ps = ui_ps - clk_to_q_ps - mux_setup_ps
+
+echo "RESULT errors $&errors"
+echo "RESULT clk_to_q_ps $&clk_to_q_ps"
+echo "RESULT mux_ps $&mux_ps"
+echo "RESULT mux_setup_ps $&mux_setup_ps"
+echo "RESULT ui_ps $&ui_ps"
+echo "RESULT loop_slack_ps $&loop_slack_ps"
+.endc

@@ -1,0 +1,162 @@
+* converter pair with its ramp, gain 1 and gain 2 slicers side by side
+
+* supplies, one per slicer for its power
+Vdd vdd 0 {vdd}
+Vdd_g1 vdd_g1 0 {vdd}
+Vdd_g2 vdd_g2 0 {vdd}
+.param vref_level={0.7*vddq}
+.param period=1250p
+
+* bias and reference
+Xbias nbias pbias vdd 0 bias
+Vvref vref_src 0 {vref_level}
+Rvref vref_src vref 1k
+Cvref vref 0 2p
+
+* pad behind 50 ohm with its 200 fF
+* One level per cycle, changed 150 ps after the sampling instant. Cycles 1-5 step from
+* VREF - 160 mV to VREF + 160 mV, cycle 6 holds 0.4 vddq, cycle 7 slews at 2 mV/ps
+* through VREF at the sampling instant.
+Vpad pad_src 0 PWL(
++ 0 {vref_level}
++ {0*period+150p} {vref_level} {0*period+200p} {vref_level-0.16}
++ {1*period+150p} {vref_level-0.16} {1*period+200p} {vref_level-0.08}
++ {2*period+150p} {vref_level-0.08} {2*period+200p} {vref_level}
++ {3*period+150p} {vref_level} {3*period+200p} {vref_level+0.08}
++ {4*period+150p} {vref_level+0.08} {4*period+200p} {vref_level+0.16}
++ {5*period+150p} {vref_level+0.16} {5*period+200p} {0.4*vddq}
++ {6*period+150p} {0.4*vddq} {6*period+200p} {vref_level-0.3}
++ {7*period+40p-150p} {vref_level-0.3} {7*period+40p+150p} {vref_level+0.3} )
+Rpad pad_src pad 50
+Cpad pad 0 200f
+
+* phase controls, 40 ps edges behind 50 ohm
+* Sampling instant 40 ps after each period start: in_en falls 30 ps later, ramp_en and
+* cmp_en rise 20 ps after that, ramp_en falls at 665 ps, top_rst_b at 685 ps, cmp_en at
+* 705 ps and in_en rises at 715 ps.
+Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 605p {period})
+Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 605p {period})
+Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 535p {period})
+Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 575p {period})
+Rrst rst_src top_rst_b 50
+Rin in_src in_en 50
+Rramp ramp_src ramp_en 50
+Rcmp cmp_src cmp_en 50
+
+* slicer at gain 1
+Xsig1 pad vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_sig1 vdd_g1 0 vtc
+Xref1 vref vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_ref1 vdd_g1 0 vtc
+Xramp1 top1 ramp_en 0 nbias vdd_g1 0 ramp
+Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay
+Xtref1 edge_ref1 vdd 0 0 0 0 0 0 0 nbias pbias late_ref1 vdd 0 trim_delay
+
+* slicer at gain 2
+Xsig2 pad vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_sig2 vdd_g2 0 vtc
+Xref2 vref vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_ref2 vdd_g2 0 vtc
+Xramp2 top2 ramp_en vdd nbias vdd_g2 0 ramp
+Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay
+Xtref2 edge_ref2 vdd 0 0 0 0 0 0 0 nbias pbias late_ref2 vdd 0 trim_delay
+
+* static converter for the detector trip, tracking with its detector enabled
+Vdc_in dc_in 0 {vdd}
+Xdc dc_in vref 0 vdd 0 vdd 0 vdd edge_dc vdd 0 vtc
+
+.control
+* detector trip
+dc Vdc_in 0.9 0.4 -0.001
+let half = v(vdd)[0]/2
+meas dc trip when v(edge_dc)=$&half
+echo "RESULT trip_v $&trip"
+set trip_level = $&trip
+
+tran 4p 10n
+let half = v(vdd)[0]/2
+let level = vector(8)
+let t0 = vector(8)
+let dt1 = vector(8)
+let dt2 = vector(8)
+let edge1 = vector(8)
+let n = 1
+while n le 7
+  let tstart = n*1250e-12
+  let tstop = tstart + 1250e-12
+  meas tran ts when v(top_rst_b)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran es1 when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran er1 when v(edge_ref1)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran es2 when v(edge_sig2)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran er2 when v(edge_ref2)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran vpad find v(pad) at=$&ts
+  let level[n] = vpad*1000
+  let t0[n] = ts
+  let edge1[n] = (es1 - ts)*1e12
+  let dt1[n] = (es1 - er1)*1e12
+  let dt2[n] = (es2 - er2)*1e12
+  let n = n + 1
+end
+
+* gain and linearity over VREF +/- 160 mV
+let gain1 = (level[5] - level[1])/(dt1[5] - dt1[1])
+let gain2 = (level[5] - level[1])/(dt2[5] - dt2[1])
+let ratio = gain2/gain1
+let worst1 = 0
+let worst2 = 0
+let i = 2
+while i le 4
+  let line1 = dt1[1] + (level[i] - level[1])/gain1
+  let line2 = dt2[1] + (level[i] - level[1])/gain2
+  let dev1 = abs(dt1[i] - line1)/abs(dt1[5] - dt1[1])*100
+  let dev2 = abs(dt2[i] - line2)/abs(dt2[5] - dt2[1])*100
+  if dev1 gt worst1
+    let worst1 = dev1
+  end
+  if dev2 gt worst2
+    let worst2 = dev2
+  end
+  let i = i + 1
+end
+echo "RESULT gain_mv_per_ps $&gain1"
+echo "RESULT gain2_mv_per_ps $&gain2"
+echo "RESULT gain2_ratio $&ratio"
+echo "RESULT linearity_pct $&worst1"
+echo "RESULT linearity_gain2_pct $&worst2"
+
+* conversion window, 100 ps allowed for trim, comparator and retime
+let edge_top = edge1[5]
+let slack = 600 - (edge_top + 100)
+echo "RESULT edge_ps_at_vref_plus_160 $&edge_top"
+echo "RESULT window_slack_ps $&slack"
+
+* detector level and delay on the ramp, VREF input at gain 1
+let tstart = 3*1250e-12
+let tstop = tstart + 1250e-12
+meas tran fire find v(xsig1.bp) when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
+meas tran tcross when v(xsig1.bp)=$trip_level fall=1 from=$&tstart to=$&tstop
+meas tran tfire when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
+let delay = (tfire - tcross)*1e12
+echo "RESULT fire_v $&fire"
+echo "RESULT detector_delay_ps $&delay"
+
+* ramp floor with 0.4 vddq held
+let tstart = 6*1250e-12
+let tstop = tstart + 1250e-12
+meas tran low1 min v(xsig1.bp) from=$&tstart to=$&tstop
+meas tran low2 min v(xsig2.bp) from=$&tstart to=$&tstop
+echo "RESULT min_bottom_plate_v $&low1"
+echo "RESULT min_bottom_plate_gain2_v $&low2"
+
+* bottom-plate sampling: the slewing pad read through the static curve around VREF
+let local = (level[4] - level[2])/(dt1[4] - dt1[2])
+let acted = level[3] + (dt1[7] - dt1[3])*local
+let error = acted - level[7]
+let aperture = error/2
+echo "RESULT sample_error_mv $&error"
+echo "RESULT sample_aperture_ps $&aperture"
+
+* supply power of pair and ramp over cycles 1-5
+meas tran i1 avg i(Vdd_g1) from=1.25n to=7.5n
+meas tran i2 avg i(Vdd_g2) from=1.25n to=7.5n
+let p1 = -i1*v(vdd)[0]*1e6
+let p2 = -i2*v(vdd)[0]*1e6
+echo "RESULT power_uw $&p1"
+echo "RESULT power_gain2_uw $&p2"
+.endc

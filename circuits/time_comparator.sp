@@ -1,0 +1,34 @@
+* time_comparator: precharged latch, first rising input pulls its side low
+.subckt time_comparator sig ref en q qb vdd vss
+
+* precharge and equalize while en is low
+* The equalizer clears the last decision, which otherwise left up to 35 mV between the sides and biased the next one.
+XMpre_s side_sig en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMpre_r side_ref en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMeq side_sig en side_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* cross-coupled pair
+* wide NMOS for regeneration gain at mid-rail, 1 ps resolves in under 100 ps
+XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMn_s foot_sig side_ref tail vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMn_r foot_ref side_sig tail vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Cw_side_sig side_sig vss 1f
+Cw_side_ref side_ref vss 1f
+
+* input pair and tail
+* inputs sit on top, so the first edge only has to discharge its own side
+XMin_s side_sig sig foot_sig vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMin_r side_ref ref foot_ref vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMtail tail en vss vss sg13_lv_nmos w=14u l=0.13u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+Cw_tail tail vss 1f
+
+* output drivers
+* strong PMOS, one flop D input and its wire per output
+XMn_q q side_ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp_q q side_ref vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMn_qb qb side_sig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp_qb qb side_sig vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Cw_q q vss 3f
+Cw_qb qb vss 3f
+.ends time_comparator

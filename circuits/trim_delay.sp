@@ -1,0 +1,59 @@
+* trim_delay: 6-bit current-starved delay with binary switched MIM load
+.subckt trim_delay in side sign code5 code4 code3 code2 code1 code0 nbias pbias out vdd vss
+
+* code steering
+Xapply apply sign side vdd vss sg13g2_xor2_1
+Xgate5 on5 code5 apply vdd vss sg13g2_and2_1
+Xgate4 on4 code4 apply vdd vss sg13g2_and2_1
+Xgate3 on3 code3 apply vdd vss sg13g2_and2_1
+Xgate2 on2 code2 apply vdd vss sg13g2_and2_1
+Xgate1 on1 code1 apply vdd vss sg13g2_and2_1
+Xgate0 on0 code0 apply vdd vss sg13g2_and2_1
+
+* local bias
+* The sink copies pbias through a local diode, so its large gate and the kick from x stay off the shared bias.
+* half of the 20 uA reference
+XMref nloc pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 1:26 with the sink
+XMdiode nloc nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 220 fF holds the sink gate against the step of x at each edge
+Xdecap nloc vss cap_cmim w=12u l=12u
+Cw_nloc nloc vss 2f
+
+* starved discharge
+* 26 copies of the local 10 uA set the 1.7 ps step
+XMsink x nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=26 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* A narrow switch ramps the current in with the input edge, which evens out the steps of low codes.
+XMsw a in x vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+* returns a to vdd between conversions at code 63
+XMpre a in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Cw_x x vss 1f
+Cw_a a vss 3f
+
+* switched load, bottom-plate switches
+* An off unit still loads a through its floating bottom plate and the switch junction. The bottom plates
+* settle to their working level during the first edge, so the first edge after power-up comes about 20 ps late.
+* Bit 0 is two minimum units in series. Its switch is trimmed to 0.22 um to make its step half of bit 1.
+Xc0a a h0 cap_cmim w=1.14u l=1.14u
+Xc0b h0 f0 cap_cmim w=1.14u l=1.14u
+XMs0 f0 on0 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+* The series midpoint gets its DC level through one minimum off junction.
+XMh0 h0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* minimum MIM unit (2.1 fF) and a 1.2 um switch per unit, near 3 ps of switch time constant
+Xc1 a f1 cap_cmim w=1.14u l=1.14u m=1
+XMs1 f1 on1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+Xc2 a f2 cap_cmim w=1.14u l=1.14u m=2
+XMs2 f2 on2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+Xc3 a f3 cap_cmim w=1.14u l=1.14u m=4
+XMs3 f3 on3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=4 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+Xc4 a f4 cap_cmim w=1.14u l=1.14u m=8
+XMs4 f4 on4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=8 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+Xc5 a f5 cap_cmim w=1.14u l=1.14u m=16
+XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+
+* output stage
+* drives one time_comparator input and its wire
+XMn_out out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp_out out a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+Cw_out out vss 5f
+.ends trim_delay
