@@ -128,6 +128,7 @@ def control(stop, step, table, vectors, extra=""):
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"tran {step * 1e12:g}p {stop * 1e12:.1f}p\n"
             f"wrdata {table} {' '.join(vectors)}\n"
+            "rusage all\n"
             f"{extra}"
             ".endc\n.end\n")
 

@@ -169,6 +169,10 @@ def run(deck, run_dir, name, may_fail=(), timeout=3600):
     problems = []
     for line in log.splitlines():
         lowered = line.lower()
+        if lowered.lstrip().startswith("warning:") and "stepping failed" in lowered:
+            # gmin or source stepping that gave way to the next method; a final failure
+            # still ends in an error line
+            continue
         if "failed" in lowered and not any(word in line for word in may_fail):
             problems.append(line.strip())
         elif FATAL.search(line) and "warning" not in lowered:
