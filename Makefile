@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane channel benches
+.PHONY: setup test unit signoff lane channel benches word-order
 
 setup: .venv/installed
 
@@ -35,3 +35,8 @@ bench-%: setup
 	$(PYTHON) -m krivt.deck benches/$*_tb.sp --corner $(CORNER) --run-dir build/bench/$*/$(CORNER)
 
 benches: $(addprefix bench-,$(LEAVES))
+
+# word bit order at the two ends of the strobe line (DQ launch moved to centre each code)
+word-order: setup
+	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code0 --dqs-code 0
+	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code31 --dqs-code 31

@@ -5,7 +5,13 @@
 * d1 drives the hold branch, d2 and the reset gate
 Xd1 d1 clk vdd vss sg13g2_inv_2
 Xd2 d2 d1 vdd vss sg13g2_inv_1
-Xhold1 h2 d1 vdd vss sg13g2_inv_1
+* The converter's first edge and the comparator take about 760 ps after sampling, so the end of
+* the window, retime and decide come about 250 ps later than the clock's falling edge would put
+* them. The track time left is about 300 ps at typical, against 400 ps planned.
+Xhold0 h0 d1 vdd vss sg13g2_dlygate4sd2_1
+Xhold0a h0a h0 vdd vss sg13g2_inv_1
+Xhold0b h1 h0a vdd vss sg13g2_inv_1
+Xhold1 h2 h1 vdd vss sg13g2_inv_1
 Xhold2 h3 h2 vdd vss sg13g2_inv_2
 
 * sampling phase
@@ -43,8 +49,11 @@ XNcmp_b cmp_s rst_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=
 Xcmp_buf cmp_en cmp_n vdd vss sg13g2_inv_8
 
 * retime
-* three stages put the retime edge about 650 ps after the sampling edge
-Xret_buf0 ret_a d2 vdd vss sg13g2_inv_1
+* the delay cell and five stages put the retime edge about 900 ps after the sampling edge
+Xlate d2_dly d2 vdd vss sg13g2_dlygate4sd2_1
+Xlate_a d2_dlya d2_dly vdd vss sg13g2_inv_1
+Xlate_b d2_late d2_dlya vdd vss sg13g2_inv_1
+Xret_buf0 ret_a d2_late vdd vss sg13g2_inv_1
 Xret_buf1 ret_m ret_a vdd vss sg13g2_inv_1
 * 2 retime flop clocks, about 12 fF
 Xret_buf2 retime ret_m vdd vss sg13g2_inv_2
@@ -52,7 +61,7 @@ Xret_buf2 retime ret_m vdd vss sg13g2_inv_2
 * decide
 * Three stages more than retime, so that the retimed decisions get about 750 ps to reach the
 * decision flop. The DFE loop is timed decide to decide and does not move.
-Xdec_buf0 dec_a d2 vdd vss sg13g2_inv_1
+Xdec_buf0 dec_a d2_late vdd vss sg13g2_inv_1
 Xdec_buf1 dec_b dec_a vdd vss sg13g2_inv_1
 Xdec_buf2 dec_c dec_b vdd vss sg13g2_inv_1
 Xdec_buf3 dec_d dec_c vdd vss sg13g2_inv_1
@@ -62,6 +71,7 @@ Xdec_buf5 decide dec_m vdd vss sg13g2_inv_8
 
 Cw_d2 d2 vss 2f
 Cw_rst_n rst_n vss 2f
+Cw_d2_late d2_late vss 2f
 Cw_in_m in_m vss 2f
 Cw_top_rst_b top_rst_b vss 3f
 Cw_in_en in_en vss 3f

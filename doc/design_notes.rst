@@ -164,3 +164,77 @@ Bench maximum step
    `tran 1p` makes 1 ps ngspice's largest internal step, and a leaf bench took 36 s. A 5 to 10 ps
    step gives the same edges within 2 ps, because ngspice shortens its steps at every edge by
    itself. The lane decks use 10 to 20 ps for the same reason.
+
+Strobe amplifier and delay line
+-------------------------------
+
+Mirror amplifier duty error
+   A single current-mirror amplifier's duty error swung from -29 ps (slow, small input) to +14 ps
+   (fast), because the mirror output rises slower than it falls and the restoring trip point sets
+   how much of that shows. Two halves with swapped inputs and a cross-coupled pair between their
+   restoring inverters hold it at 8.2 ps or less at all three corners, for about 40 ps more delay.
+
+Tail current moved nbias
+   A tail mirrored straight from nbias moved nbias by 80 mV at 800 MHz. The tails now take nbias
+   through a local rhigh and MIM filter.
+
+Floating code capacitors
+   NMOS switches at the code capacitors' bottom plates gave -249 ps of duty error at code 0,
+   because the floating plates clamp on falling edges only. Transmission gates in series, with
+   the bottom plate on vss, fixed it.
+
+Pulses lost in the starved chain
+   A chain of starved inverters alone lost its pulses at code 16, because of its slow ramps. Each
+   starved stage is now followed by a restoring inverter, and an inversion at the midpoint lets
+   rise and fall differences cancel.
+
+Too few stages
+   An 8-stage line with four capacitors per node did not settle within half a period (reach
+   2.5 ns and nonlinear). The line has 16 stages.
+
+Starving devices out of saturation
+   Narrow switches gave a slow to fast step ratio of 1.78 (slow steps up to 68 ps), because the
+   starving devices left saturation at slow. 1.2/0.6 um switches brought the ratio to about 1.5.
+
+Splitter on a weak node
+   The output splitter on a weak node gave -37 ps of duty error and 22 ps of skew on delayed_b.
+   A buffer ahead of it and a wider splitter PMOS fixed it.
+
+Duty error at slow, open
+   At slow a node carrying two capacitors takes about 280 ps to trip and does not settle within
+   half a period, so from about code 22 the delayed pulse shrinks, by 84 ps at code 31. Less base
+   capacitance per node, or more stages, is the fix still to come.
+
+Lane
+----
+
+Strobe from idle
+   The first lane run started the strobe from idle (DQS_t low, DQS_c high). The channel's
+   skin-loss tail kept the differential crossing skewed for tens of nanoseconds, the strobe out
+   of dqs_amp was high for 270 ps of its 1250 ps period, the phase generators cut their windows
+   short and every word came out zero. The strobe is taken as running during reads, as in
+   training, so the bench drivers now sit at the mean level of their pattern for the operating
+   point and start toggling from there.
+
+Conversion longer than the window
+   In the first lane run the reference edge of a slicer reached its comparator about 695 ps after
+   the sampling instant, and the decision came about 90 ps later, past the retime edge at 645 ps:
+   the retimed decisions were wrong. The detector lag (about 190 ps), the late ramp start (about
+   110 ps) and the shortest trim delay (116 ps) add up to more than the plan's 600 ps window. As
+   a first cut, phase_gen now puts the window end, retime and decide about 190 ps later through a
+   kit delay cell, which leaves 363 ps of track time against the 400 ps planned (phase_gen bench,
+   order_ok is 0 for this reason). A faster crossing detector and an earlier ramp start are the
+   fix still to come, after which the delay cell goes.
+
+Simulation time
+   The receiver holds about 2,800 transistors, 1,230 of them in the standard-cell deserializer.
+   A lane timepoint costs about 22 ms of model evaluation, so a transistor lane costs about 3 to
+   7 CPU seconds per bit, more than the 1 s per bit planned. The operating point alone took 95 s
+   while gmin stepping failed.
+
+Operating point of the lane
+   The lane's operating point failed in every stepping method whenever the DQ pattern's mean
+   level changed ("trouble with node dq"). The converters' sampling plates float behind open
+   switches at the operating point. A 10 Gohm shunt on every node (rshunt, 0.1 nA at 1 V) lets
+   source stepping settle them, and with spice3 gmin stepping ahead of it the operating point
+   takes about 1,400 iterations.

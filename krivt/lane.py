@@ -51,30 +51,41 @@ def rail(bit):
 
 # sources
 
-def pwl_source(name, node, bits, start, high, ui=UI, edge=EDGE, idle=1):
-    """A driver that holds `idle` and then sends `bits` from `start`, with linear edges."""
-    points = [(0.0, idle)]
-    level = idle
+def pwl_source(name, node, bits, start, high, ui=UI, edge=EDGE):
+    """A driver that sends `bits` from `start`, with linear edges.
+
+    Before `start` it sits at the mean level of the bits, so that the operating point puts the
+    channel where a long-running pattern leaves it. The channel's skin-loss tail takes tens of
+    nanoseconds to settle after a change of mean level, far longer than a lane run can afford.
+    """
+    if not bits:
+        raise LaneError(f"no bits for driver {name}")
+    mean = sum(bits) / len(bits)
+    points = [(0.0, mean), (start - edge / 2, mean)]
+    level = None
     for index, bit in enumerate(bits):
         t = start + index * ui
-        if bit != level:
+        if level is None:
+            points.append((t + edge / 2, bit))
+        elif bit != level:
             points += [(t, level), (t + edge, bit)]
-            level = bit
-    body = " ".join(f"{t * 1e12:.3f}p {bit * high:.4f}" for t, bit in points)
+        level = bit
+    body = " ".join(f"{t * 1e12:.3f}p {value * high:.4f}" for t, value in points)
     return f"V{name} {node} 0 PWL({body})\n"
 
 
 def drivers(data_bits, start, high, ui=UI):
     """40 ohm POD drivers for DQ and the strobe pair, each through its own channel copy.
 
-    The strobe starts four UI ahead of the data, edge-aligned with it, rising on even bits.
+    The strobe starts four UI ahead of the data, edge-aligned with it, rising on even bits. The
+    strobe is taken as running during reads, as in training.
     """
     strobe = [1 - (index % 2) for index in range(len(data_bits) + 8)]
     lead = start - 4 * ui
     text = "* far-end drivers, 40 ohm, linear edges\n"
     text += pwl_source("dq", "dq_src", data_bits, start, high, ui)
-    text += pwl_source("dqs_t", "dqs_t_src", strobe, lead, high, ui, idle=0)
-    text += pwl_source("dqs_c", "dqs_c_src", [1 - bit for bit in strobe], lead, high, ui, idle=1)
+    text += pwl_source("dqs_t", "dqs_t_src", strobe, lead, high, ui)
+    text += pwl_source("dqs_c", "dqs_c_src", [1 - bit for bit in strobe], lead, high, ui)
     for name in ("dq", "dqs_t", "dqs_c"):
         text += f"Rdrv_{name} {name}_src {name}_near {DRIVER_OHM}\n"
         text += f"Xch_{name} {name}_near {name} 0 channel\n"
@@ -123,7 +134,11 @@ def deck_head(setting, title):
 def control(stop, step, table, vectors, extra=""):
     """Transient and table output. The step is only the largest internal step: ngspice takes
     smaller ones at every edge by its own error control."""
-    return (".control\n"
+    # The converters' sampled plates float behind open switches at the operating point. A 10 Gohm
+    # shunt on every node (0.1 nA at 1 V, far below the switch leakage) lets source stepping
+    # settle them, and spice3 gmin stepping gets there in the fewest iterations.
+    return (".option rshunt=1e10 itl1=300 gminsteps=100\n"
+            ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"tran {step * 1e12:g}p {stop * 1e12:.1f}p\n"
@@ -154,7 +169,7 @@ def code_sources(prefix, width, hold, vdd, start=0.0, edge=40e-12):
 
 PHASE_LOADS = {"top_rst_b": "30f", "in_en": "30f", "ramp_en": "30f", "cmp_en": "20f",
                "retime": "10f", "decide": "40f"}
-SETTLE = 20e-9
+SETTLE = 5e-9
 
 
 def strobe_line(setting):
@@ -174,7 +189,7 @@ def strobe_line(setting):
     stop = first + 32 * hold + 2 * STROBE
     text = deck_head(setting, "strobe line curve")
     text += supplies()
-    text += drivers([1] * int(stop / UI), UI, setting.corner.vddq)
+    text += drivers([1] * int(stop / UI), 4 * UI + 200e-12, setting.corner.vddq)
     text += "Xbias nbias pbias vdd 0 bias\n"
     text += "Xamp dqs_t dqs_c nbias strobe vdd 0 dqs_amp\n"
     text += code_sources("code", 5, hold, vdd, start=first + 200e-12)

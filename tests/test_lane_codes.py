@@ -41,3 +41,30 @@ def test_instance_pins_follow_the_port_order():
     assert pins[18:25] == ["vdd", "0", "0", "0", "0", "vdd", "0"]
     assert pins[25:32] == ["vdd", "0", "0", "0", "0", "0", "vdd"]
     assert text.split()[-1] == "krivt_rx"
+
+
+def pwl_points(line):
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(t.rstrip("p")) * 1e-12, float(v)) for t, v in zip(body[0::2], body[1::2])]
+
+
+def level_at(points, instant):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= instant <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_driver_sends_each_bit_in_its_ui():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1]
+    points = pwl_points(lane.pwl_source("dq", "dq_src", bits, 1e-9, 1.2))
+    for index, bit in enumerate(bits):
+        assert level_at(points, 1e-9 + (index + 0.5) * UI) == pytest.approx(bit * 1.2)
+    assert all(t1 >= t0 for (t0, _), (t1, _) in zip(points, points[1:]))
+
+
+def test_driver_starts_at_the_mean_level():
+    points = pwl_points(lane.pwl_source("dqs", "dqs_src", [1, 0] * 4, 1e-9, 1.2))
+    assert points[0] == (0.0, pytest.approx(0.6))
+    points = pwl_points(lane.pwl_source("dq", "dq_src", [1, 1, 1, 0], 1e-9, 1.2))
+    assert points[0][1] == pytest.approx(0.9)
