@@ -96,6 +96,14 @@ Start-of-ramp kick, open
    Gate feedthrough of the join and sink enables lifts the ramp node and the top plates by 0.1
    to 0.2 V as the ramp starts, which costs 60 to 80 ps of window. Not fixed yet.
 
+Ramp overshoot and gain-2 ratio, open
+   The ramp bench shows the ramp node overshooting vdd by 70 to 85 mV as ramp_en rises, most
+   likely through the join switches' gate coupling, and each sink starting near 290 uA before
+   settling near 220 uA because its drain step kicks its filtered gate. At gain 2 the measured
+   slope falls inside that start-up peak, and the floor followers start sourcing current once the
+   node is below about 0.6 V, so the gain-2 ratio is 2.2 to 2.6 against 2 within 2%, and both
+   sinks fight the followers for about 300 ps of each cycle (240 uW). Not fixed yet.
+
 Trim delay and time comparator
 ------------------------------
 

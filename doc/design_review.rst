@@ -26,8 +26,9 @@ simulated for them before the blocks were designed.
      - Sign and magnitude trim over two 6-bit cells with no fixed latency, converter gain 1.3 to
        2.2 mV/ps, detector trip 30 to 50 mV below VREF - 160 mV, gain 2 only for high levels,
        and a window budget of 600 ps at slow counted term by term.
-     - Converter bench (window slack and the VREF + 160 mV edge time, typical). The h1 bench at
-       slow with h1 at 120 mV and trim at +40 mV is not built yet.
+     - Converter bench, window slack and the VREF + 160 mV edge time. Not met yet: at typical the
+       edge comes 578 ps after sampling and the slack is -78 ps (see the design notes). The h1
+       bench at slow with h1 at 120 mV and trim at +40 mV is not built yet.
    * - DR2
      - Words reach the sequencer five to seven words after a code write, so a search judged a
        code on words made with the previous code and ended 75 mV off.
@@ -55,8 +56,8 @@ simulated for them before the blocks were designed.
        switches and junctions conduct and disturb the pad.
      - moderate
      - A ramp floor, the gain bounded at 2.2 mV/ps and the gain-2 span limited.
-     - Converter bench, lowest bottom-plate voltage at both gains (typical; the other corners
-       come with the corner closure).
+     - Converter bench, lowest bottom-plate voltage at both gains: -0.172 V and -0.194 V at
+       typical. The other corners come with the corner closure.
    * - DR6
      - With 700 ps of reach at the fast corner the widest error-free run could be clipped by
        code 0 or 31, 67 to 106 ps from the eye centre.
