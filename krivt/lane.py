@@ -320,7 +320,8 @@ def evaluate(table, setting, slicer, bit_count, stop):
     if end - begin < 2 * prbs.WORD_BITS * UI:
         raise LaneError("too few words for the energy window")
     p_vdd = -vdd * measure.window_mean(times, table["i(vdd)"], begin, end)
-    p_vddq = -vddq * measure.window_mean(times, table["i(vddq_rx)"], begin, end)
+    # the ammeter runs from the supply into the receiver, so its current is positive
+    p_vddq = vddq * measure.window_mean(times, table["i(vddq_rx)"], begin, end)
     pad_mean = measure.window_mean(times, table["dq"], begin, end)
     p_term = measure.termination_power(vddq, pad_mean, slicer["term_ohm"])
     energy = measure.energy_pj_per_bit([p_vdd, p_vddq], p_term, 1 / UI)

@@ -32,11 +32,12 @@ def serialize(words, width=WORD_BITS):
     return bits
 
 
-def sample_words(times, word_clk, word_bits, vdd, lead=0.5):
-    """Read the word register at `lead` of a word period after each rising edge of word_clk.
+def sample_words(times, word_clk, word_bits, vdd, lead=0.0):
+    """Read the word register at each rising edge of word_clk, or `lead` of a word period later.
 
-    word_bits holds one waveform per output, word0 first. A level between 30% and 70% of vdd at a
-    sampling instant is no bit, and stops the read.
+    The register loads on word_clk's falling edge, so the rising edge is half a word period from
+    any change. word_bits holds one waveform per output, word0 first. A level between 30% and 70%
+    of vdd at a sampling instant is no bit, and stops the read.
     """
     if len(word_bits) != WORD_BITS:
         raise CheckError(f"expected {WORD_BITS} word outputs, got {len(word_bits)}")

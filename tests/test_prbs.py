@@ -73,15 +73,16 @@ def test_short_or_garbled_input_fails():
 
 
 def waves(words, vdd=1.2, period=10e-9, step=0.1e-9, settle=1e-9):
-    """Word register outputs that change `settle` after each word_clk rise."""
-    count = int((len(words) + 1) * period / step) + 1
+    """Word register outputs that change `settle` after each word_clk fall, as the deserializer's
+    do; word_clk rises half a period after each fall."""
+    count = int((len(words) + 2) * period / step) + 1
     times = [index * step for index in range(count)]
     clock = [vdd * (((t - period / 2) % period) < period / 2) for t in times]
     bits = []
     for position in range(16):
         wave = []
         for t in times:
-            slot = int((t - period / 2 - settle) // period)
+            slot = int((t - settle) // period) - 1
             word = words[slot] if 0 <= slot < len(words) else 0
             wave.append(vdd * ((word >> position) & 1))
         bits.append(wave)
@@ -92,8 +93,14 @@ def test_sample_words_reads_the_register():
     words = [0x1234, 0xFFFF, 0x0001, 0x8000, 0xA5A5]
     times, clock, bits = waves(words)
     got, edges = prbs.sample_words(times, clock, bits, 1.2)
-    assert got[:5] == words
+    assert got[0] == 0 and got[1:6] == words
     assert edges[1] - edges[0] == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_sample_words_refuses_a_register_changing_at_the_edge():
+    times, clock, bits = waves([0x1234, 0x4321, 0x1111], settle=5e-9)
+    with pytest.raises(prbs.CheckError):
+        prbs.sample_words(times, clock, bits, 1.2)
 
 
 def test_sample_words_refuses_mid_levels_and_dead_clock():
