@@ -75,15 +75,103 @@ benches.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Every figure here is from the schematic at the typical corner (tt, 1.2 V, 27 C). The lane
+figures come from the lane bench as run by ``signoff run signoff/krivt.toml``. A run of 184 bits
+proves no low error rate: it shows that the lane carries PRBS7, not a bit error ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - specification
+     - result
+     - run
+   * - data rate
+     - 1.6 Gb/s
+     - 1.6 Gb/s
+     - lane bench
+   * - PRBS7 bits received wrong
+     - 0 over at least 127 bits
+     - LANE_ERRORS_DS
+     - lane bench, typical
+   * - energy per bit, termination excluded
+     - at most 8 pJ/bit
+     - LANE_ENERGY_DS
+     - lane bench, typical
+   * - word bit order, dqs codes 0 and 31
+     - word0 earliest
+     - 0 errors in 144 of 184 bits at each code
+     - ``make word-order``
+   * - VREF
+     - 0.70 VDDQ
+     - 0.700 (0.8440 V in the lane)
+     - vref_gen bench, lane bench
+   * - termination
+     - 60 ohm
+     - 60.03 ohm
+     - rx_term bench, lane bench
+   * - eye height and width at 1e-12
+     - 60 mV, 0.35 UI
+     - not measured, no model yet
+     - pending
+   * - slicer offset after trim, trim range, h1 range and step
+     - 10 mV, 40 mV, 120 mV, 8 mV
+     - not measured, no offset, trim or h1 bench yet
+     - pending
+
+The lane bench chooses its codes from its own runs at the same corner. The channel model puts
+the eye centre 405 ps after the strobe's crossing at the pad (main cursor 199.5 mV, h1 37.0 mV,
+half-swing terms). The strobe line at typical moves the sampling instant by 41 to 50 ps a code,
+1293 ps from code 0 to 31, and the bench took code 4, 19 ps from the eye centre. The slicer run
+gave an offset of 0.12 mV, a converter gain of 1.625 mV/ps and a trim step of 2.81 mV, so the
+slicer codes are 0 for offset and 13 for h1 (plus slicers +13, minus slicers -13).
 
 Blocks at the typical corner
 ----------------------------
 
-Each leaf has its own bench (`make bench-CELL`). The figures below are from those benches on the
-schematic at the typical corner.
+Each leaf has its own bench (``make bench-CELL``). The figures below are from those benches on
+the schematic at the typical corner; the ramp's own bench is ``make bench-ramp``.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - figures at typical
+     - power
+   * - rx_term
+     - 60.03 ohm at the 0.48 V low level, 60.02 ohm at 1.1 V
+     - (termination, not counted)
+   * - vref_gen
+     - 0.7000 of VDDQ, 7.5 pF of MIM decoupling
+     - 72 uW
+   * - bias
+     - 20.0 uA in each output diode, starts from a 100 ns supply ramp
+     - 98 uW
+   * - dqs_amp
+     - 159 ps delay, 4.0 ps duty error (1.5 ps at +/-200 mV)
+     - 450 uW
+   * - dqs_delay
+     - 2272 ps at code 0, reach 1278 ps, steps 36.5 to 46.0 ps, monotonic
+     - 382 uW at code 16
+   * - phase_gen
+     - retime 891 ps after sampling, track 310 ps (planned 400 ps), order otherwise held
+     - 864 uW (even phase)
+   * - vtc and ramp
+     - gain 1.65 mV/ps, 2.1% linearity, gain-2 ratio 1.92 (planned 2 within 2%), lowest bottom
+       plate -0.172 V and -0.194 V, VREF + 160 mV edge 578 ps after sampling
+     - 375 uW per slicer
+   * - trim_delay
+     - step 1.69 ps, worst 16-code average 3.2% off mid-range, monotonic, 116 ps at code 0
+     - 72 to 124 uW
+   * - time_comparator
+     - right decisions at +/-1 ps, resolves 1 ps in 93.5 ps
+     - 81 uW
+   * - dfe_mux
+     - no error, loop slack 220 ps
+     - not measured alone
+   * - deserializer
+     - no word error, word0 earliest
+     - 679 uW
 
 Known limits of this release
 ----------------------------
@@ -100,9 +188,10 @@ Plots
 
 .. image:: channel_loss.png
 
-Channel insertion loss, model and the ngspice ladder, from `make channel`.
+Channel insertion loss, model and the ngspice ladder, from ``make channel``.
 
 .. image:: lane_eye.png
 
 DQ at the receiver pad in the transistor lane at typical, folded on the strobe crossing, with the
-chosen sampling instant (dashed) from `make lane`.
+eye centre that the bench aims at (dashed). It is the eye that ``make lane`` writes to
+build/lane/eye_typical.png.

@@ -5,7 +5,6 @@ corner: the strobe-line curve, the slicer threshold and trim step, and h1 from t
 """
 
 import argparse
-import pathlib
 import sys
 from dataclasses import dataclass, field
 
@@ -306,10 +305,10 @@ def lane_run(setting, codes, bit_count, name="lane", skew=0.0):
     run_dir = setting.run_dir / name
     text += control(stop, 20e-12, f"{name}.txt", vectors)
     spice.run(text, run_dir, name)
-    return waves.read_table(run_dir / f"{name}.txt"), data, start, stop
+    return waves.read_table(run_dir / f"{name}.txt"), start
 
 
-def evaluate(table, setting, slicer, bit_count, stop):
+def evaluate(table, setting, slicer):
     vdd, vddq = setting.corner.vdd, setting.corner.vddq
     times = table["time"]
     words, edges = prbs.sample_words(times, table["word_clk"],
@@ -380,8 +379,8 @@ def main(argv=None):
     try:
         setting = spice.setting(args.run_dir, args.corner)
         codes, slicer, skew, target = plan(setting, log, args.dqs_code)
-        table, data, start, stop = lane_run(setting, codes, bit_count, skew=skew)
-        result, energy, powers = evaluate(table, setting, slicer, bit_count, stop)
+        table, start = lane_run(setting, codes, bit_count, skew=skew)
+        result, energy, powers = evaluate(table, setting, slicer)
     except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError) as error:
         log(f"lane: {error}")
         return 1

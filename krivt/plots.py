@@ -29,12 +29,26 @@ def pad_eye(table, start, ui, path, corner, sample_offset=None):
             probe += 1
         axes.plot(segment_t, segment_v, color="tab:blue", linewidth=0.5, alpha=0.4)
     if sample_offset is not None:
-        for shift in (0.0, ui):
-            axes.axvline((sample_offset + shift) * 1e12, color="tab:red", linestyle="--", linewidth=1)
+        for shift in (-ui, 0.0, ui):
+            instant = sample_offset + shift
+            if -0.5 * ui <= instant <= 1.5 * ui:
+                axes.axvline(instant * 1e12, color="tab:red", linestyle="--", linewidth=1)
     axes.set_xlabel("time after the strobe crossing at the pad (ps)")
     axes.set_ylabel("DQ at the pad (V)")
     axes.set_title(f"DQ pad eye, PRBS7 1.6 Gb/s, transistor lane, {corner}")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    save_small(figure, path)
+
+
+def save_small(figure, path, colours=64):
+    """A PNG with a small palette, so that the committed plots stay small."""
+    from io import BytesIO
+
+    from PIL import Image
+
+    buffer = BytesIO()
+    figure.savefig(buffer, format="png", dpi=90)
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colours).save(path, optimize=True)

@@ -21,7 +21,23 @@ cancels each slicer's offset.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) at the typical corner
+(tt, 1.2 V, 27 C). The lane figures are from the lane bench, run by `signoff run
+signoff/krivt.toml` (bench lane at typical) and by `make lane`; the bench sets its codes from its
+own block runs at the same corner, because the training logic is not built yet. Eye height and
+width from the statistical model, the other corners and the extracted slicer core are not
+measured yet.
+
+| figure | limit | result | run, view |
+|---|---|---|---|
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | LANE_ERRORS | lane bench, typical, schematic |
+| bits compared (bits simulated) | at least 127 | LANE_BITS | lane bench, typical, schematic |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit | LANE_ENERGY | lane bench, typical, schematic |
+| word bit order at dqs codes 0 and 31 | no error | 0 errors in 144 bits at each | `make word-order`, typical, schematic |
+| channel loss at 800 MHz | 9 dB | 9.000 dB | `make channel`, model |
+| converter gain at gain 1 | 1.3 to 2.2 mV/ps | 1.63 mV/ps | lane bench's slicer run, typical, schematic |
+| trim step, input-referred | 2.6 to 3.2 mV | 2.81 mV | lane bench's slicer run, typical, schematic |
+| conversion window slack (VREF + 160 mV) | at least 0 ps (slow) | -78 ps at typical, unmet | `make bench-vtc`, typical, schematic |
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
