@@ -92,16 +92,17 @@ proves no low error rate: it shows that the lane carries PRBS7, not a bit error 
      - lane bench
    * - PRBS7 bits received wrong
      - 0 over at least 127 bits
-     - LANE_ERRORS_DS
+     - 0 in 144 compared bits (184 simulated)
      - lane bench, typical
    * - energy per bit, termination excluded
      - at most 8 pJ/bit
-     - LANE_ENERGY_DS
+     - 3.74 pJ/bit (5.92 mW from vdd, 0.07 mW from vddq besides the termination)
      - lane bench, typical
    * - word bit order, dqs codes 0 and 31
      - word0 earliest
      - 0 errors in 144 of 184 bits at each code
-     - ``make word-order``
+     - ``make word-order``; the waveforms were read again after the bench's word sampling
+       instant was corrected
    * - VREF
      - 0.70 VDDQ
      - 0.700 (0.8440 V in the lane)
@@ -181,7 +182,10 @@ about 190 ps later and the track time is 363 ps against 400 ps. The converter's 
 lags its trip by about 190 ps and the ramp starts about 110 ps after sampling; both are the
 next design steps. The trim delay's 16-code linearity (8.25%) and the comparator's 1 ps resolve
 time (146 ps) miss at the slow corner, and the strobe line's duty error grows to 84 ps above code
-22 at slow. None of the slow or fast corner figures is signed off in this release.
+22 at slow. None of the slow or fast corner figures is signed off in this release. The lane bench also runs
+at those corners under ``signoff run``: at fast it received 144 bits with no error at 4.49
+pJ/bit, and at slow every bit came out 0 (67 errors in 144), because the conversion outlasts the
+retime edge.
 
 Plots
 -----

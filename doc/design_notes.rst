@@ -246,3 +246,17 @@ Operating point of the lane
    switches at the operating point. A 10 Gohm shunt on every node (rshunt, 0.1 nA at 1 V) lets
    source stepping settle them, and with spice3 gmin stepping ahead of it the operating point
    takes about 1,400 iterations.
+
+Word sampling instant
+   The lane bench first read the word register half a word period after word_clk's rising edge,
+   which is the instant the register loads the next word. The even half loads 625 ps ahead of the
+   odd half, so the bench read even bits a word late and counted 31 errors in 144 bits that the
+   receiver had not made. The bench now reads the register on word_clk's rising edge, half a word
+   period from any load, and its test holds a register that changes at the edge to an error.
+
+Slow corner, open
+   Under ``signoff run`` the lane bench at the slow corner received every bit as 0 (67 errors in
+   144 bits). The converter, trim delay and comparator are slower there than the later retime
+   edge allows, as the converter and comparator benches showed at slow. The faster crossing
+   detector and earlier ramp start named above are the fix still to come; the fast corner
+   received all 144 bits.

@@ -30,14 +30,21 @@ measured yet.
 
 | figure | limit | result | run, view |
 |---|---|---|---|
-| PRBS7 bits received wrong at 1.6 Gb/s | 0 | LANE_ERRORS | lane bench, typical, schematic |
-| bits compared (bits simulated) | at least 127 | LANE_BITS | lane bench, typical, schematic |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit | LANE_ENERGY | lane bench, typical, schematic |
-| word bit order at dqs codes 0 and 31 | no error | 0 errors in 144 bits at each | `make word-order`, typical, schematic |
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | lane bench, typical, schematic |
+| bits compared (bits simulated) | at least 127 | 144 (184) | lane bench, typical, schematic |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit | 3.74 pJ/bit | lane bench, typical, schematic |
+| word bit order at dqs codes 0 and 31 | no error | 0 errors in 144 of 184 bits at each | `make word-order` runs, typical, schematic; their waveforms read again after the bench's word sampling instant was corrected |
 | channel loss at 800 MHz | 9 dB | 9.000 dB | `make channel`, model |
 | converter gain at gain 1 | 1.3 to 2.2 mV/ps | 1.63 mV/ps | lane bench's slicer run, typical, schematic |
 | trim step, input-referred | 2.6 to 3.2 mV | 2.81 mV | lane bench's slicer run, typical, schematic |
 | conversion window slack (VREF + 160 mV) | at least 0 ps (slow) | -78 ps at typical, unmet | `make bench-vtc`, typical, schematic |
+
+The same bench also runs at the slow and fast corners, where nothing is signed off yet. At fast it
+receives 144 bits with no error (4.49 pJ/bit). At slow every bit comes out 0 (67 errors in 144
+bits), because the conversion still outlasts the retime edge there; prbs_errors stays pending for
+this and for the extracted slicer core. prbs_bits (at least 127 bits compared) is met at all three
+corners on the schematic lane, so it no longer stands in `signoff/pending`; its requirement of
+extracted slicer cores is held open by the `slicer_core` row.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
