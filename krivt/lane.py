@@ -130,7 +130,7 @@ def deck_head(setting, title):
             f".include {CHANNEL_DECK}\n")
 
 
-def control(stop, step, table, vectors, extra=""):
+def control(stop, step, table, vectors):
     """Transient and table output. The step is only the largest internal step: ngspice takes
     smaller ones at every edge by its own error control."""
     # The converters' sampled plates float behind open switches at the operating point. A 10 Gohm
@@ -143,7 +143,6 @@ def control(stop, step, table, vectors, extra=""):
             f"tran {step * 1e12:g}p {stop * 1e12:.1f}p\n"
             f"wrdata {table} {' '.join(vectors)}\n"
             "rusage all\n"
-            f"{extra}"
             ".endc\n.end\n")
 
 

@@ -32,8 +32,8 @@ def serialize(words, width=WORD_BITS):
     return bits
 
 
-def sample_words(times, word_clk, word_bits, vdd, lead=0.0):
-    """Read the word register at each rising edge of word_clk, or `lead` of a word period later.
+def sample_words(times, word_clk, word_bits, vdd):
+    """Read the word register at each rising edge of word_clk.
 
     The register loads on word_clk's falling edge, so the rising edge is half a word period from
     any change. word_bits holds one waveform per output, word0 first. A level between 30% and 70%
@@ -49,12 +49,8 @@ def sample_words(times, word_clk, word_bits, vdd, lead=0.0):
     if len(rises) < 2:
         raise CheckError(f"word_clk has {len(rises)} rising edges; it is not running")
     rise_times = [_crossing(times, word_clk, index, half) for index in rises]
-    period = (rise_times[-1] - rise_times[0]) / (len(rise_times) - 1)
     words = []
-    for start in rise_times:
-        instant = start + lead * period
-        if instant > times[-1]:
-            break
+    for instant in rise_times:
         word = 0
         for position, wave in enumerate(word_bits):
             level = _value_at(times, wave, instant)
