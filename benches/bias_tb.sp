@@ -24,15 +24,15 @@ let i_p_dc = 1e6 * i(Vsense_p)
 let power = -1e6 * v(vd) * i(Vd)
 let nbias_dc = v(nbias)
 let pbias_dc = v(vd) - v(pbias)
-echo "RESULT i_nbias_ua $&i_n_dc"
-echo "RESULT i_pbias_ua $&i_p_dc"
+echo "i_nbias_ua = $&i_n_dc"
+echo "i_pbias_ua = $&i_p_dc"
 let i_n_diode = 1e6 * i(Vsense_n_copy)
 let i_p_diode = 1e6 * i(Vsense_p_copy)
-echo "RESULT i_nbias_diode_ua $&i_n_diode"
-echo "RESULT i_pbias_diode_ua $&i_p_diode"
-echo "RESULT power_uw $&power"
-echo "RESULT nbias_v $&nbias_dc"
-echo "RESULT pbias_vsg_v $&pbias_dc"
+echo "i_nbias_diode_ua = $&i_n_diode"
+echo "i_pbias_diode_ua = $&i_p_diode"
+echo "power_uw = $&power"
+echo "nbias_v = $&nbias_dc"
+echo "pbias_vsg_v = $&pbias_dc"
 set i_n_ref = $&i_n_dc
 set i_p_ref = $&i_p_dc
 let i_n_90 = 0.9e-6 * i_n_dc
@@ -44,8 +44,8 @@ meas tran i_p_end avg i(Vsense_p) from=380n to=400n
 let n_error = abs(1e6 * i_n_end / $i_n_ref - 1)
 let p_error = abs(1e6 * i_p_end / $i_p_ref - 1)
 let startup = (n_error lt 0.02) * (p_error lt 0.02)
-echo "RESULT startup_ok $&startup"
+echo "startup_ok = $&startup"
 meas tran t_settle_n when i(Vsense_n)=$i_n_90_ref rise=1
 let settle = t_settle_n * 1e9
-echo "RESULT startup_90pct_ns $&settle"
+echo "startup_90pct_ns = $&settle"
 .endc

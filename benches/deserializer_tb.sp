@@ -84,9 +84,9 @@ let word_clk_delay_ps = (t_word_next - t_load_edge)*1e12
 meas tran supply_current avg i(Vdd) from=12.4n to=22.4n
 let power_uw = -supply_current*supply*1e6
 
-echo "RESULT word_errors $&word_errors"
-echo "RESULT word_clk_period_ps $&word_clk_period_ps"
-echo "RESULT word_clk_high_ps $&word_clk_high_ps"
-echo "RESULT word_clk_delay_ps $&word_clk_delay_ps"
-echo "RESULT power_uw $&power_uw"
+echo "word_errors = $&word_errors"
+echo "word_clk_period_ps = $&word_clk_period_ps"
+echo "word_clk_high_ps = $&word_clk_high_ps"
+echo "word_clk_delay_ps = $&word_clk_delay_ps"
+echo "power_uw = $&power_uw"
 .endc

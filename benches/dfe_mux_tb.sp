@@ -177,10 +177,10 @@ meas tran t_decide_o when v(decide_o)=$&half rise=1 td=$&t_before
 let ui_ps = (t_rise_clock - t_decide_o)*1e12
 let loop_slack_ps = ui_ps - clk_to_q_ps - mux_setup_ps
 
-echo "RESULT errors $&errors"
-echo "RESULT clk_to_q_ps $&clk_to_q_ps"
-echo "RESULT mux_ps $&mux_ps"
-echo "RESULT mux_setup_ps $&mux_setup_ps"
-echo "RESULT ui_ps $&ui_ps"
-echo "RESULT loop_slack_ps $&loop_slack_ps"
+echo "errors = $&errors"
+echo "clk_to_q_ps = $&clk_to_q_ps"
+echo "mux_ps = $&mux_ps"
+echo "mux_setup_ps = $&mux_setup_ps"
+echo "ui_ps = $&ui_ps"
+echo "loop_slack_ps = $&loop_slack_ps"
 .endc

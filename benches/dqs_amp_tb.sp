@@ -57,10 +57,10 @@ let duty_error_small_ps = abs((strobe_small_fall - strobe_small_rise) - (small_f
 let cycle_end = cross_rise + 1.25e-9
 meas tran amp_current avg i(vamp) from=$&cross_rise to=$&cycle_end
 let power_uw = -amp_current*supply*1e6
-echo "RESULT delay_ps $&delay_ps"
-echo "RESULT delay_fall_ps $&delay_fall_ps"
-echo "RESULT duty_error_ps $&duty_error_ps"
-echo "RESULT delay_small_ps $&delay_small_ps"
-echo "RESULT duty_error_small_ps $&duty_error_small_ps"
-echo "RESULT power_uw $&power_uw"
+echo "delay_ps = $&delay_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
+echo "duty_error_ps = $&duty_error_ps"
+echo "delay_small_ps = $&delay_small_ps"
+echo "duty_error_small_ps = $&duty_error_small_ps"
+echo "power_uw = $&power_uw"
 .endc

@@ -182,12 +182,12 @@ let duty_error_ps = vecmax(duty)*1e12
 let power_end = strobe_rise + 2.5e-9
 meas tran line_current avg i(vline) from=$&strobe_rise to=$&power_end
 let power_uw = -line_current*supply*1e6
-echo "RESULT delay0_ps $&delay0_ps"
-echo "RESULT reach_ps $&reach_ps"
-echo "RESULT step_max_ps $&step_max_ps"
-echo "RESULT step_min_ps $&step_min_ps"
-echo "RESULT monotonic $&monotonic"
-echo "RESULT skew_ps $&skew_ps"
-echo "RESULT duty_error_ps $&duty_error_ps"
-echo "RESULT power_uw $&power_uw"
+echo "delay0_ps = $&delay0_ps"
+echo "reach_ps = $&reach_ps"
+echo "step_max_ps = $&step_max_ps"
+echo "step_min_ps = $&step_min_ps"
+echo "monotonic = $&monotonic"
+echo "skew_ps = $&skew_ps"
+echo "duty_error_ps = $&duty_error_ps"
+echo "power_uw = $&power_uw"
 .endc

@@ -159,28 +159,28 @@ if reset_ps lt 100
   let order_ok = 0
 end
 
-echo "RESULT t_top_rst_rise_ps $&t_top_rst_rise_ps"
-echo "RESULT t_in_en_fall_ps $&t_in_en_fall_ps"
-echo "RESULT t_ramp_en_rise_ps $&t_ramp_en_rise_ps"
-echo "RESULT t_cmp_en_rise_ps $&t_cmp_en_rise_ps"
-echo "RESULT t_ramp_en_fall_ps $&t_ramp_en_fall_ps"
-echo "RESULT t_retime_rise_ps $&t_retime_rise_ps"
-echo "RESULT t_top_rst_fall_ps $&t_top_rst_fall_ps"
-echo "RESULT t_cmp_en_fall_ps $&t_cmp_en_fall_ps"
-echo "RESULT t_in_en_rise_ps $&t_in_en_rise_ps"
-echo "RESULT t_retime_fall_ps $&t_retime_fall_ps"
-echo "RESULT t_decide_rise_ps $&t_decide_rise_ps"
-echo "RESULT decide_skew_ps $&decide_skew_ps"
-echo "RESULT window_ps $&window_ps"
-echo "RESULT track_ps $&track_ps"
-echo "RESULT cmp_low_ps $&cmp_low_ps"
-echo "RESULT reset_ps $&reset_ps"
-echo "RESULT slew_top_rst_b_ps $&slew_top_rst_b_ps"
-echo "RESULT slew_in_en_ps $&slew_in_en_ps"
-echo "RESULT slew_ramp_en_ps $&slew_ramp_en_ps"
-echo "RESULT slew_cmp_en_ps $&slew_cmp_en_ps"
-echo "RESULT slew_retime_ps $&slew_retime_ps"
-echo "RESULT slew_decide_ps $&slew_decide_ps"
-echo "RESULT order_ok $&order_ok"
-echo "RESULT power_uw $&power_uw"
+echo "t_top_rst_rise_ps = $&t_top_rst_rise_ps"
+echo "t_in_en_fall_ps = $&t_in_en_fall_ps"
+echo "t_ramp_en_rise_ps = $&t_ramp_en_rise_ps"
+echo "t_cmp_en_rise_ps = $&t_cmp_en_rise_ps"
+echo "t_ramp_en_fall_ps = $&t_ramp_en_fall_ps"
+echo "t_retime_rise_ps = $&t_retime_rise_ps"
+echo "t_top_rst_fall_ps = $&t_top_rst_fall_ps"
+echo "t_cmp_en_fall_ps = $&t_cmp_en_fall_ps"
+echo "t_in_en_rise_ps = $&t_in_en_rise_ps"
+echo "t_retime_fall_ps = $&t_retime_fall_ps"
+echo "t_decide_rise_ps = $&t_decide_rise_ps"
+echo "decide_skew_ps = $&decide_skew_ps"
+echo "window_ps = $&window_ps"
+echo "track_ps = $&track_ps"
+echo "cmp_low_ps = $&cmp_low_ps"
+echo "reset_ps = $&reset_ps"
+echo "slew_top_rst_b_ps = $&slew_top_rst_b_ps"
+echo "slew_in_en_ps = $&slew_in_en_ps"
+echo "slew_ramp_en_ps = $&slew_ramp_en_ps"
+echo "slew_cmp_en_ps = $&slew_cmp_en_ps"
+echo "slew_retime_ps = $&slew_retime_ps"
+echo "slew_decide_ps = $&slew_decide_ps"
+echo "order_ok = $&order_ok"
+echo "power_uw = $&power_uw"
 .endc

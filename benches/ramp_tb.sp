@@ -58,9 +58,9 @@ meas tran lo2 when v(top2)=0.85 fall=1 from=$&tstart to=$&tstop
 let slope1 = 150/((lo1 - hi1)*1e12)
 let slope2 = 150/((lo2 - hi2)*1e12)
 let ratio = slope2/slope1
-echo "RESULT slope_mv_per_ps $&slope1"
-echo "RESULT slope2_mv_per_ps $&slope2"
-echo "RESULT slope_ratio $&ratio"
+echo "slope_mv_per_ps = $&slope1"
+echo "slope2_mv_per_ps = $&slope2"
+echo "slope_ratio = $&ratio"
 
 * reference bottom plate from VREF to VREF - 160 mV
 meas tran vr find v(vref) at=$&tstart
@@ -74,34 +74,34 @@ meas tran blo2 when v(xref2.bp)=$&lower fall=1 from=$&tramp to=$&tstop
 let bottom1 = 160/((blo1 - bhi1)*1e12)
 let bottom2 = 160/((blo2 - bhi2)*1e12)
 let bottom_ratio = bottom2/bottom1
-echo "RESULT bottom_slope_mv_per_ps $&bottom1"
-echo "RESULT bottom_slope2_mv_per_ps $&bottom2"
-echo "RESULT bottom_slope_ratio $&bottom_ratio"
+echo "bottom_slope_mv_per_ps = $&bottom1"
+echo "bottom_slope2_mv_per_ps = $&bottom2"
+echo "bottom_slope_ratio = $&bottom_ratio"
 
 * precharge where the ramp_en source edge starts
 let tpre = tstart + 70e-12
 meas tran pre1 find v(top1) at=$&tpre
 meas tran pre2 find v(top2) at=$&tpre
-echo "RESULT precharge_v $&pre1"
-echo "RESULT precharge2_v $&pre2"
+echo "precharge_v = $&pre1"
+echo "precharge2_v = $&pre2"
 
 * overshoot after the join
 meas tran peak1 max v(top1) from=$&tstart to=$&tstop
 meas tran peak2 max v(top2) from=$&tstart to=$&tstop
-echo "RESULT top_peak_v $&peak1"
-echo "RESULT top_peak2_v $&peak2"
+echo "top_peak_v = $&peak1"
+echo "top_peak2_v = $&peak2"
 
 * floor
 meas tran floor1 min v(top1) from=$&tstart to=$&tstop
 meas tran floor2 min v(top2) from=$&tstart to=$&tstop
-echo "RESULT floor_v $&floor1"
-echo "RESULT floor2_v $&floor2"
+echo "floor_v = $&floor1"
+echo "floor2_v = $&floor2"
 
 * ramp power alone, from its own supply, over cycles 1-2
 meas tran i1 avg i(Vdd_r1) from=1.25n to=3.75n
 meas tran i2 avg i(Vdd_r2) from=1.25n to=3.75n
 let p1 = -i1*v(vdd)[0]*1e6
 let p2 = -i2*v(vdd)[0]*1e6
-echo "RESULT power_uw $&p1"
-echo "RESULT power2_uw $&p2"
+echo "power_uw = $&p1"
+echo "power2_uw = $&p2"
 .endc

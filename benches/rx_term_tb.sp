@@ -18,9 +18,9 @@ let r_term = (v(vq_dc) - v(pad_dc)) / (-i(Vq_dc))
 let r_low = r_term[0]
 let r_high = r_term[1]
 let i_low = -1e3 * i(Vq_dc)[0]
-echo "RESULT r_ohm $&r_low"
-echo "RESULT r_ohm_pad_1v1 $&r_high"
-echo "RESULT i_low_ma $&i_low"
+echo "r_ohm = $&r_low"
+echo "r_ohm_pad_1v1 = $&r_high"
+echo "i_low_ma = $&i_low"
 
 tran 1p 3.5n
 meas tran pad_low_v avg v(pad) from=1.5n to=1.62n
@@ -33,8 +33,8 @@ meas tran rise_ps trig v(pad) val=$level_20_v rise=1 targ v(pad) val=$level_80_v
 meas tran fall_ps trig v(pad) val=$level_80_v fall=2 targ v(pad) val=$level_20_v fall=2
 let rise = rise_ps * 1e12
 let fall = fall_ps * 1e12
-echo "RESULT pad_low_v $&pad_low_v"
-echo "RESULT pad_high_v $&pad_high_v"
-echo "RESULT rise_20_80_ps $&rise"
-echo "RESULT fall_80_20_ps $&fall"
+echo "pad_low_v = $&pad_low_v"
+echo "pad_high_v = $&pad_high_v"
+echo "rise_20_80_ps = $&rise"
+echo "fall_80_20_ps = $&fall"
 .endc

@@ -111,15 +111,15 @@ foreach label $labels
   end
   meas tran i_dut avg i(v.x{$label}.vdut) from=0.1n to=1.35n
   let energy = energy + i_dut
-  echo "RESULT skew_in_{$label}_ps $&skew_in"
-  echo "RESULT q_{$label} $&decision"
-  echo "RESULT resolve_{$label}_ps $&resolve1"
+  echo "skew_in_{$label}_ps = $&skew_in"
+  echo "q_{$label} = $&decision"
+  echo "resolve_{$label}_ps = $&resolve1"
   let k = k + 1
 end
 
 let power = energy / 6 * mean(v(vdd)) * 1e6
-echo "RESULT wrong_decisions $&wrong"
-echo "RESULT worst_resolve_ps $&worst"
-echo "RESULT loser_peak_v $&glitch"
-echo "RESULT power_uw $&power"
+echo "wrong_decisions = $&wrong"
+echo "worst_resolve_ps = $&worst"
+echo "loser_peak_v = $&glitch"
+echo "power_uw = $&power"
 .endc

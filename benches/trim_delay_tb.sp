@@ -151,17 +151,17 @@ let delay63 = delay[63]
 let off_ref = d_off_ref * 1e12
 let off_sig = d_off_sig * 1e12
 let on_sig = d_on_sig * 1e12
-echo "RESULT delay0_ps $&delay0"
-echo "RESULT step_ps $&step_mean"
-echo "RESULT step_min_ps $&step_min"
-echo "RESULT step_max_ps $&step_max"
-echo "RESULT worst_16code_ratio_pct $&worst_ratio"
-echo "RESULT monotonic $&monotonic"
-echo "RESULT delay_code63_ps $&delay63"
-echo "RESULT off_delay_ps $&off_ref"
-echo "RESULT off_delay_sig_ps $&off_sig"
-echo "RESULT on_delay_sig_code63_ps $&on_sig"
-echo "RESULT power_code0_uw $&power_code0"
-echo "RESULT power_code32_uw $&power_code32"
-echo "RESULT power_uw $&power_code63"
+echo "delay0_ps = $&delay0"
+echo "step_ps = $&step_mean"
+echo "step_min_ps = $&step_min"
+echo "step_max_ps = $&step_max"
+echo "worst_16code_ratio_pct = $&worst_ratio"
+echo "monotonic = $&monotonic"
+echo "delay_code63_ps = $&delay63"
+echo "off_delay_ps = $&off_ref"
+echo "off_delay_sig_ps = $&off_sig"
+echo "on_delay_sig_code63_ps = $&on_sig"
+echo "power_code0_uw = $&power_code0"
+echo "power_code32_uw = $&power_code32"
+echo "power_uw = $&power_code63"
 .endc

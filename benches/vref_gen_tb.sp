@@ -28,9 +28,9 @@ op
 let ratio = v(vref) / v(vq)
 let vref_v = v(vref)
 let power = -1e6 * (v(vq) * i(Vq))
-echo "RESULT ratio $&ratio"
-echo "RESULT vref_v $&vref_v"
-echo "RESULT power_uw $&power"
+echo "ratio = $&ratio"
+echo "vref_v = $&vref_v"
+echo "power_uw = $&power"
 
 tran 2p 65n
 meas tran vref_rest avg v(vref) from=3n to=5n
@@ -44,8 +44,8 @@ let kick = 1e3 * max(abs(vref_rest - vref_min), abs(vref_max - vref_rest))
 let first_step = 1e3 * (vref_rest - first_min)
 let droop = 1e3 * (vref_rest - settled_avg)
 let ripple = 1e3 * (settled_max - settled_min)
-echo "RESULT kick_mv $&kick"
-echo "RESULT first_step_mv $&first_step"
-echo "RESULT droop_mv $&droop"
-echo "RESULT ripple_mv $&ripple"
+echo "kick_mv = $&kick"
+echo "first_step_mv = $&first_step"
+echo "droop_mv = $&droop"
+echo "ripple_mv = $&ripple"
 .endc

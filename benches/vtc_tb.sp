@@ -66,7 +66,7 @@ Xdc dc_in vref 0 vdd 0 vdd 0 vdd edge_dc vdd 0 vtc
 dc Vdc_in 0.9 0.4 -0.001
 let half = v(vdd)[0]/2
 meas dc trip when v(edge_dc)=$&half
-echo "RESULT trip_v $&trip"
+echo "trip_v = $&trip"
 set trip_level = $&trip
 
 tran 4p 10n
@@ -114,17 +114,17 @@ while i le 4
   end
   let i = i + 1
 end
-echo "RESULT gain_mv_per_ps $&gain1"
-echo "RESULT gain2_mv_per_ps $&gain2"
-echo "RESULT gain2_ratio $&ratio"
-echo "RESULT linearity_pct $&worst1"
-echo "RESULT linearity_gain2_pct $&worst2"
+echo "gain_mv_per_ps = $&gain1"
+echo "gain2_mv_per_ps = $&gain2"
+echo "gain2_ratio = $&ratio"
+echo "linearity_pct = $&worst1"
+echo "linearity_gain2_pct = $&worst2"
 
 * conversion window, 100 ps allowed for trim, comparator and retime
 let edge_top = edge1[5]
 let slack = 600 - (edge_top + 100)
-echo "RESULT edge_ps_at_vref_plus_160 $&edge_top"
-echo "RESULT window_slack_ps $&slack"
+echo "edge_ps_at_vref_plus_160 = $&edge_top"
+echo "window_slack_ps = $&slack"
 
 * detector level and delay on the ramp, VREF input at gain 1
 let tstart = 3*1250e-12
@@ -133,30 +133,30 @@ meas tran fire find v(xsig1.bp) when v(edge_sig1)=$&half rise=1 from=$&tstart to
 meas tran tcross when v(xsig1.bp)=$trip_level fall=1 from=$&tstart to=$&tstop
 meas tran tfire when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
 let delay = (tfire - tcross)*1e12
-echo "RESULT fire_v $&fire"
-echo "RESULT detector_delay_ps $&delay"
+echo "fire_v = $&fire"
+echo "detector_delay_ps = $&delay"
 
 * ramp floor with 0.4 vddq held
 let tstart = 6*1250e-12
 let tstop = tstart + 1250e-12
 meas tran low1 min v(xsig1.bp) from=$&tstart to=$&tstop
 meas tran low2 min v(xsig2.bp) from=$&tstart to=$&tstop
-echo "RESULT min_bottom_plate_v $&low1"
-echo "RESULT min_bottom_plate_gain2_v $&low2"
+echo "min_bottom_plate_v = $&low1"
+echo "min_bottom_plate_gain2_v = $&low2"
 
 * bottom-plate sampling: the slewing pad read through the static curve around VREF
 let local = (level[4] - level[2])/(dt1[4] - dt1[2])
 let acted = level[3] + (dt1[7] - dt1[3])*local
 let error = acted - level[7]
 let aperture = error/2
-echo "RESULT sample_error_mv $&error"
-echo "RESULT sample_aperture_ps $&aperture"
+echo "sample_error_mv = $&error"
+echo "sample_aperture_ps = $&aperture"
 
 * supply power of pair and ramp over cycles 1-5
 meas tran i1 avg i(Vdd_g1) from=1.25n to=7.5n
 meas tran i2 avg i(Vdd_g2) from=1.25n to=7.5n
 let p1 = -i1*v(vdd)[0]*1e6
 let p2 = -i2*v(vdd)[0]*1e6
-echo "RESULT power_uw $&p1"
-echo "RESULT power_gain2_uw $&p2"
+echo "power_uw = $&p1"
+echo "power_gain2_uw = $&p2"
 .endc

@@ -17,7 +17,7 @@ LEAVES = [
 ]
 LEVELS = ["slicer", "krivt_rx", "strobe_pads"]
 
-RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|singular matrix|"
                    r"timestep too small|no such|not found", re.IGNORECASE)
 
@@ -150,7 +150,7 @@ def spiceinit_text():
 
 
 def run(deck, run_dir, name, may_fail=(), timeout=3600):
-    """Run one deck in its own folder and return the RESULT figures it echoed."""
+    """Run one deck in its own folder and return the figures it echoed as `name = number`."""
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spiceinit_text())
@@ -183,7 +183,7 @@ def run(deck, run_dir, name, may_fail=(), timeout=3600):
         raise SpiceError(f"{name}: see {log_path}: " + "; ".join(problems[:5]))
     figures = {}
     for line in log.splitlines():
-        match = RESULT.match(line.strip())
+        match = FIGURE.match(line.strip())
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
