@@ -19,8 +19,11 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the locked limits aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup
-	signoff run signoff/krivt.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # PRBS7 lane at one corner, with the pad eye
 lane: setup
