@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane channel benches word-order
+.PHONY: setup test unit signoff lane channel benches word-order crossed
 
 setup: .venv/installed
 
@@ -43,3 +43,7 @@ benches: $(addprefix bench-,$(LEAVES))
 word-order: setup
 	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code0 --dqs-code 0
 	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code31 --dqs-code 31
+
+# block benches at the crossed corners, outside CI; writes doc/crossed_corners.rst
+crossed: setup
+	$(PYTHON) -m krivt.crossed --jobs 4

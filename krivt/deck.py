@@ -18,12 +18,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corner-file", default=str(spice.LIMITS),
+                        help="TOML file whose [[corner]] tables hold the corner")
     parser.add_argument("--run-dir")
     args = parser.parse_args(argv)
     name = pathlib.Path(args.bench).stem
     run_dir = pathlib.Path(args.run_dir or spice.ROOT / "build" / "bench" / name / args.corner)
     try:
-        setting = spice.setting(run_dir, args.corner, strict=False)
+        setting = spice.setting(run_dir, args.corner, strict=False, corner_file=args.corner_file)
         figures = spice.run(wrap(args.bench, setting), run_dir, name)
     except spice.SpiceError as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -124,13 +124,13 @@ class Setting:
         return "\n".join(lines) + "\n"
 
 
-def setting(run_dir=None, corner_name="typical", strict=True):
+def setting(run_dir=None, corner_name="typical", strict=True, corner_file=LIMITS):
     env_corner = corner_from_env()
     if env_corner is not None:
         return Setting(env_corner, pathlib.Path(os.environ["SIGNOFF_HEADER"]),
                        pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
                        pathlib.Path(run_dir or os.environ["SIGNOFF_DIR"]))
-    table = corners()
+    table = corners(corner_file)
     if corner_name not in table:
         raise SpiceError(f"unknown corner {corner_name!r}; known: {', '.join(table)}")
     run_dir = pathlib.Path(run_dir or ROOT / "build" / "run" / corner_name).resolve()
