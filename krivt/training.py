@@ -1,0 +1,114 @@
+"""Training of the byte-lane logic krivt_byte on the model lane, run in Icarus through cocotb."""
+
+import json
+import os
+import pickle
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tests" / "logic"
+TOP = "krivt_byte_tb"
+LANES = 8
+
+try:
+    from . import model
+except ImportError:
+    sys.path.insert(0, str(BENCH))
+    import stand_in_model as model
+
+# one full training takes about 7,000 words; a case that runs past this has hung
+MAX_WORDS = 40000
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def require_tools():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        raise TrainingError(f"{' and '.join(missing)} not found on PATH")
+
+
+def sources(rtl=RTL):
+    files = sorted(Path(rtl).glob("*.sv"))
+    if not any(path.name == "krivt_byte.sv" for path in files):
+        raise TrainingError(f"no krivt_byte.sv in {rtl}")
+    return files + [BENCH / f"{TOP}.sv"]
+
+
+def build(run_dir, rtl=RTL):
+    """Compiles the RTL and the bench top once for every case run in run_dir."""
+    require_tools()
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build_dir = Path(run_dir) / "build"
+    try:
+        runner.build(sources=[str(path) for path in sources(rtl)], hdl_toplevel=TOP,
+                     build_dir=str(build_dir), timescale=("1ns", "1ps"), always=True,
+                     log_file=str(Path(run_dir) / "build.log"))
+    except SystemExit as error:
+        raise TrainingError(f"Icarus could not build the logic, see {run_dir}/build.log") from error
+    return runner
+
+
+def lane_setup(seed, count=LANES, **overrides):
+    """Eight lanes from the same parameters, each with its own seed."""
+    lanes = [{"seed": seed + lane} for lane in range(count)]
+    for lane, settings in overrides.items():
+        lanes[lane].update(settings)
+    return lanes
+
+
+def run_case(runner, run_dir, name, params, lanes, registers=None, trace=False, max_words=MAX_WORDS):
+    """One closed-loop training run. Returns what the bench read back from the logic."""
+    case_dir = Path(run_dir) / name
+    case_dir.mkdir(parents=True, exist_ok=True)
+    result_path = case_dir / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    with open(case_dir / "params.pickle", "wb") as handle:
+        pickle.dump(params, handle)
+    case = {"params": str(case_dir / "params.pickle"), "lanes": lanes,
+            "registers": registers or {}, "trace": trace, "max_words": max_words,
+            "result": str(result_path)}
+    with open(case_dir / "case.json", "w") as handle:
+        json.dump(case, handle, indent=1)
+    # the runner hands its own sys.path to the simulator's Python
+    for folder in (str(BENCH), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    try:
+        runner.test(test_module="training_bench", hdl_toplevel=TOP, build_dir=str(Path(run_dir) / "build"),
+                    test_dir=str(case_dir), results_xml=str(case_dir / "results.xml"),
+                    extra_env={"KRIVT_LOGIC_CASE": str(case_dir / "case.json")},
+                    log_file=str(case_dir / "sim.log"))
+    except SystemExit as error:
+        raise TrainingError(f"simulation of {name} stopped, see {case_dir}/sim.log") from error
+    if not result_path.exists():
+        raise TrainingError(f"case {name} wrote no result, see {case_dir}/sim.log")
+    with open(result_path) as handle:
+        return json.load(handle)
+
+
+def codes_of(result, lane=0):
+    entry = result["codes"][lane]
+    return model.Codes(dqs=entry["dqs"], ref=dict(entry["ref"]), cal=bool(entry["cal"]),
+                       gain2=bool(entry["gain2"]), force=entry["force"])
+
+
+def train(params, run_dir, seed=1):
+    """Trains the real RTL on eight model lanes; returns lane 0's data-mode codes and the status."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    runner = build(run_dir)
+    result = run_case(runner, run_dir, "training", params, lane_setup(seed))
+    if not result["finished"]:
+        raise TrainingError("training did not finish")
+    status = {key: result[key] for key in ("status", "fail", "flags", "fail_step", "final_code",
+                                           "final_length", "final_errors", "h1", "trim1", "trim2")}
+    return codes_of(result), status
