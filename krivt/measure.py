@@ -79,3 +79,42 @@ def window_mean(times, wave, begin, end):
     if span < 0.999 * (end - begin) or span <= 0:
         raise MeasureError(f"the waveform does not cover {begin:.3e} to {end:.3e} s")
     return total / span
+
+
+def edge_skews(times, late_sig, late_ref, instants, level, window):
+    """t(signal edge) - t(reference edge) for the conversion started at each sampling instant.
+
+    Each edge is the first rise through level within `window` after its instant. A higher input
+    fires its signal edge later, so the skew is positive for a one.
+    """
+    skews = []
+    for instant in instants:
+        edges = []
+        for wave in (late_sig, late_ref):
+            found = crossings(times, wave, level, rising=True, after=instant)
+            if not found or found[0] > instant + window:
+                raise MeasureError(f"no converter edge within {window * 1e12:.0f} ps of the "
+                                   f"sample at {instant * 1e9:.3f} ns")
+            edges.append(found[0])
+        skews.append(edges[0] - edges[1])
+    return skews
+
+
+def dfe_opening(plus, minus, bits, gain):
+    """Inner eye in volts at the selected comparators: the smallest one less the largest zero.
+
+    plus[k] and minus[k] are the edge skews of the two speculative slicers for bit k, and the one
+    selected follows the bit before (plus after a one), as the unrolled tap does. The first bit
+    has no bit before it and is left out.
+    """
+    if not len(plus) == len(minus) == len(bits) or len(bits) < 3:
+        raise MeasureError("skews and bits must be of one length, three or more")
+    if gain <= 0:
+        raise MeasureError("converter gain must be positive")
+    ones, zeros = [], []
+    for index in range(1, len(bits)):
+        skew = plus[index] if bits[index - 1] else minus[index]
+        (ones if bits[index] else zeros).append(gain * skew)
+    if not ones or not zeros:
+        raise MeasureError("the bits hold no one or no zero")
+    return min(ones) - max(zeros)

@@ -77,3 +77,50 @@ def test_window_mean_outside_the_waveform_fails():
     times, wave = ramp(0.0, 1.0, 0.0, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(times, wave, 0.5e-9, 2e-9)
+
+
+def pulse_train(rises, span=2e-9, count=2001, edge=20e-12):
+    times = [span * index / (count - 1) for index in range(count)]
+    wave = []
+    for t in times:
+        level = 0.0
+        for rise in rises:
+            if rise <= t < rise + edge:
+                level = 1.2 * (t - rise) / edge
+            elif rise + edge <= t < rise + 300e-12:
+                level = 1.2
+        wave.append(level)
+    return times, wave
+
+
+def test_edge_skews_known_answer_and_sign():
+    times, sig = pulse_train([400e-12, 1400e-12])
+    _, ref = pulse_train([430e-12, 1370e-12])
+    skews = measure.edge_skews(times, sig, ref, [100e-12, 1100e-12], 0.6, 600e-12)
+    assert skews == [pytest.approx(-30e-12, abs=1e-12), pytest.approx(30e-12, abs=1e-12)]
+
+
+def test_edge_skews_missing_edge_fails():
+    times, sig = pulse_train([400e-12])
+    _, ref = pulse_train([1400e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_skews(times, sig, ref, [100e-12], 0.6, 600e-12)
+
+
+def test_dfe_opening_follows_the_bit_before():
+    gain = 2e-3 / 1e-12
+    bits = [1, 1, 0, 0, 1]
+    # plus is right after a one, minus after a zero; the other slicer carries a wild value
+    plus = [0, 40e-12, -25e-12, 99e-12, -99e-12]
+    minus = [0, -99e-12, 99e-12, -30e-12, 35e-12]
+    opening = measure.dfe_opening(plus, minus, bits, gain)
+    assert opening == pytest.approx(gain * (35e-12 - (-25e-12)))
+    swapped = measure.dfe_opening(minus, plus, bits, gain)
+    assert swapped < 0
+
+
+def test_dfe_opening_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.dfe_opening([0, 1], [0, 1, 2], [0, 1, 0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dfe_opening([0, 0, 0], [0, 0, 0], [1, 1, 1], 1.0)
