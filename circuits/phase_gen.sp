@@ -1,78 +1,77 @@
 * phase_gen: conversion phases of one slicer phase
 .subckt phase_gen clk top_rst_b in_en ramp_en cmp_en retime decide vdd vss
 
-* clock taps
-* d1 drives the hold branch, d2 and the reset gate
-Xd1 d1 clk vdd vss sg13g2_inv_2
-Xd2 d2 d1 vdd vss sg13g2_inv_1
-* The converter's first edge and the comparator take about 760 ps after sampling, so the end of
-* the window, retime and decide come about 250 ps later than the clock's falling edge would put
-* them. The track time left is about 300 ps at typical, against 400 ps planned.
-Xhold0 h0 d1 vdd vss sg13g2_dlygate4sd2_1
-Xhold0a h0a h0 vdd vss sg13g2_inv_1
-Xhold0b h1 h0a vdd vss sg13g2_inv_1
-Xhold1 h2 h1 vdd vss sg13g2_inv_1
-Xhold2 h3 h2 vdd vss sg13g2_inv_2
+* local reference, the bias cell's beta multiplier at 20 uA
+* Its current rises at the slow corner (mobility falls faster than the resistor rises), so a
+* stage starved from it is slower at fast and faster at slow, against the gates around it.
+XMcore_n core_n core_n vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4x the diode, about 120 mV across the resistor
+XMcore_k core_p core_n degen vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
+XRdegen degen vss vss rppd w=1u l=23.45u
+XMcore_pd core_p core_p vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMcore_pm core_n core_p vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* start-up, weak long pull-up
+XMstart_pu start vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstart_sense start core_n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMstart_kick core_p start core_n vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* decoupling against the starved stage's gate kick
+XCcore_n core_n vss cap_cmim w=10u l=10u
+XCcore_p vdd core_p cap_cmim w=10u l=10u
 
-* sampling phase
-* rst_n rises with clk and falls two stages after clk falls, so the top plates are released
-* only after the retime edge.
-Xrst_gate rst_n h3 d1 vdd vss sg13g2_nand2_2
+* clock input
+Xclk_b clk_b clk vdd vss sg13g2_inv_4
+Xclk_r clk_r clk vdd vss sg13g2_inv_2
+Xclk_d clk_d clk_b vdd vss sg13g2_inv_4
+Xclk_db clk_db clk_d vdd vss sg13g2_inv_8
+
+* compensated delays, falling edges starved
+XMret_starve ret_s core_n vss vss sg13_lv_nmos w=26u l=1u ng=1 ad=8.84p as=8.84p pd=52.68u ps=52.68u
+XMret_switch ret_late clk_r ret_s vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMret_reset ret_late clk_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdec_starve dec_s core_n vss vss sg13_lv_nmos w=13u l=1u ng=1 ad=4.42p as=4.42p pd=26.68u ps=26.68u
+XMdec_switch dec_late clk dec_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdec_reset dec_late clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* retime and decide, one stage after their late edges
+Xretime retime ret_late vdd vss sg13g2_inv_4
+Xdecide decide dec_late vdd vss sg13g2_inv_4
+
+* window end, beside retime
+Xend end ret_late vdd vss sg13g2_inv_8
 
 * top plate reset
-Xrst_buf0 rst_m rst_n vdd vss sg13g2_inv_2
-* 8 reset PMOS gates and wiring, about 35 fF
-Xrst_buf1 top_rst_b rst_m vdd vss sg13g2_inv_8
+* Each window gate opens on the clock through one PMOS and closes on end through the NMOS
+* stack, so both edges of the window are one stage from their cause.
+XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XPrst_b top_rst_b end vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XNrst_a top_rst_b clk_b rst_s vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XNrst_b rst_s end vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
 * input enable, one stage behind top_rst_b
-Xin_buf0 in_a rst_n vdd vss sg13g2_inv_2
-Xin_buf1 in_m in_a vdd vss sg13g2_inv_4
-* 4 switch inverters and wiring, about 33 fF
-Xin_buf2 in_en in_m vdd vss sg13g2_inv_8
+XPin_a in_m clk_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPin_b in_m end vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XNin_a in_m clk_b in_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNin_b in_s end vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xin_buf in_en in_m vdd vss sg13g2_inv_8
 
-* ramp enable, one stage behind in_en, cut by the falling clock
-* 1.4x the kit nand2_2, so that it drives inv_8 in one stage
-XPramp_a ramp_n in_m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XPramp_b ramp_n d2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNramp_a ramp_n in_m ramp_s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNramp_b ramp_s d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 2 ramp sinks and 4 join switches, about 30 fF
-Xramp_buf ramp_en ramp_n vdd vss sg13g2_inv_8
+* ramp and comparator enables, opened one stage after the input enable
+XPramp_a ramp_en clk_db vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XPramp_b ramp_en end vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XNramp_a ramp_en clk_db ramp_s vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XNramp_b ramp_s end vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPcmp_a cmp_en clk_db vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XPcmp_b cmp_en end vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XNcmp_a cmp_en clk_db cmp_s vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XNcmp_b cmp_s end vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* comparator enable, up with ramp_en, down with top_rst_b
-* 2x the kit nand2_2 for the heavier comparator load
-XPcmp_a cmp_n in_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPcmp_b cmp_n rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNcmp_a cmp_n in_m cmp_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNcmp_b cmp_s rst_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* 2 comparator enables and 4 detector gates, about 65 fF
-Xcmp_buf cmp_en cmp_n vdd vss sg13g2_inv_8
-
-* retime
-* the delay cell and five stages put the retime edge about 900 ps after the sampling edge
-Xlate d2_dly d2 vdd vss sg13g2_dlygate4sd2_1
-Xlate_a d2_dlya d2_dly vdd vss sg13g2_inv_1
-Xlate_b d2_late d2_dlya vdd vss sg13g2_inv_1
-Xret_buf0 ret_a d2_late vdd vss sg13g2_inv_1
-Xret_buf1 ret_m ret_a vdd vss sg13g2_inv_1
-* 2 retime flop clocks, about 12 fF
-Xret_buf2 retime ret_m vdd vss sg13g2_inv_2
-
-* decide
-* Three stages more than retime, so that the retimed decisions get about 750 ps to reach the
-* decision flop. The DFE loop is timed decide to decide and does not move.
-Xdec_buf0 dec_a d2_late vdd vss sg13g2_inv_1
-Xdec_buf1 dec_b dec_a vdd vss sg13g2_inv_1
-Xdec_buf2 dec_c dec_b vdd vss sg13g2_inv_1
-Xdec_buf3 dec_d dec_c vdd vss sg13g2_inv_1
-Xdec_buf4 dec_m dec_d vdd vss sg13g2_inv_2
-* decision flop and the deserializer's clock pins, about 55 fF
-Xdec_buf5 decide dec_m vdd vss sg13g2_inv_8
-
-Cw_d2 d2 vss 2f
-Cw_rst_n rst_n vss 2f
-Cw_d2_late d2_late vss 2f
-Cw_in_m in_m vss 2f
+Cw_clk_b clk_b vss 2f
+Cw_clk_r clk_r vss 1f
+Cw_clk_d clk_d vss 1f
+Cw_clk_db clk_db vss 2f
+Cw_ret_late ret_late vss 1f
+Cw_dec_late dec_late vss 1f
+Cw_end end vss 3f
+Cw_in_m in_m vss 1f
 Cw_top_rst_b top_rst_b vss 3f
 Cw_in_en in_en vss 3f
 Cw_ramp_en ramp_en vss 3f
