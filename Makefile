@@ -47,3 +47,13 @@ word-order: setup
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: setup
 	$(PYTHON) -m krivt.crossed --jobs 4
+
+# block runs and the statistical eye at one corner, with its plot
+model: setup
+	mkdir -p build/model
+	$(PYTHON) -m krivt.model_bench --corner $(CORNER) --run-dir build/model/$(CORNER) --plot build/model/eye_$(CORNER).png
+
+# regenerates tests/cases/model_typical.json, the logic bench's model parameters
+model-params: setup
+	mkdir -p build/model tests/cases
+	$(PYTHON) -m krivt.model_bench --corner typical --run-dir build/model/params --params tests/cases/model_typical.json
