@@ -53,7 +53,8 @@ model: setup
 	mkdir -p build/model
 	$(PYTHON) -m krivt.model_bench --corner $(CORNER) --run-dir build/model/$(CORNER) --plot build/model/eye_$(CORNER).png
 
-# regenerates tests/cases/model_typical.json, the logic bench's model parameters
+# regenerates tests/cases/model_typical.json, the logic bench's model parameters, and doc/model_eye.png
 model-params: setup
 	mkdir -p build/model tests/cases
-	$(PYTHON) -m krivt.model_bench --corner typical --run-dir build/model/params --params tests/cases/model_typical.json
+	$(PYTHON) -m krivt.model_bench --corner typical --run-dir build/model/params \
+		--params tests/cases/model_typical.json --plot doc/model_eye.png

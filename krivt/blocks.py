@@ -153,14 +153,21 @@ def pair_edges(inputs, outputs, first_input):
 
 def window_delay(inputs, outputs, begin, end, expected, settle=CODE_SETTLE):
     """Delay of the last output edge in [begin, end) whose input edge, the one nearest its output
-    less the expected delay, came after the code settled. Raises HoldTooShort when none did."""
+    less the expected delay, came after the code settled. An output far from every input at that
+    delay was launched under an earlier code and is passed over. Raises HoldTooShort when no edge
+    is left."""
     inside = [t for t in outputs if begin <= t <= end]
+    matched = False
     for t_out in reversed(inside):
         t_in = min(inputs, key=lambda t: abs(t_out - expected - t))
         if abs(t_out - t_in - expected) > 0.45 * STROBE:
-            raise BlockError(f"no input edge near {(t_out - expected) * 1e9:.3f} ns")
+            continue
+        matched = True
         if t_in >= begin + settle:
             return t_out - t_in
+    if not matched and end - begin > expected + settle:
+        raise BlockError(f"no edge leaves the line near {expected * 1e12:.0f} ps in the code window from "
+                         f"{begin * 1e9:.3f} ns; the line lost its edges")
     raise HoldTooShort(f"no edge passes the line within the code window from {begin * 1e9:.3f} ns",
                        expected)
 

@@ -1,7 +1,7 @@
-"""Statistical model of the lane: channel pulse response, strobe line, slicers, one-tap DFE, noise and jitter.
+"""Statistical lane model: channel pulse response, strobe line, slicers, one-tap DFE, noise and jitter.
 
-Rates and eyes from this model are estimates under the noise and jitter it assumes (2 mV rms at the
-pad and 5 ps rms DQ-to-DQS jitter unless Params says otherwise); the transistors are silent.
+Eyes and error rates from it are estimates with the noise and jitter it assumes (Params.noise, 2 mV
+rms at the pad, and Params.jitter, 5 ps rms DQ-to-DQS).
 """
 
 import collections
@@ -180,38 +180,38 @@ def phase_instant(params, dqs, odd=False):
 
 # noise-free opening on a given sequence
 
-def sequence_opening(params, bits, instant, h1_volts, first=0):
-    """Smallest one minus largest zero in mV at the pad, input-referred, after the DFE's h1.
+def sequence_levels(params, bits, instant, h1_volts):
+    """Noise-free pad level of every bit but the first, in volts about the middle level, less the
+    threshold shift that the DFE applies after the bit before (+h1_volts after a 1).
 
-    bits: the bits sent, 1 high, each sent from its own UI start (the lane's driver convention,
-    which holds the pattern's mean level before the first bit). instant: sampling time after the
-    start of each bit's source edge, on the pulse-response axis. h1_volts: the threshold shift
-    that the plus slicer adds and the minus slicer takes away. Only bits from `first` on are
-    counted, and the first counted bit needs its predecessor.
+    bits: the bits sent, 1 high, each from its own UI start, with the pattern's mean level held
+    before the first (the lane's drivers). instant: sampling time after the start of each bit's
+    source edge, on the pulse-response axis; place(params, phase_instant(params, code, odd)) gives
+    it for a strobe code, with the bit shift of that phase. Bits after the last are taken at its
+    level.
     """
     bits = [int(bit) for bit in bits]
-    if not bits or any(bit not in (0, 1) for bit in bits):
-        raise ModelError("bits must be a non-empty list of 0 and 1")
-    if not 1 <= first < len(bits):
-        raise ModelError(f"first counted bit {first} needs a predecessor inside the {len(bits)} bits")
+    if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
+        raise ModelError("bits must be a list of at least two 0s and 1s")
     k, cursor, _ = taps(params, instant)
     signs = 2 * np.array(bits, dtype=float) - 1
     idle = 2 * np.mean(bits) - 1
-    pad = np.empty(len(bits))
-    for j in range(len(bits)):
-        index = j - k
-        sent = np.where(index < 0, idle, 0.0)
-        inside = (index >= 0) & (index < len(bits))
-        sent[inside] = signs[index[inside]]
-        # bits after the last one sent: the driver holds the last level
-        sent[index >= len(bits)] = signs[-1]
-        pad[j] = np.dot(sent, cursor)
-    corrected = pad[1:] - h1_volts * signs[:-1]
-    counted = corrected[first - 1:]
-    sent_bits = np.array(bits[first:])
-    if sent_bits.all() or not sent_bits.any():
+    index = np.arange(len(bits))[:, None] - k[None, :]
+    sent = np.where(index < 0, idle, signs[np.clip(index, 0, len(bits) - 1)])
+    pad = sent @ cursor
+    return pad[1:] - h1_volts * signs[:-1]
+
+
+def sequence_opening(params, bits, instant, h1_volts, first=1):
+    """Smallest one minus largest zero in mV at the pad, input-referred, after the DFE's h1, over
+    the bits from index `first` on (see sequence_levels for the arguments)."""
+    if not 1 <= first < len(bits):
+        raise ModelError(f"first counted bit {first} needs a predecessor inside the {len(bits)} bits")
+    levels = sequence_levels(params, bits, instant, h1_volts)[first - 1:]
+    sent = np.array([int(bit) for bit in bits[first:]])
+    if sent.all() or not sent.any():
         raise ModelError("the counted bits hold no one or no zero")
-    return 1e3 * (counted[sent_bits == 1].min() - counted[sent_bits == 0].max())
+    return 1e3 * (levels[sent == 1].min() - levels[sent == 0].max())
 
 
 # statistical eye

@@ -276,3 +276,34 @@ def test_trim_figures_second_edge():
     table["out_on8"] = [0.0] * len(times)
     with pytest.raises(blocks.BlockError):
         blocks.trim_figures(table, VDD)
+
+
+def test_line_figures_follow_each_code():
+    hold = 4
+    start = 0.3e-9
+    rises = [1.0e-9 + k * T for k in range(50)]
+    changes = [0.0] + [rises[0] - 150e-12 + (hold + 2 + index * hold) * T for index in range(len(blocks.LINE_CODES) - 1)]
+    stop = changes[-1] + hold * T
+
+    def delay(code):
+        return 2.7e-9 + 41e-12 * code + (3e-12 if code & 16 else 0.0)
+
+    outputs = []
+    for t_in in rises:
+        active = max(index for index, change in enumerate(changes) if change <= t_in)
+        outputs.append(t_in + delay(blocks.LINE_CODES[active]))
+    times = grid(stop)
+    pad_falls = [t - blocks.UI for t in rises]
+    true = square(times, sorted(pad_falls + rises), rising_first=False)
+    clk = square(times, sorted([t for t in outputs if t < stop] + [t + blocks.UI for t in outputs if t + blocks.UI < stop]))
+    table = {"time": times, "dqs_t": true, "dqs_c": [VDD - v for v in true], "clk_e": clk}
+    delays = blocks.line_figures(table, VDD, start, changes, stop, 2.7e-9)
+    for code in blocks.LINE_CODES:
+        assert delays[code] == pytest.approx(delay(code), abs=0.5e-12)
+    # a last window shorter than the line's delay
+    with pytest.raises(blocks.HoldTooShort):
+        blocks.line_figures(table, VDD, start, changes, changes[-1] + T, 2.7e-9)
+    # a line that stops passing edges at code 31
+    table["clk_e"] = [value if time < changes[-1] + 1e-9 else 0.0 for time, value in zip(times, clk)]
+    with pytest.raises(blocks.BlockError, match="lost"):
+        blocks.line_figures(table, VDD, start, changes, stop, 2.7e-9)

@@ -345,3 +345,12 @@ def test_word_is_fast(typical):
     for _ in range(2000):
         lane.word(chosen)
     assert (time.perf_counter() - begin) / 2000 < 150e-6
+
+
+def test_sequence_levels_known_answer(synthetic):
+    synthetic(main=0.2, h1=0.04)
+    params = make_params()
+    levels = model.sequence_levels(params, [1, 0, 0, 0], 2e-9, 0.0)
+    assert levels == pytest.approx([-0.16, -0.24, -0.24])
+    levels = model.sequence_levels(params, [1, 0, 0, 0], 2e-9, 0.04)
+    assert levels == pytest.approx([-0.2, -0.2, -0.2])
