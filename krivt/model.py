@@ -351,8 +351,9 @@ class Lane:
         self.pipeline = collections.deque()
         self.edge = 0
         self.previous = 0
-        self.draws = np.empty((0, 16, 4))
+        self.draws = []
         self.used = 0
+        self.settings = {}
 
     def _place(self, dqs, odd):
         key = (dqs, odd)
@@ -372,53 +373,74 @@ class Lane:
         return self.places[key]
 
     def _draw(self):
+        """Jitter (s) and the plus and minus slicers' noise (V) of the next 16 decisions, and a
+        coin for blind ones."""
         if self.used >= len(self.draws):
-            self.draws = self.rng.standard_normal((256, 16, 4))
+            block = self.rng.standard_normal((256, 16, 4))
+            block[:, :, 0] *= self.params.jitter
+            block[:, :, 1:3] *= self.params.noise
+            self.draws = block.tolist()
             self.used = 0
-        block = self.draws[self.used]
         self.used += 1
-        return block
+        return self.draws[self.used - 1]
+
+    def _setting(self, codes):
+        """Thresholds of ep, em, op, om and the placing of both phases, once per distinct codes."""
+        try:
+            key = (codes.dqs, len(codes.ref), *(codes.ref[name] for name in SLICERS), codes.cal,
+                   codes.gain2, codes.force)
+        except (KeyError, TypeError, AttributeError):
+            codes.check()
+            raise
+        if key not in self.settings:
+            codes.check()
+            gain2 = bool(codes.gain2)
+            thresholds = [self.params.threshold(codes.ref[name], gain2) + self.own[name] for name in SLICERS]
+            self.settings[key] = (thresholds, (self._place(codes.dqs, False), self._place(codes.dqs, True)),
+                                  bool(codes.cal), codes.force)
+        return self.settings[key]
 
     def word(self, codes):
-        codes.check()
+        self._setting(codes)
         self.pipeline.append(codes)
         while len(self.pipeline) > self.params.latency_words + 1:
             self.pipeline.popleft()
-        active = self.pipeline[0]
+        thresholds, phases, cal, force = self._setting(self.pipeline[0])
         draws = self._draw()
         edge = self.edge
         self.edge += 16
         if self.stuck is not None:
             return 0xFFFF if self.stuck else 0
 
-        params = self.params
-        gain2 = bool(active.gain2)
-        thresholds = {name: params.threshold(active.ref[name], gain2) + self.own[name] for name in SLICERS}
-        phases = (self._place(active.dqs, False), self._place(active.dqs, True))
-        noise, jitter = params.noise, params.jitter
-        force = active.force
+        if cal:
+            fixed = self.params.vref
+        elif self.data == "zeros":
+            fixed = self.low
+        else:
+            fixed = None
+        by_plus = force != 2
+        period = prbs.PERIOD
         previous = self.previous
         word = 0
         for bit in range(16):
             odd = bit & 1
             shift, pad, dpad, blind = phases[odd]
-            plus, minus = ("op", "om") if odd else ("ep", "em")
-            draw = draws[bit]
-            if active.cal:
-                level = params.vref
-            elif self.data == "zeros":
-                level = self.low
+            jitter, noise_plus, noise_minus, coin = draws[bit]
+            if fixed is None:
+                position = (edge + bit + shift) % period
+                if blind:
+                    decision = 1 if coin > 0 else 0
+                    word |= decision << bit
+                    previous = decision
+                    continue
+                level = pad[position] + jitter * dpad[position]
             else:
-                position = (edge + bit + shift) % prbs.PERIOD
-                level = pad[position] + jitter * draw[0] * dpad[position]
-            if force == 1 or (force in (0, 3) and previous):
-                chosen, sample = plus, draw[1]
+                level = fixed
+            # plus after a 1 unless forced: 01 forces plus, 10 minus
+            if force == 1 or (by_plus and previous):
+                decision = 1 if level + noise_plus > thresholds[2 * odd] else 0
             else:
-                chosen, sample = minus, draw[2]
-            if blind and not active.cal and self.data == "prbs7":
-                decision = 1 if draw[3] > 0 else 0
-            else:
-                decision = 1 if level + noise * sample > thresholds[chosen] else 0
+                decision = 1 if level + noise_minus > thresholds[2 * odd + 1] else 0
             word |= decision << bit
             previous = decision
         self.previous = previous
