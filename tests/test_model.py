@@ -7,7 +7,7 @@ import time
 import numpy as np
 import pytest
 
-from krivt import model, prbs
+from krivt import channel, model, prbs
 
 UI = 625e-12
 CASE = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
@@ -354,3 +354,40 @@ def test_sequence_levels_known_answer(synthetic):
     assert levels == pytest.approx([-0.16, -0.24, -0.24])
     levels = model.sequence_levels(params, [1, 0, 0, 0], 2e-9, 0.04)
     assert levels == pytest.approx([-0.2, -0.2, -0.2])
+
+
+# channel pieces
+
+def test_pulse_matches_the_channel_model_at_its_termination():
+    t, v, _ = model.pulse(UI, 1.2, 60.0)
+    t_ref, v_ref = channel.pulse_response(UI)
+    assert np.abs(v - v_ref).max() < 1e-9
+    assert v.max() == pytest.approx(v_ref.max())
+    # a higher termination raises the swing
+    assert model.pulse(UI, 1.2, 70.0)[1].max() > 1.05 * v.max()
+
+
+def test_dc_and_mid_levels():
+    assert model.dc_level(60.0) == pytest.approx(60 / 101)
+    assert model.mid_level(make_params()) == pytest.approx(1.2 * (1 - 30 / 101))
+
+
+def test_characterise_scales_the_trim_by_the_gain(monkeypatch):
+    from krivt import blocks, spice
+
+    strobe = blocks.StrobeLine(even=[2e-9 + 40e-12 * code for code in range(32)], odd_offset=5e-12, hold=2,
+                               misfit=0.0)
+    slicer = {"offset": -3e-3, "offset_gain2": -5e-3, "gain": 1.5e9, "gain2_ratio": 1.9, "vref": 0.842,
+              "term_ohm": 60.0}
+    skews = [1.7e-12 * code for code in range(-63, 64)]
+    monkeypatch.setattr(blocks, "characterise",
+                        lambda setting, log: blocks.Figures(strobe=strobe, slicer=slicer, trim_skew=skews))
+    corner = spice.Corner(name="typical", process="tt", vdd=1.2, temp=27.0, params={"vddq": 1.2})
+    setting = spice.Setting(corner, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("r"))
+    params = model.characterise(setting)
+    assert params.trim[63 + 10] == pytest.approx(1.5e9 * 17e-12)
+    assert params.trim[63 - 10] == pytest.approx(-1.5e9 * 17e-12)
+    assert params.strobe_curve[31] == pytest.approx(2e-9 + 31 * 40e-12)
+    assert params.eye_centre == pytest.approx(
+        channel.edge_crossing() + channel.best_sample_offset(UI) - channel.strobe_crossing(UI))
+    assert (params.offset, params.gain2_ratio, params.odd_offset) == (-3e-3, 1.9, 5e-12)
