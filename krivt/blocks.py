@@ -414,9 +414,11 @@ def slicer_figures(table, vdd, vddq, vref_nominal):
 
 # trim delays
 
-# Each magnitude switches binary-weighted capacitors onto one starved node, and the delay is linear
-# in that load, so the delays of the single bits add. The other codes check the sum.
-TRIM_CODES = (0, 1, 2, 4, 8, 16, 32, 15, 31, 47, 63)
+# The delay is measured at every multiple of 8 and at the low bits alone. Codes between take the
+# low bits' share of the first octet, scaled to their own octet, because the starved node's delay
+# flattens at large loads. 15, 31 and 47 check the result.
+TRIM_CODES = (0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 63, 15, 31, 47)
+TRIM_CHECKS = (15, 31, 47)
 # The two cells of a slicer are the same circuit, so cells with the code steered away give the
 # other sign.
 TRIM_OFF_CODES = (0, 63)
@@ -467,17 +469,25 @@ def trim_figures(table, vdd):
 
 
 def trim_curve(delays):
-    """Delays of the applied cell for magnitudes 0..63 from the bit weights, least squares, and the
-    largest misfit at a measured code."""
+    """Delays of the applied cell for magnitudes 0..63, and the largest misfit at a check code."""
     missing = [name for name, _, _, _ in trim_cells() if name not in delays]
     if missing:
         raise BlockError(f"trim delays missing for {missing}")
-    rows = [[1.0] + [float((code >> bit) & 1) for bit in range(6)] for code in TRIM_CODES]
-    values = [delays[f"on{code}"] for code in TRIM_CODES]
-    weights, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    curve = [float(weights[0] + sum(weights[bit + 1] for bit in range(6) if (code >> bit) & 1))
-             for code in range(64)]
-    misfit = max(abs(curve[code] - delays[f"on{code}"]) for code in TRIM_CODES)
+    on = {code: delays[f"on{code}"] for code in TRIM_CODES}
+    weights = [on[1 << bit] - on[0] for bit in range(3)]
+
+    def low(code):
+        return sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+    if not on[8] > on[0] or not low(7) > 0:
+        raise BlockError("the trim delay does not grow with its code")
+    curve = []
+    for code in range(64):
+        octet, rest = divmod(code, 8)
+        start = on[8 * octet]
+        scale = (on[63] - on[56]) / low(7) if octet == 7 else (on[8 * octet + 8] - start) / (on[8] - on[0])
+        curve.append(start + low(rest) * scale)
+    misfit = max(abs(curve[code] - on[code]) for code in TRIM_CHECKS)
     return curve, misfit
 
 

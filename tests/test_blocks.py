@@ -248,6 +248,18 @@ def test_trim_curve_keeps_a_short_bit():
     assert misfit < 1e-15
 
 
+def test_trim_curve_follows_a_flattening_delay():
+    delays = {f"on{code}": 160e-12 + 2.6e-12 * code - 0.005e-12 * code ** 2 for code in blocks.TRIM_CODES}
+    delays.update({f"off{code}": 160e-12 for code in blocks.TRIM_OFF_CODES})
+    curve, misfit = blocks.trim_curve(delays)
+    assert curve[63] == pytest.approx(delays["on63"]) and curve[40] == pytest.approx(delays["on40"])
+    assert curve[61] - 160e-12 == pytest.approx(2.6e-12 * 61 - 0.005e-12 * 61 ** 2, abs=0.1e-12)
+    assert misfit < 0.2e-12
+    flat = {name: 160e-12 for name in delays}
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_curve(flat)
+
+
 def test_trim_skews_subtract_the_steered_cell():
     skews, _ = blocks.trim_skews(trim_delays(off_slope=0.01e-12))
     assert skews[63 + 63] == pytest.approx(63 * 1.69e-12)
