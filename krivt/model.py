@@ -219,7 +219,9 @@ def sequence_opening(params, bits, instant, h1_volts, first=1):
 @dataclass
 class Eye:
     offsets_ui: np.ndarray      # sampling offset from the eye centre
-    heights: np.ndarray         # V, opening at the target rate, negative where closed
+    inner: np.ndarray           # V, level the ones stay above at the target rate, from the middle level
+    threshold: float            # V, decision threshold after trim, from the middle level
+    heights: np.ndarray         # V, opening about the threshold, negative where closed
     height: float               # V, at the trained strobe code's instant
     width_ui: float             # open span about the eye centre
     code: int                   # trained strobe code
@@ -260,8 +262,10 @@ def statistical_eye(params, ber=BER, step_s=3e-12, bin_v=0.2e-3, span_v=0.6):
 
     At each sampling offset the ones' level is main cursor plus ISI from every other cursor (the
     part of h1 that the codes leave uncancelled included) plus Gaussian noise. Jitter mixes the
-    distributions of neighbouring offsets with Gaussian weights. The height is twice the level
-    that the ones stay above with probability 1 - ber; NRZ symmetry gives the zeros' side.
+    distributions of neighbouring offsets with Gaussian weights. NRZ symmetry gives the zeros'
+    side. VREF is not trained, so the height is taken about the threshold that calibration leaves
+    (VREF, the slicer offset and the trim code that cancels it): twice the distance to the nearer
+    of the two contours.
     """
     centre = _eye_timing(params.ui)
     k, cursor, _ = taps(params, centre)
@@ -289,14 +293,16 @@ def statistical_eye(params, ber=BER, step_s=3e-12, bin_v=0.2e-3, span_v=0.6):
     for index in range(jitter_reach, len(offsets) - jitter_reach):
         mixed = weights @ cdfs[index - jitter_reach:index + jitter_reach + 1]
         above = np.nonzero(mixed >= ber)[0]
-        heights.append(2 * grid[above[0]] if above.size else -2 * span_v)
-    heights = np.array(heights)
+        heights.append(grid[above[0]] if above.size else -span_v)
+    inner = np.array(heights)
+    threshold = params.vref + params.offset + params.shift(trim) - mid_level(params)
+    heights = 2 * (inner - abs(threshold))
     offsets_ui = offsets[jitter_reach:len(offsets) - jitter_reach] / params.ui
 
     code = nearest_code(params)
     where = place(params, params.strobe_curve[code])[2]
     height = float(np.interp(where, offsets_ui, heights))
-    return Eye(offsets_ui=offsets_ui, heights=heights, height=height,
+    return Eye(offsets_ui=offsets_ui, inner=inner, threshold=float(threshold), heights=heights, height=height,
                width_ui=open_width(offsets_ui, heights), code=code, h1=float(h1), h1_applied=float(applied))
 
 

@@ -43,21 +43,23 @@ def eye_plot(eye, params, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    heights = eye.heights * 1e3 / 2
-    shown = np.where(heights > 0, heights, np.nan)
+    inner = np.where(eye.heights > 0, eye.inner * 1e3, np.nan)
+    threshold = eye.threshold * 1e3
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.fill_between(eye.offsets_ui, -heights, heights, where=heights > 0, color="tab:blue", alpha=0.35,
+    axes.fill_between(eye.offsets_ui, -inner, inner, where=eye.heights > 0, color="tab:blue", alpha=0.35,
                       label="open at 1e-12")
-    axes.plot(eye.offsets_ui, shown, color="tab:blue", linewidth=1)
-    axes.plot(eye.offsets_ui, -shown, color="tab:blue", linewidth=1)
+    axes.plot(eye.offsets_ui, inner, color="tab:blue", linewidth=1)
+    axes.plot(eye.offsets_ui, -inner, color="tab:blue", linewidth=1)
+    axes.axhline(threshold, color="tab:red", linewidth=0.8, label="threshold after trim")
     where = model.place(params, params.strobe_curve[eye.code])[2]
     axes.axvline(where, color="black", linestyle="--", linewidth=0.8, label=f"dqs code {eye.code}")
     axes.set_xlim(-0.6, 0.6)
     axes.set_xlabel("sampling offset from the eye centre (UI)")
-    axes.set_ylabel("input-referred (mV)")
+    axes.set_ylabel("pad level from its middle (mV)")
     axes.set_title(f"model eye at {params.corner}: {eye.height * 1e3:.0f} mV, {eye.width_ui:.2f} UI "
                    "(2 mV, 5 ps rms)", fontsize=9)
-    axes.set_ylim(-1.2 * max(heights.max(), 1), 1.2 * max(heights.max(), 1))
+    top = 1.3 * max(np.nanmax(inner) if np.isfinite(inner).any() else 1.0, 1.0)
+    axes.set_ylim(-top, top)
     axes.grid(True, alpha=0.4)
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()

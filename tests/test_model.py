@@ -172,9 +172,12 @@ def test_level_cdf_tail():
     assert np.interp(0.075, grid, cdf) < 1e-6
 
 
+MID = 1.2 * (1 - 30 / 101)
+
+
 def test_statistical_eye_known_answer(synthetic):
     synthetic(main=0.1, h1=0.0)
-    params = make_params(jitter=0.0, eye_centre=700e-12 - 2 * UI)
+    params = make_params(jitter=0.0, eye_centre=700e-12 - 2 * UI, vref=MID, offset=0.0)
     eye = model.statistical_eye(params)
     # 2 (main - Q(1e-12) sigma) at the centre, and the triangle's ISI closes it at 0.43 UI each side
     assert eye.height == pytest.approx(2 * (0.1 - 7.034 * 2e-3), abs=0.5e-3)
@@ -182,10 +185,27 @@ def test_statistical_eye_known_answer(synthetic):
     assert eye.code == 0
 
 
+def test_statistical_eye_height_about_the_threshold(synthetic):
+    synthetic(main=0.1, h1=0.0)
+    centred = model.statistical_eye(make_params(jitter=0.0, eye_centre=700e-12 - 2 * UI, vref=MID, offset=0.0))
+    for shift in (10e-3, -10e-3):
+        moved = model.statistical_eye(make_params(jitter=0.0, eye_centre=700e-12 - 2 * UI, vref=MID + shift,
+                                                  offset=0.0))
+        assert moved.threshold == pytest.approx(shift)
+        assert moved.height == pytest.approx(centred.height - 20e-3, abs=0.3e-3)
+    # an offset the trim cancels costs nothing but the half step left over
+    trimmed = model.statistical_eye(make_params(jitter=0.0, eye_centre=700e-12 - 2 * UI, vref=MID,
+                                                offset=-8.4e-3))
+    assert trimmed.threshold == pytest.approx(0.0, abs=1e-9)
+    assert trimmed.height == pytest.approx(centred.height, abs=0.3e-3)
+
+
 def test_statistical_eye_jitter_and_noise_close_it(synthetic):
     synthetic(main=0.1, h1=0.0)
-    quiet = model.statistical_eye(make_params(jitter=0.0, noise=1e-3, eye_centre=700e-12 - 2 * UI))
-    noisy = model.statistical_eye(make_params(jitter=20e-12, noise=4e-3, eye_centre=700e-12 - 2 * UI))
+    quiet = model.statistical_eye(make_params(jitter=0.0, noise=1e-3, eye_centre=700e-12 - 2 * UI, vref=MID,
+                                              offset=0.0))
+    noisy = model.statistical_eye(make_params(jitter=20e-12, noise=4e-3, eye_centre=700e-12 - 2 * UI, vref=MID,
+                                              offset=0.0))
     assert noisy.height < quiet.height - 25e-3
     assert noisy.width_ui < quiet.width_ui - 0.1
 
