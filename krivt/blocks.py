@@ -190,6 +190,13 @@ def bit_weights(delays):
     return [float(value) for value in solution]
 
 
+def largest_misfit(curve, measured, codes):
+    """Largest difference between a curve and the delays measured at the given codes."""
+    if not codes or any(code not in measured for code in codes):
+        raise BlockError(f"measured delays missing at some of the codes {codes}")
+    return max(abs(curve[code] - measured[code]) for code in codes)
+
+
 def curve_from_bits(weights):
     return [weights[0] + sum(weights[bit + 1] for bit in range(5) if (code >> bit) & 1)
             for code in range(32)]
@@ -213,7 +220,7 @@ def strobe_line(setting, log=lambda text: None):
         raise BlockError(f"the strobe line needs more than {hold} periods per code")
     weights = bit_weights(delays)
     line = curve_from_bits(weights)
-    misfit = max(abs(line[code] - delays[code]) for code in LINE_CODES)
+    misfit = largest_misfit(line, delays, LINE_CODES)
     log(f"strobe line: {hold} periods per code, bits " + " ".join(f"{w * 1e12:.1f}" for w in weights[1:])
         + f" ps, largest misfit {misfit * 1e12:.1f} ps")
     shift = phases["even"] - phases["line"]
@@ -487,7 +494,7 @@ def trim_curve(delays):
         start = on[8 * octet]
         scale = (on[63] - on[56]) / low(7) if octet == 7 else (on[8 * octet + 8] - start) / (on[8] - on[0])
         curve.append(start + low(rest) * scale)
-    misfit = max(abs(curve[code] - on[code]) for code in TRIM_CHECKS)
+    misfit = largest_misfit(curve, on, TRIM_CHECKS)
     return curve, misfit
 
 

@@ -319,3 +319,11 @@ def test_line_figures_follow_each_code():
     table["clk_e"] = [value if time < changes[-1] + 1e-9 else 0.0 for time, value in zip(times, clk)]
     with pytest.raises(blocks.BlockError, match="lost"):
         blocks.line_figures(table, VDD, start, changes, stop, 2.7e-9)
+
+
+def test_largest_misfit_in_either_order():
+    curve = [0.0] * 64
+    assert blocks.largest_misfit(curve, {15: 1e-12, 47: -2e-12}, (15, 47)) == pytest.approx(2e-12)
+    assert blocks.largest_misfit(curve, {15: -2e-12, 47: 1e-12}, (15, 47)) == pytest.approx(2e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.largest_misfit(curve, {15: 0.0}, (15, 47))
