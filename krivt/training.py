@@ -13,11 +13,7 @@ BENCH = ROOT / "tests" / "logic"
 TOP = "krivt_byte_tb"
 LANES = 8
 
-try:
-    from . import model
-except ImportError:
-    sys.path.insert(0, str(BENCH))
-    import stand_in_model as model
+from . import model
 
 # one full training takes about 7,000 words; a case that runs past this has hung
 MAX_WORDS = 40000
@@ -56,10 +52,11 @@ def build(run_dir, rtl=RTL):
     return runner
 
 
-def lane_setup(seed, count=LANES, **overrides):
-    """Eight lanes from the same parameters, each with its own seed."""
+def lane_setup(seed, overrides=None, count=LANES):
+    """Eight lanes from the same parameters, each with its own seed; overrides maps a lane to its
+    own Lane arguments."""
     lanes = [{"seed": seed + lane} for lane in range(count)]
-    for lane, settings in overrides.items():
+    for lane, settings in (overrides or {}).items():
         lanes[lane].update(settings)
     return lanes
 
@@ -112,3 +109,65 @@ def train(params, run_dir, seed=1):
     status = {key: result[key] for key in ("status", "fail", "flags", "fail_step", "final_code",
                                            "final_length", "final_errors", "h1", "trim1", "trim2")}
     return codes_of(result), status
+
+
+def plot_trace(trace, path):
+    """Lane 0's slicer codes and the strobe code against words, from one traced run."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = list(zip(*trace))
+    if len(rows) != 9 or not rows[0]:
+        raise TrainingError("trace holds no words")
+    words, dqs, ep, em, op, om, cal, gain2, force = rows
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5),
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    for values, label in ((ep, "ep"), (em, "em"), (op, "op"), (om, "om")):
+        top.step(words, values, where="post", linewidth=0.8, label=label)
+    top.set_ylabel("trim code")
+    top.set_ylim(-64, 64)
+    top.legend(loc="lower right", ncol=4, fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.step(words, dqs, where="post", color="black", linewidth=0.8)
+    bottom.set_ylabel("dqs_code")
+    bottom.set_xlabel("word")
+    bottom.grid(alpha=0.3)
+
+    # shade calibration and the gain-2 stretches
+    for flags, colour in ((cal, "tab:blue"), (gain2, "tab:orange")):
+        start = None
+        for word, flag in zip(words + (words[-1] + 1,), flags + (0,)):
+            if flag and start is None:
+                start = word
+            elif not flag and start is not None:
+                top.axvspan(start, word, color=colour, alpha=0.08, linewidth=0)
+                start = None
+    top.set_title("Training of lane 0 on the typical model (shaded: cal, gain 2)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Trains krivt_byte on the model and plots the codes.")
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_typical.json"))
+    parser.add_argument("--run-dir", default="build/training")
+    parser.add_argument("--trace", default=str(ROOT / "doc" / "training_trace.png"))
+    args = parser.parse_args(argv)
+    params = model.Params.load(args.params)
+    run_dir = Path(args.run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    runner = build(run_dir)
+    result = run_case(runner, run_dir, "trace", params, lane_setup(1), trace=True)
+    if result["fail"] or not result["finished"]:
+        raise TrainingError(f"training failed at step {result['fail_step']}: {result['flags']}")
+    plot_trace(result["trace"], args.trace)
+    print(f"trace of {result['words']} words written to {args.trace}")
+
+
+if __name__ == "__main__":
+    main()

@@ -37,7 +37,7 @@ module krivt_byte (
 
     typedef enum logic [4:0] {
         IDLE, DISCARD,
-        CAL_TRY, CAL_COUNT, CAL_NEXT, CAL_STORE,
+        CAL_TRY, CAL_COUNT, CAL_NEXT, CAL_STORE, CAL_CHECK,
         SWEEP_START, SWEEP_TRY, SWEEP_LOCK, SWEEP_CHECK, SWEEP_END, SWEEP_DONE,
         RELOCK_LOCK, RELOCK_CHECK,
         LMS_START, LMS_COUNT, LMS_NEXT, LMS_LEVEL_END,
@@ -137,9 +137,9 @@ module krivt_byte (
     logic signed [11:0] sum11 [16];
     logic signed [11:0] sum10 [16];
     logic signed [11:0] sum10_gain1 [16];
-    logic [15:0] gain1_saturated, level_saturated;
     logic [15:0] h1_rejected, ratio_fallback;
     logic [5:0]  h1 [16];
+    logic [5:0]  h1_lane [8];
     logic [3:0]  h1_index;
     logic [4:0]  divide_count;
     logic [23:0] dividend, quotient;
@@ -251,7 +251,7 @@ module krivt_byte (
             {first_code, final_code, first_length, final_length} <= '0;
             lms_level <= '0;
             lms_step <= '0;
-            {gain1_saturated, level_saturated, h1_rejected, ratio_fallback} <= '0;
+            {h1_rejected, ratio_fallback} <= '0;
             h1_index <= '0;
             divide_count <= '0;
             {dividend, quotient, divisor, remainder} <= '0;
@@ -363,10 +363,14 @@ module krivt_byte (
                     sar_bit <= 3'd6;
                     if (cal_pass != 2'd3) begin
                         cal_pass <= cal_pass + 2'd1;
-                        gain2 <= cal_pass[0];
+                        gain2 <= cal_pass != 2'd0;
                         force_select <= cal_pass[0] ? FORCE_PLUS : FORCE_MINUS;
                         state <= CAL_TRY;
-                    end else if (|cal_flag1 || |cal_flag2) begin
+                    end else state <= CAL_CHECK;
+                end
+
+                CAL_CHECK: begin
+                    if (|cal_flag1 || |cal_flag2) begin
                         cal_failed <= 1'b1;
                         fail_step <= step;
                         state <= FINISH;
@@ -489,7 +493,6 @@ module krivt_byte (
                         block_sum[p] <= '0;
                         level_sum[p] <= '0;
                     end
-                    level_saturated <= '0;
                     lms_step <= '0;
                     discard_count <= '0;
                     after_discard <= LMS_COUNT;
@@ -509,10 +512,7 @@ module krivt_byte (
                         lms_code[p] <= lms_new[p];
                         code[2*p] <= lms_new[p];
                         block_sum[p] <= '0;
-                        if (lms_step >= lms_steps - 8'd16) begin
-                            level_sum[p] <= level_sum[p] + 12'(lms_new[p]);
-                            if (lms_new[p] == 7'sd63 || lms_new[p] == -7'sd63) level_saturated[p] <= 1'b1;
-                        end
+                        if (lms_step >= lms_steps - 8'd16) level_sum[p] <= level_sum[p] + 12'(lms_new[p]);
                     end
                     lms_step <= lms_step + 8'd1;
                     if (lms_step == lms_steps - 8'd1) state <= LMS_LEVEL_END;
@@ -531,7 +531,6 @@ module krivt_byte (
                             default: sum10_gain1[p] <= level_sum[p];
                         endcase
                     if (lms_level == 2'd2) begin
-                        gain1_saturated <= level_saturated;
                         gain2 <= 1'b0;
                         force_select <= 2'b00;
                         h1_index <= '0;
@@ -589,10 +588,10 @@ module krivt_byte (
                     step_timer <= '0;
                     free_run <= 1'b0;
                     for (int l = 0; l < 8; l++) begin
-                        code[4*l]     <= clip(13'(trim1[4*l])     + 13'(h1[2*l]));
-                        code[4*l + 1] <= clip(13'(trim1[4*l + 1]) - 13'(h1[2*l]));
-                        code[4*l + 2] <= clip(13'(trim1[4*l + 2]) + 13'(h1[2*l + 1]));
-                        code[4*l + 3] <= clip(13'(trim1[4*l + 3]) - 13'(h1[2*l + 1]));
+                        code[4*l]     <= clip(13'(trim1[4*l])     + 13'(h1_lane[l]));
+                        code[4*l + 1] <= clip(13'(trim1[4*l + 1]) - 13'(h1_lane[l]));
+                        code[4*l + 2] <= clip(13'(trim1[4*l + 2]) + 13'(h1_lane[l]));
+                        code[4*l + 3] <= clip(13'(trim1[4*l + 3]) - 13'(h1_lane[l]));
                     end
                     final_sweep <= 1'b1;
                     state <= SWEEP_START;
@@ -645,6 +644,11 @@ module krivt_byte (
             else                           lms_new[p] = lms_code[p];
         end
 
+    // both phases see the same pad, so a lane applies the mean of its two phases' h1 to halve
+    // the spread that the PRBS7 pattern leaves in each phase's 16-code level averages
+    always_comb
+        for (int l = 0; l < 8; l++) h1_lane[l] = 6'((7'(h1[2*l]) + 7'(h1[2*l + 1]) + 7'd1) >> 1);
+
     // levels above each slicer's own trim, in sixteenths of a code
     always_comb begin
         level11 = 14'(sum11[h1_index]) - 14'(trim2[2*h1_index]) * 14'sd16;
@@ -652,7 +656,10 @@ module krivt_byte (
         level10_gain1 = 14'(sum10_gain1[h1_index]) - 14'(trim1[2*h1_index]) * 14'sd16;
         difference_signed = level11 - level10;
         h1_accepted = level10 > 14'sd0 && difference_signed > 14'sd0 && difference_signed < 14'sd2 * level10;
-        use_nominal = gain1_saturated[h1_index] || level10_gain1 <= 14'sd0;
+        // the gain-1 level is out of reach when its codes average 62.5 or more, because the LMS
+        // then sits on the rail, and the RATIO register stands in for the measured ratio
+        use_nominal = sum10_gain1[h1_index] >= 12'sd1000 || sum10_gain1[h1_index] <= -12'sd1000
+                      || level10_gain1 <= 14'sd0;
         difference = 12'(difference_signed);
         numerator = use_nominal ? 12'(ratio_nominal) : 12'(level10_gain1);
         denominator = use_nominal ? 12'd64 : 12'(level10);
@@ -695,6 +702,7 @@ module krivt_byte (
             endcase
             4'h1: reg_rdata <= reg_addr[3] ? 16'd0 : final_errors[reg_addr[2:0]];
             4'h2: reg_rdata <= {10'b0, h1[reg_addr[3:0]]};
+            4'h3: reg_rdata <= reg_addr[3] ? 16'd0 : {10'b0, h1_lane[reg_addr[2:0]]};
             4'h4, 4'h5: reg_rdata <= {{9{trim1[reg_addr[4:0]][6]}}, trim1[reg_addr[4:0]]};
             4'h6, 4'h7: reg_rdata <= {{9{trim2[reg_addr[4:0]][6]}}, trim2[reg_addr[4:0]]};
             4'h8: reg_rdata <= {{4{sum11[reg_addr[3:0]][11]}}, sum11[reg_addr[3:0]]};

@@ -57,6 +57,19 @@ async def read_register(dut, address):
     return int(dut.reg_rdata.value)
 
 
+class StuckPad:
+    """A lane whose DQ pad is held at one level. Calibration still works, because both converters
+    of every slicer then sample VREF, so only the checker can find it."""
+
+    def __init__(self, lane, level):
+        self.lane = lane
+        self.word_when_stuck = 0xFFFF if level else 0
+
+    def word(self, codes):
+        word = self.lane.word(codes)
+        return word if codes.cal else self.word_when_stuck
+
+
 class Receivers:
     def __init__(self, dut, lanes, trace):
         self.dut = dut
@@ -90,6 +103,9 @@ async def training(dut):
     lanes = [model.Lane(params, seed=lane["seed"], offsets_mv=lane.get("offsets_mv"),
                         data=lane.get("data", "prbs7"), stuck=lane.get("stuck"))
              for lane in case["lanes"]]
+    for index, lane in enumerate(case["lanes"]):
+        if lane.get("dq_stuck") is not None:
+            lanes[index] = StuckPad(lanes[index], lane["dq_stuck"])
 
     dut.rst_n.value = 0
     dut.reg_we.value = 0
@@ -128,6 +144,7 @@ async def training(dut):
     result["ratio_fallback"] = await read_register(dut, 0x0F)
     result["final_errors"] = [await read_register(dut, 0x10 + lane) for lane in range(8)]
     result["h1"] = [await read_register(dut, 0x20 + index) for index in range(16)]
+    result["h1_lane"] = [await read_register(dut, 0x30 + lane) for lane in range(8)]
     result["trim1"] = [to_signed16(await read_register(dut, 0x40 + index)) for index in range(32)]
     result["trim2"] = [to_signed16(await read_register(dut, 0x60 + index)) for index in range(32)]
     result["level11"] = [to_signed16(await read_register(dut, 0x80 + index)) for index in range(16)]
