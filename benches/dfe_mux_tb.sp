@@ -1,3 +1,5 @@
+* dfe_mux bench: unrolled tap in data mode, forced select and loop timing
+
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
@@ -46,20 +48,37 @@ Xmux_ec plus_e minus_e q_oa retime_e decide_e high low q_ec vdd 0 dfe_mux
 
 * loop probes: plus high, minus low, sel toggled 420 ps down to 75 ps before the typical decide_e edge
 Vsel_probe0 sel_probe0_src 0 pwl(
-+ 0 0 2607p 0 2657p {vdd} 3902p {vdd} 3952p 0 5197p 0 5247p {vdd} 6492p {vdd} 6542p 0
-+ 7787p 0 7837p {vdd} 9082p {vdd} 9132p 0 10377p 0 10427p {vdd} 11672p {vdd} 11722p 0)
++ 0 0 2390p 0 2440p {vdd} 3685p {vdd} 3735p 0 4980p 0 5030p {vdd} 6275p {vdd} 6325p 0
++ 7570p 0 7620p {vdd} 8865p {vdd} 8915p 0 10160p 0 10210p {vdd} 11455p {vdd} 11505p 0)
 Rsel_probe0 sel_probe0_src sel_probe0 50
 Xprobe0 high low sel_probe0 retime_e decide_e low low q_probe0 vdd 0 dfe_mux
 Vsel_probe1 sel_probe1_src 0 pwl(
-+ 0 0 2622p 0 2672p {vdd} 3917p {vdd} 3967p 0 5212p 0 5262p {vdd} 6507p {vdd} 6557p 0
-+ 7802p 0 7852p {vdd} 9097p {vdd} 9147p 0 10392p 0 10442p {vdd} 11687p {vdd} 11737p 0)
++ 0 0 2405p 0 2455p {vdd} 3700p {vdd} 3750p 0 4995p 0 5045p {vdd} 6290p {vdd} 6340p 0
++ 7585p 0 7635p {vdd} 8880p {vdd} 8930p 0 10175p 0 10225p {vdd} 11470p {vdd} 11520p 0)
 Rsel_probe1 sel_probe1_src sel_probe1 50
 Xprobe1 high low sel_probe1 retime_e decide_e low low q_probe1 vdd 0 dfe_mux
 Vsel_probe2 sel_probe2_src 0 pwl(
-+ 0 0 2637p 0 2687p {vdd} 3932p {vdd} 3982p 0 5227p 0 5277p {vdd} 6522p {vdd} 6572p 0
-+ 7817p 0 7867p {vdd} 9112p {vdd} 9162p 0 10407p 0 10457p {vdd} 11702p {vdd} 11752p 0)
++ 0 0 2420p 0 2470p {vdd} 3715p {vdd} 3765p 0 5010p 0 5060p {vdd} 6305p {vdd} 6355p 0
++ 7600p 0 7650p {vdd} 8895p {vdd} 8945p 0 10190p 0 10240p {vdd} 11485p {vdd} 11535p 0)
 Rsel_probe2 sel_probe2_src sel_probe2 50
 Xprobe2 high low sel_probe2 retime_e decide_e low low q_probe2 vdd 0 dfe_mux
+
+* odd clock loads matching the extra even muxes and probes
+Xdummy_decide1 dummy_d1 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_decide2 dummy_d2 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_decide3 dummy_d3 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_decide4 dummy_d4 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_decide5 dummy_d5 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime1 dummy_r1 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime2 dummy_r2 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime3 dummy_r3 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime4 dummy_r4 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime5 dummy_r5 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime6 dummy_r6 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime7 dummy_r7 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime8 dummy_r8 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime9 dummy_r9 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+Xdummy_retime10 dummy_r10 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
 
 .control
 set noaskquit
@@ -70,6 +89,10 @@ let half = supply/2
 
 * decisions against the expected sequences
 let errors = 0
+let errors_q_ea = 0
+let errors_q_oa = 0
+let errors_q_eb = 0
+let errors_q_ec = 0
 compose want values 1 1 1 1 0 1 1 1
 let k = 0
 while k < 8
@@ -78,6 +101,7 @@ while k < 8
   let bit = level gt half
   if bit ne want[k]
     let errors = errors + 1
+    let errors_q_ea = errors_q_ea + 1
   end
   let k = k + 1
 end
@@ -89,6 +113,7 @@ while k < 8
   let bit = level gt half
   if bit ne want[k]
     let errors = errors + 1
+    let errors_q_oa = errors_q_oa + 1
   end
   let k = k + 1
 end
@@ -100,6 +125,7 @@ while k < 8
   let bit = level gt half
   if bit ne want[k]
     let errors = errors + 1
+    let errors_q_eb = errors_q_eb + 1
   end
   let k = k + 1
 end
@@ -111,6 +137,7 @@ while k < 8
   let bit = level gt half
   if bit ne want[k]
     let errors = errors + 1
+    let errors_q_ec = errors_q_ec + 1
   end
   let k = k + 1
 end
@@ -126,7 +153,7 @@ while k < 8
   let t_window = 2.4n + 1250p*k
   meas tran t_decide when v(decide_e)=$&half rise=1 td=$&t_window
   let t_check = t_decide + 450p
-  let lead0 = t_decide - (3.052n + 1250p*k - 420p + 45p*k)
+  let lead0 = t_decide - (2.835n + 1250p*k - 420p + 45p*k)
   let lead1 = lead0 - 15p
   let lead2 = lead0 - 30p
   meas tran q0 find v(q_probe0) at=$&t_check
@@ -160,10 +187,10 @@ if failed eq 0
 end
 
 * clock-to-q of the decision flop into its lane load, both edges
-meas tran t_fall_clock when v(decide_e)=$&half rise=1 td=6.6n
-meas tran t_fall_q when v(q_ea)=$&half fall=1 td=6.6n
-meas tran t_rise_clock when v(decide_e)=$&half rise=1 td=7.8n
-meas tran t_rise_q when v(q_ea)=$&half rise=1 td=7.8n
+meas tran t_fall_clock when v(decide_e)=$&half rise=1 td=6.4n
+meas tran t_fall_q when v(q_ea)=$&half fall=1 td=$&t_fall_clock
+meas tran t_rise_clock when v(decide_e)=$&half rise=1 td=7.65n
+meas tran t_rise_q when v(q_ea)=$&half rise=1 td=$&t_rise_clock
 let clk_to_q_ps = 1e12*max(t_fall_q - t_fall_clock, t_rise_q - t_rise_clock)
 
 * select mux alone, sel to the decision flop input
@@ -175,12 +202,14 @@ let mux_ps = (t_next - t_sel)*1e12
 let t_before = t_rise_clock - 900p
 meas tran t_decide_o when v(decide_o)=$&half rise=1 td=$&t_before
 let ui_ps = (t_rise_clock - t_decide_o)*1e12
-let loop_slack_ps = ui_ps - clk_to_q_ps - mux_setup_ps
+let dfe_loop_ps = clk_to_q_ps + mux_setup_ps
+let loop_slack_ps = ui_ps - dfe_loop_ps
 
 echo "errors = $&errors"
 echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "mux_ps = $&mux_ps"
 echo "mux_setup_ps = $&mux_setup_ps"
 echo "ui_ps = $&ui_ps"
+echo "dfe_loop_ps = $&dfe_loop_ps"
 echo "loop_slack_ps = $&loop_slack_ps"
 .endc
