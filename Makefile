@@ -58,3 +58,16 @@ model-params: setup
 	mkdir -p build/model tests/cases
 	$(PYTHON) -m krivt.model_bench --corner typical --run-dir build/model/params \
 		--params tests/cases/model_typical.json --plot doc/model_eye.png
+
+# byte-lane logic: training cases on the model lane, reset test, and the training trace plot
+.PHONY: logic reset training-trace
+
+logic: setup
+	$(PYTHON) -m krivt.logic_bench --run-dir build/logic
+
+reset: setup
+	$(PYTHON) -m krivt.reset_bench --run-dir build/reset
+
+# regenerates doc/training_trace.png
+training-trace: setup
+	$(PYTHON) -m krivt.training --run-dir build/training --trace doc/training_trace.png
