@@ -100,7 +100,10 @@ class Codes:
     force: int = 0
 
     def check(self):
-        if not 0 <= int(self.dqs) < DQS_CODES:
+        whole = [self.dqs, self.force, *self.ref.values()]
+        if any(isinstance(value, bool) or value != int(value) for value in whole):
+            raise ModelError(f"codes must be whole numbers: {self}")
+        if not 0 <= self.dqs < DQS_CODES:
             raise ModelError(f"dqs code {self.dqs} outside 0..31")
         if set(self.ref) != set(SLICERS):
             raise ModelError(f"ref needs exactly {SLICERS}, got {sorted(self.ref)}")

@@ -351,6 +351,7 @@ def test_lane_rejects_garbled_input(typical):
         model.Lane(params, offsets_mv={"xp": 1.0})
     lane = model.Lane(params)
     for bad in (dataclasses.replace(chosen, dqs=32), dataclasses.replace(chosen, force=4),
+                dataclasses.replace(chosen, dqs=3.5),
                 dataclasses.replace(chosen, ref={"ep": 64, "em": 0, "op": 0, "om": 0}),
                 dataclasses.replace(chosen, ref={"ep": 0, "em": 0, "op": 0})):
         with pytest.raises(model.ModelError):
