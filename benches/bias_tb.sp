@@ -1,3 +1,5 @@
+* bias bench
+
 * supply, ramped from 0 over 100 ns for the start-up check
 Vd vd 0 dc {vdd} pwl(0 0 100n {vdd})
 Vload vload 0 dc {vdd} pwl(0 0 100n {vdd})

@@ -1,3 +1,5 @@
+* deserializer bench
+
 * supplies
 Vdd vdd 0 {vdd}
 Vsource vsource 0 {vdd}

@@ -1,3 +1,5 @@
+* dqs_amp bench
+
 * bias and supplies
 Vdd vdd 0 {vdd}
 Vamp vdd_amp 0 {vdd}

@@ -1,3 +1,5 @@
+* dqs_delay bench
+
 * bias and supplies
 Vdd vdd 0 {vdd}
 Vline vdd_line 0 {vdd}

@@ -1,3 +1,5 @@
+* rx_term bench
+
 * static resistance
 Vq_dc vq_dc 0 {vddq}
 Vd_dc vd_dc 0 {vdd}

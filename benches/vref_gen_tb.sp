@@ -1,3 +1,5 @@
+* vref_gen bench
+
 Vq vq 0 {vddq}
 Vd vd 0 {vdd}
 Vlow low 0 0.6
