@@ -126,7 +126,7 @@ class StrobeLine:
     even: list          # s, even phase's sampling instant after the strobe's rising pad crossing, per code
     odd_offset: float   # s, odd phase's instant after the falling crossing less the even one's, code 0
     hold: int           # strobe periods per code in the line run
-    misfit: float       # s, largest difference between a measured code and the sum of its bits
+    misfit: float       # s, curve against the delay measured at a check code
 
 
 def pair_edges(inputs, outputs, first_input):
@@ -177,17 +177,38 @@ def hold_for(longest, settle=CODE_SETTLE):
     return max(1, math.ceil((longest + settle + 250e-12) / STROBE))
 
 
-LINE_CODES = (0, 1, 2, 4, 8, 16, 15, 31)
+# The line is measured at every fourth code and at its two low bits alone; 15 checks the curve.
+LINE_CODES = (0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 31, 15)
+LINE_SPAN = 4
+LINE_CHECKS = (15,)
 
 
-def bit_weights(delays):
-    """Delay at code 0 and of each code bit from delays measured at LINE_CODES, least squares."""
-    if set(delays) != set(LINE_CODES):
-        raise BlockError(f"line delays needed at codes {LINE_CODES}")
-    rows = [[1.0] + [float((code >> bit) & 1) for bit in range(5)] for code in LINE_CODES]
-    values = [delays[code] for code in LINE_CODES]
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    return [float(value) for value in solution]
+def piecewise_curve(measured, size, span):
+    """Delay for codes 0..size-1 from delays measured at every multiple of span, at size-1 and at
+    each low bit alone. A code between multiples takes its low bits' share of the first span,
+    scaled to its own span, which follows a delay that flattens or steepens with the load."""
+    bits = span.bit_length() - 1
+    needed = set(range(0, size, span)) | {size - 1} | {1 << bit for bit in range(bits)}
+    missing = sorted(needed - set(measured))
+    if span != 1 << bits or missing:
+        raise BlockError(f"delays missing at codes {missing}" if missing else f"span {span} is no power of 2")
+    weights = [measured[1 << bit] - measured[0] for bit in range(bits)]
+
+    def low(code):
+        return sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+    if not measured[span] > measured[0] or not low(span - 1) > 0:
+        raise BlockError("the delay does not grow with its code")
+    curve = []
+    for code in range(size):
+        group, rest = divmod(code, span)
+        start = measured[span * group]
+        if span * (group + 1) < size:
+            scale = (measured[span * (group + 1)] - start) / (measured[span] - measured[0])
+        else:
+            scale = (measured[size - 1] - start) / low(size - 1 - span * group)
+        curve.append(start + low(rest) * scale)
+    return curve
 
 
 def largest_misfit(curve, measured, codes):
@@ -197,17 +218,9 @@ def largest_misfit(curve, measured, codes):
     return max(abs(curve[code] - measured[code]) for code in codes)
 
 
-def curve_from_bits(weights):
-    return [weights[0] + sum(weights[bit + 1] for bit in range(5) if (code >> bit) & 1)
-            for code in range(32)]
-
-
 def strobe_line(setting, log=lambda text: None):
     """The strobe-line curve from two runs: the line at code 0 with both phase generators, for the
-    clock-to-sampling delay of each phase and the odd offset, and the line alone at LINE_CODES.
-
-    A starved stage's delay is linear in its load, so each code's delay is the code-0 delay plus
-    those of its bits. Codes 15 and 31 check the sum."""
+    clock-to-sampling delay of each phase and the odd offset, and the line alone at LINE_CODES."""
     phases = phase_run(setting)
     hold = hold_for(phases["line"] * 1.7)
     for _ in range(3):
@@ -218,11 +231,11 @@ def strobe_line(setting, log=lambda text: None):
             hold = max(hold + 1, hold_for(short.longest))
     else:
         raise BlockError(f"the strobe line needs more than {hold} periods per code")
-    weights = bit_weights(delays)
-    line = curve_from_bits(weights)
-    misfit = largest_misfit(line, delays, LINE_CODES)
-    log(f"strobe line: {hold} periods per code, bits " + " ".join(f"{w * 1e12:.1f}" for w in weights[1:])
-        + f" ps, largest misfit {misfit * 1e12:.1f} ps")
+    line = piecewise_curve(delays, 32, LINE_SPAN)
+    misfit = largest_misfit(line, delays, LINE_CHECKS)
+    log(f"strobe line: {hold} periods per code, steps " + " ".join(
+        f"{(later - earlier) * 1e12:.0f}" for earlier, later in zip(line, line[1:]))
+        + f" ps, misfit at code 15 {misfit * 1e12:.1f} ps")
     shift = phases["even"] - phases["line"]
     return StrobeLine(even=[delay + shift for delay in line], odd_offset=phases["odd_offset"],
                       hold=hold, misfit=misfit)
@@ -311,23 +324,21 @@ def line_figures(table, vdd, start, changes, stop, code0_delay):
     delays = {}
     ends = list(changes[1:]) + [stop]
     for code, begin, end in zip(LINE_CODES, changes, ends):
-        if code == 0:
-            guess = code0_delay
-        else:
-            guess = delays[0] + sum(step_guess(delays, bit) for bit in range(5) if (code >> bit) & 1)
+        guess = code0_delay if code == 0 else expected_delay(delays, code)
         delays[code] = window_delay(rises, outputs, begin, end, guess)
     return delays
 
 
-def step_guess(known, bit):
-    """A bit's delay from the codes measured so far, scaling the highest lower bit for a new one."""
-    code = 1 << bit
-    if code in known:
-        return known[code] - known[0]
-    lower = [other for other in (1, 2, 4, 8, 16) if other in known and other < code]
-    if not lower:
-        return 40e-12 * code
-    return (known[max(lower)] - known[0]) * code / max(lower)
+def expected_delay(known, code):
+    """A code's delay from the codes measured so far: between two of them by interpolation, past
+    them along the mean step."""
+    lower = max(other for other in known if other < code)
+    higher = [other for other in known if other > code]
+    if higher:
+        upper = min(higher)
+        return known[lower] + (known[upper] - known[lower]) * (code - lower) / (upper - lower)
+    step = (known[lower] - known[0]) / lower if lower else 40e-12
+    return known[lower] + step * (code - lower)
 
 
 # slicer at static inputs
@@ -421,9 +432,8 @@ def slicer_figures(table, vdd, vddq, vref_nominal):
 
 # trim delays
 
-# The delay is measured at every multiple of 8 and at the low bits alone. Codes between take the
-# low bits' share of the first octet, scaled to their own octet, because the starved node's delay
-# flattens at large loads. 15, 31 and 47 check the result.
+# The delay is measured at every multiple of 8 and at the low bits alone; 15, 31 and 47 check the
+# curve.
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 63, 15, 31, 47)
 TRIM_CHECKS = (15, 31, 47)
 # The two cells of a slicer are the same circuit, so cells with the code steered away give the
@@ -481,21 +491,8 @@ def trim_curve(delays):
     if missing:
         raise BlockError(f"trim delays missing for {missing}")
     on = {code: delays[f"on{code}"] for code in TRIM_CODES}
-    weights = [on[1 << bit] - on[0] for bit in range(3)]
-
-    def low(code):
-        return sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
-
-    if not on[8] > on[0] or not low(7) > 0:
-        raise BlockError("the trim delay does not grow with its code")
-    curve = []
-    for code in range(64):
-        octet, rest = divmod(code, 8)
-        start = on[8 * octet]
-        scale = (on[63] - on[56]) / low(7) if octet == 7 else (on[8 * octet + 8] - start) / (on[8] - on[0])
-        curve.append(start + low(rest) * scale)
-    misfit = largest_misfit(curve, on, TRIM_CHECKS)
-    return curve, misfit
+    curve = piecewise_curve(on, 64, 8)
+    return curve, largest_misfit(curve, on, TRIM_CHECKS)
 
 
 def trim_skews(delays):

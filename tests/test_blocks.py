@@ -114,24 +114,35 @@ def test_hold_for():
     assert blocks.hold_for(0.1e-9) == 1
 
 
-def test_bit_weights_known_answer():
-    true = [2.7e-9, 39e-12, 83e-12, 168e-12, 339e-12, 664e-12]
-    delays = {code: true[0] + sum(true[bit + 1] for bit in range(5) if (code >> bit) & 1)
-              for code in blocks.LINE_CODES}
-    weights = blocks.bit_weights(delays)
-    assert weights == pytest.approx(true, abs=1e-15)
-    curve = blocks.curve_from_bits(weights)
-    assert curve[0] == pytest.approx(2.7e-9) and curve[31] == pytest.approx(2.7e-9 + 1293e-12)
-    assert curve[5] - curve[4] == pytest.approx(39e-12)
-    del delays[15]
+def test_piecewise_curve_known_answer():
+    # 40 ps steps with bit 0 short by 4 ps, and a delay that steepens by 0.3% per code
+    def delay(code):
+        return 2.0e-9 + (40e-12 * code - (4e-12 if code & 1 else 0.0)) * (1 + 0.003 * code)
+
+    measured = {code: delay(code) for code in blocks.LINE_CODES}
+    curve = blocks.piecewise_curve(measured, 32, blocks.LINE_SPAN)
+    for code in (0, 12, 28, 31):
+        assert curve[code] == pytest.approx(delay(code), abs=1e-16)
+    assert curve[1] - curve[0] == pytest.approx(36e-12 * 1.003, rel=1e-9)
+    assert curve[14] - curve[13] == pytest.approx(delay(14) - delay(13), abs=1e-12)
+    assert blocks.largest_misfit(curve, measured, blocks.LINE_CHECKS) < 1e-12
+
+
+def test_piecewise_curve_rejects_missing_and_flat_delays():
+    measured = {code: 2e-9 + 40e-12 * code for code in blocks.LINE_CODES}
+    del measured[20]
     with pytest.raises(blocks.BlockError):
-        blocks.bit_weights(delays)
+        blocks.piecewise_curve(measured, 32, blocks.LINE_SPAN)
+    flat = {code: 2e-9 for code in blocks.LINE_CODES}
+    with pytest.raises(blocks.BlockError):
+        blocks.piecewise_curve(flat, 32, blocks.LINE_SPAN)
 
 
-def test_step_guess_scales_the_last_known_bit():
-    known = {0: 2e-9, 1: 2.04e-9, 2: 2.08e-9}
-    assert blocks.step_guess(known, 1) == pytest.approx(80e-12)
-    assert blocks.step_guess(known, 3) == pytest.approx(320e-12)
+def test_expected_delay():
+    known = {0: 2e-9, 1: 2.04e-9, 12: 2.5e-9, 16: 2.66e-9}
+    assert blocks.expected_delay(known, 15) == pytest.approx(2.62e-9)
+    assert blocks.expected_delay(known, 20) == pytest.approx(2.66e-9 + 4 * 0.66e-9 / 16)
+    assert blocks.expected_delay({0: 2e-9}, 1) == pytest.approx(2.04e-9)
 
 
 def strobe_table(delay_even, delay_clk, delay_odd, stop=12e-9):
@@ -298,7 +309,7 @@ def test_line_figures_follow_each_code():
     stop = changes[-1] + hold * T
 
     def delay(code):
-        return 2.7e-9 + 41e-12 * code + (3e-12 if code & 16 else 0.0)
+        return 2.7e-9 + 41e-12 * code + (3e-12 if code >= 16 else 0.0)
 
     outputs = []
     for t_in in rises:
