@@ -177,9 +177,9 @@ def hold_for(longest, settle=CODE_SETTLE):
     return max(1, math.ceil((longest + settle + 250e-12) / STROBE))
 
 
-# The line is measured at every fourth code and at its two low bits alone; 15 checks the curve.
-LINE_CODES = (0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 31, 15)
-LINE_SPAN = 4
+# The line is measured at every even code and at 1 and 31; 15 checks the odd codes between.
+LINE_CODES = (0, 1) + tuple(range(2, 32, 2)) + (31, 15)
+LINE_SPAN = 2
 LINE_CHECKS = (15,)
 
 
@@ -534,6 +534,6 @@ def characterise(setting, log=lambda text: None):
             figures["offset"] * 1e3, figures["offset_gain2"] * 1e3, figures["gain"] * 1e-9,
             figures["gain2_ratio"], figures["vref"], figures["term_ohm"]))
     log(f"trim: {skews[0] * 1e12:.1f} ps at -63, {skews[-1] * 1e12:.1f} ps at +63, "
-        f"{figures['gain'] * skews[-1] / 63 * 1e3:.3f} mV mean step at gain 1, bit sum within "
+        f"{figures['gain'] * skews[-1] / 63 * 1e3:.3f} mV mean step at gain 1, check codes within "
         f"{trim_misfit * 1e12:.2f} ps")
     return Figures(strobe=strobe, slicer=figures, trim_skew=skews)

@@ -304,7 +304,7 @@ def test_trim_figures_second_edge():
 def test_line_figures_follow_each_code():
     hold = 4
     start = 0.3e-9
-    rises = [1.0e-9 + k * T for k in range(50)]
+    rises = [1.0e-9 + k * T for k in range(90)]
     changes = [0.0] + [rises[0] - 150e-12 + (hold + 2 + index * hold) * T for index in range(len(blocks.LINE_CODES) - 1)]
     stop = changes[-1] + hold * T
 
