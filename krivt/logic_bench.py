@@ -14,7 +14,7 @@ from .training import TrainingError, lane_setup, model
 PARAMS = training.ROOT / "tests" / "cases" / "model_typical.json"
 SLICERS = model.SLICERS
 # the logic's default time-out, in word-clock cycles, for one step
-TIMEOUT_CYCLES = 8192
+TIMEOUT_CYCLES = 16384
 
 
 class CaseError(ValueError):
@@ -187,12 +187,14 @@ def run_cases(runner, run_dir, params, log):
         result = run(name, params, lane_setup(1, overrides))
         record(name, flagged(result, 2, "sweep"))
 
-    # an eye centre at code 6 and the next eye's run ending in the line's last codes
-    case_params = dataclasses.replace(params, strobe_curve=curve_step(params, 37e-12, 6))
+    # eye A centred at code 14 is the widest run, and the next eye passes from code 24 to 31
+    case_params = dataclasses.replace(params, strobe_curve=curve_step(params, 40e-12, 14))
     result = run("last_pass_in_next_eye", case_params, lane_setup(1))
     found = trained(result) + h1_lands(case_params, result)
-    if eye_position(case_params, model.DQS_CODES - 1) < 0 or abs(eye_position(case_params, result["first_code"])) > 0.2:
-        found.append(f"sweep chose code {result['first_code']} in a case built for code 6")
+    if abs(eye_position(case_params, model.DQS_CODES - 1)) > 0.3:
+        found.append("code 31 does not lie in the next eye's open part")
+    if abs(result["first_code"] - 14) > 3:
+        found.append(f"sweep chose code {result['first_code']}, outside the eye centred at code 14")
     record("last_pass_in_next_eye", found)
 
     # the run cut by code 0 is narrower than the next eye's, whose centre is the one to take
@@ -218,8 +220,8 @@ def run_cases(runner, run_dir, params, log):
     lanes = lane_setup(1)
     for lane, own in zip(lanes, offsets):
         lane["offsets_mv"] = own
-    result = run("offsets_15mv", params, lanes, registers={"lms_steps": 16, "final_words": 16})
-    found = trims_land(params, result, offsets)
+    result = run("offsets_15mv", params, lanes)
+    found = trained(result) + trims_land(params, result, offsets)
     if result["flags"]["cal"]:
         found.append("calibration flagged a slicer")
     record("offsets_15mv", found)

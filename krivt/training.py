@@ -42,7 +42,8 @@ def build(run_dir, rtl=RTL):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    build_dir = Path(run_dir) / "build"
+    run_dir = Path(run_dir).resolve()
+    build_dir = run_dir / "build"
     try:
         runner.build(sources=[str(path) for path in sources(rtl)], hdl_toplevel=TOP,
                      build_dir=str(build_dir), timescale=("1ns", "1ps"), always=True,
@@ -63,7 +64,8 @@ def lane_setup(seed, overrides=None, count=LANES):
 
 def run_case(runner, run_dir, name, params, lanes, registers=None, trace=False, max_words=MAX_WORDS):
     """One closed-loop training run. Returns what the bench read back from the logic."""
-    case_dir = Path(run_dir) / name
+    run_dir = Path(run_dir).resolve()
+    case_dir = run_dir / name
     case_dir.mkdir(parents=True, exist_ok=True)
     result_path = case_dir / "result.json"
     if result_path.exists():
@@ -80,7 +82,7 @@ def run_case(runner, run_dir, name, params, lanes, registers=None, trace=False, 
         if folder not in sys.path:
             sys.path.insert(0, folder)
     try:
-        runner.test(test_module="training_bench", hdl_toplevel=TOP, build_dir=str(Path(run_dir) / "build"),
+        runner.test(test_module="training_bench", hdl_toplevel=TOP, build_dir=str(run_dir / "build"),
                     test_dir=str(case_dir), results_xml=str(case_dir / "results.xml"),
                     extra_env={"KRIVT_LOGIC_CASE": str(case_dir / "case.json")},
                     log_file=str(case_dir / "sim.log"))

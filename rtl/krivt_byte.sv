@@ -200,8 +200,9 @@ module krivt_byte (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             discard_words  <= 8'd12;
-            timeout_cycles <= 16'd8192;
-            lms_steps      <= 8'd64;
+            timeout_cycles <= 16'd16384;
+            // 80 LMS steps climb to a gain-2 level 62 codes above the trim and leave 16 to average
+            lms_steps      <= 8'd80;
             ratio_nominal  <= 8'd128;
             final_words    <= 16'd128;
             start          <= 1'b0;
