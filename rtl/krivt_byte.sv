@@ -114,11 +114,16 @@ module krivt_byte (
     logic [31:0] cal_flag1, cal_flag2;
 
     // offset calibration
-    logic [1:0]  cal_pass;
+    logic [1:0]  cal_pass, cal_trial;
     logic [2:0]  sar_bit;
     logic [6:0]  sar [32];
     logic [6:0]  ones_even [8];
     logic [6:0]  ones_odd [8];
+    logic [6:0]  ones_below_even [8];
+    logic [6:0]  ones_below_odd [8];
+    logic [6:0]  below [32];
+    logic [6:0]  above [32];
+    logic signed [6:0] split_code [32];
 
     // strobe sweep
     logic        final_sweep, sweep_pass;
@@ -244,6 +249,7 @@ module krivt_byte (
             cal_flag1 <= '0;
             cal_flag2 <= '0;
             cal_pass <= '0;
+            cal_trial <= '0;
             sar_bit <= '0;
             final_sweep <= 1'b0;
             sweep_pass <= 1'b0;
@@ -266,6 +272,8 @@ module krivt_byte (
             for (int l = 0; l < 8; l++) begin
                 ones_even[l] <= '0;
                 ones_odd[l] <= '0;
+                ones_below_even[l] <= '0;
+                ones_below_odd[l] <= '0;
                 final_errors[l] <= '0;
             end
             for (int p = 0; p < 16; p++) begin
@@ -299,6 +307,7 @@ module krivt_byte (
                     gain2 <= 1'b0;
                     force_select <= FORCE_PLUS;
                     cal_pass <= 2'd0;
+                    cal_trial <= 2'd0;
                     sar_bit <= 3'd6;
                     for (int s = 0; s < 32; s++) sar[s] <= '0;
                     for (int p = 0; p < 16; p++) h1[p] <= '0;
@@ -313,11 +322,16 @@ module krivt_byte (
                     state <= after_discard;
                 end else if (word_valid) discard_count <= discard_count + 8'd1;
 
-                // 1: offset calibration, one bit of every active slicer's code per trial
+                // 1: offset calibration, one bit of every active slicer's code per trial, then the
+                // codes on both sides of the even split once more
                 CAL_TRY: begin
                     for (int s = 0; s < 32; s++)
                         if (s[0] == cal_pass[0])
-                            code[s] <= 7'(sar[s] | (7'd1 << sar_bit)) - 7'sd64;
+                            case (cal_trial)
+                                2'd0: code[s] <= 7'(sar[s] | (7'd1 << sar_bit)) - 7'sd64;
+                                2'd1: code[s] <= clip(13'(sar[s]) - 13'sd64);
+                                default: code[s] <= clip(13'(sar[s]) - 13'sd63);
+                            endcase
                     for (int l = 0; l < 8; l++) begin
                         ones_even[l] <= '0;
                         ones_odd[l] <= '0;
@@ -336,32 +350,38 @@ module krivt_byte (
                     end
                 end
 
-                CAL_NEXT: begin
+                CAL_NEXT: if (cal_trial == 2'd0) begin
                     for (int l = 0; l < 8; l++) begin
                         if (ones_even[l] > 7'd32) sar[4*l + cal_pass[0]] <= sar[4*l + cal_pass[0]] | (7'd1 << sar_bit);
                         if (ones_odd[l] > 7'd32) sar[4*l + 2 + cal_pass[0]] <= sar[4*l + 2 + cal_pass[0]] | (7'd1 << sar_bit);
                     end
-                    if (sar_bit == 3'd0) state <= CAL_STORE;
-                    else begin
-                        sar_bit <= sar_bit - 3'd1;
-                        state <= CAL_TRY;
+                    if (sar_bit == 3'd0) cal_trial <= 2'd1;
+                    else sar_bit <= sar_bit - 3'd1;
+                    state <= CAL_TRY;
+                end else if (cal_trial == 2'd1) begin
+                    for (int l = 0; l < 8; l++) begin
+                        ones_below_even[l] <= ones_even[l];
+                        ones_below_odd[l] <= ones_odd[l];
                     end
-                end
+                    cal_trial <= 2'd2;
+                    state <= CAL_TRY;
+                end else state <= CAL_STORE;
 
                 // the code stops at a rail when the split never changes sign
                 CAL_STORE: begin
                     for (int s = 0; s < 32; s++)
                         if (s[0] == cal_pass[0]) begin
                             if (cal_pass[1]) begin
-                                trim2[s] <= sar[s] == 7'd127 ? 7'sd63 : 7'(sar[s]) - 7'sd63;
+                                trim2[s] <= split_code[s];
                                 cal_flag2[s] <= sar[s] == 7'd127 || sar[s] == 7'd0;
                             end else begin
-                                trim1[s] <= sar[s] == 7'd127 ? 7'sd63 : 7'(sar[s]) - 7'sd63;
+                                trim1[s] <= split_code[s];
                                 cal_flag1[s] <= sar[s] == 7'd127 || sar[s] == 7'd0;
                             end
                             sar[s] <= '0;
                         end
                     sar_bit <= 3'd6;
+                    cal_trial <= 2'd0;
                     if (cal_pass != 2'd3) begin
                         cal_pass <= cal_pass + 2'd1;
                         gain2 <= cal_pass != 2'd0;
@@ -626,6 +646,16 @@ module krivt_byte (
 
                 default: state <= IDLE;
             endcase
+        end
+
+    // the code of the two around the split whose count of ones lies nearer 32
+    always_comb
+        for (int s = 0; s < 32; s++) begin
+            below[s] = s[1] ? ones_below_odd[s/4] : ones_below_even[s/4];
+            above[s] = s[1] ? ones_odd[s/4] : ones_even[s/4];
+            if (sar[s] == 7'd127) split_code[s] = 7'sd63;
+            else if (sar[s] != 7'd0 && 8'(below[s]) + 8'(above[s]) < 8'd64) split_code[s] = 7'(sar[s]) - 7'sd64;
+            else split_code[s] = 7'(sar[s]) - 7'sd63;
         end
 
     // chosen strobe code
