@@ -1,11 +1,12 @@
 """Training of the byte-lane logic krivt_byte on the model lane, run in Icarus through cocotb."""
 
 import json
-import os
 import pickle
 import shutil
 import sys
 from pathlib import Path
+
+from . import model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -13,9 +14,8 @@ BENCH = ROOT / "tests" / "logic"
 TOP = "krivt_byte_tb"
 LANES = 8
 
-from . import model
-
-# one full training takes about 7,000 words; a case that runs past this has hung
+# one full training takes about 8,100 words, 12,000 with the discard doubled; a case that runs
+# past this has hung
 MAX_WORDS = 40000
 
 

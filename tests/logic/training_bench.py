@@ -125,7 +125,7 @@ async def training(dut):
     for name, value in case.get("registers", {}).items():
         await write_register(dut, REGISTERS[name], value)
     await write_register(dut, 0x00, 1)
-    finished = await First(RisingEdge(dut.done), Timer(case["max_words"] * CLOCK_NS, unit="ns"))
+    await First(RisingEdge(dut.done), Timer(case["max_words"] * CLOCK_NS, unit="ns"))
 
     result = {"words": receivers.words, "finished": int(dut.done.value) == 1}
     status = await read_register(dut, 0x01)
