@@ -6,14 +6,26 @@ Vamp vdd_amp 0 {vdd}
 Xbias nbias pbias vdd 0 bias
 
 * terminated strobe pads, 800 MHz
-* Each source sits behind the 60 ohm termination with the channel's 200 fF of pad and ESD, and
-* swings between the termination levels 0.4 VDDQ and VDDQ with 100 ps edges.
-Vdqs_t source_t 0 pulse({0.4*vddq} {vddq} 100p 100p 100p 525p 1250p)
-Vdqs_c source_c 0 pulse({vddq} {0.4*vddq} 100p 100p 100p 525p 1250p)
-Rdqs_t source_t dqs_t 60
-Rdqs_c source_c dqs_c 60
+* Each 40 ohm pseudo-open-drain driver switches between 0 and VDDQ with 100 ps edges and
+* reaches the pad through both packages, against the strobe pads' 60 ohm to VDDQ, so the pad
+* swings between 0.4 VDDQ and VDDQ.
+Vvddq vddq 0 {vddq}
+Vdqs_t source_t 0 pulse(0 {vddq} 100p 100p 100p 525p 1250p)
+Vdqs_c source_c 0 pulse({vddq} 0 100p 100p 100p 525p 1250p)
+Rdqs_t source_t near_t 40
+Rdqs_c source_c near_c 40
+Cnear_t near_t 0 200f
+Cnear_c near_c 0 200f
+Lfar_t near_t ball_t 3n
+Lfar_c near_c ball_c 3n
+Cball_t ball_t 0 600f
+Cball_c ball_c 0 600f
+Rball_t ball_t dqs_t 5
+Rball_c ball_c dqs_c 5
 Cpad_t dqs_t 0 200f
 Cpad_c dqs_c 0 200f
+Xterm_t dqs_t vddq vdd 0 rx_term
+Xterm_c dqs_c vddq vdd 0 rx_term
 
 * lossy channel case, +/-200 mV differential around 0.7 VDDQ
 Vsmall_t source_small_t 0 pulse({0.7*vddq-0.1} {0.7*vddq+0.1} 100p 100p 100p 525p 1250p)
