@@ -19,28 +19,27 @@ Rpad pad_src pad 50
 Cpad pad 0 200f
 
 * phase controls, 40 ps edges behind 50 ohm
-* Sampling instant 40 ps after each period start: in_en falls 30 ps later, ramp_en and
-* cmp_en rise 20 ps after that, ramp_en falls at 665 ps, top_rst_b at 685 ps, cmp_en at
-* 705 ps and in_en rises at 715 ps.
-Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 605p {period})
-Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 605p {period})
-Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 535p {period})
-Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 575p {period})
+* Sampling instant 70 ps into each cycle, ramp_en and cmp_en 20 ps later, both down at
+* 850 ps, top_rst_b at 870 ps and in_en back at 900 ps.
+Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 790p {period})
+Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 790p {period})
+Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
+Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
 Rrst rst_src top_rst_b 50
 Rin in_src in_en 50
 Rramp ramp_src ramp_en 50
 Rcmp cmp_src cmp_en 50
 
 * gain 1
-Xsig1 pad vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_sig1 vdd 0 vtc
-Xref1 vref vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_ref1 vdd 0 vtc
+Xsig1 pad vref 0 top1 top_rst_b in_en cmp_en edge_sig1 vdd 0 vtc
+Xref1 vref vref 0 top1 top_rst_b in_en cmp_en edge_ref1 vdd 0 vtc
 Xramp1 top1 ramp_en 0 nbias vdd_r1 0 ramp
 Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay
 Xtref1 edge_ref1 vdd 0 0 0 0 0 0 0 nbias pbias late_ref1 vdd 0 trim_delay
 
 * gain 2
-Xsig2 pad vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_sig2 vdd 0 vtc
-Xref2 vref vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_ref2 vdd 0 vtc
+Xsig2 pad vref 0 top2 top_rst_b in_en cmp_en edge_sig2 vdd 0 vtc
+Xref2 vref vref 0 top2 top_rst_b in_en cmp_en edge_ref2 vdd 0 vtc
 Xramp2 top2 ramp_en vdd nbias vdd_r2 0 ramp
 Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay
 Xtref2 edge_ref2 vdd 0 0 0 0 0 0 0 nbias pbias late_ref2 vdd 0 trim_delay
@@ -62,11 +61,11 @@ echo "slope_mv_per_ps = $&slope1"
 echo "slope2_mv_per_ps = $&slope2"
 echo "slope_ratio = $&ratio"
 
-* reference bottom plate from VREF to VREF - 160 mV
+* reference bottom plate from VREF - 20 mV to VREF - 180 mV
 meas tran vr find v(vref) at=$&tstart
-let upper = vr
-let lower = vr - 0.16
-let tramp = tstart + 120e-12
+let upper = vr - 0.02
+let lower = vr - 0.18
+let tramp = tstart + 70e-12
 meas tran bhi1 when v(xref1.bp)=$&upper fall=1 from=$&tramp to=$&tstop
 meas tran blo1 when v(xref1.bp)=$&lower fall=1 from=$&tramp to=$&tstop
 meas tran bhi2 when v(xref2.bp)=$&upper fall=1 from=$&tramp to=$&tstop
@@ -78,14 +77,16 @@ echo "bottom_slope_mv_per_ps = $&bottom1"
 echo "bottom_slope2_mv_per_ps = $&bottom2"
 echo "bottom_slope_ratio = $&bottom_ratio"
 
-* precharge where the ramp_en source edge starts
-let tpre = tstart + 70e-12
-meas tran pre1 find v(top1) at=$&tpre
-meas tran pre2 find v(top2) at=$&tpre
-echo "precharge_v = $&pre1"
-echo "precharge2_v = $&pre2"
+* ramp start: top 20 mV below its level at ramp_en's mid-rail crossing
+let half = v(vdd)[0]/2
+meas tran ton when v(ramp_en)=$&half rise=1 from=$&tstart to=$&tstop
+meas tran top_on find v(top1) at=$&ton
+let top_start = top_on - 0.02
+meas tran tgo when v(top1)=$&top_start fall=1 from=$&ton to=$&tstop
+let start = (tgo - ton)*1e12
+echo "ramp_start_ps = $&start"
 
-* overshoot after the join
+* overshoot after reset and steering
 meas tran peak1 max v(top1) from=$&tstart to=$&tstop
 meas tran peak2 max v(top2) from=$&tstart to=$&tstop
 echo "top_peak_v = $&peak1"

@@ -14,83 +14,85 @@ Rvref vref_src vref 1k
 Cvref vref 0 2p
 
 * pad behind 50 ohm with its 200 fF
-* One level per cycle, changed 150 ps after the sampling instant. Cycles 1-5 step from
-* VREF - 160 mV to VREF + 160 mV, cycle 6 holds 0.4 vddq, cycle 7 slews at 2 mV/ps
-* through VREF at the sampling instant.
+* Each level is set while the cycle before tracks. Cycles 1-5 step from VREF - 160 mV to
+* VREF + 160 mV, cycle 6 holds 0.4 VDDQ, cycles 7 and 8 slew at 2 mV/ps through VREF at the
+* sampling instant, rising and then falling.
 Vpad pad_src 0 PWL(
 + 0 {vref_level}
-+ {0*period+150p} {vref_level} {0*period+200p} {vref_level-0.16}
-+ {1*period+150p} {vref_level-0.16} {1*period+200p} {vref_level-0.08}
-+ {2*period+150p} {vref_level-0.08} {2*period+200p} {vref_level}
-+ {3*period+150p} {vref_level} {3*period+200p} {vref_level+0.08}
-+ {4*period+150p} {vref_level+0.08} {4*period+200p} {vref_level+0.16}
-+ {5*period+150p} {vref_level+0.16} {5*period+200p} {0.4*vddq}
-+ {6*period+150p} {0.4*vddq} {6*period+200p} {vref_level-0.3}
-+ {7*period+40p-150p} {vref_level-0.3} {7*period+40p+150p} {vref_level+0.3} )
++ {0*period+950p} {vref_level} {0*period+1000p} {vref_level-0.16}
++ {1*period+950p} {vref_level-0.16} {1*period+1000p} {vref_level-0.08}
++ {2*period+950p} {vref_level-0.08} {2*period+1000p} {vref_level}
++ {3*period+950p} {vref_level} {3*period+1000p} {vref_level+0.08}
++ {4*period+950p} {vref_level+0.08} {4*period+1000p} {vref_level+0.16}
++ {5*period+950p} {vref_level+0.16} {5*period+1000p} {0.4*vddq}
++ {6*period+950p} {0.4*vddq} {6*period+1000p} {vref_level-0.3}
++ {7*period+70p-150p} {vref_level-0.3} {7*period+70p+150p} {vref_level+0.3}
++ {8*period+70p-150p} {vref_level+0.3} {8*period+70p+150p} {vref_level-0.3} )
 Rpad pad_src pad 50
 Cpad pad 0 200f
 
 * phase controls, 40 ps edges behind 50 ohm
-* Sampling instant 40 ps after each period start: in_en falls 30 ps later, ramp_en and
-* cmp_en rise 20 ps after that, ramp_en falls at 665 ps, top_rst_b at 685 ps, cmp_en at
-* 705 ps and in_en rises at 715 ps.
-Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 605p {period})
-Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 605p {period})
-Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 535p {period})
-Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 575p {period})
+* Sampling instant 70 ps into each cycle, ramp_en and cmp_en 20 ps later, both down at
+* 850 ps, top_rst_b at 870 ps and in_en back at 900 ps.
+Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 790p {period})
+Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 790p {period})
+Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
+Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
 Rrst rst_src top_rst_b 50
 Rin in_src in_en 50
 Rramp ramp_src ramp_en 50
 Rcmp cmp_src cmp_en 50
 
 * slicer at gain 1
-Xsig1 pad vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_sig1 vdd_g1 0 vtc
-Xref1 vref vref 0 top1 top_rst_b in_en ramp_en cmp_en edge_ref1 vdd_g1 0 vtc
+Xsig1 pad vref 0 top1 top_rst_b in_en cmp_en edge_sig1 vdd_g1 0 vtc
+Xref1 vref vref 0 top1 top_rst_b in_en cmp_en edge_ref1 vdd_g1 0 vtc
 Xramp1 top1 ramp_en 0 nbias vdd_g1 0 ramp
 Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay
 Xtref1 edge_ref1 vdd 0 0 0 0 0 0 0 nbias pbias late_ref1 vdd 0 trim_delay
 
 * slicer at gain 2
-Xsig2 pad vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_sig2 vdd_g2 0 vtc
-Xref2 vref vref 0 top2 top_rst_b in_en ramp_en cmp_en edge_ref2 vdd_g2 0 vtc
+Xsig2 pad vref 0 top2 top_rst_b in_en cmp_en edge_sig2 vdd_g2 0 vtc
+Xref2 vref vref 0 top2 top_rst_b in_en cmp_en edge_ref2 vdd_g2 0 vtc
 Xramp2 top2 ramp_en vdd nbias vdd_g2 0 ramp
 Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay
 Xtref2 edge_ref2 vdd 0 0 0 0 0 0 0 nbias pbias late_ref2 vdd 0 trim_delay
 
 * static converter for the detector trip, tracking with its detector enabled
 Vdc_in dc_in 0 {vdd}
-Xdc dc_in vref 0 vdd 0 vdd 0 vdd edge_dc vdd 0 vtc
+Xdc dc_in vref 0 vdd 0 vdd vdd edge_dc vdd 0 vtc
 
 .control
 * detector trip
-dc Vdc_in 0.9 0.4 -0.001
+dc Vdc_in 1.0 0.4 -0.001
 let half = v(vdd)[0]/2
 meas dc trip when v(edge_dc)=$&half
+let margin = (0.7*v(vdd)[0] - 0.16 - trip)*1000
 echo "trip_v = $&trip"
-set trip_level = $&trip
+echo "trip_margin_mv = $&margin"
+set trip_level = "$&trip"
 
-tran 4p 10n
+tran 2p 11.25n
 let half = v(vdd)[0]/2
-let level = vector(8)
-let t0 = vector(8)
-let dt1 = vector(8)
-let dt2 = vector(8)
-let edge1 = vector(8)
+let trip = $trip_level
+let level = vector(9)
+let dt1 = vector(9)
+let dt2 = vector(9)
 let n = 1
-while n le 7
+while n le 8
   let tstart = n*1250e-12
   let tstop = tstart + 1250e-12
-  meas tran ts when v(top_rst_b)=$&half rise=1 from=$&tstart to=$&tstop
+  meas tran ts when v(in_en)=$&half fall=1 from=$&tstart to=$&tstop
   meas tran es1 when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
   meas tran er1 when v(edge_ref1)=$&half rise=1 from=$&tstart to=$&tstop
   meas tran es2 when v(edge_sig2)=$&half rise=1 from=$&tstart to=$&tstop
   meas tran er2 when v(edge_ref2)=$&half rise=1 from=$&tstart to=$&tstop
   meas tran vpad find v(pad) at=$&ts
   let level[n] = vpad*1000
-  let t0[n] = ts
-  let edge1[n] = (es1 - ts)*1e12
   let dt1[n] = (es1 - er1)*1e12
   let dt2[n] = (es2 - er2)*1e12
+  if n eq 5
+    let edge_top = (es1 - ts)*1e12
+  end
   let n = n + 1
 end
 
@@ -119,18 +121,13 @@ echo "gain2_mv_per_ps = $&gain2"
 echo "gain2_ratio = $&ratio"
 echo "linearity_pct = $&worst1"
 echo "linearity_gain2_pct = $&worst2"
-
-* conversion window, 100 ps allowed for trim, comparator and retime
-let edge_top = edge1[5]
-let slack = 600 - (edge_top + 100)
 echo "edge_ps_at_vref_plus_160 = $&edge_top"
-echo "window_slack_ps = $&slack"
 
-* detector level and delay on the ramp, VREF input at gain 1
+* detector delay on the ramp, VREF input at gain 1
 let tstart = 3*1250e-12
 let tstop = tstart + 1250e-12
 meas tran fire find v(xsig1.bp) when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
-meas tran tcross when v(xsig1.bp)=$trip_level fall=1 from=$&tstart to=$&tstop
+meas tran tcross when v(xsig1.bp)=$&trip fall=1 from=$&tstart to=$&tstop
 meas tran tfire when v(edge_sig1)=$&half rise=1 from=$&tstart to=$&tstop
 let delay = (tfire - tcross)*1e12
 echo "fire_v = $&fire"
@@ -144,12 +141,18 @@ meas tran low2 min v(xsig2.bp) from=$&tstart to=$&tstop
 echo "min_bottom_plate_v = $&low1"
 echo "min_bottom_plate_gain2_v = $&low2"
 
-* bottom-plate sampling: the slewing pad read through the static curve around VREF
+* bottom-plate sampling: each slewing pad read through the static curve around VREF
+* An aperture delay gives equal and opposite errors on the two slews, and the strobe sweep
+* absorbs it. The falling error is therefore taken with its sign flipped, and what is left
+* after the difference is direction- or level-dependent error.
 let local = (level[4] - level[2])/(dt1[4] - dt1[2])
-let acted = level[3] + (dt1[7] - dt1[3])*local
-let error = acted - level[7]
-let aperture = error/2
-echo "sample_error_mv = $&error"
+let rise_error = level[3] + (dt1[7] - dt1[3])*local - level[7]
+let fall_error = level[3] + (dt1[8] - dt1[3])*local - level[8]
+let error_diff = abs(rise_error - (-fall_error))
+let aperture = (rise_error - fall_error)/4
+echo "sample_error_rise_mv = $&rise_error"
+echo "sample_error_fall_mv = $&fall_error"
+echo "sample_error_diff_mv = $&error_diff"
 echo "sample_aperture_ps = $&aperture"
 
 * supply power of pair and ramp over cycles 1-5

@@ -1,50 +1,34 @@
-* ramp: shared top-plate current sink with floor clamp
+* ramp: running sink steered onto the shared top-plate node, with floor clamp
 .subckt ramp top ramp_en gain2 nbias vdd vss
 
-* enables
-Xen_inv ramp_en_b ramp_en vdd vss sg13g2_inv_1
-Xg2_inv gain2_b gain2 vdd vss sg13g2_inv_1
-Xon1 on1 ramp_en_b vss vdd vss sg13g2_nor2_2
-Xon2 on2 ramp_en_b gain2_b vdd vss sg13g2_nor2_2
+* steering
+* The sink runs all the time and ramp_en only moves its current from vdd onto top, so the
+* ramp starts with ramp_en's edge and without a kick from a starting mirror. The idle side
+* sits on a fixed 0.66 VDD, so the current changes sides halfway up ramp_en's edge.
+XMon top ramp_en tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMoff vdd vsteer tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRsteer_hi vdd vsteer vss rhigh w=0.5u l=30u
+XRsteer_lo vsteer vss vss rhigh w=0.5u l=58u
+XCsteer vsteer vss cap_cmim w=6u l=6u
 
-* precharge
-* Released by the sink enable itself, so top never floats between precharge and ramp.
-XMpre top on1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* mirror gate filter
+XRf nbias g vss rhigh w=0.5u l=15u
+XCf g vss cap_cmim w=10u l=10u
 
-* cascode level, about 0.78 V
-XRcas vdd vcas vss rhigh w=0.5u l=60u
-XMcas vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCcas vcas vss cap_cmim w=6u l=6u
+* sinks, 10.5 times the 20 uA bias diode each
+* The second leg has its own static switch, and the first an identical one held on, so
+* gain 2 doubles the current exactly.
+XS1 tail vdd x1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM1 x1 g vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=11 ad=0.646p as=0.646p pd=4.48u ps=4.48u
+XS2 tail gain2 x2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM2 x2 g vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=11 ad=0.646p as=0.646p pd=4.48u ps=4.48u
 
-* floor clamp level, two diodes, about 1.1 V
-XRclamp vdd vclamp vss rhigh w=0.5u l=10u
-XMclamp_a vclamp vclamp vmid vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMclamp_b vmid vmid vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCclamp vclamp vss cap_cmim w=6u l=6u
-
-* mirror gate filters
-* Each sink has its own RC from nbias, so switching one branch does not kick the
-* other's gate.
-XRf1 nbias g1 vss rhigh w=0.5u l=15u
-XCf1 g1 vss cap_cmim w=15u l=15u
-XRf2 nbias g2 vss rhigh w=0.5u l=15u
-XCf2 g2 vss cap_cmim w=15u l=15u
-
-* floor clamps
-* Source followers from vdd hold top near 0.4 V once it gets there; the second one
-* is enabled with the second sink so the floor does not drop at gain 2.
-XMfloor1 vdd vclamp top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMfloor2_en floor2 gain2_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMfloor2 floor2 vclamp top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-
-* sinks, 10x the bias diode each
-XS1 top on1 y1 vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XC1 y1 vcas x1 vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM1 x1 g1 vss vss sg13_lv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XS2 top on2 y2 vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XC2 y2 vcas x2 vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM2 x2 g2 vss vss sg13_lv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* floor clamp
+* Source follower from the steering level: it takes the whole sink current once top reaches
+* about 0.2 V, so a plate holding 0.4 VDDQ stays above -0.2 V.
+XMfloor vdd vsteer top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * wire loads
 Cw_top top vss 3f
+Cw_tail tail vss 1f
 .ends ramp

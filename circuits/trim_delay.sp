@@ -14,19 +14,19 @@ Xgate0 on0 code0 apply vdd vss sg13g2_and2_1
 * The sink copies pbias through a local diode, so its large gate and the kick from x stay off the shared bias.
 * half of the 20 uA reference
 XMref nloc pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* 1:26 with the sink
+* 1:34 with the sink
 XMdiode nloc nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 220 fF holds the sink gate against the step of x at each edge
 Xdecap nloc vss cap_cmim w=12u l=12u
 Cw_nloc nloc vss 2f
 
 * starved discharge
-* 26 copies of the local 10 uA set the 1.7 ps step
-XMsink x nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=26 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* A narrow switch ramps the current in with the input edge, which evens out the steps of low codes.
-XMsw a in x vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+* 34 copies of the local 10 uA set the step
+XMsink x nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=34 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 3.5 um, because at the slow corner the switch still limits the current and sets the shortest delay
+XMsw a in x vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 * returns a to vdd between conversions at code 63
-XMpre a in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpre a in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 Cw_x x vss 1f
 Cw_a a vss 3f
 

@@ -1,9 +1,9 @@
 * vtc: bottom-plate sampling voltage-to-time converter with gated crossing detector
-.subckt vtc in vref cal top top_rst_b in_en ramp_en det_en edge vdd vss
+.subckt vtc in vref cal top top_rst_b in_en det_en edge vdd vss
 
 * input select
 * in_en reaches the switch gates through pass gates steered by cal, not through a logic stage,
-* so the input switch opens before the top plates are joined to the ramp.
+* so the input switch opens before the ramp current is steered onto the top plates.
 Xcal_inv cal_b cal vdd vss sg13g2_inv_1
 Xtrack_inv in_en_b in_en vdd vss sg13g2_inv_2
 XMs_nin_n ng_in cal_b in_en vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -27,33 +27,31 @@ XMin_p bp pg_in in vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u
 XMref_n bp ng_ref vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMref_p bp pg_ref vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* sampling capacitor, 80 fF
-XCs bp tp cap_cmim w=7.3u l=7.3u
-* reset switch sized for tracking, it is in series with the input switch
-XMrst tp top_rst_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-
-* ramp join
-* The join closes two and three gate delays after ramp_en, after the input switch has opened.
-Xjoin0 join0 ramp_en vdd vss sg13g2_inv_1
-Xjoin1 join_n join0 vdd vss sg13g2_inv_1
-Xjoin2 join_p join_n vdd vss sg13g2_inv_1
-XMjoin_n tp join_n top vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMjoin_p tp join_p top vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sampling capacitor, 80 fF, top plate on the shared ramp node
+XCs bp top cap_cmim w=7.3u l=7.3u
+* one of two in parallel on top, resets the node in 100 ps
+XMrst top top_rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * crossing detector
-* gated NOR, strong PMOS side for a DC trip near 0.67 V
+* Ratioed first stage: the NMOS on the plate carries about 100 uA at the trip, so the stage
+* keeps its gain and speed at the slow corner, where a CMOS inverter at 0.6 V runs near threshold.
+* It draws current only while det_en is high and the plate is above the trip.
 Xdet_inv det_b det_en vdd vss sg13g2_inv_1
-XMd_pen dx det_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMd_p cross bp dx vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMd_n cross bp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMd_nen cross det_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* low-threshold second stage, fires early on the slow NOR output
-XMd2_p fire cross vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMd2_n fire cross vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xdet_out edge fire vdd vss sg13g2_inv_1
+XMd_n cross bp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* load, sets the trip near 0.6 V at slow
+XMd_load cross det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd_rst cross det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* skewed toward the rising cross and the rising edge
+XMd2_p fire cross vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMd2_n fire cross vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* clears the edge as soon as det_en falls, so the trim delay precharges in time
+XMd2_rst fire det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* drives one trim delay input and its wire
+XMd3_p edge fire vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMd3_n edge fire vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * wire loads
 Cw_bp bp vss 1.5f
-Cw_tp tp vss 2f
+Cw_cross cross vss 1f
 Cw_edge edge vss 2f
 .ends vtc

@@ -1,0 +1,173 @@
+* slicer core decision time, threshold at VREF + 160 mV, pad 5 mV above it
+
+* blocks outside the core
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/ramp.sp
+.include $ROOT/circuits/trim_delay.sp
+
+* supplies, one each for core, ramp and trim delays
+Vdd vdd 0 {vdd}
+Vdd_core vdd_core 0 {vdd}
+Vdd_ramp vdd_ramp 0 {vdd}
+Vdd_trim vdd_trim 0 {vdd}
+.param vref_level={0.7*vddq}
+.param period=1250p
+
+* bias and reference
+Xbias nbias pbias vdd 0 bias
+Vvref vref_src 0 {vref_level}
+Rvref vref_src vref 1k
+Cvref vref 0 2p
+
+* pad behind 50 ohm with its 200 fF
+* Cycles 1 and 2 at VREF + 160 mV, cycle 3 moved by lift while cycle 2 tracks.
+Vwin win 0 PWL(0 0 {2*period-250p} 0 {2*period-200p} 1)
+Vlift lift 0 -0.06
+Bpad pad_src 0 V = {vref_level} + 0.16 + v(win)*v(lift)
+Rpad pad_src pad 50
+Cpad pad 0 200f
+
+* phase controls, 40 ps edges behind 50 ohm
+* Sampling instant 70 ps into each cycle, ramp_en and cmp_en 20 ps later, both down at
+* 850 ps, top_rst_b at 870 ps and in_en back at 900 ps.
+Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 790p {period})
+Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 790p {period})
+Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
+Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
+Rrst rst_src top_rst_b 50
+Rin in_src in_en 50
+Rramp ramp_src ramp_en 50
+Rcmp cmp_src cmp_en 50
+
+* reference trim code, sign 0
+Vm5 m5 0 0
+Vm4 m4 0 0
+Vm3 m3 0 0
+Vm2 m2 0 0
+Vm1 m1 0 0
+Vm0 m0 0 0
+
+* core with its ramp and trim delays
+Xcore pad vref 0 top top_rst_b in_en cmp_en edge_sig edge_ref late_sig late_ref q qb vdd_core 0
++ slicer_core
+Xramp top ramp_en 0 nbias vdd_ramp 0 ramp
+Xtsig edge_sig 0 0 m5 m4 m3 m2 m1 m0 nbias pbias late_sig vdd_trim 0 trim_delay
+Xtref edge_ref vdd 0 m5 m4 m3 m2 m1 m0 nbias pbias late_ref vdd_trim 0 trim_delay
+
+* next stage, the dfe_mux retime flop D inputs
+Xq_load q_flop 0 q vdd vdd 0 sg13g2_dfrbpq_1
+Xqb_load qb_flop 0 qb vdd vdd 0 sg13g2_dfrbpq_1
+
+.control
+let c2 = 1250e-12
+let c3 = 2500e-12
+let c4 = 3750e-12
+
+* pass 1: shortest delays, skew at VREF + 160 mV and gain from VREF + 100 mV
+tran 1p 3.75n
+let supply = v(vdd)[0]
+let half = supply/2
+meas tran es2 when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran es3 when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
+meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+let gain = 60/((es2 - es3 + 1250e-12)*1e12)
+let skew0 = (ls2 - lr2)*1e12
+set gain_pass = "$&gain"
+set skew_pass = "$&skew0"
+
+* pass 2: code 48 for the trim step
+alter @vm5[dc] = $&supply
+alter @vm4[dc] = $&supply
+tran 1p 2.5n
+let half = v(vdd)[0]/2
+let skew0 = $skew_pass
+meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+let step = (skew0 - (ls2 - lr2)*1e12)/48
+let supply = v(vdd)[0]
+let code = floor(skew0/step + 0.5)
+set step_pass = "$&step"
+set code_pass = "$&code"
+
+* pass 3: the nearest code, threshold it sets
+let bits = vector(6)
+let rest = code
+let k = 5
+while k ge 0
+  let weight = 2^k
+  if rest ge weight
+    let bits[k] = supply
+    let rest = rest - weight
+  else
+    let bits[k] = 0
+  end
+  let k = k - 1
+end
+let b5 = bits[5]
+let b4 = bits[4]
+let b3 = bits[3]
+let b2 = bits[2]
+let b1 = bits[1]
+let b0 = bits[0]
+alter @vm5[dc] = $&b5
+alter @vm4[dc] = $&b4
+alter @vm3[dc] = $&b3
+alter @vm2[dc] = $&b2
+alter @vm1[dc] = $&b1
+alter @vm0[dc] = $&b0
+tran 1p 2.5n
+let half = v(vdd)[0]/2
+let gain = $gain_pass
+meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+let threshold = 160 - (ls2 - lr2)*1e12*gain
+
+* pass 4: pad 5 mV above that threshold in cycle 3
+let lift = (threshold + 5 - 160)/1000
+alter @vlift[dc] = $&lift
+set threshold_pass = "$&threshold"
+tran 1p 3.75n
+let supply = v(vdd)[0]
+let half = supply/2
+let gain = $gain_pass
+let step = $step_pass
+let code = $code_pass
+let threshold = $threshold_pass
+meas tran ts when v(in_en)=$&half fall=1 from=$&c3 to=$&c4
+meas tran tq when v(q)=$&half rise=1 from=$&c3 to=$&c4
+meas tran qb_peak max v(qb) from=$&c3 to=$&c4
+meas tran es3 when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
+meas tran er3 when v(edge_ref)=$&half rise=1 from=$&c3 to=$&c4
+meas tran ls3 when v(late_sig)=$&half rise=1 from=$&c3 to=$&c4
+meas tran lr3 when v(late_ref)=$&half rise=1 from=$&c3 to=$&c4
+let decision = (tq - ts)*1e12
+let edge_sig = (es3 - ts)*1e12
+let edge_ref = (er3 - ts)*1e12
+let late_skew = (ls3 - lr3)*1e12
+let resolve = (tq - ls3)*1e12
+let trim_shortest = (ls3 - es3)*1e12
+
+* power over cycles 2 and 3
+meas tran i_core avg i(Vdd_core) from=$&c2 to=$&c4
+meas tran i_ramp avg i(Vdd_ramp) from=$&c2 to=$&c4
+meas tran i_trim avg i(Vdd_trim) from=$&c2 to=$&c4
+let p_core = -i_core*supply*1e6
+let p_ramp = -i_ramp*supply*1e6
+let p_trim = -i_trim*supply*1e6
+
+echo "decision_ps = $&decision"
+echo "edge_sig_ps = $&edge_sig"
+echo "edge_ref_ps = $&edge_ref"
+echo "trim_shortest_ps = $&trim_shortest"
+echo "late_skew_ps = $&late_skew"
+echo "resolve_ps = $&resolve"
+echo "loser_peak_v = $&qb_peak"
+echo "gain_mv_per_ps = $&gain"
+echo "trim_step_ps = $&step"
+echo "code = $&code"
+echo "threshold_mv = $&threshold"
+echo "power_core_uw = $&p_core"
+echo "power_ramp_uw = $&p_ramp"
+echo "power_trim_uw = $&p_trim"
+.endc
