@@ -428,9 +428,9 @@ A failed check counts as a failure, and a bench that cannot run exits with an er
      - gain-2 ratio 1.74
      - training passes with h1 as in nominal, the ratio measured in training
 
-Every case is met in the run recorded below. One training takes about 37 CPU seconds in the
-bench, most of it in the model lane and in cocotb, and the thirteen cases take about 6 CPU
-minutes. The h1 levels of one phase wander by about one gain-2 code with the part of the PRBS7
+All thirteen cases were met on the typical parameters, with Icarus 13.0 and with Icarus 12.0.
+One training takes about 37 CPU seconds in the bench, most of it in the model lane and in cocotb,
+and the thirteen cases take about 5.5 CPU minutes. The h1 levels of one phase wander by about one gain-2 code with the part of the PRBS7
 pattern that their last 16 blocks happened to see, which is why each lane applies the mean of
 its two phases.
 
