@@ -12,6 +12,10 @@ Rclk_o clk_o_src clk_o 50
 Xphase_e clk_e top_e in_e ramp_e cmp_e retime_e decide_e vdd 0 phase_gen
 Xphase_o clk_o top_o in_o ramp_o cmp_o retime_o decide_o vdd 0 phase_gen
 
+* a twin of the even phase generator clocks the forced muxes and the probes, so the data-mode
+* pair sees the clock loads of the lane
+Xphase_x clk_e top_x in_x ramp_x cmp_x retime_x decide_x vdd 0 phase_gen
+
 * comparator decisions, high from cmp_en rising to cmp_en falling in the cycles set by each level
 Vplus_e plus_e_level_src 0 pwl(
 + 0 {vdd} 1350p {vdd} 1400p 0 2600p 0 2650p {vdd} 5100p {vdd} 5150p 0 6350p 0 6400p {vdd}
@@ -43,42 +47,50 @@ Xdes_ea des_ea decide_e q_ea vload vload 0 sg13g2_dfrbpq_1
 Xdes_oa des_oa decide_o q_oa vload vload 0 sg13g2_dfrbpq_1
 
 * forced plus and forced minus on the even phase
-Xmux_eb plus_e minus_e q_oa retime_e decide_e low high q_eb vdd 0 dfe_mux
-Xmux_ec plus_e minus_e q_oa retime_e decide_e high low q_ec vdd 0 dfe_mux
+Xmux_eb plus_e minus_e q_oa retime_x decide_x low high q_eb vdd 0 dfe_mux
+Xmux_ec plus_e minus_e q_oa retime_x decide_x high low q_ec vdd 0 dfe_mux
 
 * loop probes: plus high, minus low, sel toggled 420 ps down to 75 ps before the typical decide_e edge
 Vsel_probe0 sel_probe0_src 0 pwl(
 + 0 0 2390p 0 2440p {vdd} 3685p {vdd} 3735p 0 4980p 0 5030p {vdd} 6275p {vdd} 6325p 0
 + 7570p 0 7620p {vdd} 8865p {vdd} 8915p 0 10160p 0 10210p {vdd} 11455p {vdd} 11505p 0)
 Rsel_probe0 sel_probe0_src sel_probe0 50
-Xprobe0 high low sel_probe0 retime_e decide_e low low q_probe0 vdd 0 dfe_mux
+Xprobe0 high low sel_probe0 retime_x decide_x low low q_probe0 vdd 0 dfe_mux
 Vsel_probe1 sel_probe1_src 0 pwl(
 + 0 0 2405p 0 2455p {vdd} 3700p {vdd} 3750p 0 4995p 0 5045p {vdd} 6290p {vdd} 6340p 0
 + 7585p 0 7635p {vdd} 8880p {vdd} 8930p 0 10175p 0 10225p {vdd} 11470p {vdd} 11520p 0)
 Rsel_probe1 sel_probe1_src sel_probe1 50
-Xprobe1 high low sel_probe1 retime_e decide_e low low q_probe1 vdd 0 dfe_mux
+Xprobe1 high low sel_probe1 retime_x decide_x low low q_probe1 vdd 0 dfe_mux
 Vsel_probe2 sel_probe2_src 0 pwl(
 + 0 0 2420p 0 2470p {vdd} 3715p {vdd} 3765p 0 5010p 0 5060p {vdd} 6305p {vdd} 6355p 0
 + 7600p 0 7650p {vdd} 8895p {vdd} 8945p 0 10190p 0 10240p {vdd} 11485p {vdd} 11535p 0)
 Rsel_probe2 sel_probe2_src sel_probe2 50
-Xprobe2 high low sel_probe2 retime_e decide_e low low q_probe2 vdd 0 dfe_mux
+Xprobe2 high low sel_probe2 retime_x decide_x low low q_probe2 vdd 0 dfe_mux
 
-* odd clock loads matching the extra even muxes and probes
-Xdummy_decide1 dummy_d1 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_decide2 dummy_d2 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_decide3 dummy_d3 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_decide4 dummy_d4 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_decide5 dummy_d5 decide_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime1 dummy_r1 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime2 dummy_r2 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime3 dummy_r3 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime4 dummy_r4 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime5 dummy_r5 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime6 dummy_r6 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime7 dummy_r7 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime8 dummy_r8 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime9 dummy_r9 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
-Xdummy_retime10 dummy_r10 retime_o 0 vload vload 0 sg13g2_dfrbpq_1
+* deserializer clock pins on each decide, eleven besides des_ea and des_oa
+* Each flop clock pin is an inv_1-sized inverter.
+Xwords_e1 words_e1 decide_e vload 0 sg13g2_inv_1
+Xwords_e2 words_e2 decide_e vload 0 sg13g2_inv_1
+Xwords_e3 words_e3 decide_e vload 0 sg13g2_inv_1
+Xwords_e4 words_e4 decide_e vload 0 sg13g2_inv_1
+Xwords_e5 words_e5 decide_e vload 0 sg13g2_inv_1
+Xwords_e6 words_e6 decide_e vload 0 sg13g2_inv_1
+Xwords_e7 words_e7 decide_e vload 0 sg13g2_inv_1
+Xwords_e8 words_e8 decide_e vload 0 sg13g2_inv_1
+Xwords_e9 words_e9 decide_e vload 0 sg13g2_inv_1
+Xwords_e10 words_e10 decide_e vload 0 sg13g2_inv_1
+Xwords_e11 words_e11 decide_e vload 0 sg13g2_inv_1
+Xwords_o1 words_o1 decide_o vload 0 sg13g2_inv_1
+Xwords_o2 words_o2 decide_o vload 0 sg13g2_inv_1
+Xwords_o3 words_o3 decide_o vload 0 sg13g2_inv_1
+Xwords_o4 words_o4 decide_o vload 0 sg13g2_inv_1
+Xwords_o5 words_o5 decide_o vload 0 sg13g2_inv_1
+Xwords_o6 words_o6 decide_o vload 0 sg13g2_inv_1
+Xwords_o7 words_o7 decide_o vload 0 sg13g2_inv_1
+Xwords_o8 words_o8 decide_o vload 0 sg13g2_inv_1
+Xwords_o9 words_o9 decide_o vload 0 sg13g2_inv_1
+Xwords_o10 words_o10 decide_o vload 0 sg13g2_inv_1
+Xwords_o11 words_o11 decide_o vload 0 sg13g2_inv_1
 
 .control
 set noaskquit
@@ -151,7 +163,7 @@ let k = 0
 while k < 8
   let level = 1 - level
   let t_window = 2.4n + 1250p*k
-  meas tran t_decide when v(decide_e)=$&half rise=1 td=$&t_window
+  meas tran t_decide when v(decide_x)=$&half rise=1 td=$&t_window
   let t_check = t_decide + 450p
   let lead0 = t_decide - (2.835n + 1250p*k - 420p + 45p*k)
   let lead1 = lead0 - 15p
@@ -206,6 +218,10 @@ let dfe_loop_ps = clk_to_q_ps + mux_setup_ps
 let loop_slack_ps = ui_ps - dfe_loop_ps
 
 echo "errors = $&errors"
+echo "errors_even_data = $&errors_q_ea"
+echo "errors_odd_data = $&errors_q_oa"
+echo "errors_forced_plus = $&errors_q_eb"
+echo "errors_forced_minus = $&errors_q_ec"
 echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "mux_ps = $&mux_ps"
 echo "mux_setup_ps = $&mux_setup_ps"
