@@ -182,8 +182,9 @@ def test_phase_figures_rejects_a_still_strobe():
 
 # slicer
 
-def slicer_table(gain, threshold, gain2, threshold2, vref=0.842):
-    """Edges of each case after the second in_en fall, from a linear converter."""
+def slicer_table(gain, threshold, gain2, threshold2, vref=0.842, gain2_near=None):
+    """Edges of each case after the second in_en fall, from a linear converter whose gain at gain 2
+    may differ about VREF (gain2_near)."""
     times = grid(4e-9)
     samples = [0.3e-9, 1.55e-9, 2.8e-9]
     table = {"time": times, "ie0": square(times, sorted(samples + [t + 0.7e-9 for t in samples]),
@@ -191,6 +192,8 @@ def slicer_table(gain, threshold, gain2, threshold2, vref=0.842):
              "vref": [vref] * len(times), "i(vterm_pad)": [-0.3 * 1.2 / 60.0] * len(times)}
     for name, level, g2 in blocks.SLICER_CASES:
         slope, centre = (gain2, threshold2) if g2 else (gain, threshold)
+        if g2 and abs(level) < 0.08 and gain2_near:
+            slope = gain2_near
         pad = 0.7 * 1.2 + level
         sig = 0.4e-9 + (pad - 0.5) / slope
         ref = 0.4e-9 + (centre - 0.5) / slope
@@ -209,6 +212,13 @@ def test_slicer_figures_known_answer():
     assert figures["offset_gain2"] == pytest.approx(0.838 - 0.842, abs=0.1e-3)
     assert figures["term_ohm"] == pytest.approx(60.0)
     assert figures["vref"] == pytest.approx(0.842)
+
+
+def test_slicer_gain2_ratio_from_the_levels_gain_2_serves():
+    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838, gain2_near=0.5e9)
+    figures = blocks.slicer_figures(table, VDD, 1.2, 0.84)
+    assert figures["gain2_ratio"] == pytest.approx(2.0, rel=0.01)
+    assert figures["offset_gain2"] == pytest.approx(0.838 - 0.842, abs=0.1e-3)
 
 
 def test_slicer_figures_reject_swapped_edges():
