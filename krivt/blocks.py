@@ -125,7 +125,7 @@ def strobe_sources(start, count, vddq):
 class StrobeLine:
     even: list          # s, even phase's sampling instant after the strobe's rising pad crossing, per code
     odd_offset: float   # s, odd phase's instant after the falling crossing less the even one's, code 0
-    hold: int           # strobe periods per code in the line run
+    hold: int           # strobe periods of the longest code window in the line run
     misfit: float       # s, curve against the delay measured at a check code
 
 
@@ -222,15 +222,16 @@ def strobe_line(setting, log=lambda text: None):
     """The strobe-line curve from two runs: the line at code 0 with both phase generators, for the
     clock-to-sampling delay of each phase and the odd offset, and the line alone at LINE_CODES."""
     phases = phase_run(setting)
-    hold = hold_for(phases["line"] * 1.7)
+    reach = 0.7
     for _ in range(3):
         try:
-            delays = line_run(setting, hold, phases["line"])
+            delays = line_run(setting, reach, phases["line"])
             break
-        except HoldTooShort as short:
-            hold = max(hold + 1, hold_for(short.longest))
+        except HoldTooShort:
+            reach += 0.4
     else:
-        raise BlockError(f"the strobe line needs more than {hold} periods per code")
+        raise BlockError(f"the strobe line reaches further than {reach:.1f} times its code-0 delay")
+    hold = max(hold_for(delays[code]) for code in LINE_CODES)
     line = piecewise_curve(delays, 32, LINE_SPAN)
     misfit = largest_misfit(line, delays, LINE_CHECKS)
     log(f"strobe line: {hold} periods per code, steps " + " ".join(
@@ -256,7 +257,7 @@ def phase_run(setting):
         raise BlockError(f"missing channel netlist {CHANNEL_DECK}")
     vdd = setting.corner.vdd
     start = 0.3e-9
-    stop = start + 9 * STROBE
+    stop = start + 7 * STROBE
     text = strobe_deck(setting, start, int((stop - start) / UI) + 2, "strobe phases")
     text += "Xline strobe 0 0 0 0 0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     for phase in "eo":
@@ -292,17 +293,18 @@ def phase_figures(table, vdd, start):
     return figures
 
 
-def line_run(setting, hold, code0_delay):
+def line_run(setting, reach, code0_delay):
     """The line alone, loaded by the phase generators' input inverters, stepped through LINE_CODES
-    every `hold` strobe periods after a lead-in at code 0. Each change comes 150 ps ahead of a
-    rising pad crossing from the channel model, so that the first edge of the window is clean."""
+    after a lead-in at code 0. Each code is held for the periods that its delay needs, taken as
+    the code-0 delay grown by `reach` at code 31. Each change comes 150 ps ahead of a rising pad
+    crossing from the channel model, so that the first edge of the window is clean."""
     vdd = setting.corner.vdd
     start = 0.3e-9
     first_rise = start + UI + channel.strobe_crossing(UI)
-    lead = hold + 2
-    changes = [0.0] + [first_rise - 150e-12 + (lead + index * hold) * STROBE
-                       for index in range(len(LINE_CODES) - 1)]
-    stop = changes[-1] + hold * STROBE
+    holds = [hold_for(code0_delay * (1 + reach * code / 31)) for code in LINE_CODES]
+    changes = [0.0] + [first_rise - 150e-12 + (holds[0] + 2 + sum(holds[1:index])) * STROBE
+                       for index in range(1, len(LINE_CODES))]
+    stop = changes[-1] + holds[-1] * STROBE
     text = strobe_deck(setting, start, int((stop - start) / UI) + 2, "strobe line curve")
     text += stepped_bits("code", 5, changes, list(LINE_CODES), vdd)
     text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
@@ -389,7 +391,7 @@ def slicer(setting):
     # VREF the divider really gives, read in the same run.
     vref = 0.70 * vddq
     text, vectors = slicer_deck(setting, vref)
-    stop = 200e-12 + (SLICER_CONVERSION + 1) * STROBE + 0.9e-9
+    stop = 200e-12 + SLICER_CONVERSION * STROBE + 1.2e-9
     run_dir = setting.run_dir / "slicer"
     text += control(stop, 10e-12, "slicer.txt", vectors)
     spice.run(text, run_dir, "slicer")
@@ -399,13 +401,13 @@ def slicer(setting):
 
 def conversion_skews(table, vdd, names, conversion=SLICER_CONVERSION):
     """t(reference edge) - t(signal edge) of each slicer in one conversion, which begins at that
-    falling crossing of in_en."""
+    falling crossing of in_en, and that instant as "sample"."""
     times = table["time"]
     samples = measure.crossings(times, table["ie0"], vdd / 2, rising=False)
     if len(samples) <= conversion:
         raise BlockError(f"{len(samples)} conversions in the slicer run, {conversion + 1} needed")
     sample = samples[conversion]
-    skews = {}
+    skews = {"sample": sample}
     for name in names:
         sig = measure.first_crossing(times, table[f"xs_{name}.late_sig"], vdd / 2, after=sample)
         ref = measure.first_crossing(times, table[f"xs_{name}.late_ref"], vdd / 2, after=sample)
@@ -416,7 +418,8 @@ def conversion_skews(table, vdd, names, conversion=SLICER_CONVERSION):
 def slicer_figures(table, vdd, vddq, vref_nominal):
     levels = {name: vref_nominal + level for name, level, _ in SLICER_CASES}
     skews = conversion_skews(table, vdd, levels)
-    vref = table["vref"][-1]
+    # the reference converter holds VREF as it was at the sampling instant
+    vref = float(np.interp(skews.pop("sample"), table["time"], table["vref"]))
     threshold, gain = measure.slicer_threshold(levels["low"], levels["high"], skews["low"], skews["high"])
     threshold2, _ = measure.slicer_threshold(levels["g2_low"], levels["g2_high"],
                                              skews["g2_low"], skews["g2_high"])

@@ -214,6 +214,13 @@ def test_slicer_figures_known_answer():
     assert figures["vref"] == pytest.approx(0.842)
 
 
+def test_slicer_offset_against_vref_at_the_sampling_instant():
+    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
+    # VREF sags by 3 mV after the second sample
+    table["vref"] = [0.842 if t < 1.6e-9 else 0.839 for t in table["time"]]
+    assert blocks.slicer_figures(table, VDD, 1.2, 0.84)["offset"] == pytest.approx(0.004, abs=0.1e-3)
+
+
 def test_slicer_gain2_ratio_from_the_levels_gain_2_serves():
     table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838, gain2_near=0.5e9)
     figures = blocks.slicer_figures(table, VDD, 1.2, 0.84)
