@@ -346,17 +346,16 @@ def expected_delay(known, code):
 # slicer at static inputs
 
 # name, pad level above the measured VREF in volts, gain2
-# Gain 2 serves levels from VREF + 100 mV up, so its gain is taken there; the pair about VREF gives
-# its threshold for calibration at gain 2.
-SLICER_CASES = (("low", -0.05, 0), ("high", 0.05, 0), ("g2_low", -0.05, 1), ("g2_high", 0.05, 1),
-                ("g2_lower", 0.10, 1), ("g2_upper", 0.20, 1))
+# Gain 2 serves levels from VREF + 100 mV up, and about VREF its edges come out together, so its
+# gain and its threshold (extrapolated) are taken from the levels it serves.
+SLICER_CASES = (("low", -0.05, 0), ("high", 0.05, 0), ("g2_lower", 0.10, 1), ("g2_upper", 0.20, 1))
 EDGE_NETS = ("late_sig", "late_ref")
 # The first conversion after the operating point settles the floating plates, so the second is used.
 SLICER_CONVERSION = 1
 
 
 def slicer_deck(setting, vref):
-    """Six slicers at code 0 on static pads behind 50 ohm, two per phase generator as in the
+    """Four slicers at code 0 on static pads behind 50 ohm, two per phase generator as in the
     lane, with the VREF divider and the termination on their own."""
     text = deck_head(setting, "slicer figures")
     text += supplies()
@@ -421,10 +420,8 @@ def slicer_figures(table, vdd, vddq, vref_nominal):
     # the reference converter holds VREF as it was at the sampling instant
     vref = float(np.interp(skews.pop("sample"), table["time"], table["vref"]))
     threshold, gain = measure.slicer_threshold(levels["low"], levels["high"], skews["low"], skews["high"])
-    threshold2, _ = measure.slicer_threshold(levels["g2_low"], levels["g2_high"],
-                                             skews["g2_low"], skews["g2_high"])
-    _, gain2 = measure.slicer_threshold(levels["g2_lower"], levels["g2_upper"],
-                                        skews["g2_lower"], skews["g2_upper"])
+    threshold2, gain2 = measure.slicer_threshold(levels["g2_lower"], levels["g2_upper"],
+                                                 skews["g2_lower"], skews["g2_upper"])
     current = abs(table["i(vterm_pad)"][-1])
     if current <= 0:
         raise BlockError("the termination drew no current")

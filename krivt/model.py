@@ -36,7 +36,7 @@ class Params:
     odd_offset: float               # s, odd phase's instant after the falling crossing less the even phase's
     eye_centre: float               # s, centre of a data eye after the strobe's rising pad crossing (repeats every UI)
     offset: float                   # V, slicer threshold above VREF at code 0 and gain 1
-    offset_gain2: float             # V, the same at gain 2
+    offset_gain2: float             # V, the same at gain 2, extrapolated from VREF + 100 and + 200 mV
     gain: float                     # V/s, converter gain at gain 1
     gain2_ratio: float              # converter gain at gain 2 over gain 1
     trim: list                      # V, threshold shift at gain 1 for signed codes -63..63 (index code + 63)

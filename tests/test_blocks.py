@@ -221,7 +221,8 @@ def test_slicer_offset_against_vref_at_the_sampling_instant():
     assert blocks.slicer_figures(table, VDD, 1.2, 0.84)["offset"] == pytest.approx(0.004, abs=0.1e-3)
 
 
-def test_slicer_gain2_ratio_from_the_levels_gain_2_serves():
+def test_slicer_gain2_from_the_levels_gain_2_serves():
+    # gain 2 flattens below VREF + 80 mV; its threshold is the extrapolation of the upper levels
     table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838, gain2_near=0.5e9)
     figures = blocks.slicer_figures(table, VDD, 1.2, 0.84)
     assert figures["gain2_ratio"] == pytest.approx(2.0, rel=0.01)
