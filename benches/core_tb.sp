@@ -87,6 +87,8 @@ meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
 let step = (skew0 - (ls2 - lr2)*1e12)/48
 let supply = v(vdd)[0]
 let code = floor(skew0/step + 0.5)
+let step_mv = step*$gain_pass
+set step_mv_pass = "$&step_mv"
 set step_pass = "$&step"
 set code_pass = "$&code"
 
@@ -134,13 +136,15 @@ let gain = $gain_pass
 let step = $step_pass
 let code = $code_pass
 let threshold = $threshold_pass
+let step_mv = $step_mv_pass
 meas tran ts when v(in_en)=$&half fall=1 from=$&c3 to=$&c4
 meas tran tq when v(q)=$&half rise=1 from=$&c3 to=$&c4
-meas tran qb_peak max v(qb) from=$&c3 to=$&c4
 meas tran es3 when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
 meas tran er3 when v(edge_ref)=$&half rise=1 from=$&c3 to=$&c4
 meas tran ls3 when v(late_sig)=$&half rise=1 from=$&c3 to=$&c4
 meas tran lr3 when v(late_ref)=$&half rise=1 from=$&c3 to=$&c4
+let glitch_end = tq + 100e-12
+meas tran qb_peak max v(qb) from=$&ts to=$&glitch_end
 let decision = (tq - ts)*1e12
 let edge_sig = (es3 - ts)*1e12
 let edge_ref = (er3 - ts)*1e12
@@ -156,7 +160,11 @@ let p_core = -i_core*supply*1e6
 let p_ramp = -i_ramp*supply*1e6
 let p_trim = -i_trim*supply*1e6
 
-echo "decision_ps = $&decision"
+* A code outside 0 to 63 cannot set the threshold, and the decision time is then left
+* unprinted so that the row fails as not measured.
+if code le 63
+  echo "decision_ps = $&decision"
+end
 echo "edge_sig_ps = $&edge_sig"
 echo "edge_ref_ps = $&edge_ref"
 echo "trim_shortest_ps = $&trim_shortest"
@@ -165,6 +173,7 @@ echo "resolve_ps = $&resolve"
 echo "loser_peak_v = $&qb_peak"
 echo "gain_mv_per_ps = $&gain"
 echo "trim_step_ps = $&step"
+echo "trim_step_mv = $&step_mv"
 echo "code = $&code"
 echo "threshold_mv = $&threshold"
 echo "power_core_uw = $&p_core"

@@ -4,24 +4,24 @@
 * steering
 * The sink runs all the time and ramp_en only moves its current from vdd onto top, so the
 * ramp starts with ramp_en's edge and without a kick from a starting mirror. The idle side
-* sits on a fixed 0.66 VDD, so the current changes sides halfway up ramp_en's edge.
+* sits on a fixed 0.7 VDD, so the current changes sides about two thirds of the way up ramp_en's edge.
 XMon top ramp_en tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMoff vdd vsteer tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRsteer_hi vdd vsteer vss rhigh w=0.5u l=30u
-XRsteer_lo vsteer vss vss rhigh w=0.5u l=58u
+XRsteer_lo vsteer vss vss rhigh w=0.5u l=70u
 XCsteer vsteer vss cap_cmim w=6u l=6u
 
 * mirror gate filter
 XRf nbias g vss rhigh w=0.5u l=15u
 XCf g vss cap_cmim w=10u l=10u
 
-* sinks, 10.5 times the 20 uA bias diode each
+* sinks, 11.5 times the 20 uA bias diode each
 * The second leg has its own static switch, and the first an identical one held on, so
 * gain 2 doubles the current exactly.
 XS1 tail vdd x1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM1 x1 g vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=11 ad=0.646p as=0.646p pd=4.48u ps=4.48u
+XM1 x1 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=11 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 XS2 tail gain2 x2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM2 x2 g vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=11 ad=0.646p as=0.646p pd=4.48u ps=4.48u
+XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=11 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 
 * floor clamp
 * Source follower from the steering level: it takes the whole sink current once top reaches

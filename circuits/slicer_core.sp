@@ -3,8 +3,10 @@
 + q qb vdd vss
 
 * converters
-Xsig pad vref cal top top_rst_b in_en cmp_en edge_sig vdd vss vtc
-Xref vref vref cal top top_rst_b in_en cmp_en edge_ref vdd vss vtc
+* The detectors run from the top-plate release, about 50 ps before the ramp starts, so each
+* has settled when its plate starts to move, whatever the sampled level.
+Xsig pad vref cal top top_rst_b in_en top_rst_b edge_sig vdd vss vtc
+Xref vref vref cal top top_rst_b in_en top_rst_b edge_ref vdd vss vtc
 
 * decision
 Xcmp late_sig late_ref cmp_en q qb vdd vss time_comparator

@@ -34,21 +34,21 @@ Cw_a a vss 3f
 * An off unit still loads a through its floating bottom plate and the switch junction. The bottom plates
 * settle to their working level during the first edge, so the first edge after power-up comes about 20 ps late.
 * Bit 0 is two minimum units in series. Its switch is trimmed to 0.22 um to make its step half of bit 1.
-Xc0a a h0 cap_cmim w=1.14u l=1.14u
-Xc0b h0 f0 cap_cmim w=1.14u l=1.14u
+Xc0a a h0 cap_cmim w=1.5u l=1.5u
+Xc0b h0 f0 cap_cmim w=1.5u l=1.5u
 XMs0 f0 on0 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
 * The series midpoint gets its DC level through one minimum off junction.
 XMh0 h0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* minimum MIM unit (2.1 fF) and a 1.2 um switch per unit, near 3 ps of switch time constant
-Xc1 a f1 cap_cmim w=1.14u l=1.14u m=1
+* 1.5 um MIM unit (3.7 fF) and a 1.2 um switch per unit, near 5 ps of switch time constant
+Xc1 a f1 cap_cmim w=1.5u l=1.5u m=1
 XMs1 f1 on1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc2 a f2 cap_cmim w=1.14u l=1.14u m=2
+Xc2 a f2 cap_cmim w=1.5u l=1.5u m=2
 XMs2 f2 on2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc3 a f3 cap_cmim w=1.14u l=1.14u m=4
+Xc3 a f3 cap_cmim w=1.5u l=1.5u m=4
 XMs3 f3 on3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=4 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc4 a f4 cap_cmim w=1.14u l=1.14u m=8
+Xc4 a f4 cap_cmim w=1.5u l=1.5u m=8
 XMs4 f4 on4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=8 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc5 a f5 cap_cmim w=1.14u l=1.14u m=16
+Xc5 a f5 cap_cmim w=1.5u l=1.5u m=16
 XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd=1.88u ps=3.76u
 
 * output stage

@@ -33,9 +33,9 @@ XCs bp top cap_cmim w=7.3u l=7.3u
 XMrst top top_rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * crossing detector
-* Ratioed first stage: the NMOS on the plate carries about 100 uA at the trip, so the stage
-* keeps its gain and speed at the slow corner, where a CMOS inverter at 0.6 V runs near threshold.
-* It draws current only while det_en is high and the plate is above the trip.
+* Ratioed first stage: at the trip the NMOS on the plate carries the full load current, so the
+* stage keeps its gain and speed at the slow corner, where a CMOS inverter at 0.6 V runs near
+* threshold. It draws current only while det_en is high and the plate is above the trip.
 Xdet_inv det_b det_en vdd vss sg13g2_inv_1
 XMd_n cross bp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * load, sets the trip near 0.6 V at slow
