@@ -63,10 +63,10 @@ def supplies():
             "Vddq vddq 0 {vddq}\n")
 
 
-def control(stop, step, table, vectors):
+def control(stop, step, table, vectors, options=""):
     # Floating sampling plates need the node shunts and gmin stepping for the operating point,
     # as in the lane.
-    return (".option rshunt=1e10 itl1=300 gminsteps=100\n"
+    return (f".option rshunt=1e10 itl1=300 gminsteps=100 {options}\n"
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

@@ -1,51 +1,31 @@
-"""Lane bench: PRBS7 through drivers, channels and the transistor receiver at one corner.
-
-The bench has no training logic yet, so it sets the codes from its own block runs at the same
-corner: the strobe-line curve, the slicer threshold and trim step, and h1 from the channel.
-"""
+"""Lane bench: PRBS7 through drivers, channels and the transistor receiver with trained codes."""
 
 import argparse
 import sys
-from dataclasses import dataclass, field
 
-from . import channel, measure, prbs, spice, waves
+from . import blocks, measure, model, prbs, spice, training, waves
+from .blocks import UI, bits_of, rail, sign_magnitude
 
-UI = 625e-12
-STROBE = 2 * UI
 EDGE = 100e-12
 DRIVER_OHM = 40.0
-CODE_LIMIT = 63
 LEAD_BITS = 8
 SKIP_WORDS = 2
 COMPARED_WORDS = 8
 WORD_LOAD = "10f"
 START = 3.0e-9
+TRAINING_SEED = 1
+
+# Checked against the kit's default tolerances on the same codes and bits: the same words and
+# supply power within 0.5%, for a third less CPU time.
+LANE_OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
+LANE_STEP = 50e-12
 
 CHANNEL_DECK = spice.ROOT / "benches" / "channel.sp"
+SLICERS = {"ep": "e", "em": "e", "op": "o", "om": "o"}
 
 
 class LaneError(RuntimeError):
     pass
-
-
-@dataclass
-class Codes:
-    dqs: int
-    plus: dict = field(default_factory=dict)
-    minus: dict = field(default_factory=dict)
-
-
-def bits_of(value, width):
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
-
-
-def sign_magnitude(code):
-    code = max(-CODE_LIMIT, min(CODE_LIMIT, int(code)))
-    return [1 if code < 0 else 0] + bits_of(abs(code), 6)
-
-
-def rail(bit):
-    return "vdd" if bit else "0"
 
 
 # sources
@@ -92,13 +72,14 @@ def drivers(data_bits, start, high, ui=UI):
     return text
 
 
-def rx_instance(codes, cal=0, gain2=0, force=(0, 0), rst="rst_b", supply="vddq_rx"):
+def rx_instance(codes, rst="rst_b", supply="vddq_rx"):
+    """krivt_rx in data mode with the codes of one model.Codes."""
     pins = ["dq", "dqs_t", "dqs_c", "vdd", supply, "0"]
     pins += [rail(bit) for bit in bits_of(codes.dqs, 5)]
-    for phase in "eo":
-        pins += [rail(bit) for bit in sign_magnitude(codes.plus[phase])]
-        pins += [rail(bit) for bit in sign_magnitude(codes.minus[phase])]
-    pins += [rail(cal), rail(gain2), rail(force[0]), rail(force[1]), rst]
+    for name in SLICERS:
+        pins += [rail(bit) for bit in sign_magnitude(codes.ref[name])]
+    force = (codes.force >> 1) & 1, codes.force & 1
+    pins += [rail(codes.cal), rail(codes.gain2), rail(force[0]), rail(force[1]), rst]
     pins += [f"word{index}" for index in range(15, -1, -1)] + ["word_clk"]
     lines, row = [], ["Xrx"]
     for pin in pins + ["krivt_rx"]:
@@ -123,191 +104,36 @@ def reset_source(release):
             "Rrst rst_src rst_b 1k\n")
 
 
-def deck_head(setting, title):
-    if not CHANNEL_DECK.is_file():
-        raise LaneError(f"missing channel netlist {CHANNEL_DECK}")
-    return (f"* {title} at {setting.corner.name}\n{setting.includes()}"
-            f".include {CHANNEL_DECK}\n")
-
-
-def control(stop, step, table, vectors):
-    """Transient and table output. The step is only the largest internal step: ngspice takes
-    smaller ones at every edge by its own error control."""
-    # The converters' sampled plates float behind open switches at the operating point. A 10 Gohm
-    # shunt on every node (0.1 nA at 1 V, far below the switch leakage) lets source stepping
-    # settle them, and spice3 gmin stepping gets there in the fewest iterations.
-    return (".option rshunt=1e10 itl1=300 gminsteps=100\n"
-            ".control\n"
-            "set num_threads=1\n"
-            "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-            f"tran {step * 1e12:g}p {stop * 1e12:.1f}p\n"
-            f"wrdata {table} {' '.join(vectors)}\n"
-            "rusage all\n"
-            ".endc\n.end\n")
-
-
-# block runs at this corner
-
-def code_sources(prefix, width, hold, vdd, start=0.0, edge=40e-12):
-    """Static code inputs stepped through every code, one code per `hold` seconds, as a register
-    written once per step would drive them."""
-    text = ""
-    for bit in range(width):
-        level, points = 0, [(0.0, 0)]
-        for code in range(1 << width):
-            value = (code >> bit) & 1
-            t = start + code * hold
-            if value != level:
-                points += [(t, level), (t + edge, value)]
-                level = value
-        body = " ".join(f"{t * 1e12:.1f}p {value * vdd:.4f}" for t, value in points)
-        text += f"V{prefix}{bit} {prefix}{bit}_src 0 PWL({body})\nR{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k\n"
-    return text
-
-
-PHASE_LOADS = {"top_rst_b": "30f", "in_en": "30f", "ramp_en": "30f", "cmp_en": "20f",
-               "retime": "10f", "decide": "40f"}
-SETTLE = 5e-9
-
-
-def strobe_line(setting):
-    """Sampling instant of the even phase after the strobe's crossing at the pad, for every code.
-
-    The strobe comes from the POD drivers through the channels and the strobe pads, and runs for
-    SETTLE before the first code so that the channel's slow tail has died down. The line then
-    steps through the codes, three strobe periods per code, and the instant is taken on the third
-    rising crossing of each step, so that no edge launched under the previous code is still in the
-    line. The line may hold more than one period, so each code's edge is the one nearest to the
-    previous code's. The phase generators carry capacitors standing for the converters, muxes and
-    deserializer that they drive in the lane.
-    """
-    vdd = setting.corner.vdd
-    hold = 3 * STROBE
-    first = SETTLE
-    stop = first + 32 * hold + 2 * STROBE
-    text = deck_head(setting, "strobe line curve")
-    text += supplies()
-    text += drivers([1] * int(stop / UI), 4 * UI + 200e-12, setting.corner.vddq)
-    text += "Xbias nbias pbias vdd 0 bias\n"
-    text += "Xamp dqs_t dqs_c nbias strobe vdd 0 dqs_amp\n"
-    text += code_sources("code", 5, hold, vdd, start=first + 200e-12)
-    text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
-    for phase in "eo":
-        nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
-        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
-        text += "".join(f"Cload_{name}_{phase} {name}_{phase} 0 {load}\n"
-                        for name, load in PHASE_LOADS.items())
-    run_dir = setting.run_dir / "strobe_line"
-    text += control(stop, 20e-12, "strobe_line.txt",
-                    ["v(dqs_t)", "v(dqs_c)", "v(top_rst_b_e)", "v(top_rst_b_o)"])
-    spice.run(text, run_dir, "strobe_line")
-    table = waves.read_table(run_dir / "strobe_line.txt")
-    times = table["time"]
-    pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
-    samples = measure.crossings(times, table["top_rst_b_e"], vdd / 2)
-    instants = []
-    for code in range(32):
-        step = first + code * hold + 2 * STROBE
-        crossing = measure.first_crossing(times, pad, 0.0, after=step - 200e-12)
-        if not instants:
-            instants.append(measure.first_crossing(times, table["top_rst_b_e"], vdd / 2,
-                                                   after=crossing) - crossing)
-            continue
-        nearest = min(samples, key=lambda sample: abs(sample - crossing - instants[-1]))
-        instants.append(nearest - crossing)
-    fall = measure.first_crossing(times, pad, 0.0, rising=False, after=first - STROBE)
-    odd = measure.first_crossing(times, table["top_rst_b_o"], vdd / 2, after=fall) - fall
-    return instants, odd
-
-
-SLICER_CASES = (("low", -0.05, 0), ("high", +0.05, 0), ("up", -0.05, 32), ("down", -0.05, -32))
-
-
-def slicer_runs(setting):
-    """Threshold, gain and trim step of a slicer, two per phase_gen as in the lane."""
-    vref = 0.70 * setting.corner.vddq
-    text = deck_head(setting, "slicer threshold")
-    text += supplies()
-    text += "Xbias nbias pbias vdd 0 bias\nXvref vddq_rx vref vdd 0 vref_gen\n"
-    text += "Vclk clk_src 0 PULSE(0 {vdd} 200p 40p 40p 585p 1250p)\n"
-    text += "Rclk clk_src clk_in 50\nXdrv clk_b clk_in vdd 0 sg13g2_inv_4\nXdrv2 clk clk_b vdd 0 sg13g2_inv_4\n"
-    for group in range(2):
-        text += (f"Xpg{group} clk tr{group} ie{group} re{group} ce{group} rt{group} dc{group} "
-                 "vdd 0 phase_gen\n")
-    vectors = []
-    for index, (name, offset, code) in enumerate(SLICER_CASES):
-        group = index // 2
-        text += f"Vpad_{name} pad_src_{name} 0 {{0.7*vddq{offset:+g}}}\nRpad_{name} pad_src_{name} pad_{name} 50\n"
-        pins = " ".join(rail(bit) for bit in sign_magnitude(code))
-        text += (f"Xs_{name} pad_{name} vref 0 0 tr{group} ie{group} re{group} ce{group} nbias pbias\n"
-                 f"+ {pins} q_{name} qb_{name} vdd 0 slicer\n")
-        vectors += [f"v(xs_{name}.late_sig)", f"v(xs_{name}.late_ref)"]
-    text += "* termination check\nVterm_pad term_pad 0 {0.7*vddq}\nXterm term_pad vddq vdd 0 rx_term\n"
-    vectors += ["v(vref)", "i(vterm_pad)", "v(tr0)"]
-    run_dir = setting.run_dir / "slicer"
-    text += control(200e-12 + 3 * STROBE, 5e-12, "slicer.txt", vectors)
-    spice.run(text, run_dir, "slicer")
-    table = waves.read_table(run_dir / "slicer.txt")
-    times = table["time"]
-    vdd = setting.corner.vdd
-    sample = measure.first_crossing(times, table["tr0"], vdd / 2, after=200e-12 + 2 * STROBE - 100e-12)
-    skews = {}
-    for name, _, _ in SLICER_CASES:
-        sig = measure.first_crossing(times, table[f"xs_{name}.late_sig"], vdd / 2, after=sample)
-        ref = measure.first_crossing(times, table[f"xs_{name}.late_ref"], vdd / 2, after=sample)
-        skews[name] = ref - sig
-    vref_measured = table["vref"][-1]
-    threshold, gain = measure.slicer_threshold(vref - 0.05, vref + 0.05, skews["low"], skews["high"])
-    step_up = gain * (skews["up"] - skews["low"]) / 32
-    step_down = gain * (skews["low"] - skews["down"]) / 32
-    current = abs(table["i(vterm_pad)"][-1])
-    if current <= 0:
-        raise LaneError("termination check drew no current")
-    return {
-        "offset": threshold - vref,
-        "gain": gain,
-        "step": (step_up + step_down) / 2,
-        "step_up": step_up,
-        "step_down": step_down,
-        "vref": vref_measured,
-        "term_ohm": (setting.corner.vddq - 0.7 * setting.corner.vddq) / current,
-    }
-
-
-def choose_dqs_code(sample_even, curve, target, ui=UI):
-    """The code whose sampling instant lies nearest the eye centre, in any whole UI after it."""
-    best = None
-    for code, extra in enumerate(curve):
-        instant = sample_even + extra
-        cycles = round((instant - target) / ui)
-        error = abs(instant - target - cycles * ui)
-        if cycles >= 0 and (best is None or error < best[1] - 1e-15):
-            best = (code, error)
-    if best is None:
-        raise LaneError("no strobe code reaches the eye centre")
-    return best
-
-
 # the lane
+
+def probes():
+    """Sampling instants of both phases and the delayed edges at every comparator."""
+    vectors = ["v(xrx.in_en_e)", "v(xrx.in_en_o)"]
+    for name in SLICERS:
+        vectors += [f"v(xrx.xslicer_{name}.late_sig)", f"v(xrx.xslicer_{name}.late_ref)"]
+    return vectors
+
 
 def lane_run(setting, codes, bit_count, name="lane", skew=0.0):
     start = START + skew
     data = prbs.prbs7(bit_count)
     stop = start + bit_count * UI
-    text = deck_head(setting, "PRBS7 lane")
+    if not CHANNEL_DECK.is_file():
+        raise LaneError(f"missing channel netlist {CHANNEL_DECK}")
+    text = blocks.deck_head(setting, "PRBS7 lane") + f".include {CHANNEL_DECK}\n"
     text += supplies() + drivers(data, start, setting.corner.vddq) + reset_source(0.5e-9)
     text += rx_instance(codes)
     text += "".join(f"Cw_word{index} word{index} 0 {WORD_LOAD}\n" for index in range(16))
     text += f"Cw_word_clk word_clk 0 {WORD_LOAD}\n"
     vectors = ["v(word_clk)"] + [f"v(word{index})" for index in range(16)]
-    vectors += ["v(dq)", "v(dqs_t)", "v(dqs_c)", "i(vdd)", "i(vddq_rx)"]
+    vectors += ["v(dq)", "v(dqs_t)", "v(dqs_c)", "i(vdd)", "i(vddq_rx)"] + probes()
     run_dir = setting.run_dir / name
-    text += control(stop, 20e-12, f"{name}.txt", vectors)
+    text += blocks.control(stop, LANE_STEP, f"{name}.txt", vectors, LANE_OPTIONS)
     spice.run(text, run_dir, name)
-    return waves.read_table(run_dir / f"{name}.txt"), start
+    return waves.read_table(run_dir / f"{name}.txt"), start, data
 
 
-def evaluate(table, setting, slicer):
+def evaluate(table, setting, params):
     vdd, vddq = setting.corner.vdd, setting.corner.vddq
     times = table["time"]
     words, edges = prbs.sample_words(times, table["word_clk"],
@@ -321,45 +147,73 @@ def evaluate(table, setting, slicer):
     # the ammeter runs from the supply into the receiver, so its current is positive
     p_vddq = vddq * measure.window_mean(times, table["i(vddq_rx)"], begin, end)
     pad_mean = measure.window_mean(times, table["dq"], begin, end)
-    p_term = measure.termination_power(vddq, pad_mean, slicer["term_ohm"])
+    p_term = measure.termination_power(vddq, pad_mean, params.term_ohm)
     energy = measure.energy_pj_per_bit([p_vdd, p_vddq], p_term, 1 / UI)
-    return result, energy, {"p_vdd_mw": p_vdd * 1e3, "p_vddq_mw": p_vddq * 1e3,
-                            "p_term_mw": p_term * 1e3, "words": len(words)}
+    return result, energy, (begin, end), {"p_vdd_mw": p_vdd * 1e3, "p_vddq_mw": p_vddq * 1e3,
+                                          "p_term_mw": p_term * 1e3, "words": len(words)}
 
 
-def plan(setting, log, forced_code=None):
-    """Codes for the lane, and the DQ launch skew that centres a forced strobe code."""
-    ui_offset = channel.best_sample_offset(UI)
-    main_cursor, h1 = channel.cursors(UI, ui_offset)[:2]
-    # the toggling strobe crosses at the pad earlier than a lone data edge
-    target = channel.edge_crossing() + ui_offset - channel.strobe_crossing(UI)
-    log(f"channel: eye centre {target * 1e12:.1f} ps after the strobe crossing, "
-        f"main {main_cursor * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV")
-    instants, odd = strobe_line(setting)
-    even = instants[0]
-    curve = [instant - even for instant in instants]
-    log(f"strobe line: even phase samples {even * 1e12:.1f} ps (odd {odd * 1e12:.1f} ps) after the "
-        "strobe crossing at code 0, and " + " ".join(f"{delay * 1e12:.0f}" for delay in curve)
-        + " ps later by code")
-    if forced_code is None:
-        code, error = choose_dqs_code(even, curve, target)
-        skew = 0.0
-        log(f"dqs code {code}, {error * 1e12:.1f} ps from the eye centre")
-    else:
-        code = forced_code
-        late = even + curve[code] - target
-        skew = late - UI * round(late / UI)
-        log(f"dqs code {code} forced, DQ launched {skew * 1e12:.1f} ps late to centre it")
-    slicer = slicer_runs(setting)
-    log("slicer: offset {:.2f} mV, gain {:.3f} mV/ps, step {:.3f} mV (up {:.3f}, down {:.3f}), "
-        "vref {:.4f} V, termination {:.2f} ohm".format(
-            slicer["offset"] * 1e3, slicer["gain"] * 1e-9, slicer["step"] * 1e3,
-            slicer["step_up"] * 1e3, slicer["step_down"] * 1e3, slicer["vref"], slicer["term_ohm"]))
-    trim = round(-slicer["offset"] / slicer["step"])
-    h1_code = round(h1 / slicer["step"])
-    codes = Codes(dqs=code, plus={p: trim + h1_code for p in "eo"}, minus={p: trim - h1_code for p in "eo"})
-    log(f"codes: trim {trim}, h1 {h1_code}, plus {codes.plus}, minus {codes.minus}")
-    return codes, slicer, skew, target
+def conversions(table, vdd, begin, end):
+    """Every conversion sampled in [begin, end), in time order: (instant, phase, plus skew,
+    minus skew), skews as t(signal edge) - t(reference edge)."""
+    times = table["time"]
+    found = []
+    for phase in "eo":
+        instants = [t for t in measure.crossings(times, table[f"xrx.in_en_{phase}"], vdd / 2,
+                                                 rising=False, after=begin) if t < end]
+        skews = {}
+        for sign in "pm":
+            net = f"xrx.xslicer_{phase}{sign}"
+            skews[sign] = measure.edge_skews(times, table[f"{net}.late_sig"], table[f"{net}.late_ref"],
+                                             instants, vdd / 2, UI * 1.6)
+        found += [(t, phase, plus, minus) for t, plus, minus in zip(instants, skews["p"], skews["m"])]
+    found.sort()
+    if len(found) < prbs.PERIOD:
+        raise LaneError(f"only {len(found)} conversions between the compared words")
+    return found
+
+
+def sent_index(found, data, start, lead):
+    """The index in `data` of the bit each conversion decided.
+
+    The decisions of the selected slicers are aligned with PRBS7, which fixes the index modulo
+    the pattern's period, and the conversion's time less `lead` (launch to sampling instant)
+    picks the period.
+    """
+    decisions, before = [], 0
+    for _, _, plus, minus in found:
+        before = int((plus if before else minus) > 0)
+        decisions.append(before)
+    shift = prbs.compare(decisions).shift
+    rough = (found[0][0] - start - lead) / UI
+    first = shift + prbs.PERIOD * round((rough - shift) / prbs.PERIOD)
+    indices = list(range(first, first + len(found)))
+    if indices[0] < 1 or indices[-1] >= len(data):
+        raise LaneError("the conversions do not fall inside the bits sent")
+    wrong = sum(decision != data[index] for decision, index in zip(decisions, indices))
+    if wrong > len(found) // 10:
+        raise LaneError(f"{wrong} of {len(found)} conversions disagree with the bits sent")
+    return indices
+
+
+def eye_comparison(table, setting, params, codes, data, start, window):
+    """Transistor and model eye heights in mV on the same bits and sampling phase."""
+    instants = {phase: model.place(params, model.phase_instant(params, codes.dqs, odd=phase == "o"))[1]
+                for phase in "eo"}
+    found = conversions(table, setting.corner.vdd, *window)
+    indices = sent_index(found, data, start, instants["e"])
+    bits = [data[index] for index in indices]
+    before = [data[index - 1] for index in indices]
+    plus = [entry[2] for entry in found]
+    minus = [entry[3] for entry in found]
+    transistor = 1e3 * measure.dfe_opening([0.0] + plus, [0.0] + minus, [before[0]] + bits, params.gain)
+
+    h1 = (params.shift(codes.ref["ep"]) - params.shift(codes.ref["em"])) / 2
+    levels = {phase: model.sequence_levels(params, data, instant, h1) for phase, instant in instants.items()}
+    ones = [levels[phase][index - 1] for (_, phase, _, _), index in zip(found, indices) if data[index]]
+    zeros = [levels[phase][index - 1] for (_, phase, _, _), index in zip(found, indices) if not data[index]]
+    modelled = 1e3 * (min(ones) - max(zeros))
+    return transistor, modelled, len(found)
 
 
 def main(argv=None):
@@ -377,20 +231,35 @@ def main(argv=None):
     bit_count = (SKIP_WORDS + COMPARED_WORDS + 1) * prbs.WORD_BITS + LEAD_BITS
     try:
         setting = spice.setting(args.run_dir, args.corner)
-        codes, slicer, skew, target = plan(setting, log, args.dqs_code)
-        table, start = lane_run(setting, codes, bit_count, skew=skew)
-        result, energy, powers = evaluate(table, setting, slicer)
-    except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError) as error:
+        params = model.characterise(setting, log)
+        codes, status = training.train(params, setting.run_dir / "training", seed=TRAINING_SEED)
+        log(f"training: {status}")
+        log(f"trained codes: {codes}")
+        skew = 0.0
+        if args.dqs_code is not None:
+            late = params.strobe_curve[args.dqs_code] - params.eye_centre
+            skew = late - UI * round(late / UI)
+            codes.dqs = args.dqs_code
+            log(f"dqs code {args.dqs_code} forced, DQ launched {skew * 1e12:.1f} ps late to centre it")
+        table, start, data = lane_run(setting, codes, bit_count, skew=skew)
+        result, energy, window, powers = evaluate(table, setting, params)
+        transistor, modelled, count = eye_comparison(table, setting, params, codes, data, start, window)
+    except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError,
+            blocks.BlockError, model.ModelError, training.TrainingError) as error:
         log(f"lane: {error}")
         return 1
     log(f"lane: {powers}, shift {result.shift}, ones {result.ones}")
+    log(f"eye over {count} conversions: transistors {transistor:.1f} mV, model {modelled:.1f} mV")
     if args.eye:
         from . import plots
-        plots.pad_eye(table, start, UI, args.eye, setting.corner.name, target)
+        plots.pad_eye(table, start, UI, args.eye, setting.corner.name, params.eye_centre)
     print(f"bits_simulated = {bit_count}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
     print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"eye_transistor_mv = {transistor:.2f}")
+    print(f"eye_model_mv = {modelled:.2f}")
+    print(f"model_error_pct = {abs(modelled - transistor) / abs(transistor) * 100:.2f}")
     return 0
 
 

@@ -13,22 +13,6 @@ import numpy as np
 
 from . import blocks, channel, measure, model, spice, waves
 
-# leaves that the lane needs beyond the ones spice.setting() writes outside signoff
-EXTRA_LEAVES = ("slicer_core",)
-
-
-def local_setting(run_dir, corner):
-    setting = spice.setting(run_dir, corner)
-    if spice.corner_from_env() is None:
-        text = setting.netlist.read_text()
-        for name in EXTRA_LEAVES:
-            path = spice.ROOT / "circuits" / f"{name}.sp"
-            if name not in spice.LEAVES and path.is_file():
-                text += "\n" + path.read_text()
-        setting.netlist.write_text(text)
-    return setting
-
-
 def circuits_commit():
     """HEAD, and whether circuits/ differs from it."""
     def git(*args):
@@ -80,7 +64,7 @@ def main(argv=None):
 
     begin = time.process_time()
     try:
-        setting = local_setting(args.run_dir, args.corner)
+        setting = spice.setting(args.run_dir, args.corner)
         params = model.characterise(setting, log)
         eye = model.statistical_eye(params)
     except (spice.SpiceError, measure.MeasureError, waves.WaveError, blocks.BlockError,

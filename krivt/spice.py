@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "krivt.limits.toml"
 
 LEAVES = [
     "rx_term", "vref_gen", "bias", "dqs_amp", "dqs_delay", "phase_gen",
-    "vtc", "ramp", "trim_delay", "time_comparator", "dfe_mux", "deserializer",
+    "vtc", "ramp", "trim_delay", "time_comparator", "dfe_mux", "deserializer", "slicer_core",
 ]
 LEVELS = ["slicer", "krivt_rx", "strobe_pads"]
 

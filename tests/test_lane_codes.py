@@ -1,38 +1,12 @@
 import pytest
 
-from krivt import lane
+from krivt import lane, model, prbs
 
 UI = lane.UI
 
 
-def test_sign_magnitude_bits():
-    assert lane.sign_magnitude(5) == [0, 0, 0, 0, 1, 0, 1]
-    assert lane.sign_magnitude(-5) == [1, 0, 0, 0, 1, 0, 1]
-    assert lane.sign_magnitude(100) == [0, 1, 1, 1, 1, 1, 1]
-    assert lane.sign_magnitude(-100) == [1, 1, 1, 1, 1, 1, 1]
-
-
-def test_dqs_code_known_answer():
-    curve = [code * 40e-12 for code in range(32)]
-    # even phase samples 150 ps after the crossing at code 0, eye centre 330 ps after it:
-    # code 4 is 20 ps early, code 20 is 5 ps late in the next eye
-    code, error = lane.choose_dqs_code(150e-12, curve, 330e-12)
-    assert (code, error) == (20, pytest.approx(5e-12))
-    code, error = lane.choose_dqs_code(150e-12, curve[:10], 330e-12)
-    assert (code, error) == (4, pytest.approx(20e-12))
-    # a target behind the code 0 instant is reached one UI later
-    code, error = lane.choose_dqs_code(400e-12, curve, 330e-12)
-    assert code == 14 and error == pytest.approx(5e-12)
-
-
-def test_dqs_code_prefers_the_lowest_of_equal_errors():
-    curve = [code * UI / 2 for code in range(4)]
-    code, _ = lane.choose_dqs_code(0.0, curve, 0.0)
-    assert code == 0
-
-
 def test_instance_pins_follow_the_port_order():
-    codes = lane.Codes(dqs=3, plus={"e": 2, "o": -1}, minus={"e": -2, "o": 1})
+    codes = model.Codes(dqs=3, ref={"ep": 2, "em": -2, "op": -1, "om": 1}, force=1)
     text = lane.rx_instance(codes).replace("\n+", " ")
     pins = text.split()[1:-1]
     assert len(pins) == 6 + 5 + 28 + 5 + 17
@@ -40,6 +14,8 @@ def test_instance_pins_follow_the_port_order():
     assert pins[11:18] == ["0", "0", "0", "0", "0", "vdd", "0"]
     assert pins[18:25] == ["vdd", "0", "0", "0", "0", "vdd", "0"]
     assert pins[25:32] == ["vdd", "0", "0", "0", "0", "0", "vdd"]
+    # cal, gain2, force1, force0, rst_b
+    assert pins[39:44] == ["0", "0", "0", "vdd", "rst_b"]
     assert text.split()[-1] == "krivt_rx"
 
 
@@ -68,3 +44,31 @@ def test_driver_starts_at_the_mean_level():
     assert points[0] == (0.0, pytest.approx(0.6))
     points = pwl_points(lane.pwl_source("dq", "dq_src", [1, 1, 1, 0], 1e-9, 1.2))
     assert points[0][1] == pytest.approx(0.9)
+
+
+def conversions_of(data, first, launch, lead, margin=20e-12):
+    """Conversions of data[first:] as the lane would give them: plus and minus skews that decide
+    the bit right whichever is selected."""
+    found = []
+    for offset, bit in enumerate(data[first:]):
+        skew = margin if bit else -margin
+        found.append((launch + (first + offset) * UI + lead, "eo"[offset % 2], skew, skew))
+    return found
+
+
+def test_sent_index_known_answer():
+    data = prbs.prbs7(400)
+    found = conversions_of(data, 150, 3e-9, 1.3e-9)[:140]
+    assert lane.sent_index(found, data, 3e-9, 1.3e-9) == list(range(150, 290))
+    # a lead off by a third of a UI still finds the same bits
+    assert lane.sent_index(found, data, 3e-9, 1.3e-9 + UI / 3)[0] == 150
+
+
+def test_sent_index_rejects_a_misplaced_stream():
+    data = prbs.prbs7(400)
+    found = conversions_of(data, 150, 3e-9, 1.3e-9)[:140]
+    with pytest.raises(lane.LaneError):
+        lane.sent_index(found, data[:200], 3e-9, 1.3e-9)
+    flipped = [(t, phase, -plus, -minus) for t, phase, plus, minus in found]
+    with pytest.raises((lane.LaneError, prbs.CheckError)):
+        lane.sent_index(flipped, data, 3e-9, 1.3e-9)
