@@ -15,8 +15,8 @@ WORD_LOAD = "10f"
 START = 3.0e-9
 TRAINING_SEED = 1
 
-# Checked against the kit's default tolerances on the same codes and bits: the same words and
-# supply power within 0.5%, for a third less CPU time.
+# Looser than ngspice's defaults. On 64 bits at typical with the same codes they gave the same
+# words after the pipeline fill and supply power within 0.3%, for about a quarter less CPU time.
 LANE_OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
 LANE_STEP = 50e-12
 
