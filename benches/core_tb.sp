@@ -19,11 +19,9 @@ Vvref vref_src 0 {vref_level}
 Rvref vref_src vref 1k
 Cvref vref 0 2p
 
-* pad behind 50 ohm with its 200 fF
-* Cycles 1 and 2 at VREF + 160 mV, cycle 3 moved by lift while cycle 2 tracks.
-Vwin win 0 PWL(0 0 {2*period-250p} 0 {2*period-200p} 1)
-Vlift lift 0 -0.06
-Bpad pad_src 0 V = {vref_level} + 0.16 + v(win)*v(lift)
+* pad behind 50 ohm with its 200 fF, at VREF + 160 mV moved by lift
+Vlift lift 0 0
+Bpad pad_src 0 V = {vref_level} + 0.16 + v(lift)
 Rpad pad_src pad 50
 Cpad pad 0 200f
 
@@ -59,40 +57,42 @@ Xq_load q_flop 0 q vdd vdd 0 sg13g2_dfrbpq_1
 Xqb_load qb_flop 0 qb vdd vdd 0 sg13g2_dfrbpq_1
 
 .control
+* Each run is two cycles: the first settles the trim delays' floating bottom plates, the
+* second is measured.
 let c2 = 1250e-12
 let c3 = 2500e-12
-let c4 = 3750e-12
 
-* pass 1: shortest delays, skew at VREF + 160 mV and gain from VREF + 100 mV
-tran 1p 3.75n
+* run 1: shortest delays, pad at VREF + 160 mV
+tran 1p 2.5n
 let supply = v(vdd)[0]
 let half = supply/2
-meas tran es2 when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran es3 when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
-meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
-let gain = 60/((es2 - es3 + 1250e-12)*1e12)
-let skew0 = (ls2 - lr2)*1e12
-set gain_pass = "$&gain"
+meas tran es_a when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran ls when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+set edge_pass = "$&es_a"
+let skew0 = (ls - lr)*1e12
 set skew_pass = "$&skew0"
 
-* pass 2: code 48 for the trim step
+* run 2: code 48, pad at VREF + 100 mV, for the gain and the trim step
 alter @vm5[dc] = $&supply
 alter @vm4[dc] = $&supply
+alter @vlift[dc] = -0.06
 tran 1p 2.5n
-let half = v(vdd)[0]/2
-let skew0 = $skew_pass
-meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
-let step = (skew0 - (ls2 - lr2)*1e12)/48
 let supply = v(vdd)[0]
-let code = floor(skew0/step + 0.5)
-let step_mv = step*$gain_pass
-set step_mv_pass = "$&step_mv"
+let half = supply/2
+meas tran es_b when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran ls when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+let gain = 60/(($edge_pass - es_b)*1e12)
+let step = ($skew_pass - 60/gain - (ls - lr)*1e12)/48
+let code = floor($skew_pass/step + 0.5)
+let step_mv = step*gain
+set gain_pass = "$&gain"
 set step_pass = "$&step"
+set step_mv_pass = "$&step_mv"
 set code_pass = "$&code"
 
-* pass 3: the nearest code, threshold it sets
+* reference code for VREF + 160 mV
 let bits = vector(6)
 let rest = code
 let k = 5
@@ -118,51 +118,77 @@ alter @vm3[dc] = $&b3
 alter @vm2[dc] = $&b2
 alter @vm1[dc] = $&b1
 alter @vm0[dc] = $&b0
-tran 1p 2.5n
-let half = v(vdd)[0]/2
-let gain = $gain_pass
-meas tran ls2 when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran lr2 when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
-let threshold = 160 - (ls2 - lr2)*1e12*gain
 
-* pass 4: pad 5 mV above that threshold in cycle 3
+* threshold that code sets, found by the comparator itself in five halvings of +/-16 mV
+* A pad above the threshold fires the reference edge first, and q is then high as the
+* window closes.
+set low_pass = "-0.016"
+set high_pass = "0.016"
+repeat 5
+  let low = $low_pass
+  let high = $high_pass
+  let middle = (low + high)/2
+  set middle_pass = "$&middle"
+  alter @vlift[dc] = $&middle
+  tran 1p 2.5n
+  let half = v(vdd)[0]/2
+  meas tran ts when v(in_en)=$&half fall=1 from=$&c2 to=$&c3
+  let tend = ts + 740e-12
+  meas tran q_end find v(q) at=$&tend
+  if q_end gt half
+    set high_pass = "$middle_pass"
+  else
+    set low_pass = "$middle_pass"
+  end
+end
+let threshold = 160 + ($low_pass + $high_pass)/2*1000
+set threshold_pass = "$&threshold"
+
+* run 3: pad 5 mV above that threshold
 let lift = (threshold + 5 - 160)/1000
 alter @vlift[dc] = $&lift
-set threshold_pass = "$&threshold"
-tran 1p 3.75n
+tran 1p 2.5n
 let supply = v(vdd)[0]
 let half = supply/2
 let gain = $gain_pass
 let step = $step_pass
+let step_mv = $step_mv_pass
 let code = $code_pass
 let threshold = $threshold_pass
-let step_mv = $step_mv_pass
-meas tran ts when v(in_en)=$&half fall=1 from=$&c3 to=$&c4
-meas tran tq when v(q)=$&half rise=1 from=$&c3 to=$&c4
-meas tran es3 when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
-meas tran er3 when v(edge_ref)=$&half rise=1 from=$&c3 to=$&c4
-meas tran ls3 when v(late_sig)=$&half rise=1 from=$&c3 to=$&c4
-meas tran lr3 when v(late_ref)=$&half rise=1 from=$&c3 to=$&c4
+meas tran ts when v(in_en)=$&half fall=1 from=$&c2 to=$&c3
+
+* decision: q's last rise before the window closes, with q and qb at clear logic levels then
+* A pair close to metastable can lift both outputs for a while, so the first crossing of q
+* is not taken as the decision.
+let tend = ts + 740e-12
+meas tran tq when v(q)=$&half rise=last from=$&ts to=$&tend
+meas tran q_end find v(q) at=$&tend
+meas tran qb_end find v(qb) at=$&tend
+let settled = (q_end gt 0.75*supply) and (qb_end lt 0.25*supply)
+meas tran es when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran er when v(edge_ref)=$&half rise=1 from=$&c2 to=$&c3
+meas tran ls when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
+meas tran lr when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
 let glitch_end = tq + 100e-12
 meas tran qb_peak max v(qb) from=$&ts to=$&glitch_end
 let decision = (tq - ts)*1e12
-let edge_sig = (es3 - ts)*1e12
-let edge_ref = (er3 - ts)*1e12
-let late_skew = (ls3 - lr3)*1e12
-let resolve = (tq - ls3)*1e12
-let trim_shortest = (ls3 - es3)*1e12
+let edge_sig = (es - ts)*1e12
+let edge_ref = (er - ts)*1e12
+let late_skew = (ls - lr)*1e12
+let resolve = (tq - ls)*1e12
+let trim_shortest = (ls - es)*1e12
 
-* power over cycles 2 and 3
-meas tran i_core avg i(Vdd_core) from=$&c2 to=$&c4
-meas tran i_ramp avg i(Vdd_ramp) from=$&c2 to=$&c4
-meas tran i_trim avg i(Vdd_trim) from=$&c2 to=$&c4
+* power over the measured cycle
+meas tran i_core avg i(Vdd_core) from=$&c2 to=$&c3
+meas tran i_ramp avg i(Vdd_ramp) from=$&c2 to=$&c3
+meas tran i_trim avg i(Vdd_trim) from=$&c2 to=$&c3
 let p_core = -i_core*supply*1e6
 let p_ramp = -i_ramp*supply*1e6
 let p_trim = -i_trim*supply*1e6
 
-* A code outside 0 to 63 cannot set the threshold, and the decision time is then left
-* unprinted so that the row fails as not measured.
-if code le 63
+* A code outside 0 to 63 cannot set the threshold, and an unsettled or wrong decision is no
+* decision. The decision time is then left unprinted, so that the row fails as not measured.
+if (code le 63) and (code ge 0) and (settled eq 1)
   echo "decision_ps = $&decision"
 end
 echo "edge_sig_ps = $&edge_sig"
@@ -171,6 +197,7 @@ echo "trim_shortest_ps = $&trim_shortest"
 echo "late_skew_ps = $&late_skew"
 echo "resolve_ps = $&resolve"
 echo "loser_peak_v = $&qb_peak"
+echo "settled = $&settled"
 echo "gain_mv_per_ps = $&gain"
 echo "trim_step_ps = $&step"
 echo "trim_step_mv = $&step_mv"

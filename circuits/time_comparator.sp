@@ -8,10 +8,12 @@ XMpre_r side_ref en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p p
 XMeq side_sig en side_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * cross-coupled pair
-* wide NMOS for regeneration gain at mid-rail, 1 ps resolves in under 100 ps
-XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 4 um PMOS: with both inputs high the sides sit near 0.5 V at the slow corner, where the NMOS
+* pair is near threshold, and the PMOS pair must finish the decision.
+* wide NMOS for regeneration gain at mid-rail
+XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMn_s foot_sig side_ref tail vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMn_r foot_ref side_sig tail vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Cw_side_sig side_sig vss 1f
 Cw_side_ref side_ref vss 1f
