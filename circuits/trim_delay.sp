@@ -33,11 +33,11 @@ Cw_a a vss 3f
 * switched load, bottom-plate switches
 * An off unit still loads a through its floating bottom plate and the switch junction. The bottom plates
 * settle to their working level during the first edge, so the first edge after power-up comes about 20 ps late.
-* Bit 0 is two minimum units in series. Its switch is trimmed to 0.22 um to make its step half of bit 1.
+* Bit 0 is two units in series. Its switch is trimmed to 0.22 um to make its step half of bit 1.
 Xc0a a h0 cap_cmim w=1.5u l=1.5u
 Xc0b h0 f0 cap_cmim w=1.5u l=1.5u
 XMs0 f0 on0 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-* The series midpoint gets its DC level through one minimum off junction.
+* The series midpoint gets its DC level through one small off junction.
 XMh0 h0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * 1.5 um MIM unit (3.7 fF) and a 1.2 um switch per unit, near 5 ps of switch time constant
 Xc1 a f1 cap_cmim w=1.5u l=1.5u m=1
