@@ -213,6 +213,66 @@ Duty error at slow, open
    half a period, so from about code 22 the delayed pulse shrinks, by 84 ps at code 31. Less base
    capacitance per node, or more stages, is the fix still to come.
 
+Model and block characterisation
+--------------------------------
+
+Strobe edges paired by count
+   The strobe-line run paired input and output edges by their count, and one code change made
+   the line swallow an edge, so every later code read a period off. Each code window is now
+   paired by the delay expected for it, and the run says so when the line loses edges.
+
+Trim steps read short in a stepped run
+   Stepping one trim cell through its codes once per cycle read the low steps 0.2 to 0.3 ps
+   short (1.32 to 1.39 ps against 1.59 ps with the code held), because bit 0's series midpoint
+   settles slowly through its off junction. The trim curve now comes from cells held at fixed
+   codes.
+
+Trim and strobe curves from bit sums
+   Adding up the bit delays missed trim code 63 by 2.2 ps at slow, where the delay flattens at
+   large loads, and missed the strobe line by 8.5 ps at fast. The trim curve is now measured at
+   every multiple of 8 with the low bits scaled in between (0.44 ps at code 63), and the strobe
+   line at every even code (6 ps at code 15 at typical).
+
+Gain 2 about VREF
+   At gain 2 the edges for VREF - 50 mV and VREF + 50 mV came out together (0.33 and -2.81 ps at
+   typical), so gain and threshold at gain 2 are taken at VREF + 100 and + 200 mV, the levels
+   gain 2 serves. The model's gain-2 calibration therefore lands about 19 codes from where the
+   circuit's would, which matters only for the h1 levels that training takes at gain 2.
+
+Slicer deck cost
+   Eight slicers in one characterisation deck cost 85 CPU s, mostly model evaluation. Four
+   slicers give the same figures.
+
+Byte-lane logic
+---------------
+
+Last calibration pass at the wrong gain
+   The last pass (minus slicers at gain 2) ran at gain 1, because the gain bit followed the pass
+   just finished. The case with 15 mV offsets caught it, and the gain bit now follows the next
+   pass.
+
+Calibration flags read early
+   The flag check read the last pass's flags one cycle before they were stored. A check state of
+   its own now follows the last store.
+
+Ratio fallback on one rail touch
+   The gain-1 level of (1, 0) sits near 60 of 63 codes, and one touch of the rail sent a phase to
+   the nominal ratio of 2.0 where the real one was 1.85. The fallback now needs the 16-code
+   average to reach 62.5.
+
+h1 moved with the pattern
+   Each phase's h1 moved by 3 to 5 codes between the nominal and doubled-discard cases, because
+   10 to 12 mV of h2 and h3 show through parts of PRBS7 in the last 16 blocks. Each lane now
+   applies the mean of its two phases.
+
+LMS too short for the gain-2 level
+   64 LMS steps could not climb to a level 62 codes up and still leave 16 to average. The LMS
+   now takes 80 steps, with the step time-out raised to 16384 cycles.
+
+Calibration one code high
+   The search kept the first code past the even split, up to one code high. Two more trials now
+   keep whichever neighbour is nearer the even split.
+
 Lane
 ----
 
