@@ -148,16 +148,54 @@ Slow enables from kit gates
    loads are heavier than first estimated (each comparator enable is about 25 fF, and decide
    drives 14 clock pins).
 
-Late ramp enable
-   ramp_en rises 111 ps after top_rst_b at typical and about 150 ps at slow, where about 50 ps
-   was planned, which takes 60 to 100 ps from the conversion window. Not fixed yet.
+Retime timed from the sampling edge
+   The retime edge came through a chain of gates from the sampling edge, about 900 ps after it.
+   Such a chain grows by about 40% at slow and put retime after the next sample. Retime and
+   decide are now starved falling edges of phase_gen's own clock crossings (retime after clk
+   falls, decide after it rises), each one gate from its output.
+
+Shared reference kicked
+   A starving PMOS next to the output kicked the shared reference through its gate capacitance,
+   and retime came about 1.1 ns late. The starving devices now sit at the rails and starve the
+   falling edges only.
+
+Starved node overloaded
+   Loading the starved node with the window gates stalled it (retime 466 ps after the clock).
+   A separate end inverter beside retime drives the window gates.
+
+Long window hold
+   NOR window drivers closing through series PMOS held ramp_en 190 to 270 ps past retime. NAND
+   drivers that close through the NMOS stack hold it 73 to 128 ps.
+
+Retime and decide windows, open
+   Gate delays spread about 1.7 times from fast to slow, and the bias gives no more current at
+   slow than at fast (five variants gave 20.0, 21.5 and 22.1 uA and worse). The phase_gen bench
+   puts retime 114, 149 and 89 ps after clk falls and decide 114, 140 and 93 ps after it rises
+   (typical, slow, fast), against 100 to 130 ps. One node starved on both edges gave retime
+   154/199/118 ps and decide 315/372/258 ps. 40 uA ramps with regenerative detectors gave a flat
+   retime (122/108/115 ps) but decide at 335/374/275 ps. A sharper three-stage decide gave
+   120/160/92 ps with 106 uW more and three bit errors at slow in the DFE mux bench. The starved
+   falling edges are kept. The same spread puts ramp_en 47 ps after the sampling instant at slow
+   (budget 40 ps), in_en back 185 ps after retime at slow (budget 100 ps), and the sampling
+   instant 162 ps after the clock at slow.
+
+Phase generator power, open
+   One phase generator takes 952 uW at typical against 800 uW. Smaller end and clock drivers gave
+   884 uW but moved retime to 102/134/78 ps, and an earlier version at 924 uW missed the in_en
+   lag at fast.
 
 DFE loop at slow
-   At slow the dfe_mux bench gave 4 to 16 errors. The path from the retime flops through two
-   muxes to the decision flop (about 730 ps) was longer than the retime-to-decide window (about
-   560 ps), and the decision flop went metastable. decide now comes three inverters later, and
-   the forced select moved into a pass gate on sel, which leaves one mux in the data path (loop
-   slack 220 ps at typical, 40 ps at slow).
+   At slow the dfe_mux bench first gave 4 to 16 errors, because the path from the retime flops
+   through two muxes to the decision flop was longer than the retime-to-decide window. The forced
+   select moved into a pass gate on sel, which leaves one mux in the data path, and decide now
+   comes half a strobe period after retime. The loop (clock-to-q, mux and setup) takes 442, 624
+   and 334 ps (typical, slow, fast) against one UI, so at slow only 1 ps is left on the schematic.
+
+DFE mux bench windows
+   The bench's windows were tied to the old decide position, so its setup figure was void and
+   clock-to-q read -1094 ps at fast. It now measures from the new edges, and its forced muxes run
+   on a twin phase generator, so the data-mode pair sees the lane's clock loads. Five extra muxes
+   on the even clocks had skewed the UI to 603 and 647 ps and given two wrong odd bits at slow.
 
 Output register power
    With load-enable muxes the output register took 1.13 mW, and a clock gate that idled low left
@@ -208,10 +246,31 @@ Splitter on a weak node
    The output splitter on a weak node gave -37 ps of duty error and 22 ps of skew on delayed_b.
    A buffer ahead of it and a wider splitter PMOS fixed it.
 
-Duty error at slow, open
-   At slow a node carrying two capacitors takes about 280 ps to trip and does not settle within
-   half a period, so from about code 22 the delayed pulse shrinks, by 84 ps at code 31. Less base
-   capacitance per node, or more stages, is the fix still to come.
+Strobe-line bench cost
+   Simulating 32 lines at once ran every line at the busiest one's timestep and took 443 CPU s.
+   One short run per code takes 200 to 224 s with the same figures. The bench now loads each
+   output with a phase generator's clock input, as in the lane, and its strobe amplifier bench
+   drives the pads from 40 ohm through both packages into the termination.
+
+Duty error and code-0 delay at slow, open
+   At slow the line's nodes take about 280 ps to trip, so from about code 16 they do not settle
+   within half a period and the high pulse shrinks at every stage (164 ps at code 31 with the
+   phase generator's clock input as load, 84 ps with an inv_2). The delay at code 0 is 3.04 ns
+   at slow against 1 ns. Thirteen redesigns were tried at slow and fast and none beat the present
+   line. With 4 stages at 65 uA the fast reach was 764 ps and pulses were lost at slow from code
+   13. With 4 stages at 130 uA the fast reach was 545 ps. With 8 stages at 130 uA the fast reach
+   was 969 ps and code 0 took 1776 ps at slow. A 2x output stage made the duty error 191 ps.
+   Two matched edge lines with a set-reset stage took 960 to 1770 ps at code 0 at slow and lost
+   pulses at code 31. Chains of ramp cells with a NAND latch each held the high time within 11 to
+   14 ps at fast and 26 to 29 ps at slow, with code 0 at 1.0 to 1.5 ns at slow, but lost edges at
+   codes 30 and 31 at slow, where ramp and latch together outlast the cell's high time. At slow
+   every gate costs 50 to 60 ps, so a 1.1 to 1.5 ns reach needs at least four elements in series,
+   and code 0 then takes 1.0 to 1.5 ns. A coarse and fine split, where code 0 skips the coarse
+   cells, is the direction left.
+
+Capacitor multiplier
+   A kit MIM capacitor written with m=2 gave a NaN operating point, because the kit's cap_cmim
+   takes only w and l. Capacitors are sized by their length.
 
 Model and block characterisation
 --------------------------------
