@@ -189,7 +189,7 @@ DFE loop at slow
    through two muxes to the decision flop was longer than the retime-to-decide window. The forced
    select moved into a pass gate on sel, which leaves one mux in the data path, and decide now
    comes half a strobe period after retime. The loop (clock-to-q, mux and setup) takes 442, 624
-   and 334 ps (typical, slow, fast) against one UI, so at slow only 1 ps is left on the schematic.
+   and 334 ps (typical, slow, fast) against one UI, so at slow about 3 ps are left on the schematic.
 
 DFE mux bench windows
    The bench's windows were tied to the old decide position, so its setup figure was void and
@@ -256,7 +256,7 @@ Duty error and code-0 delay at slow, open
    At slow the line's nodes take about 280 ps to trip, so from about code 16 they do not settle
    within half a period and the high pulse shrinks at every stage (164 ps at code 31 with the
    phase generator's clock input as load, 84 ps with an inv_2). The delay at code 0 is 3.04 ns
-   at slow against 1 ns. Thirteen redesigns were tried at slow and fast and none beat the present
+   at slow against 1 ns. Fourteen redesigns were tried at slow and fast and none beat the present
    line. With 4 stages at 65 uA the fast reach was 764 ps and pulses were lost at slow from code
    13. With 4 stages at 130 uA the fast reach was 545 ps. With 8 stages at 130 uA the fast reach
    was 969 ps and code 0 took 1776 ps at slow. A 2x output stage made the duty error 191 ps.
