@@ -2,16 +2,31 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 from . import spice
 
 
+ROOT_INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/circuits/(\w+)\.sp\s*$", re.IGNORECASE)
+
+
 def wrap(bench, setting):
+    """The deck around a bench. A bench written for signoff names its neighbours through $ROOT;
+    the copy it is run from drops those that the leaf netlist already holds."""
     body = pathlib.Path(bench).resolve()
     if not body.is_file():
         raise spice.SpiceError(f"no bench {bench}")
-    return f"* {body.stem} at {setting.corner.name}\n{setting.includes()}.include {body}\n.end\n"
+    lines = []
+    for line in body.read_text().splitlines():
+        match = ROOT_INCLUDE.match(line)
+        if match and match.group(1) in spice.LEAVES:
+            continue
+        lines.append(line.replace("$ROOT", str(spice.ROOT)))
+    copy = pathlib.Path(setting.run_dir) / f"bench_{body.name}"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text("\n".join(lines) + "\n")
+    return f"* {body.stem} at {setting.corner.name}\n{setting.includes()}.include {copy}\n.end\n"
 
 
 def main(argv=None):
