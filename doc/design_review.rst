@@ -35,22 +35,26 @@ simulated for them before the blocks were designed.
      - serious
      - Discard 12 words after every code write, step the LMS once per counted block on summed
        signs, and average the last 16 codes.
-     - Logic bench cases with a doubled discard and with a known offset. Not built yet.
+     - Logic bench: the case with the discard doubled gives the same codes within one step, and
+       the case with the 32 slicers' offsets drawn at 15 mV sigma lands every trim within one
+       code at both gains (13 cases, no failure, typical model).
    * - DR3
      - All zeros is a fixed point of x^7 + x^6 + 1, so a self-synchronising checker passes a
        dead lane.
      - serious
      - Lock only on a non-zero state with 60 to 68 ones per 127 bits, and flag a sweep whose
        error-free run spans all codes.
-     - The lane bench aligns the received bits with the sequence sent, and its unit tests hold a
-       lane stuck at 0 and at 1 to at least 63 errors. The logic bench cases are not built yet.
+     - Logic bench: a lane stuck at 0, one stuck at 1, DQ held at either rail and all-zero data
+       each end with a training failure flag. The lane bench aligns the received bits with the
+       sequence sent.
    * - DR4
      - After the sweep the checker stayed locked one bit ahead, the LMS tracked wrong levels and
        h1 saturated near 160 mV.
      - serious
      - Relock at the chosen code with h1 at zero, gain 1 and no forced select, require 16
        error-free words, and reject an h1 result outside 0 < L10 < L11, h1 < L10.
-     - Logic bench case whose last passing code lies in the next eye. Not built yet.
+     - Logic bench: with the last passing code in the next eye, the sweep keeps the eye centred
+       at code 14 and the relocked reference trains h1 normally.
    * - DR5
      - At gain 2 and the slow corner a bottom plate holding a zero fell to -0.58 V, where off
        switches and junctions conduct and disturb the pad.
@@ -63,8 +67,8 @@ simulated for them before the blocks were designed.
        code 0 or 31, 67 to 106 ps from the eye centre.
      - moderate
      - Strobe line reach at least 1000 ps at fast with steps up to 60 ps at slow.
-     - Strobe line bench (reach and steps at typical). A logic case with the eye centre near
-       code 0 is not built yet.
+     - Strobe line bench at three corners (reach 1054 ps at fast, largest step 53 ps at slow), and
+       the logic bench case with the eye centre near code 0, which takes the next whole eye.
    * - DR7
      - h1 measured 33 to 48 codes above zero but applied within 15 codes of it, where the trim
        step differed, so 40 mV of h1 came out as 60 mV.
@@ -85,7 +89,8 @@ simulated for them before the blocks were designed.
      - moderate
      - A code that does not lock within 8 words counts as failing, and the time-out covers the
        whole sweep.
-     - Logic bench case with an eye half a UI wide. Not built yet.
+     - Logic bench: with an eye half a UI wide the sweep counts the crossing codes as failing
+       and training completes.
    * - DR10
      - At 2 Gb/s the 1150 ps cycle exceeded the 1000 ps period, and the stretch runs added 27
        CPU minutes.
@@ -100,16 +105,17 @@ simulated for them before the blocks were designed.
      - moderate
      - Each converter has its own top plate and reset switch, and joins the ramp node through
        its own switch only while ramp_en is high, after the input switches have opened.
-     - Converter bench, sample error with the pad slewing at 2 mV/ps through the sampling
-       instant (typical).
+     - Converter bench, sample error for rising and falling 2 mV/ps slews. The slicer core's
+       redesign for decision time put both top plates on the shared ramp node again, and the two
+       slews now differ by 55.6, 37.7 and 15.4 mV (slow, typical, fast). This is open.
    * - R2
      - The only configuration is of kind models, so the extracted-lane rows pass on schematics
        and no drawn block is planned.
      - serious
      - A slicer_core cell (two converters and the time comparator) with its own configuration
        of kind analog, and the lane using its extracted netlist.
-     - Not built yet. prbs_errors and prbs_bits stay pending until the extracted core is in the
-       lane, and slicer_core stands in signoff/pending.
+     - slicer_core and its configuration of kind analog are built on the schematic. The layout is
+       not drawn yet, so prbs_errors and prbs_bits stay open for the extracted core.
    * - R3
      - The strobe pads had no termination in the plan's diagram; a bench resistor would hide
        open strobe pads, and resistors inside each lane would load the byte's strobe with 7.5
