@@ -22,8 +22,17 @@ unit: setup
 # every configuration in signoff/, the locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, printed in turn.
 signoff: setup
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@jobs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo "=== signoff run signoff/$${job#*:}.toml"; cat build/signoff_$${job#*:}.log; \
+	done; exit $$status
 
 # PRBS7 lane at one corner, with the pad eye
 lane: setup
