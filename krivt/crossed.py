@@ -163,7 +163,12 @@ def main(argv=None):
             return 1
         benches = {name: benches[name] for name in args.bench}
     run_root = pathlib.Path(args.run_dir).resolve()
-    results = {bench: {} for bench in benches}
+    run_root.mkdir(parents=True, exist_ok=True)
+    kept = run_root / "results.json"
+    # a sweep of some benches keeps the last results of the others
+    results = json.loads(kept.read_text()) if args.bench and kept.is_file() else {}
+    results = {name: runs for name, runs in results.items() if name in deck_benches()}
+    results.update({bench: {} for bench in benches})
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {pool.submit(run_one, bench, path, corner, run_root): (bench, corner)
                 for bench, path in benches.items() for corner in corners}
@@ -172,7 +177,7 @@ def main(argv=None):
             results[bench][corner] = job.result()
             print(f"{bench} at {corner}: "
                   f"{'failed' if isinstance(results[bench][corner], str) else 'done'}", flush=True)
-    (run_root / "results.json").write_text(json.dumps(results, indent=1))
+    kept.write_text(json.dumps(results, indent=1))
     misses, failures = write_report(results, corners, rows)
     print(f"crossed: {len(misses)} misses, {len(failures)} failed runs, see {REPORT}")
     return 1 if misses or failures else 0
