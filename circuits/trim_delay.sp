@@ -24,9 +24,10 @@ Cw_nloc nloc vss 2f
 * 34 copies of the local 10 uA set the step
 XMsink x nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=34 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 3.5 um, because at the slow corner the switch still limits the current and sets the shortest delay
-XMsw a in x vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XMsw a in x vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.595p as=1.19p pd=4.18u ps=8.36u
 * returns a to vdd between conversions at code 63
-XMpre a in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* Switch and precharge have two fingers on a shared drain to keep a light at code 0.
+XMpre a in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
 Cw_x x vss 1f
 Cw_a a vss 3f
 
@@ -52,8 +53,8 @@ Xc5 a f5 cap_cmim w=1.5u l=1.5u m=16
 XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd=1.88u ps=3.76u
 
 * output stage
-* drives one time_comparator input and its wire
-XMn_out out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMp_out out a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* skewed toward the rising out, so a trips it early in its fall, and drives one time_comparator input and its wire
+XMn_out out a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMp_out out a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Cw_out out vss 5f
 .ends trim_delay
