@@ -37,8 +37,9 @@ XMrst top top_rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=
 * stage keeps its gain and speed at the slow corner, where a CMOS inverter at 0.6 V runs near
 * threshold. It draws current only while det_en is high and the plate is above the trip.
 Xdet_inv det_b det_en vdd vss sg13g2_inv_1
-* two fingers on a shared drain, half the junction on cross
-XMd_n cross bp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=12.68u
+* Two fingers on a shared drain halve the junction on cross. Split in two, the device is weaker
+* and trips about 17 mV higher at slow, so it is 6.7 um wide to keep the trip margin.
+XMd_n cross bp vss vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.139p as=2.278p pd=7.38u ps=14.76u
 * load, sets the trip near 0.6 V at slow
 XMd_load cross det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_rst cross det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
