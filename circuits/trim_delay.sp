@@ -55,6 +55,6 @@ XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd
 * output stage
 * skewed toward the rising out, so a trips it early in its fall, and drives one time_comparator input and its wire
 XMn_out out a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMp_out out a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMp_out out a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 Cw_out out vss 5f
 .ends trim_delay
