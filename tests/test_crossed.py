@@ -16,14 +16,23 @@ def test_judge_both_bounds():
     assert row(low=400).judge(399) == "miss"
 
 
-def test_rows_skip_corner_bound_and_unknown_benches():
+def test_rows_keep_their_corners_and_skip_unknown_benches():
     specs = [
         {"name": "a", "figure": "vtc.gain_mv_per_ps", "min": 1.6, "max": 2.2},
         {"name": "b", "figure": "dqs_delay.reach_ps", "min": 1000, "corners": ["fast"]},
         {"name": "c", "figure": "lane.bit_errors", "max": 0},
     ]
     rows = crossed.rows_of(specs, {"vtc": None, "dqs_delay": None})
-    assert [r.name for r in rows] == ["a"]
+    assert [r.name for r in rows] == ["a", "b"]
+    assert rows[0].binds("slow_cold") and rows[1].binds("fast") and not rows[1].binds("slow")
+
+
+def test_corner_bound_row_is_not_judged_elsewhere(tmp_path):
+    corners = spice.corners()
+    reach = crossed.Row("reach", "dqs_delay", "reach_ps", 1000, None, "ps", ("fast",))
+    results = {"dqs_delay": {name: {"reach_ps": 900.0} for name in corners}}
+    misses, _ = crossed.write_report(results, corners, [reach], tmp_path / "r.rst", "Corners")
+    assert misses == ["dqs_delay reach_ps = 900 at fast (limit at least 1000 ps)"]
 
 
 def test_row_without_bound_fails():
