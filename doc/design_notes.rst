@@ -58,11 +58,23 @@ Converters and ramp
 -------------------
 
 Slow crossing detector
-   With the trip near 0.64 V on a 1.2 V supply, the detector's devices sit near threshold, so
-   at 1.7 mV/ps the edge lagged its DC trip by about 190 ps. The DC trip was raised to 0.67 V and
-   a low-threshold second stage added. The lag still costs window (the edge for VREF + 160 mV
-   comes 578 ps after sampling at typical), and a biased or regenerative detector is the fix
-   still to come.
+   With the trip near 0.64 V on a 1.2 V supply, a CMOS detector runs near threshold, integrates
+   the slow plate and fires 130 to 260 ps after its DC trip at slow (the plate was at 0.31 V by
+   then, against a 0.635 V trip, and every bit came out 0 in the slow lane). A gated NOR gave 254
+   to 264 ps, an inverter and NAND 194 to 232 ps, Schmitt feedback made it worse (160 to 194
+   ps), and a differential latch detector never fired in transient. A ratioed stage (a wide NMOS
+   on the plate against a 1 um PMOS load) followed by two skewed stages and a fast edge reset
+   fires 163, 124 and 95 ps after the trip (slow, typical, fast, converter bench).
+
+Detector started with the ramp
+   Enabled together with the ramp, the detector's own start-up made levels near the trip fire
+   late, and the converter was 17.3% nonlinear at slow and 7.1% at typical. The detectors are now
+   enabled by top_rst_b, about 50 ps before the ramp starts (9.4% at slow and 2.2% at typical).
+
+Detector trip moved on two fingers
+   Splitting the detector's 6 um NMOS into two fingers made it weaker in the model, the DC trip
+   rose by 17 mV at slow and its margin below VREF - 160 mV fell from 36.8 to 19.6 mV. It is now
+   6.7 um on two fingers (33.6 mV at slow).
 
 Source-switched sink pulled nbias down
    Switching the ramp sink in its source pulled the shared nbias down by 0.2 V. The sink is now
@@ -92,17 +104,28 @@ Reset switch in the tracking path
    The 1.5 um top-plate reset PMOS is in series with the input switch while tracking, and added
    aperture lag. It is now 6 um.
 
-Start-of-ramp kick, open
-   Gate feedthrough of the join and sink enables lifts the ramp node and the top plates by 0.1
-   to 0.2 V as the ramp starts, which costs 60 to 80 ps of window. Not fixed yet.
+Start-of-ramp kick
+   Gate feedthrough of the join and sink enables lifted the ramp node and the top plates by 0.1
+   to 0.2 V as the ramp started, and the ramp started about 150 ps after ramp_en at slow. The
+   sink now runs all the time and ramp_en steers its current onto the top-plate node against a
+   fixed 0.7 VDD level, with the join switches gone, so the ramp starts 17 to 19 ps after ramp_en
+   at every corner. Driving the steering pair from ramp_en and its complement started the current
+   50 to 60 ps late. The floor follower sits on the same 0.7 VDD level, because a diode stack at
+   0.4 V clipped the ramp before the VREF + 160 mV converter fired.
 
-Ramp overshoot and gain-2 ratio, open
-   The ramp bench shows the ramp node overshooting vdd by 70 to 85 mV as ramp_en rises, most
-   likely through the join switches' gate coupling, and each sink starting near 290 uA before
-   settling near 220 uA because its drain step kicks its filtered gate. At gain 2 the measured
-   slope falls inside that start-up peak, and the floor followers start sourcing current once the
-   node is below about 0.6 V, so the gain-2 ratio is 2.2 to 2.6 against 2 within 2%, and both
-   sinks fight the followers for about 300 ps of each cycle (240 uW). Not fixed yet.
+Converter budgets at the corners, open
+   The converter bench gives a gain of 2.27, 2.15 and 2.40 mV/ps (slow, typical, fast) against
+   1.6 to 2.2, linearity of 9.4% at slow against 3%, a gain-2 ratio of 2.26 at typical against 2
+   within 2%, a trip 58.5 and 101.5 mV below VREF - 160 mV at typical and fast against 30 to 50,
+   and a lowest bottom plate of -0.214 V (gain 1) and -0.240 V (gain 2) at typical against
+   -0.2 V. The detectors draw about 200 uW each at typical, so one converter pair with its ramp
+   takes 516 uW. These stand in signoff/pending. The gain-2 ratio is measured in training.
+
+Shared top plate again
+   With the join switches gone, both converters' top plates sit on the shared ramp node, which
+   undoes the fix for the review's shared-plate case. The converter bench now measures the sample
+   error for rising and falling 2 mV/ps slews apart, and they differ by 55.6, 37.7 and 15.4 mV
+   (slow, typical, fast). This is open.
 
 Trim delay and time comparator
 ------------------------------
@@ -137,6 +160,39 @@ Slow mutex
 Latch memory
    The latch remembered its last decision: after a weak precharge its sides were 35 mV apart and
    decisions at opposite skews went wrong. A stronger precharge and an equalising PMOS fixed it.
+
+Slow edge reset
+   The trim outputs were still high when the next cmp_en came. A PMOS reset on the detector's
+   second stage, stronger reset NMOS devices and a 5 um trim precharge bring them down in time.
+
+High-trip trim output
+   A trim output stage with a high trip took its delay from charge sharing into the sink node,
+   which sits at 0 V, and the steps collapsed at fast. Precharging that node instead cost 320 uW
+   at fast. Both were reverted.
+
+Both comparator outputs high near balance
+   Output stages that trip too high (a 0.5 um NMOS, or a 6 um PMOS) left both outputs high when
+   the pair was close to balance, which misled the core bench's threshold search. The outputs
+   keep a 1 um NMOS and a 4 um PMOS.
+
+Decision time at slow
+   The first steered-ramp core decided 819 ps after sampling at slow for a threshold at VREF +
+   160 mV, and with a fixed 0.62 VDD steering level 650 to 670 ps. The core that went into the
+   slicer level first took 652.8 ps at slow (379.8 ps to the signal edge, 126 ps of shortest trim
+   delay, 147 ps to resolve). Fingers on a shared drain at the detector, the trim switch and the
+   comparator's nodes, a 12 um cross NMOS and a 4 um output PMOS in the comparator, and a trim
+   output stage skewed toward its rising edge (0.4 um NMOS, 6 um PMOS) bring it to 583.7, 483.8
+   and 414.9 ps (slow, typical, fast, core bench). A 40 um comparator tail (658.5 ps), a 4 um
+   cross NMOS (615.8 ps) and a 3 um cross PMOS (590.1 ps) were worse. The skewed trim output
+   makes the 16-code average step 6.8% off the mid-range step at fast, against 5%, and the
+   shortest trim delay (133 ps at slow) and the comparator's 1 ps resolve (140.5 ps at slow)
+   still miss their 100 ps budgets.
+
+Threshold of the core bench
+   The core bench first picked its code from the skew at mid-rail, which put the threshold about
+   8 mV above where the comparator balances. It now finds the threshold by bisection on the
+   comparator's own decision and sets the pad 5 mV above it. A faster trim output stage moves
+   that balance by several mV, so variants are compared after the search.
 
 Phase generator, DFE mux and deserializer
 -----------------------------------------
