@@ -30,14 +30,14 @@ Xclk_db clk_db clk_d vdd vss sg13g2_inv_8
 XMret_starve ret_s core_n vss vss sg13_lv_nmos w=26u l=1u ng=1 ad=8.84p as=8.84p pd=52.68u ps=52.68u
 XMret_switch ret_late clk_r ret_s vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMret_reset ret_late clk_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 39 fF moves retime 45 to 70 ps later (fast to slow), so a slow data-mode decision meets it
-XCret_load ret_late vss cap_cmim w=5.1u l=5.1u
+* 67 fF moves retime about 80 ps later, so a slow data-mode decision meets it
+XCret_load ret_late vss cap_cmim w=6.7u l=6.7u
 * 6.5x the diode sets the decide delay
 XMdec_starve dec_s core_n vss vss sg13_lv_nmos w=13u l=1u ng=1 ad=4.42p as=4.42p pd=26.68u ps=26.68u
 XMdec_switch dec_late clk dec_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdec_reset dec_late clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* on half the current, decide stays half a period after retime
-XCdec_load dec_late vss cap_cmim w=3.2u l=3.2u
+* on half the current, decide stays about half a period after retime
+XCdec_load dec_late vss cap_cmim w=4.1u l=4.1u
 
 * retime and decide, one stage after their late edges
 * 2 retime flop clocks and wiring, about 10 fF
