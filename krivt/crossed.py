@@ -139,7 +139,8 @@ def write_report(results, corners, rows, path=REPORT, title="Crossed corners"):
             lines += ["   * - (no row binds this bench)", "     -"] + ["     -" for _ in corners]
         for corner in corners:
             if isinstance(results[bench][corner], str):
-                failures.append(f"{bench} at {corner}: {results[bench][corner]}")
+                failures.append(f"{bench} at {corner}: "
+                                + results[bench][corner].replace(f"{spice.ROOT}/", ""))
         lines.append("")
     lines += ["Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
