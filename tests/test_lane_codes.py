@@ -1,6 +1,7 @@
 import pytest
 
 from krivt import lane, model, prbs
+from pwl import level_at, pwl_points
 
 UI = lane.UI
 
@@ -17,18 +18,6 @@ def test_instance_pins_follow_the_port_order():
     # cal, gain2, force1, force0, rst_b
     assert pins[39:44] == ["0", "0", "0", "vdd", "rst_b"]
     assert text.split()[-1] == "krivt_rx"
-
-
-def pwl_points(line):
-    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
-    return [(float(t.rstrip("p")) * 1e-12, float(v)) for t, v in zip(body[0::2], body[1::2])]
-
-
-def level_at(points, instant):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= instant <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def test_driver_sends_each_bit_in_its_ui():
