@@ -2,10 +2,11 @@ KRIVT datasheet
 ===============
 
 KRIVT receives one DQ bit and its strobe from a DDR4-style DRAM at 1.6 Gb/s and delivers 16-bit
-words at 100 MHz. It is built in IHP SG13G2 at 1.2 V. This first release covers the data path in
-transistors at the typical corner, with its codes set by the lane bench from its own block runs.
-The training logic, the statistical and IBIS-AMI models, the drawn slicer core and the slow and
-fast corners are still open and stand in signoff/pending.
+words at 100 MHz. It is built in IHP SG13G2 at 1.2 V. This release has the data path in
+transistors on the schematic at the typical, slow and fast corners, the byte-lane training logic
+in SystemVerilog and the statistical model that the logic trains on. The drawn slicer core, the
+offset, trim and h1 benches, the logic's layout flow and the IBIS-AMI model are still open and
+stand in signoff/pending.
 
 Operation
 ---------
@@ -17,16 +18,22 @@ VREF = 0.70 VDDQ.
 The strobe is amplified by dqs_amp and delayed by dqs_delay, whose 5-bit code sets the sampling
 instant. The even phase samples on the delayed strobe's rising edge and the odd phase on its
 falling edge. Each phase has two slicers. A slicer samples the pad and VREF onto MIM capacitors
-with bottom-plate sampling, then a current sink pulls the joined top plates down, so each bottom
-plate falls from its sample and fires its crossing detector when it reaches the trip level. A
-higher input fires later. Two 6-bit trim delays, one on each edge, move the threshold, and a
-time comparator decides which edge came first.
+with bottom-plate sampling. The ramp's current sink runs all the time, and at the sampling
+instant ramp_en steers its current onto the top-plate node, so each bottom plate falls from its
+sample and fires its crossing detector when it reaches the trip level. A higher input fires
+later. Two 6-bit trim delays, one on each edge, move the threshold, and a time comparator decides
+which edge came first. The two converters and the comparator form the cell slicer_core, which
+will be drawn and extracted.
 
 The plus slicer of a phase has its threshold at VREF + h1 and the minus slicer at VREF - h1. The
-dfe_mux of a phase retimes both decisions and selects by the other phase's last decision, which
-removes the first post-cursor without a feedback path inside one UI. The deserializer shifts the
-two streams in on their own decide clocks and loads a 16-bit word every eight strobe periods,
-with word0 the earliest bit.
+dfe_mux of a phase retimes both decisions after the opposite strobe edge and selects by the other
+phase's last decision, which removes the first post-cursor without a feedback path inside one
+UI. The deserializer shifts the two streams in on their own decide clocks and loads a 16-bit word
+every eight strobe periods, with word0 the earliest bit.
+
+The byte-lane logic (section Byte-lane logic) sets every code. It calibrates each slicer's offset
+with cal set, sweeps the strobe code for the widest error-free run of PRBS7, learns h1 by
+sign-sign LMS at gain 2 and loads the data-mode codes.
 
 Ports
 -----
@@ -57,7 +64,8 @@ Ports
      - both converters of every slicer sample VREF (offset calibration)
    * - gain2
      - in, static
-     - doubles the ramp current (half the input-referred trim step)
+     - doubles the ramp current, so the converter gain and the input-referred trim step grow by
+       the gain-2 ratio
    * - force[1:0]
      - in, static
      - 01 forces the plus slicers, 10 the minus slicers, 00 and 11 select by the other phase
@@ -75,117 +83,289 @@ benches.
 Performance
 -----------
 
-Every figure here is from the schematic at the typical corner (tt, 1.2 V, 27 C). The lane
-figures come from the lane bench as run by ``signoff run signoff/krivt.toml``. A run of 184 bits
-proves no low error rate: it shows that the lane carries PRBS7, not a bit error ratio.
+The lane figures come from the lane bench, which is what ``signoff run signoff/krivt.toml`` runs
+as bench lane at each corner. At each corner it characterises the blocks, builds the model, trains
+the RTL of krivt_byte on that model in Icarus, and runs the transistor lane on the schematic with
+the codes the logic found. The figures below are from such runs on commit 1261b49 (the same
+bench run by hand at each corner). A run of 184 bits proves no low error rate. It shows that the
+lane carries PRBS7, not a bit error ratio. Eye height and width are model estimates at 1e-12 with
+2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - specification
-     - result
-     - run
-   * - data rate
-     - 1.6 Gb/s
-     - 1.6 Gb/s
-     - lane bench
+     - typical
+     - slow
+     - fast
+     - run, view
    * - PRBS7 bits received wrong
-     - 0 over at least 127 bits
-     - 0 in 144 compared bits (184 simulated)
-     - lane bench, typical
+     - 0
+     - 0
+     - 12
+     - 0
+     - lane bench, schematic
+   * - bits compared (simulated)
+     - at least 127
+     - 144 (184)
+     - 144 (184)
+     - 144 (184)
+     - lane bench, schematic
    * - energy per bit, termination excluded
-     - at most 8 pJ/bit
-     - 3.74 pJ/bit (5.92 mW from vdd, 0.07 mW from vddq besides the termination)
-     - lane bench, typical
-   * - word bit order, dqs codes 0 and 31
-     - word0 earliest
-     - 0 errors in 144 of 184 bits at each code
-     - ``make word-order``; the waveforms were read again after the bench's word sampling
-       instant was corrected
-   * - VREF
-     - 0.70 VDDQ
-     - 0.700 (0.8440 V in the lane)
-     - vref_gen bench, lane bench
-   * - termination
-     - 60 ohm
-     - 60.03 ohm
-     - rx_term bench, lane bench
-   * - eye height and width at 1e-12
-     - 60 mV, 0.35 UI
-     - not measured, no model yet
-     - pending
-   * - slicer offset after trim, trim range, h1 range and step
-     - 10 mV, 40 mV, 120 mV, 8 mV
-     - not measured, no offset, trim or h1 bench yet
-     - pending
+     - at most 8 pJ/bit at typical
+     - 4.59 pJ/bit
+     - 3.90 pJ/bit
+     - 5.54 pJ/bit
+     - lane bench, schematic
+   * - eye at the selected comparators, transistors
+     - 
+     - 246.0 mV
+     - 167.0 mV
+     - 279.2 mV
+     - lane bench, schematic
+   * - the same eye from the model
+     - 
+     - 270.5 mV
+     - 272.5 mV
+     - 262.0 mV
+     - lane bench, model
+   * - model against transistors
+     - at most 20%
+     - 9.9%
+     - 63.1%
+     - 6.2%
+     - lane bench
+   * - eye height at 1e-12
+     - at least 60 mV
+     - 196.9 mV
+     - 198.7 mV
+     - 144.6 mV
+     - model bench, model estimate
+   * - eye width at 1e-12
+     - at least 0.35 UI
+     - 0.627 UI
+     - 0.619 UI
+     - 0.518 UI
+     - model bench, model estimate
+   * - slicer core decision time
+     - at most 600 ps
+     - 483.8 ps
+     - 583.7 ps
+     - 414.9 ps
+     - core bench by signoff sim on signoff/slicer_core.toml, schematic
 
-The lane bench chooses its codes from its own runs at the same corner. The channel model puts
-the eye centre 405 ps after the strobe's crossing at the pad (main cursor 199.5 mV, h1 37.0 mV,
-half-swing terms). The strobe line at typical moves the sampling instant by 41 to 50 ps a code,
-1293 ps from code 0 to 31, and the bench took code 4, 19 ps from the eye centre. The slicer run
-gave an offset of 0.12 mV, a converter gain of 1.625 mV/ps and a trim step of 2.81 mV, so the
-slicer codes are 0 for offset and 13 for h1 (plus slicers +13, minus slicers -13).
+The corners are tt at 1.2 V and 27 C, ss at 1.14 V and 100 C with the passives at their slow
+extreme, and ff at 1.26 V and 0 C with the passives at their fast extreme, with VDDQ equal to
+VDD. The transistor eye is the opening at the selected comparators over the 128 conversions
+behind the compared words, from the time between the signal edge and the delayed reference edge
+and that corner's converter gain. The model gives the same quantity on the same bits and strobe
+code without noise.
 
-Blocks at the typical corner
-----------------------------
-
-Each leaf has its own bench (``make bench-CELL``). The figures below are from those benches on
-the schematic at the typical corner; the ramp's own bench is ``make bench-ramp``.
+Training on the model found these codes, which the transistor lane then used.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - figures at typical
-     - power
-   * - rx_term
-     - 60.03 ohm at the 0.48 V low level, 60.02 ohm at 1.1 V
-     - (termination, not counted)
-   * - vref_gen
-     - 0.7000 of VDDQ, 7.5 pF of MIM decoupling
-     - 72 uW
-   * - bias
-     - 20.0 uA in each output diode, starts from a 100 ns supply ramp
-     - 98 uW
-   * - dqs_amp
-     - 159 ps delay, 4.0 ps duty error (1.5 ps at +/-200 mV)
-     - 450 uW
-   * - dqs_delay
-     - 2272 ps at code 0, reach 1278 ps, steps 36.5 to 46.0 ps, monotonic
-     - 382 uW at code 16
-   * - phase_gen
-     - retime 891 ps after sampling, track 310 ps (planned 400 ps), order otherwise held
-     - 864 uW (even phase)
-   * - vtc and ramp
-     - gain 1.65 mV/ps, 2.1% linearity, gain-2 ratio 1.92 (planned 2 within 2%), lowest bottom
-       plate -0.172 V and -0.194 V, VREF + 160 mV edge 578 ps after sampling
-     - 375 uW per slicer
-   * - trim_delay
-     - step 1.69 ps, worst 16-code average 3.2% off mid-range, monotonic, 116 ps at code 0
-     - 72 to 124 uW
-   * - time_comparator
-     - right decisions at +/-1 ps, resolves 1 ps in 93.5 ps
-     - 81 uW
-   * - dfe_mux
-     - no error, loop slack 220 ps
-     - not measured alone
-   * - deserializer
-     - no word error, word0 earliest
-     - 679 uW
+   * - corner
+     - dqs code
+     - plus slicers
+     - minus slicers
+     - slicer offset, converter gain, trim step (block runs)
+   * - typical
+     - 18
+     - 12 (even), 12 (odd)
+     - -12 (even), -12 (odd)
+     - 1.08 mV, 1.884 mV/ps, 3.489 mV
+   * - slow
+     - 10
+     - 10 (even), 10 (odd)
+     - -10 (even), -10 (odd)
+     - -0.78 mV, 1.851 mV/ps, 4.756 mV
+   * - fast
+     - 22
+     - 12 (even), 12 (odd)
+     - -12 (even), -12 (odd)
+     - -0.47 mV, 2.238 mV/ps, 2.827 mV
+
+Blocks at the three corners
+---------------------------
+
+Each leaf has its own bench (``make bench-CELL CORNER=...``), and signoff runs each at the three
+corners against the plan's budgets, held as rows of signoff/krivt.toml. The figures are from
+those benches on the schematic, run by ``python -m krivt.crossed`` at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, figure
+     - budget
+     - typical
+     - slow
+     - fast
+   * - converter gain (mV/ps)
+     - 1.6 to 2.2
+     - 2.151
+     - 2.266
+     - 2.399
+   * - converter linearity (%)
+     - at most 3
+     - 2.2
+     - 9.364
+     - 2.584
+   * - gain-2 ratio
+     - 1.96 to 2.04
+     - 2.256
+     - 1.964
+     - 2.033
+   * - detector trip below VREF - 160 mV (mV)
+     - 30 to 50
+     - 58.54
+     - 33.63
+     - 101.5
+   * - lowest bottom plate, gain 1 (V)
+     - at least -0.2
+     - -0.214
+     - -0.1675
+     - -0.1872
+   * - lowest bottom plate, gain 2 (V)
+     - at least -0.2
+     - -0.2399
+     - -0.1853
+     - -0.2209
+   * - sample error, rising less falling slew (mV)
+     - 
+     - 37.78
+     - 55.27
+     - 15.55
+   * - trim shortest delay (ps)
+     - at most 100
+     - 95.54
+     - 133
+     - 67.6
+   * - trim 16-code step deviation (%)
+     - at most 5
+     - 2.68
+     - 4.013
+     - 6.807
+   * - comparator, 1 ps resolved (ps)
+     - at most 100
+     - 89
+     - 140.5
+     - 56.43
+   * - sampling instant after clk rises (ps)
+     - 
+     - 119
+     - 161.9
+     - 91.59
+   * - retime after clk falls (ps)
+     - 100 to 130
+     - 208.8
+     - 244.4
+     - 166
+   * - decide after clk rises (ps)
+     - 100 to 130
+     - 226.9
+     - 262.7
+     - 182.8
+   * - tracking (ps)
+     - at least 400
+     - 375.7
+     - 331.9
+     - 428.1
+   * - DFE mux errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DFE loop (ps)
+     - at most 625
+     - 449.6
+     - 637.3
+     - 334.1
+   * - strobe line at code 0 (ps)
+     - at most 1000 at slow
+     - 2293
+     - 3040
+     - 1739
+   * - strobe line reach (ps)
+     - at least 1000 at fast
+     - 1280
+     - 1551
+     - 1054
+   * - strobe line largest step (ps)
+     - at most 60 at slow
+     - 46.12
+     - 53.25
+     - 39.14
+   * - strobe line duty error (ps)
+     - at most 20
+     - 6.413
+     - 164.5
+     - 8.22
+   * - strobe amplifier duty error (ps)
+     - at most 20
+     - 3.861
+     - 1.186
+     - 4.455
+
+A figure outside its budget stands in signoff/pending with its value. ``make crossed`` runs the
+same benches at the crossed corners (slow at 0 C, fast at 100 C with 1.14 V, and the passives
+against the transistors) and records them in the crossed-corners report in doc/.
+
+Power and CPU cost
+------------------
+
+At typical the lane takes 7.28 mW from vdd and 7.17 mW from vddq, of which 7.09 mW is the
+termination's, so 4.59 pJ/bit is counted. By block, from the block benches at typical: four
+slicers about 3.4 mW
+(converter pairs with their ramps 0.52 mW each, two trim delays 0.23 mW, comparator 0.09 mW),
+two phase generators 2.1 mW, strobe amplifier 0.47 mW, strobe line 0.41 mW, bias 0.1 mW,
+deserializer 0.68 mW and VREF 0.07 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU per corner
+     - what it runs
+   * - lane
+     - 16.8 / 15.3 / 16.3 min (typical / slow / fast)
+     - block runs, training in Icarus, 184-bit transistor lane (5.5 CPU s per simulated bit at typical, all parts counted)
+   * - model
+     - about 2 min
+     - block runs and the statistical eye
+   * - logic
+     - about 5.5 min (no corner)
+     - thirteen training cases in Icarus
+   * - reset
+     - about 2 s (no corner)
+     - reset test in Icarus
+   * - core
+     - 2.5 to 3.5 min
+     - decision time with the threshold search
+   * - block benches
+     - 10 s to 3.5 min each
+     - the leaves' own benches (the strobe line is the longest)
 
 Known limits of this release
 ----------------------------
 
-The conversion takes longer than the plan's 600 ps window, so the phase generator ends its window
-about 190 ps later and the track time is 363 ps against 400 ps. The converter's crossing detector
-lags its trip by about 190 ps and the ramp starts about 110 ps after sampling; both are the
-next design steps. The trim delay's 16-code linearity (8.25%) and the comparator's 1 ps resolve
-time (146 ps) miss at the slow corner, and the strobe line's duty error grows to 84 ps above code
-22 at slow. None of the slow or fast corner figures is signed off in this release. The lane bench also runs
-at those corners under ``signoff run``: at fast it received 144 bits with no error at 4.49
-pJ/bit, and at slow every bit came out 0 (67 errors in 144), because the conversion outlasts the
-retime edge.
+The plan's retime edge, 100 to 130 ps after the opposite strobe edge, came too early for a slow
+decision: at slow a one is decided about 100 ps after the reference edge, which comes 425 to 450
+ps after sampling. Retime and decide were moved about 80 ps later, which leaves 332 ps of
+tracking at slow against the 400 ps planned (the input switch's time constant is 50 to 70 ps).
+Even so, at slow the lane still receives 12 of 144 compared bits wrong, every one a 1 taken as a
+0, because the latest decisions for ones still miss the retime flop's setup. At slow the
+transistor eye at the comparators is also 167 mV against the model's 272 mV, a 63% difference
+against 20%. The converter is 9.4% nonlinear there and samples rising and falling slews 55 mV
+apart, neither of which the model holds. prbs_errors and model_vs_transistors stay pending for
+the slow corner.
+The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink the
+strobe's high time by up to 164 ps. The converter misses its gain, linearity, trip and floor
+budgets at one corner or more, and its two top plates share the ramp node again, so rising and
+falling slews are sampled 15 to 56 mV apart. The gain-2 ratio is measured in training. Every
+such figure stands in signoff/pending with its value, and the design notes keep the attempts.
 
 Plots
 -----
@@ -197,8 +377,17 @@ Channel insertion loss, model and the ngspice ladder, from ``make channel``.
 .. image:: lane_eye.png
 
 DQ at the receiver pad in the transistor lane at typical, folded on the strobe crossing, with the
-eye centre that the bench aims at (dashed). It is the eye that ``make lane`` writes to
-build/lane/eye_typical.png.
+eye centre that the bench aims at (dashed), from ``make lane``.
+
+.. image:: model_eye.png
+
+The model's eye at 1e-12 at typical, with the threshold that calibration leaves and the strobe
+code nearest the eye centre, from ``make model-params``.
+
+.. image:: training_trace.png
+
+Slicer codes and the strobe code of lane 0 through a training on the typical model, from ``make
+training-trace``.
 
 Byte-lane logic
 ---------------

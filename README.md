@@ -21,59 +21,65 @@ cancels each slicer's offset.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) at the typical corner
-(tt, 1.2 V, 27 C). The lane figures are from the lane bench, run by `signoff run
-signoff/krivt.toml` (bench lane at typical) and by `make lane`; the bench sets its codes from its
-own block runs at the same corner, because the training logic is not built yet. Eye height and
-width from the statistical model, the other corners and the extracted slicer core are not
-measured yet.
+All figures below come from the schematic (the slicer core is not drawn yet) unless they are
+marked as model estimates. The lane figures are from the lane bench, the bench that `signoff run
+signoff/krivt.toml` runs as lane, run by hand at each corner on commit 1261b49. At every corner
+it characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
+runs the transistor lane with the codes the logic found. Eye height and width are model estimates
+at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of 184 bits shows that the
+lane carries PRBS7, not an error rate.
 
-| figure | limit | result | run, view |
-|---|---|---|---|
-| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | lane bench, typical, schematic |
-| bits compared (bits simulated) | at least 127 | 144 (184) | lane bench, typical, schematic |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit | 3.74 pJ/bit | lane bench, typical, schematic |
-| word bit order at dqs codes 0 and 31 | no error | 0 errors in 144 of 184 bits at each | `make word-order` runs, typical, schematic; their waveforms read again after the bench's word sampling instant was corrected |
-| channel loss at 800 MHz | 9 dB | 9.000 dB | `make channel`, model |
-| converter gain at gain 1 | 1.3 to 2.2 mV/ps | 1.63 mV/ps | lane bench's slicer run, typical, schematic |
-| trim step, input-referred | 2.6 to 3.2 mV | 2.81 mV | lane bench's slicer run, typical, schematic |
-| conversion window slack (VREF + 160 mV) | at least 0 ps (slow) | -78 ps at typical, unmet | `make bench-vtc`, typical, schematic |
+| figure | limit | typical | slow | fast | run, view |
+|---|---|---|---|---|---|
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 12 | 0 | lane bench, schematic |
+| bits compared (bits simulated) | at least 127 | 144 (184) | 144 (184) | 144 (184) | lane bench, schematic |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.59 pJ/bit | 3.90 pJ/bit | 5.54 pJ/bit | lane bench, schematic |
+| model eye against the transistors' on the same bits | at most 20% | 9.9% | 63.1% | 6.2% | lane bench, schematic and model |
+| eye height at 1e-12 after h1 | at least 60 mV | 196.9 mV | 198.7 mV | 144.6 mV | model bench, model estimate |
+| eye width at 1e-12 after h1 | at least 0.35 UI | 0.627 UI | 0.619 UI | 0.518 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 483.8 ps | 583.7 ps | 414.9 ps | core bench, schematic |
+| logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
+| unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
 
-The same bench also runs at the slow and fast corners, where nothing is signed off yet. At fast it
-receives 144 bits with no error (4.49 pJ/bit). At slow every bit comes out 0 (67 errors in 144
-bits), because the conversion still outlasts the retime edge there; prbs_errors stays pending for
-this and for the extracted slicer core. prbs_bits (at least 127 bits compared) is met at all three
-corners on the schematic lane, so it no longer stands in `signoff/pending`; its requirement of
-extracted slicer cores is held open by the `slicer_core` row.
-
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+The slicer core's decision time is the locked row of signoff/slicer_core.toml, met on the
+schematic at every corner. Its extracted figure waits for the drawn core. At slow the lane still
+receives 12 of 144 compared bits wrong, every one a 1 taken as a 0, because the latest decisions
+for ones miss the retime flop's setup, and its transistor eye (167 mV) lies 63% under the model's.
+Both rows stay pending for the slow corner. Rows not yet met, and parts not yet built, are listed
+in `signoff/pending` with their figures, and CI prints that list. The datasheet has the block
+figures at the three corners, the training codes, power and CPU cost, and the byte-lane logic's
+registers and verification.
 
 ## Using it
 
-Two commands do everything on a fresh machine with the tools below:
-
 | command | what it does |
 |---|---|
-| `make lane` | sets up the Python environment, runs the PRBS7 lane at the typical corner (`CORNER=slow` or `fast` for the others), prints the PRBS result and writes the pad eye to `build/lane/eye_typical.png` |
-| `make test` | sets up the environment, runs the unit tests and `signoff run signoff/krivt.toml` |
+| `make lane` | sets up the Python environment, runs the trained PRBS7 lane at the typical corner (`CORNER=slow` or `fast` for the others), prints the result and writes the pad eye to `build/lane/eye_typical.png` |
+| `make test` | sets up the environment, runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make model` | the model bench at `CORNER`: block runs and the statistical eye |
+| `make logic`, `make reset` | the byte-lane logic's self-checking bench and its reset test in Icarus |
+| `make crossed` | every block bench at the crossed corners, written to doc/crossed_corners.rst (outside CI) |
 
-`make bench-CELL` runs one leaf's bench at `CORNER` (default typical), and `make channel`
-regenerates the channel netlist and its loss plot.
+`make bench-CELL` runs one leaf's bench at `CORNER` (default typical), `make channel` regenerates
+the channel netlist and its loss plot, `make model-params` regenerates the typical model
+parameters that the logic bench uses, and `make training-trace` the training plot.
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of
-`requirements.txt` (installed into `.venv` by the make targets), and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (`iverilog` and
+`vvp`), Python 3.11 with the packages of `requirements.txt` (installed into `.venv` by the make
+targets, cocotb among them), and `signoff`, the project's sign-off tool. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per leaf, and the levels slicer, krivt_rx and strobe_pads |
-| benches/ | one ngspice bench per leaf, and the generated channel netlist |
-| krivt/ | the channel model, the lane bench and its measurements |
-| tests/ | unit tests of the measurements and the channel |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| circuits/ | one hand-written SPICE subcircuit per leaf, slicer_core among them, and the levels slicer, krivt_rx and strobe_pads |
+| benches/ | one ngspice bench per leaf, the slicer core's decision-time bench, the crossed corners and the generated channel netlist |
+| rtl/ | the byte-lane logic krivt_byte in SystemVerilog, with its word FIFO and PRBS7 checker |
+| krivt/ | the channel model, block characterisation, statistical model, training run, the lane, model, logic and reset benches and their measurements |
+| tests/ | unit tests, the logic's cocotb bench (tests/logic), the typical model parameters (tests/cases) and the planted faults (tests/faults) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, crossed-corner report and plots |
