@@ -401,19 +401,18 @@ Strobe from idle
 
 Conversion longer than the window
    In the first lane run the reference edge of a slicer reached its comparator about 695 ps after
-   the sampling instant, and the decision came about 90 ps later, past the retime edge at 645 ps:
-   the retimed decisions were wrong. The detector lag (about 190 ps), the late ramp start (about
-   110 ps) and the shortest trim delay (116 ps) add up to more than the plan's 600 ps window. As
-   a first cut, phase_gen now puts the window end, retime and decide about 190 ps later through a
-   kit delay cell, which leaves 363 ps of track time against the 400 ps planned (phase_gen bench,
-   order_ok is 0 for this reason). A faster crossing detector and an earlier ramp start are the
-   fix still to come, after which the delay cell goes.
+   the sampling instant, and the decision came past the retime edge. As a first cut phase_gen
+   delayed the window end, retime and decide through a kit delay cell. The slicer core's redesign
+   and retime from the opposite strobe edge replace that chain.
 
 Simulation time
-   The receiver holds about 2,800 transistors, 1,230 of them in the standard-cell deserializer.
-   A lane timepoint costs about 22 ms of model evaluation, so a transistor lane costs about 3 to
-   7 CPU seconds per bit, more than the 1 s per bit planned. The operating point alone took 95 s
-   while gmin stepping failed.
+   The receiver holds about 2,900 transistors, 1,230 of them in the standard-cell deserializer,
+   and a Newton iteration costs about 30 ms of model evaluation. On 64 bits at typical, a
+   relative tolerance of 3e-3 with abstol 1e-10, vntol 1e-5 and a 50 ps largest step gave the
+   same words after the pipeline fill and supply power within 0.3% of ngspice's defaults, for
+   about a quarter less CPU time. KLU failed at the operating point, and Gear integration took
+   36% more time. The whole lane bench, with its block runs and the training in Icarus, now
+   takes 15 to 17 CPU minutes a corner, over the 15 aimed at.
 
 Operating point of the lane
    The lane's operating point failed in every stepping method whenever the DQ pattern's mean
@@ -430,8 +429,14 @@ Word sampling instant
    period from any load, and its test holds a register that changes at the edge to an error.
 
 Slow corner, open
-   Under ``signoff run`` the lane bench at the slow corner received every bit as 0 (67 errors in
-   144 bits). The converter, trim delay and comparator are slower there than the later retime
-   edge allows, as the converter and comparator benches showed at slow. The faster crossing
-   detector and earlier ramp start named above are the fix still to come; the fast corner
-   received all 144 bits.
+   With the first slicer core every bit came out 0 at slow. The conversions decided right (the eye
+   at the comparators was 206 mV), but the plus slicer's reference edge came about 470 ps after
+   sampling, its output about 95 ps later, and retime 541 ps after sampling, so the retime flops
+   never took a 1. The faster core and a retime about 60 ps later brought the slow lane to 26
+   errors in 144 bits, and 25 ps more to 12, every one a 1 taken as a 0. Ones are decided by the
+   reference edge, 425 to 450 ps after sampling at slow, and the comparator resolves them 95 to
+   140 ps later, so they reach the retime flop just inside its setup. More retime delay costs
+   tracking, which is 332 ps at slow now, and a faster comparator or trim output is the fix still
+   to come. At slow the transistor eye is also 167 mV against the model's 272 mV, because the
+   converter is 9.4% nonlinear there and samples rising and falling slews 55 mV apart, neither of
+   which the model holds.

@@ -125,6 +125,74 @@ simulated for them before the blocks were designed.
        by the lane bench.
      - Lane bench (the strobe is terminated only by strobe_pads).
 
+Second round
+------------
+
+The first transistor lane carried PRBS7 at typical and fast and gave all zeros at slow. Its
+block benches were run at slow and fast, the converter was read at slow, and the plan was read
+again against those figures. The rows below keep that round's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV1
+     - At slow the detector fired about 280 ps after its bottom plate passed the trip, the ramp
+       started 150 ps late with a 120 to 150 mV kick, and a VREF + 160 mV decision came near
+       1030 ps after sampling, so every bit was 0.
+     - serious
+     - A ramp sink that runs all the time and is steered onto the top plates, a ratioed detector
+       enabled at the top-plate release, faster trim output and comparator, and a locked row on
+       the slicer core (decision within 600 ps at every corner).
+     - Core bench: 583.7, 483.8 and 414.9 ps (slow, typical, fast, schematic). The lane at slow:
+       12 of 144 compared bits wrong, every one a 1 taken as a 0, so prbs_errors stays pending at slow.
+   * - RV2
+     - Retime came through a long chain from the sampling edge and fell after the next sample
+       at slow.
+     - serious
+     - Retime and decide are starved edges of phase_gen's own clock crossings. They had to come
+       about 80 ps later than the plan's 100 to 130 ps, because a slow decision for a one
+       follows the reference edge, so tracking at slow is 332 ps.
+     - phase_gen bench at three corners (retime 208.8, 244.4 and 166 ps after the clock falls,
+       tracking 375.7, 331.9 and 428 ps), listed in signoff/pending, and the lane at slow.
+   * - RV3
+     - The lane bench took 26 CPU minutes a corner and CI 27 minutes for it alone.
+     - serious
+     - Short characterisation decks (strobe line without a channel run per code, four slicers,
+       fixed-code trim cells), looser lane tolerances checked against the defaults, and the two
+       configurations run side by side.
+     - The lane bench takes 16.8, 15.3 and 16.3 CPU minutes a corner (typical, slow, fast), over the 15
+       aimed at. CI prints its wall time.
+   * - RV4
+     - The drawn core's row failed on the schematic, so it could not guard a layout.
+     - serious
+     - decision_time/schematic is met at every corner before the core is drawn.
+     - signoff/slicer_core.toml, core bench. The extracted item waits for the layout.
+   * - RV5
+     - h1 learnt at gain 2 came out 15 to 24% off with a gain-2 ratio of 1.74 to 2.6.
+     - moderate
+     - The logic measures the ratio in training on one level that both gains reach, and the
+       model takes it from the block runs.
+     - Logic bench case with a gain-2 ratio of 1.74. The converter bench prints the ratio (1.96,
+       2.26 and 2.03) and it stands in signoff/pending at typical.
+   * - RV6
+     - The sample-error figure mixed a fixed aperture delay with level-dependent error.
+     - moderate
+     - Rising and falling slews are measured apart, and their difference is the figure.
+     - Converter bench: 55.6, 37.7 and 15.4 mV (slow, typical, fast). The shared top plate (R1)
+       is open again, so this is not yet small.
+   * - RV7
+     - Block budgets were missed at one corner, and the phase_gen bench could not run at slow.
+     - moderate
+     - Every block bench runs at three corners with rows for the plan's budgets.
+     - Every block bench runs at the three corners without a failed measure. 18 of its rows
+       miss at one corner or more and stand in signoff/pending with their figures.
+
 The plan's energy budget, the DFE loop inside one UI with retimed decisions, the trim reach for
 40 mV of offset plus 120 mV of h1, the 2 mV quantisation residual, the eye estimate and the kT/C
 noise were rechecked by the same reviews and held.
