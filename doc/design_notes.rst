@@ -414,6 +414,12 @@ Simulation time
    36% more time. The whole lane bench, with its block runs and the training in Icarus, now
    takes 15 to 17 CPU minutes a corner, over the 15 aimed at.
 
+Slicer core missing from the lane's netlist
+   The first sign-off run after the slicer core came in stopped the lane bench at once on an
+   unknown subcircuit, because the lane bench's cell list in the configuration did not name
+   slicer_core, and signoff's netlist holds only the cells a bench names. The hand runs had used
+   every leaf. The lane bench now names the core.
+
 Operating point of the lane
    The lane's operating point failed in every stepping method whenever the DQ pattern's mean
    level changed ("trouble with node dq"). The converters' sampling plates float behind open
