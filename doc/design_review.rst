@@ -167,7 +167,8 @@ again against those figures. The rows below keep that round's cases.
        fixed-code trim cells), looser lane tolerances checked against the defaults, and the two
        configurations run side by side.
      - The lane bench takes 16.8, 15.3 and 16.3 CPU minutes a corner (typical, slow, fast), over the 15
-       aimed at. CI prints its wall time.
+       aimed at. CI prints its wall time, 1670 s on a clean clone of the commit after these runs
+       with 8 cores.
    * - RV4
      - The drawn core's row failed on the schematic, so it could not guard a layout.
      - serious
