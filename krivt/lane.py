@@ -21,7 +21,6 @@ LANE_OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
 LANE_STEP = 50e-12
 
 CHANNEL_DECK = spice.ROOT / "benches" / "channel.sp"
-SLICERS = {"ep": "e", "em": "e", "op": "o", "om": "o"}
 
 
 class LaneError(RuntimeError):
@@ -76,7 +75,7 @@ def rx_instance(codes, rst="rst_b", supply="vddq_rx"):
     """krivt_rx in data mode with the codes of one model.Codes."""
     pins = ["dq", "dqs_t", "dqs_c", "vdd", supply, "0"]
     pins += [rail(bit) for bit in bits_of(codes.dqs, 5)]
-    for name in SLICERS:
+    for name in model.SLICERS:
         pins += [rail(bit) for bit in sign_magnitude(codes.ref[name])]
     force = (codes.force >> 1) & 1, codes.force & 1
     pins += [rail(codes.cal), rail(codes.gain2), rail(force[0]), rail(force[1]), rst]
@@ -109,7 +108,7 @@ def reset_source(release):
 def probes():
     """Sampling instants of both phases and the delayed edges at every comparator."""
     vectors = ["v(xrx.in_en_e)", "v(xrx.in_en_o)"]
-    for name in SLICERS:
+    for name in model.SLICERS:
         vectors += [f"v(xrx.xslicer_{name}.late_sig)", f"v(xrx.xslicer_{name}.late_ref)"]
     return vectors
 
