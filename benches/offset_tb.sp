@@ -1,0 +1,168 @@
+* slicer offset left after the calibration search, in data mode
+
+.include $ROOT/circuits/slicer.sp
+
+* supplies
+Vdd vdd 0 {vdd}
+Vddq vddq 0 {vddq}
+
+* references and bias
+Xvref vddq vref vdd 0 vref_gen
+Xbias nbias pbias vdd 0 bias
+
+* pad behind 50 ohm with its 200 fF
+Vpad pad_src 0 {0.7*vddq}
+Rpad pad_src pad 50
+Cpad pad 0 200f
+
+* strobe behind 50 ohm, 50 ps edges
+Vclk clk_src 0 PULSE(0 {vdd} 200p 50p 50p 575p 1250p)
+Rclk clk_src clk 50
+Xphase clk top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+
+* static controls from the logic's registers
+Vcal cal 0 {vdd}
+Vgain2 gain2 0 0
+Vsign sign 0 0
+Vm5 m5 0 0
+Vm4 m4 0 0
+Vm3 m3 0 0
+Vm2 m2 0 0
+Vm1 m1 0 0
+Vm0 m0 0 0
+
+* slicer under test
+* The phase's second slicer is left out to keep a sample near 40 s. The calibration search
+* and the data-mode threshold see the same loads, so its kick on pad and VREF cancels.
+Xplus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
++ sign m5 m4 m3 m2 m1 m0 q_plus qb_plus vdd 0 slicer
+
+* retime flops and select of the phase, the deserializer's decide pins as kit inverters
+Xmux q_plus 0 0 retime decide vdd 0 dfe_q vdd 0 dfe_mux
+Xdecide_pin1 pin1 decide vdd 0 sg13g2_inv_1
+Xdecide_pin2 pin2 decide vdd 0 sg13g2_inv_1
+Cw_decide decide 0 10f
+
+.control
+set num_threads=1
+
+* One transient runs the whole search. It stops after each retime, reads the retimed
+* decision and sets the code, mode and pad level for the next cycle. Without noise every
+* decision at one code is the same, so one cycle stands for the logic's 64.
+let period = 1250e-12
+let read_at = 1420e-12
+stop when time > $&read_at
+tran 10p 20.5n
+let last = length(time) - 1
+let supply = v(vdd)[last]
+
+* steps 0 to 6: offset search in calibration mode, one trial bit each
+* steps 7 and 8: the codes on both sides of the split
+* steps 9 to 13: data mode at the found code, threshold against VREF by halvings of +/-16 mV
+let sar = 0
+let bit = 64
+let below = 0
+let above = 0
+let trim = 0
+let low = -0.016
+let high = 0.016
+let step = 0
+while step lt 14
+  if step lt 7
+    let code = sar + bit - 64
+  end
+  if (step eq 7) or (step eq 8)
+    let code = sar - 64 + step - 7
+  end
+  if step eq 9
+    if sar eq 127
+      let trim = 63
+    else
+      if (sar ne 0) and (below + above lt 64)
+        let trim = sar - 64
+      else
+        let trim = sar - 63
+      end
+    end
+    let code = trim
+    alter @vcal[dc] = 0
+  end
+  if code gt 63
+    let code = 63
+  end
+  if code lt -63
+    let code = -63
+  end
+  if step ge 9
+    let middle = (low + high)/2
+    let pad_level = v(vref)[last] + middle
+    alter @vpad[dc] = $&pad_level
+  end
+
+  * sign and magnitude
+  let sign_level = supply*(code lt 0)
+  alter @vsign[dc] = $&sign_level
+  let rest = abs(code)
+  let level5 = supply*(rest ge 32)
+  let rest = rest - 32*(rest ge 32)
+  let level4 = supply*(rest ge 16)
+  let rest = rest - 16*(rest ge 16)
+  let level3 = supply*(rest ge 8)
+  let rest = rest - 8*(rest ge 8)
+  let level2 = supply*(rest ge 4)
+  let rest = rest - 4*(rest ge 4)
+  let level1 = supply*(rest ge 2)
+  let rest = rest - 2*(rest ge 2)
+  let level0 = supply*(rest ge 1)
+  alter @vm5[dc] = $&level5
+  alter @vm4[dc] = $&level4
+  alter @vm3[dc] = $&level3
+  alter @vm2[dc] = $&level2
+  alter @vm1[dc] = $&level1
+  alter @vm0[dc] = $&level0
+
+  * one cycle, then its retimed decision
+  let read_at = read_at + period
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  let decision = v(xmux.plus_r)[last] gt supply/2
+  let ones = 64*decision
+
+  if step lt 7
+    if ones gt 32
+      let sar = sar + bit
+    end
+    let bit = bit/2
+  end
+  if step eq 7
+    let below = ones
+  end
+  if step eq 8
+    let above = ones
+  end
+  if step ge 9
+    if decision
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let step = step + 1
+end
+delete all
+resume
+
+* A threshold on the window's edge lies outside it, and its size is then unknown.
+let threshold_mv = (low + high)/2*1000
+let residual_mv = abs(threshold_mv)
+let bracketed = (low gt -0.016) and (high lt 0.016)
+let flagged = (sar eq 127) or (sar eq 0)
+echo "trim_code = $&trim"
+echo "cal_flag = $&flagged"
+echo "threshold_mv = $&threshold_mv"
+if bracketed
+  echo "residual_mv = $&residual_mv"
+end
+.endc
