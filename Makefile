@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane channel benches word-order crossed
+.PHONY: setup test unit signoff lane channel benches word-order crossed layout layout-png
 
 setup: .venv/installed
 
@@ -23,7 +23,7 @@ unit: setup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each into its own log, printed in turn.
-signoff: setup
+signoff: setup layout
 	@mkdir -p build
 	@jobs=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -33,6 +33,19 @@ signoff: setup
 	  wait $${job%%:*} || status=1; \
 	  echo "=== signoff run signoff/$${job#*:}.toml"; cat build/signoff_$${job#*:}.log; \
 	done; exit $$status
+
+# drawn slicer core: GDS from the Magic script, and its plot in doc/
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/slicer_core.gds
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/slicer_core.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	test -s build/layout/slicer_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/slicer_core.gds doc/slicer_core_layout.png
 
 # PRBS7 lane at one corner, with the pad eye
 lane: setup

@@ -11,6 +11,4 @@ Xref vref vref cal top top_rst_b in_en top_rst_b edge_ref vdd vss vtc
 * decision
 Xcmp late_sig late_ref cmp_en q qb vdd vss time_comparator
 
-* wire loads
-Cw_top top vss 4f
 .ends slicer_core

@@ -16,15 +16,12 @@ XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p
 XMn_s foot_sig side_ref tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMn_r foot_ref side_sig tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
-Cw_side_sig side_sig vss 1f
-Cw_side_ref side_ref vss 1f
 
 * input pair and tail
 * inputs sit on top, so the first edge only has to discharge its own side
 XMin_s side_sig sig foot_sig vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 XMin_r side_ref ref foot_ref vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 XMtail tail en vss vss sg13_lv_nmos w=14u l=0.13u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u
-Cw_tail tail vss 1f
 
 * output drivers
 * strong PMOS trips on the side's early fall and drives one flop D input and its wire
@@ -33,6 +30,4 @@ XMn_q q side_ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 XMp_q q side_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMn_qb qb side_sig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp_qb qb side_sig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-Cw_q q vss 3f
-Cw_qb qb vss 3f
 .ends time_comparator

@@ -52,8 +52,4 @@ XMd2_rst fire det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 XMd3_p edge fire vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMd3_n edge fire vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads
-Cw_bp bp vss 1.5f
-Cw_cross cross vss 1f
-Cw_edge edge vss 2f
 .ends vtc

@@ -1,0 +1,518 @@
+# slicer_core layout for Magic in batch (make layout), written to slicer_core.gds in the working folder
+
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+
+# finger pitch of the kit's transistors at l = 0.13 um, and the stub width on Metal2
+set pitch 0.51
+set stubwidth 0.2
+
+proc um {value} { return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# shapes drawn so far, per layer, for the short and spacing check
+array set drawn {}
+
+proc record {layer net x1 y1 x2 y2} {
+    global drawn
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    foreach item [array names drawn $layer,*] {
+        foreach shape $drawn($item) {
+            lassign $shape other a1 b1 a2 b2
+            if {$other eq $net} continue
+            set dx [expr {max($a1 - $x2, $x1 - $a2)}]
+            set dy [expr {max($b1 - $y2, $y1 - $b2)}]
+            if {$dx < 0.2095 && $dy < 0.2095 && !($dx > 0 && $dy > 0 && hypot($dx, $dy) >= 0.2095)} {
+                error "$layer: $net too close to $other near ([format %.3f $x1], [format %.3f $y1])"
+            }
+        }
+    }
+    lappend drawn($layer,$net) [list $net $x1 $y1 $x2 $y2]
+}
+
+proc wire {layer net x1 y1 x2 y2} {
+    record $layer $net $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# Pins wait in a list per net and channel until the net's track is drawn.
+array set pins {}
+
+proc pin {net channel x y direction} {
+    global pins
+    lappend pins($net,$channel) [list $x $y $direction]
+}
+
+# Kit transistor centred on its diffusion at (x, y). The gate contacts face the gate channel
+# (up or down), source and drain stripes face the other way. Even stripes carry the first net,
+# odd stripes the second, counted from the left, or from the right when flipped.
+proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0}} {
+    global pitch
+    set activewidth [expr {0.3 + $pitch * $nf}]
+    set topc [expr {$gate eq "up"}]
+    set botc [expr {$gate ne "up"}]
+    set sign [expr {$gate eq "up" ? 1 : -1}]
+    set viagate [expr {$w >= 1.0 ? 100 : 0}]
+    set conn [expr {$nf > 1}]
+    if {$type eq "p"} {
+        set left [expr {$activewidth / 2 + 0.31}]
+        set below [expr {$gate eq "up" ? $w / 2 + 0.31 : $w / 2 + 0.37}]
+    } else {
+        set left [expr {$activewidth / 2}]
+        set below [expr {$gate eq "up" ? $w / 2 + 0.18 : $w / 2 + 0.37}]
+    }
+    set x0 [expr {$x - $left}]
+    set y0 [expr {$y - $below}]
+    box [um $x0] [um $y0] [um $x0] [um $y0]
+    magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf $nf topc $topc botc $botc \
+        conn_gates $conn viagate $viagate
+    select cell $name
+    lassign [box values] bx1 by1
+    if {abs($bx1 - $x0) > 0.003 || abs($by1 - $y0) > 0.003} {
+        error "$name placed at $bx1 $by1, not $x0 $y0"
+    }
+    select clear
+
+    # source and drain stripes
+    set reach [expr {max($w / 2 - 0.135, 0.22)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        set index [expr {$flip ? $nf - $i : $i}]
+        set net [lindex $nets [expr {$index % 2}]]
+        record metal2 $net [expr {$sx - 0.1}] [expr {$y - $reach}] [expr {$sx + 0.1}] [expr {$y + $reach}]
+        pin $net $sdchannel $sx [expr {$y - $sign * ($reach - 0.1)}] [expr {-$sign}]
+    }
+
+    # gate contacts, joined by the generator on more than one finger
+    set gy [expr {$y + $sign * ($w / 2 + 0.22)}]
+    if {$viagate} {
+        record metal2 $gatenet [expr {$x - 0.1}] [expr {$gy - 0.145}] [expr {$x + 0.1}] [expr {$gy + 0.145}]
+        if {$nf > 1} {
+            # fill the notches between the finger contacts and the stub
+            set half [expr {($nf - 1) * $pitch / 2 + 0.1}]
+            wire metal2 $gatenet [expr {$x - $half}] [expr {$gy - 0.145}] [expr {$x + $half}] [expr {$gy + 0.145}]
+        }
+        pin $gatenet $gatechannel $x $gy $sign
+    } else {
+        # A narrow device gets its gate via away from the stripes, on a Metal1 tongue.
+        set vy [expr {$gy + $sign * 0.45}]
+        rect metal1 [expr {$x - 0.13}] $gy [expr {$x + 0.13}] [expr {$vy + $sign * 0.15}]
+        square via1 $x $vy 0.2
+        wire metal2 $gatenet [expr {$x - 0.1}] [expr {$vy - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
+        pin $gatenet $gatechannel $x $vy $sign
+    }
+}
+
+# Standard cell from the kit with its origin at (x, y), input and output vias on Metal1.
+proc stdcell {name cell x y inputnet outputnet channel} {
+    array set inputs  {sg13g2_inv_1 {0.47 1.685} sg13g2_inv_2 {0.445 1.685}}
+    array set outputs {sg13g2_inv_1 {0.97 2.4} sg13g2_inv_2 {1.32 1.685}}
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    select clear
+    foreach {net place} [list $inputnet $inputs($cell) $outputnet $outputs($cell)] {
+        lassign $place px py
+        set px [expr {$x + $px}]
+        set py [expr {$y + $py}]
+        square via1 $px $py 0.2
+        wire metal2 $net [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+        pin $net $channel $px $py 1
+    }
+}
+
+# Horizontal Metal3 track of one net in one channel: Metal2 stubs from every waiting pin, a via
+# at each, and the track across them and any extra points (risers, ports).
+proc track {net channel y {extra {}} {width 0.24}} {
+    global pins stubwidth
+    if {![info exists pins($net,$channel)]} { error "no pins of $net in $channel" }
+    set xs $extra
+    foreach p $pins($net,$channel) {
+        lassign $p px py direction
+        set far [expr {$y + ($y > $py ? 0.15 : -0.15)}]
+        wire metal2 $net [expr {$px - $stubwidth / 2}] $py [expr {$px + $stubwidth / 2}] $far
+        square via2 $px $y 0.2
+        lappend xs $px
+    }
+    unset pins($net,$channel)
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    if {$x2 - $x1 < 0.8} {
+        set middle [expr {($x1 + $x2) / 2}]
+        set x1 [expr {$middle - 0.4}]
+        set x2 [expr {$middle + 0.4}]
+    }
+    set half [expr {$width / 2}]
+    wire metal3 $net $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Vertical Metal4 riser joining tracks of one net at the given heights, with Via3 at each;
+# it also reaches the heights in "reach", where it ends at a port or a Via4.
+proc riser {net x ys {width 0.24} {reach {}}} {
+    set all [lsort -real [concat $ys $reach]]
+    set half [expr {$width / 2}]
+    wire metal4 $net [expr {$x - $half}] [expr {[lindex $all 0] - 0.15}] \
+        [expr {$x + $half}] [expr {[lindex $all end] + 0.15}]
+    foreach y $ys { square via3 $x $y 0.2 }
+}
+
+# Horizontal Metal3 jumper with no pins, for ports and straps.
+proc jumper {net y x1 x2 {width 0.24}} {
+    set half [expr {$width / 2}]
+    wire metal3 $net [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+# Tap strip, diffusion under Metal1 with its contacts; ptap on the substrate, ntap in the well.
+proc tapstrip {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Via stack from Metal1 up to Metal4 at one point, with landing pads wide enough for min area.
+proc stack {x y {from 1} {to 4}} {
+    for {set level $from} {$level < $to} {incr level} {
+        square metal$level $x $y 0.4
+        square via$level $x $y 0.2
+        square metal[expr {$level + 1}] $x $y 0.4
+    }
+}
+
+# Stubs of one net straight onto a Metal1 strip below or above, through Via1.
+proc tie {net channel y} {
+    global pins stubwidth
+    foreach p $pins($net,$channel) {
+        lassign $p px py direction
+        set far [expr {$y + ($y > $py ? 0.15 : -0.15)}]
+        wire metal2 $net [expr {$px - $stubwidth / 2}] $py [expr {$px + $stubwidth / 2}] $far
+        square via1 $px $y 0.2
+    }
+    unset pins($net,$channel)
+}
+
+proc leftover {} {
+    global pins
+    if {[array size pins] > 0} { error "pins left unrouted: [array names pins]" }
+}
+
+# Converter, drawn left of the axis with its axis side near x = -0.6. The reference converter
+# is the same cell mirrored.
+proc converter {} {
+    set yn 10.7
+    set yp 17.9
+    set bottom -1.2
+
+    # input switches, bottom plate on the inner stripes
+    mos Min_p p 2.5 4 -3.0 $yp up {in bp} pg_in M Pg
+    mos Min_n n 2.5 2 -3.0 $yn down {bp in} ng_in M Ng
+    mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref M Pg
+    mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref M Ng
+
+    # crossing detector, its first NMOS turned so that its gate meets the bottom plate track
+    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp Ng M
+    mos Md_load p 1.0 1 -6.585 $yp up {vdd cross} det_b M Pg
+    mos Md_rst n 1.0 1 -8.505 $yn down {vss cross} det_b M Ng
+    mos Md2_p p 0.5 1 -7.995 $yp up {vdd fire} cross M Pg
+    mos Md2_n n 2.0 1 -9.915 $yn down {vss fire} cross M Ng
+    mos Md2_rst p 1.0 1 -9.405 $yp up {vdd fire} top_rst_b M Pg
+    mos Md3_p p 2.0 2 -11.07 $yp up {vdd edge} fire M Pg
+    mos Md3_n n 1.0 1 -11.325 $yn down {vss edge} fire M Ng
+    mos Mrst p 2.0 2 -12.99 $yp up {vdd top} top_rst_b M Pg
+
+    # input select pass gates
+    mos Ms_pin_p p 2.0 1 -14.655 $yp up {pg_in in_en_b} cal M Pg
+    mos Ms_pin_n n 2.0 1 -14.655 $yn down {pg_in in_en_b} cal_b M Ng
+    mos Ms_pref_p p 1.0 1 -16.065 $yp up {pg_ref in_en_b} cal_b M Pg
+    mos Ms_pref_n n 1.0 1 -16.065 $yn down {pg_ref in_en_b} cal M Ng
+    mos Ms_pin_off p 0.5 1 -17.475 $yp up {pg_in vdd} cal_b M Pg
+    mos Ms_nin_off n 0.5 1 -17.475 $yn down {ng_in vss} cal M Ng
+    mos Ms_pref_off p 0.5 1 -18.885 $yp up {pg_ref vdd} cal M Pg
+    mos Ms_nref_off n 0.5 1 -18.885 $yn down {ng_ref vss} cal_b M Ng
+    mos Ms_nin_p p 2.0 1 -20.295 $yp up {ng_in in_en} cal M Pg
+    mos Ms_nin_n n 2.0 1 -20.295 $yn down {ng_in in_en} cal_b M Ng
+    mos Ms_nref_p p 1.0 1 -21.705 $yp up {ng_ref in_en} cal_b M Pg
+    mos Ms_nref_n n 1.0 1 -21.705 $yn down {ng_ref in_en} cal M Ng
+
+    # control inverters, on the guard ring's lower side
+    stdcell Xcal_inv sg13g2_inv_1 -16.08 0.25 cal cal_b Ng
+    stdcell Xtrack_inv sg13g2_inv_2 -18.0 0.25 in_en in_en_b Ng
+    stdcell Xdet_inv sg13g2_inv_1 -13.2 0.25 top_rst_b det_b Ng
+
+    # wells, taps and guard ring
+    rect nwell -22.45 16.3 -1.5 20.55
+    tapstrip n -22.15 19.85 -1.85 20.21
+    tapstrip p -22.4 8.3 -0.6 8.66
+    tapstrip p -25.5 -0.95 -0.6 -0.45
+    tapstrip p -25.5 22.8 -0.6 23.3
+    tapstrip p -25.5 -0.95 -25.0 23.3
+    tapstrip p -1.1 -0.95 -0.6 23.3
+    rect metal1 -18.0 -0.75 -11.76 0.1
+    tie vss Ng 8.48
+
+    # gate channel of the NMOS row
+    track cross Ng 7.9 {-7.5}
+    track cal_b Ng 7.9 {-18.2}
+    track det_b Ng 7.4 {-8.0}
+    track cal Ng 7.4 {-17.0}
+    track ng_in Ng 6.9 {-19.3}
+    track ng_ref Ng 6.4 {-21.0}
+    track fire Ng 5.9 {-10.3}
+    track top_rst_b Ng 5.9 {-13.4}
+    track in_en Ng 5.9 {-19.8}
+    track in_en_b Ng 5.9 {-16.3}
+
+    # source and drain channel between the rows
+    track vdd M 16.2 {-23.2} 0.44
+    track in M 15.6 {-2.75}
+    track top M 15.6 {-12.7}
+    track pg_in M 15.6 {-15.4}
+    track bp M 15.1 {-1.92}
+    track pg_ref M 15.1 {-18.7}
+    track vref M 14.6 {-5.7}
+    track cross M 14.6 {-7.5}
+    track in_en_b M 14.6 {-16.3}
+    track in_en M 14.6 {-19.8}
+    track fire M 14.1 {-10.3}
+    track ng_in M 14.1 {-19.3}
+    track edge M 13.6 {-11.4}
+    track ng_ref M 13.6 {-21.0}
+    track vss M 13.0 {-24.4} 0.44
+
+    # gate channel of the PMOS row
+    track det_b Pg 20.7 {-8.0}
+    track fire Pg 20.7 {-10.3}
+    track cal Pg 20.7 {-17.0}
+    track cross Pg 21.2 {-7.5}
+    track top_rst_b Pg 21.2 {-13.4}
+    track cal_b Pg 21.2 {-18.2}
+    track pg_ref Pg 21.7 {-18.7}
+    track pg_in Pg 22.2 {-15.4}
+    leftover
+
+    # risers between the channels, and down to the ports
+    riser cross -7.5 {7.9 14.6 21.2}
+    riser det_b -8.0 {7.4 20.7}
+    riser fire -10.3 {5.9 14.1 20.7}
+    riser top_rst_b -13.4 {5.9 21.2} 0.24 $bottom
+    riser pg_in -15.4 {15.6 22.2}
+    riser in_en_b -16.3 {5.9 14.6}
+    riser cal -17.0 {7.4 20.7} 0.24 $bottom
+    riser cal_b -18.2 {7.9 21.2}
+    riser pg_ref -18.7 {15.1 21.7}
+    riser ng_in -19.3 {6.9 14.1}
+    riser in_en -19.8 {5.9 14.6} 0.24 $bottom
+    riser ng_ref -21.0 {6.4 13.6}
+    riser in -2.75 15.6 0.24 $bottom
+    riser vref -5.7 14.6 0.24 $bottom
+    riser edge -11.4 13.6 0.24 $bottom
+
+    # supply straps, fed by the channel tracks, the tap strips and the inverters' rails
+    riser vdd -23.2 {4.03 16.2 20.03} 0.8 $bottom
+    riser vss -24.4 {-0.7 8.48 13.0} 0.8 $bottom
+    rect metal1 -23.4 3.83 -11.76 4.23
+    rect metal1 -23.4 19.85 -22.15 20.21
+    stack -23.2 4.03 1 3
+    stack -23.2 20.03 1 3
+    stack -24.4 -0.7 1 3
+    stack -24.4 8.48 1 3
+    rect metal1 -24.6 8.3 -22.4 8.66
+
+    # sampling capacitor, its top plate (Metal5) on the ramp node, its bottom plate on TopMetal1
+    set capx -8.8
+    set capy 24.5
+    box [um $capx] [um $capy] [um $capx] [um $capy]
+    magic::gencell sg13g2::cap_cmim Cs w 7.3 l 7.3
+    set yc [expr {$capy + 4.25}]
+
+    # bottom plate down to its switches: TopMetal1 tab, TopVia1, Metal5 island, Via4, riser
+    # TopVia1 keeps 1.17 um from the MIM edge
+    set island [expr {$yc - 5.15}]
+    rect metal6 -2.74 [expr {$island - 0.63}] -1.1 [expr {$yc - 3.0}]
+    square via5 -1.92 $island 0.62
+    square via4 -1.92 $island 0.2
+    riser bp -1.92 15.1 0.24 $island
+
+    # ramp node: Metal5 strap from the plate to the reset PMOS riser
+    rect metal5 -12.95 24.6 $capx 25.4
+    square via4 -12.7 25.0 0.2
+    riser top -12.7 15.6 0.24 25.0
+}
+
+# Time comparator, symmetric about x = 0 with the signal side on the left, its lowest track at y.
+proc comparator {y} {
+    set yn [expr {$y + 4.2}]
+    set yp [expr {$y + 10.4}]
+    set bottom [expr {$y - 1.0}]
+    foreach {name value} {ng0 0.0 ng1 0.5 ng2 1.0 vss 6.3 tail 6.9 foot 7.4 side 7.9 out 8.4 vdd 9.0 \
+                          en 12.9 pg1 13.4 pg2 13.9 ptap 1.58 ntap 12.28} {
+        set at($name) [expr {$y + $value}]
+    }
+
+    # precharge and equalizer
+    mos Meq p 1.0 1 0.0 $yp up {side_sig side_ref} en M Pg
+    mos Mpre_s p 1.5 1 -1.41 $yp up {vdd side_sig} en M Pg
+    mos Mpre_r p 1.5 1 1.41 $yp up {vdd side_ref} en M Pg 1
+
+    # cross-coupled pair, input pair and tail
+    mos Mp_s p 2.0 2 -3.075 $yp up {vdd side_sig} side_ref M Pg
+    mos Mp_r p 2.0 2 3.075 $yp up {vdd side_ref} side_sig M Pg 1
+    mos Mtail n 3.5 4 0.0 $yn down {vss tail} en M Ng
+    mos Mn_s n 3.0 4 -2.94 $yn down {tail foot_sig} side_ref M Ng
+    mos Mn_r n 3.0 4 2.94 $yn down {tail foot_ref} side_sig M Ng 1
+    mos Min_s n 1.5 2 -5.37 $yn down {foot_sig side_sig} sig M Ng
+    mos Min_r n 1.5 2 5.37 $yn down {foot_ref side_ref} ref M Ng 1
+
+    # output drivers
+    mos Mp_qb p 2.0 2 -4.995 $yp up {vdd qb} side_sig M Pg
+    mos Mp_q p 2.0 2 4.995 $yp up {vdd q} side_ref M Pg 1
+    mos Mn_qb n 1.0 1 -7.035 $yn down {vss qb} side_sig M Ng
+    mos Mn_q n 1.0 1 7.035 $yn down {vss q} side_ref M Ng 1
+
+    # wells and taps
+    rect nwell -6.0 [expr {$yp - 1.35}] 6.0 [expr {$at(ntap) + 0.5}]
+    tapstrip n -5.7 [expr {$at(ntap) - 0.18}] 5.7 [expr {$at(ntap) + 0.18}]
+    tapstrip p -7.7 [expr {$at(ptap) - 0.18}] 7.7 [expr {$at(ptap) + 0.18}]
+
+    # gate channels
+    track side_sig Ng $at(ng2) {-4.2}
+    track side_ref Ng $at(ng1) {4.2}
+    track sig Ng $at(ng0) {-5.6}
+    track en Ng $at(ng0)
+    track ref Ng $at(ng0) {5.6}
+    track en Pg $at(en)
+    track side_sig Pg $at(pg1) {-4.2}
+    track side_ref Pg $at(pg2) {4.2}
+
+    # source and drain channel
+    track vdd M $at(vdd) {-9.0 9.0} 0.44
+    track qb M $at(out) {-7.6}
+    track q M $at(out) {7.6}
+    track side_sig M $at(side) {-4.2}
+    track side_ref M $at(side) {4.2}
+    track foot_sig M $at(foot)
+    track foot_ref M $at(foot)
+    track tail M $at(tail)
+    track vss M $at(vss) {-10.0 10.0} 0.44
+    leftover
+
+    # risers and ports
+    riser side_sig -4.2 [list $at(ng2) $at(side) $at(pg1)]
+    riser side_ref 4.2 [list $at(ng1) $at(side) $at(pg2)]
+    riser en 0.0 [list $at(ng0) $at(en)] 0.24 $bottom
+    riser sig -5.6 $at(ng0) 0.24 $bottom
+    riser ref 5.6 $at(ng0) 0.24 $bottom
+    riser qb -7.6 $at(out) 0.24 $bottom
+    riser q 7.6 $at(out) 0.24 $bottom
+    foreach side {-1 1} {
+        rect metal1 [expr {$side * 5.7}] [expr {$at(ntap) - 0.18}] [expr {$side * 9.2}] [expr {$at(ntap) + 0.18}]
+        rect metal1 [expr {$side * 7.7}] [expr {$at(ptap) - 0.18}] [expr {$side * 10.2}] [expr {$at(ptap) + 0.18}]
+        stack [expr {$side * 9.0}] $at(ntap) 1 3
+        stack [expr {$side * 10.0}] $at(ptap) 1 3
+    }
+}
+
+# Top cell: converters mirrored about x = 0, buses below them, comparator under the buses.
+proc place {cell name x y {mirror 0}} {
+    global cellbox
+    lassign $cellbox($cell) x1 y1 x2 y2
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    if {$mirror} {
+        sideways
+        set left [expr {$x - $x2}]
+    } else {
+        set left [expr {$x + $x1}]
+    }
+    move to [um $left] [um [expr {$y + $y1}]]
+    lassign [box values] a1 b1 a2 b2
+    if {abs($a1 - $left) > 0.003 || abs($b1 - $y - $y1) > 0.003} { error "$name placed at $a1 $b1, not $left" }
+    select clear
+}
+
+proc portlabel {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+proc slicer_core {} {
+    set comparator_y -20.4
+    place vtc Xsig 0 0
+    place vtc Xref 0 0 1
+    place time_comparator Xcmp 0 $comparator_y
+
+    # shared controls and the reference, then the supplies
+    jumper vref -2.0 -5.7 5.7
+    jumper top_rst_b -2.5 -13.4 13.4
+    jumper cal -3.0 -17.0 17.0
+    jumper in_en -3.5 -19.8 19.8
+    jumper vdd -4.3 -24.4 24.4 0.8
+    jumper vss -5.5 -24.4 24.4 0.8
+    foreach side {-1 1} {
+        set x [expr {$side * 17.0}]
+        riser cal $x -3.0 0.24 -1.35
+        riser top_rst_b [expr {$side * 13.4}] -2.5 0.24 -1.35
+        riser in_en [expr {$side * 19.8}] -3.5 0.24 -1.35
+        riser vdd [expr {$side * 23.2}] -4.3 0.8 -1.35
+        riser vss [expr {$side * 24.4}] -5.5 0.8 -1.35
+        riser vref [expr {$side * 5.7}] -2.0 0.24 -1.35
+        riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.0}] [expr {$comparator_y + 12.28}]] 0.5
+        riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.58}]] 0.5
+    }
+    riser vref 2.75 -2.0 0.24 -1.35
+
+    # ramp node: the two plates' Metal5 joined on the axis
+    rect metal5 -0.6 27.0 0.6 30.5
+
+    # ports
+    set low [expr {$comparator_y - 1.0}]
+    foreach {name layer x y} [list pad metal4 -2.75 -1.2 edge_sig metal4 -11.4 -1.2 edge_ref metal4 11.4 -1.2 \
+            vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
+            vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
+            late_sig metal4 -5.6 $low late_ref metal4 5.6 $low cmp_en metal4 0.0 $low \
+            q metal4 7.6 $low qb metal4 -7.6 $low] {
+        portlabel $name $layer $x $y
+    }
+}
+
+# build
+random seed 1
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+units microns
+
+if {[catch {
+    load vtc
+    converter
+    select top cell
+    set cellbox(vtc) [box values]
+    array unset drawn
+    load time_comparator
+    comparator 0.0
+    select top cell
+    set cellbox(time_comparator) [box values]
+    array unset drawn
+    load slicer_core
+    slicer_core
+    select top cell
+    gds write slicer_core.gds
+} message]} {
+    puts stderr "slicer_core layout failed: $message"
+    exit 1
+}
+quit -noprompt
