@@ -46,15 +46,25 @@ Cw_decide decide 0 10f
 .control
 set num_threads=1
 
-* One transient runs the whole search. It stops after each retime, reads the retimed
-* decision and sets the code, mode and pad level for the next cycle. Without noise every
-* decision at one code is the same, so one cycle stands for the logic's 64.
+* One transient runs the whole search. It stops just after each retime edge, reads the
+* comparator's held decision there and sets the code, mode and pad level for the next
+* cycle. The trim delays' internal nodes are low at that point, so a unit switched off
+* leaves no charge on its floating plate; a code written during the precharge makes the
+* next edge up to 9 ps late. Without noise every decision at one code is the same, so one
+* cycle stands for the logic's 64.
 let period = 1250e-12
-let read_at = 1420e-12
-stop when time > $&read_at
-tran 10p 20.5n
+let first_stop = 1420e-12
+stop when time > $&first_stop
+tran 10p 20n
 let last = length(time) - 1
 let supply = v(vdd)[last]
+let half = supply/2
+meas tran retime_edge when v(retime)=$&half rise=1
+let read_at = retime_edge + period + 10e-12
+delete all
+stop when time > $&read_at
+resume
+let last = length(time) - 1
 
 * steps 0 to 6: offset search in calibration mode, one trial bit each
 * steps 7 and 8: the codes on both sides of the split
@@ -121,13 +131,13 @@ while step lt 14
   alter @vm1[dc] = $&level1
   alter @vm0[dc] = $&level0
 
-  * one cycle, then its retimed decision
+  * one cycle, then its decision at the retime edge
   let read_at = read_at + period
   delete all
   stop when time > $&read_at
   resume
   let last = length(time) - 1
-  let decision = v(xmux.plus_r)[last] gt supply/2
+  let decision = v(q_plus)[last] gt half
   let ones = 64*decision
 
   if step lt 7

@@ -1,0 +1,206 @@
+* slicer threshold moved by the trim code both ways, h1 at zero
+
+.include $ROOT/circuits/slicer.sp
+
+* supplies
+Vdd vdd 0 {vdd}
+Vddq vddq 0 {vddq}
+
+* references and bias
+Xvref vddq vref vdd 0 vref_gen
+Xbias nbias pbias vdd 0 bias
+
+* pad behind 50 ohm with its 200 fF
+Vpad pad_src 0 {0.7*vddq}
+Rpad pad_src pad 50
+Cpad pad 0 200f
+
+* strobe behind 50 ohm, 50 ps edges
+Vclk clk_src 0 PULSE(0 {vdd} 200p 50p 50p 575p 1250p)
+Rclk clk_src clk 50
+Xphase clk top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+
+* data mode, gain 1
+Vcal cal 0 0
+Vgain2 gain2 0 0
+
+* plus slicer codes
+Vp_sign p_sign 0 0
+Vp5 p5 0 0
+Vp4 p4 0 0
+Vp3 p3 0 0
+Vp2 p2 0 0
+Vp1 p1 0 0
+Vp0 p0 0 0
+
+* minus slicer codes
+Vm_sign m_sign 0 0
+Vm5 m5 0 0
+Vm4 m4 0 0
+Vm3 m3 0 0
+Vm2 m2 0 0
+Vm1 m1 0 0
+Vm0 m0 0 0
+
+* both slicers of the phase
+Xplus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
++ p_sign p5 p4 p3 p2 p1 p0 q_plus qb_plus vdd 0 slicer
+Xminus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
++ m_sign m5 m4 m3 m2 m1 m0 q_minus qb_minus vdd 0 slicer
+
+* retime flops and select of the phase, the deserializer's decide pins as kit inverters
+Xmux q_plus q_minus 0 retime decide vdd 0 dfe_q vdd 0 dfe_mux
+Xdecide_pin1 pin1 decide vdd 0 sg13g2_inv_1
+Xdecide_pin2 pin2 decide vdd 0 sg13g2_inv_1
+Cw_decide decide 0 10f
+
+.control
+set num_threads=1
+
+* What is measured: the pad level at which both edges of a slicer reach its comparator
+* together, so the comparator's own offset, common to every code, is left out. The pad is
+* moved each cycle by a secant step on that slicer's edge skew at the comparator, and the
+* threshold is the pad level less the last skew over the pair's slope. Phases: both slicers
+* at code 0, then the plus slicer at +63 and the minus slicer at -63, first tracking the
+* plus slicer's threshold and then the minus slicer's. Codes are written just after a
+* retime edge, when the trim delays' internal nodes are low.
+let phases = 3
+let per_phase = 4
+let cycles = phases*per_phase
+let period = 1250e-12
+let first_stop = 1420e-12
+stop when time > $&first_stop
+tran 10p 19n
+let last = length(time) - 1
+let supply = v(vdd)[last]
+let half = supply/2
+meas tran retime_edge when v(retime)=$&half rise=1
+let read_at = retime_edge + period + 10e-12
+delete all
+stop when time > $&read_at
+resume
+let last = length(time) - 1
+let vref_level = v(vref)[last]
+
+* pad level, pair slope in ps/mV, and each phase's last threshold for both slicers
+let pad_mv = 0
+let slope = 0.5
+let previous_pad = 0
+let previous_pair = 0
+let results = vector(2*phases)
+let j = 0
+while j lt cycles
+  let phase = floor(j/per_phase)
+  let plus = 0
+  let minus = 0
+  if phase ge 1
+    let plus = 63
+    let minus = -63
+  end
+  let pad_level = vref_level + pad_mv/1000
+  alter @vpad[dc] = $&pad_level
+
+  * sign and magnitude, plus slicer
+  let sign_level = supply*(plus lt 0)
+  alter @vp_sign[dc] = $&sign_level
+  let rest = abs(plus)
+  let level5 = supply*(rest ge 32)
+  let rest = rest - 32*(rest ge 32)
+  let level4 = supply*(rest ge 16)
+  let rest = rest - 16*(rest ge 16)
+  let level3 = supply*(rest ge 8)
+  let rest = rest - 8*(rest ge 8)
+  let level2 = supply*(rest ge 4)
+  let rest = rest - 4*(rest ge 4)
+  let level1 = supply*(rest ge 2)
+  let rest = rest - 2*(rest ge 2)
+  let level0 = supply*(rest ge 1)
+  alter @vp5[dc] = $&level5
+  alter @vp4[dc] = $&level4
+  alter @vp3[dc] = $&level3
+  alter @vp2[dc] = $&level2
+  alter @vp1[dc] = $&level1
+  alter @vp0[dc] = $&level0
+
+  * sign and magnitude, minus slicer
+  let sign_level = supply*(minus lt 0)
+  alter @vm_sign[dc] = $&sign_level
+  let rest = abs(minus)
+  let level5 = supply*(rest ge 32)
+  let rest = rest - 32*(rest ge 32)
+  let level4 = supply*(rest ge 16)
+  let rest = rest - 16*(rest ge 16)
+  let level3 = supply*(rest ge 8)
+  let rest = rest - 8*(rest ge 8)
+  let level2 = supply*(rest ge 4)
+  let rest = rest - 4*(rest ge 4)
+  let level1 = supply*(rest ge 2)
+  let rest = rest - 2*(rest ge 2)
+  let level0 = supply*(rest ge 1)
+  alter @vm5[dc] = $&level5
+  alter @vm4[dc] = $&level4
+  alter @vm3[dc] = $&level3
+  alter @vm2[dc] = $&level2
+  alter @vm1[dc] = $&level1
+  alter @vm0[dc] = $&level0
+
+  * one cycle, then its edges at both slicers
+  let window = read_at
+  let read_at = read_at + period
+  delete all
+  stop when time > $&read_at
+  resume
+  meas tran sig_plus when v(xplus.edge_sig)=$&half rise=1 from=$&window to=$&read_at
+  meas tran ref_plus when v(xplus.edge_ref)=$&half rise=1 from=$&window to=$&read_at
+  meas tran late_sig_plus when v(xplus.late_sig)=$&half rise=1 from=$&window to=$&read_at
+  meas tran late_ref_plus when v(xplus.late_ref)=$&half rise=1 from=$&window to=$&read_at
+  meas tran sig_minus when v(xminus.edge_sig)=$&half rise=1 from=$&window to=$&read_at
+  meas tran ref_minus when v(xminus.edge_ref)=$&half rise=1 from=$&window to=$&read_at
+  meas tran late_sig_minus when v(xminus.late_sig)=$&half rise=1 from=$&window to=$&read_at
+  meas tran late_ref_minus when v(xminus.late_ref)=$&half rise=1 from=$&window to=$&read_at
+  let skew_plus = (late_sig_plus - late_ref_plus)*1e12
+  let skew_minus = (late_sig_minus - late_ref_minus)*1e12
+  let pair = (sig_plus - ref_plus)*1e12
+  let pair_minus = (sig_minus - ref_minus)*1e12
+  if (j gt 0) and (abs(pad_mv - previous_pad) gt 0.5)
+    let slope = (pair - previous_pair)/(pad_mv - previous_pad)
+  end
+  let previous_pad = pad_mv
+  let previous_pair = pair
+  let threshold_plus = pad_mv - skew_plus/slope
+  let threshold_minus = pad_mv - skew_minus/slope
+  let results[2*phase] = threshold_plus
+  let results[2*phase + 1] = threshold_minus
+  echo "cycle $&j codes $&plus $&minus pad $&pad_mv skew $&skew_plus $&skew_minus slope $&slope threshold $&threshold_plus $&threshold_minus"
+
+  * next pad level, on the threshold this cycle points to
+  if phase eq 2
+    let pad_mv = threshold_minus
+  else
+    let pad_mv = threshold_plus
+  end
+  if (j eq per_phase*2 - 1)
+    let pad_mv = results[3]
+  end
+  if (j eq per_phase - 1)
+    let pad_mv = results[0] + 63*3
+  end
+  let j = j + 1
+end
+delete all
+resume
+
+let zero_plus_mv = results[0]
+let zero_minus_mv = results[1]
+let up_mv = results[2] - results[0]
+let down_mv = results[1] - results[5]
+let range_mv = up_mv
+if down_mv lt up_mv
+  let range_mv = down_mv
+end
+echo "threshold_code0_plus_mv = $&zero_plus_mv"
+echo "threshold_code0_minus_mv = $&zero_minus_mv"
+echo "up_mv = $&up_mv"
+echo "down_mv = $&down_mv"
+echo "range_mv = $&range_mv"
+.endc
