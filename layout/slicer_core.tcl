@@ -56,14 +56,15 @@ proc pin {net channel x y direction} {
 
 # Kit transistor centred on its diffusion at (x, y). The gate contacts face the gate channel
 # (up or down), source and drain stripes face the other way. Even stripes carry the first net,
-# odd stripes the second, counted from the left, or from the right when flipped.
-proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0}} {
+# odd stripes the second, counted from the left, or from the right when flipped. With a tongue,
+# the gate leaves sideways on Metal1 by that offset and the stripes join the gate's channel.
+proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {tongue 0}} {
     global pitch
     set activewidth [expr {0.3 + $pitch * $nf}]
     set topc [expr {$gate eq "up"}]
     set botc [expr {$gate ne "up"}]
     set sign [expr {$gate eq "up" ? 1 : -1}]
-    set viagate [expr {$w >= 1.0 ? 100 : 0}]
+    set viagate [expr {$w >= 1.0 && $tongue == 0 ? 100 : 0}]
     set conn [expr {$nf > 1}]
     if {$type eq "p"} {
         set left [expr {$activewidth / 2 + 0.31}]
@@ -76,7 +77,7 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0}} {
     set y0 [expr {$y - $below}]
     box [um $x0] [um $y0] [um $x0] [um $y0]
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf $nf topc $topc botc $botc \
-        conn_gates $conn viagate $viagate
+        conn_gates $conn viagate $viagate viasrc 0 viadrn 0
     select cell $name
     lassign [box values] bx1 by1
     if {abs($bx1 - $x0) > 0.003 || abs($by1 - $y0) > 0.003} {
@@ -84,19 +85,31 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0}} {
     }
     select clear
 
-    # source and drain stripes
-    set reach [expr {max($w / 2 - 0.135, 0.22)}]
+    # Source and drain stripes stay on Metal1, with one Via1 at the end that faces the channel,
+    # so that neighbouring stripes couple on one metal only.
+    set away [expr {$tongue == 0 ? -$sign : $sign}]
+    if {$tongue != 0} { set sdchannel $gatechannel }
+    set end [expr {$y + $away * ($w / 2 - 0.22)}]
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
         set index [expr {$flip ? $nf - $i : $i}]
         set net [lindex $nets [expr {$index % 2}]]
-        record metal2 $net [expr {$sx - 0.1}] [expr {$y - $reach}] [expr {$sx + 0.1}] [expr {$y + $reach}]
-        pin $net $sdchannel $sx [expr {$y - $sign * ($reach - 0.1)}] [expr {-$sign}]
+        square via1 $sx $end 0.2
+        wire metal2 $net [expr {$sx - 0.1}] [expr {$end - 0.15}] [expr {$sx + 0.1}] [expr {$end + 0.15}]
+        pin $net $sdchannel $sx $end $away
     }
 
     # gate contacts, joined by the generator on more than one finger
     set gy [expr {$y + $sign * ($w / 2 + 0.22)}]
-    if {$viagate} {
+    if {$tongue != 0} {
+        set vx [expr {$x + $tongue}]
+        set reach [expr {$tongue > 0 ? 0.15 : -0.15}]
+        rect metal1 $x [expr {$gy - 0.1}] [expr {$vx + $reach}] [expr {$gy + 0.1}]
+        square metal1 $vx $gy 0.3
+        square via1 $vx $gy 0.2
+        wire metal2 $gatenet [expr {$vx - 0.1}] [expr {$gy - 0.15}] [expr {$vx + 0.1}] [expr {$gy + 0.15}]
+        pin $gatenet $gatechannel $vx $gy $sign
+    } elseif {$viagate} {
         record metal2 $gatenet [expr {$x - 0.1}] [expr {$gy - 0.145}] [expr {$x + 0.1}] [expr {$gy + 0.145}]
         if {$nf > 1} {
             # fill the notches between the finger contacts and the stub
@@ -222,13 +235,15 @@ proc converter {} {
     mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref M Pg
     mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref M Ng
 
-    # crossing detector, its first NMOS turned so that its gate meets the bottom plate track
-    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp Ng M
+    # Crossing detector. Every terminal on cross faces the channel between the rows, so that the
+    # node driven by the 1 um load stays short: the first NMOS takes its gate out sideways and
+    # the second stage faces the channel with its gates.
+    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp M M 0 1.0
     mos Md_load p 1.0 1 -6.585 $yp up {vdd cross} det_b M Pg
     mos Md_rst n 1.0 1 -8.505 $yn down {vss cross} det_b M Ng
-    mos Md2_p p 0.5 1 -7.995 $yp up {vdd fire} cross M Pg
-    mos Md2_n n 2.0 1 -9.915 $yn down {vss fire} cross M Ng
-    mos Md2_rst p 1.0 1 -9.405 $yp up {vdd fire} top_rst_b M Pg
+    mos Md2_p p 0.5 1 -7.74 $yp down {vdd fire} cross Pg M
+    mos Md2_n n 2.0 1 -9.915 $yn up {vss fire} cross Ng M
+    mos Md2_rst p 1.0 1 -9.405 $yp down {vdd fire} top_rst_b Pg M
     mos Md3_p p 2.0 2 -11.07 $yp up {vdd edge} fire M Pg
     mos Md3_n n 1.0 1 -11.325 $yn down {vss edge} fire M Ng
     mos Mrst p 2.0 2 -12.99 $yp up {vdd top} top_rst_b M Pg
@@ -262,15 +277,15 @@ proc converter {} {
     tapstrip p -1.1 -0.95 -0.6 23.3
     rect metal1 -18.0 -0.75 -11.76 0.1
     tie vss Ng 8.48
+    tie vdd Pg 20.03
 
     # gate channel of the NMOS row
-    track cross Ng 7.9 {-7.5}
+    track fire Ng 7.9 {-10.6}
     track cal_b Ng 7.9 {-18.2}
-    track det_b Ng 7.4 {-8.0}
+    track det_b Ng 7.4 {-7.3}
     track cal Ng 7.4 {-17.0}
     track ng_in Ng 6.9 {-19.3}
     track ng_ref Ng 6.4 {-21.0}
-    track fire Ng 5.9 {-10.3}
     track top_rst_b Ng 5.9 {-13.4}
     track in_en Ng 5.9 {-19.8}
     track in_en_b Ng 5.9 {-16.3}
@@ -281,22 +296,21 @@ proc converter {} {
     track top M 15.6 {-12.7}
     track pg_in M 15.6 {-15.4}
     track bp M 15.1 {-1.92}
+    track top_rst_b M 15.1 {-13.4}
     track pg_ref M 15.1 {-18.7}
     track vref M 14.6 {-5.7}
-    track cross M 14.6 {-7.5}
+    track cross M 14.6
     track in_en_b M 14.6 {-16.3}
     track in_en M 14.6 {-19.8}
-    track fire M 14.1 {-10.3}
+    track edge M 14.1 {-11.9}
     track ng_in M 14.1 {-19.3}
-    track edge M 13.6 {-11.4}
     track ng_ref M 13.6 {-21.0}
     track vss M 13.0 {-24.4} 0.44
 
     # gate channel of the PMOS row
-    track det_b Pg 20.7 {-8.0}
-    track fire Pg 20.7 {-10.3}
+    track det_b Pg 20.7 {-7.3}
     track cal Pg 20.7 {-17.0}
-    track cross Pg 21.2 {-7.5}
+    track fire Pg 21.2 {-10.6}
     track top_rst_b Pg 21.2 {-13.4}
     track cal_b Pg 21.2 {-18.2}
     track pg_ref Pg 21.7 {-18.7}
@@ -304,10 +318,9 @@ proc converter {} {
     leftover
 
     # risers between the channels, and down to the ports
-    riser cross -7.5 {7.9 14.6 21.2}
-    riser det_b -8.0 {7.4 20.7}
-    riser fire -10.3 {5.9 14.1 20.7}
-    riser top_rst_b -13.4 {5.9 21.2} 0.24 $bottom
+    riser det_b -7.3 {7.4 20.7}
+    riser fire -10.6 {7.9 21.2}
+    riser top_rst_b -13.4 {5.9 15.1 21.2} 0.24 $bottom
     riser pg_in -15.4 {15.6 22.2}
     riser in_en_b -16.3 {5.9 14.6}
     riser cal -17.0 {7.4 20.7} 0.24 $bottom
@@ -318,7 +331,7 @@ proc converter {} {
     riser ng_ref -21.0 {6.4 13.6}
     riser in -2.75 15.6 0.24 $bottom
     riser vref -5.7 14.6 0.24 $bottom
-    riser edge -11.4 13.6 0.24 $bottom
+    riser edge -11.9 14.1 0.24 $bottom
 
     # supply straps, fed by the channel tracks, the tap strips and the inverters' rails
     riser vdd -23.2 {4.03 16.2 20.03} 0.8 $bottom
@@ -357,8 +370,10 @@ proc comparator {y} {
     set yn [expr {$y + 4.2}]
     set yp [expr {$y + 10.4}]
     set bottom [expr {$y - 1.0}]
+    # The two sides' gate tracks keep another track between them, so that they couple less, and
+    # each side has one near and one far gate track, so that they load alike.
     foreach {name value} {ng0 0.0 ng1 0.5 ng2 1.0 vss 6.3 tail 6.9 foot 7.4 side 7.9 out 8.4 vdd 9.0 \
-                          en 12.9 pg1 13.4 pg2 13.9 ptap 1.58 ntap 12.28} {
+                          pg0 12.9 pg1 13.4 pg2 13.9 ptap 1.58 ntap 12.28} {
         set at($name) [expr {$y + $value}]
     }
 
@@ -388,13 +403,13 @@ proc comparator {y} {
     tapstrip p -7.7 [expr {$at(ptap) - 0.18}] 7.7 [expr {$at(ptap) + 0.18}]
 
     # gate channels
-    track side_sig Ng $at(ng2) {-4.2}
-    track side_ref Ng $at(ng1) {4.2}
-    track sig Ng $at(ng0) {-5.6}
-    track en Ng $at(ng0)
-    track ref Ng $at(ng0) {5.6}
-    track en Pg $at(en)
-    track side_sig Pg $at(pg1) {-4.2}
+    track side_ref Ng $at(ng2) {4.2}
+    track sig Ng $at(ng1) {-5.6}
+    track en Ng $at(ng1)
+    track ref Ng $at(ng1) {5.6}
+    track side_sig Ng $at(ng0) {-4.2}
+    track side_sig Pg $at(pg0) {-4.2}
+    track en Pg $at(pg1)
     track side_ref Pg $at(pg2) {4.2}
 
     # source and drain channel
@@ -410,11 +425,11 @@ proc comparator {y} {
     leftover
 
     # risers and ports
-    riser side_sig -4.2 [list $at(ng2) $at(side) $at(pg1)]
-    riser side_ref 4.2 [list $at(ng1) $at(side) $at(pg2)]
-    riser en 0.0 [list $at(ng0) $at(en)] 0.24 $bottom
-    riser sig -5.6 $at(ng0) 0.24 $bottom
-    riser ref 5.6 $at(ng0) 0.24 $bottom
+    riser side_sig -4.2 [list $at(ng0) $at(side) $at(pg0)]
+    riser side_ref 4.2 [list $at(ng2) $at(side) $at(pg2)]
+    riser en 0.0 [list $at(ng1) $at(pg1)] 0.24 $bottom
+    riser sig -5.6 $at(ng1) 0.24 $bottom
+    riser ref 5.6 $at(ng1) 0.24 $bottom
     riser qb -7.6 $at(out) 0.24 $bottom
     riser q 7.6 $at(out) 0.24 $bottom
     foreach side {-1 1} {
@@ -481,7 +496,7 @@ proc slicer_core {} {
 
     # ports
     set low [expr {$comparator_y - 1.0}]
-    foreach {name layer x y} [list pad metal4 -2.75 -1.2 edge_sig metal4 -11.4 -1.2 edge_ref metal4 11.4 -1.2 \
+    foreach {name layer x y} [list pad metal4 -2.75 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
             vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
             vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
             late_sig metal4 -5.6 $low late_ref metal4 5.6 $low cmp_en metal4 0.0 $low \
