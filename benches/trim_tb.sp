@@ -162,7 +162,7 @@ while j lt cycles
   let skew_minus = (late_sig_minus - late_ref_minus)*1e12
   let pair = (sig_plus - ref_plus)*1e12
   let pair_minus = (sig_minus - ref_minus)*1e12
-  if (j gt 0) and (abs(pad_mv - previous_pad) gt 0.5)
+  if (j gt 0) and (abs(pad_mv - previous_pad) gt 2)
     let slope = (pair - previous_pair)/(pad_mv - previous_pad)
   end
   let previous_pad = pad_mv

@@ -1,0 +1,406 @@
+* slicer threshold over the h1 codes around a +40 mV trim, and the DR1 decision at 120 mV
+
+.include $ROOT/circuits/slicer.sp
+
+* supplies
+Vdd vdd 0 {vdd}
+Vddq vddq 0 {vddq}
+
+* references and bias
+Xvref vddq vref vdd 0 vref_gen
+Xbias nbias pbias vdd 0 bias
+
+* pad behind 50 ohm with its 200 fF
+Vpad pad_src 0 {0.7*vddq}
+Rpad pad_src pad 50
+Cpad pad 0 200f
+
+* strobe behind 50 ohm, 50 ps edges
+Vclk clk_src 0 PULSE(0 {vdd} 200p 50p 50p 575p 1250p)
+Rclk clk_src clk 50
+Xphase clk top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+
+* data mode, gain 1
+Vcal cal 0 0
+Vgain2 gain2 0 0
+
+* plus slicer codes
+Vp_sign p_sign 0 0
+Vp5 p5 0 0
+Vp4 p4 0 0
+Vp3 p3 0 0
+Vp2 p2 0 0
+Vp1 p1 0 0
+Vp0 p0 0 0
+
+* minus slicer codes
+Vm_sign m_sign 0 0
+Vm5 m5 0 0
+Vm4 m4 0 0
+Vm3 m3 0 0
+Vm2 m2 0 0
+Vm1 m1 0 0
+Vm0 m0 0 0
+
+* both slicers of the phase
+Xplus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
++ p_sign p5 p4 p3 p2 p1 p0 q_plus qb_plus vdd 0 slicer
+Xminus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
++ m_sign m5 m4 m3 m2 m1 m0 q_minus qb_minus vdd 0 slicer
+
+* retime flops and select of the phase, the deserializer's decide pins as kit inverters
+Xmux q_plus q_minus 0 retime decide vdd 0 dfe_q vdd 0 dfe_mux
+Xdecide_pin1 pin1 decide vdd 0 sg13g2_inv_1
+Xdecide_pin2 pin2 decide vdd 0 sg13g2_inv_1
+Cw_decide decide 0 10f
+
+.control
+set num_threads=1
+
+* What is measured: the pad level at which both edges of a slicer reach its comparator
+* together, so the comparator's own offset, common to every code, is left out. Each cycle
+* the pad sits on the threshold predicted for the tracked slicer's code, and the threshold
+* is that pad level less the slicer's edge skew over the converter pair's slope, so one
+* cycle gives one code. Codes are written just after a retime edge, when the trim delays'
+* internal nodes are low.
+* Stages: 0, code 0 on both slicers. 1, up: the plus slicer from code 1, the trim code t
+* is the one nearest +40 mV, and the minus slicer follows t - h1 from there, until
+* h1 = 46, which covers 120 mV and the DR7 codes. 2, the plus slicer at 63. 3, the minus
+* slicer at t - 63. 4, back: the minus slicer from two codes past 120 mV down to code -1,
+* since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
+* slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, the pad
+* 5 mV above its threshold.
+let period = 1250e-12
+let first_stop = 1420e-12
+stop when time > $&first_stop
+tran 10p 200n
+let last = length(time) - 1
+let supply = v(vdd)[last]
+let half = supply/2
+meas tran retime_edge when v(retime)=$&half rise=1
+let read_at = retime_edge + period + 10e-12
+delete all
+stop when time > $&read_at
+resume
+let last = length(time) - 1
+let vref_level = v(vref)[last]
+
+* thresholds in mV against VREF by code, at index code + 63
+let threshold = vector(127)
+let known = vector(127)*0
+let trim = -1
+let reach = 46
+let pad_mv = 0
+let step_mv = 3
+let slope = 0.5
+let previous_pad = 0
+let previous_pair = 0
+let previous_threshold = 0
+let stage = 0
+let repeats = 2
+let plus = 0
+let minus = 0
+let tracked = 1
+let dr1_code = 0
+let return_mv = 0
+let dr1_slack_ps = 0
+let dr1_decided = 0
+let dr1_overdrive_mv = 0
+let back_reach = 0
+let dr1_retimed = 0
+let cycle = 0
+while stage lt 7
+  let pad_level = vref_level + pad_mv/1000
+  alter @vpad[dc] = $&pad_level
+
+  * sign and magnitude, plus slicer
+  let sign_level = supply*(plus lt 0)
+  alter @vp_sign[dc] = $&sign_level
+  let rest = abs(plus)
+  let level5 = supply*(rest ge 32)
+  let rest = rest - 32*(rest ge 32)
+  let level4 = supply*(rest ge 16)
+  let rest = rest - 16*(rest ge 16)
+  let level3 = supply*(rest ge 8)
+  let rest = rest - 8*(rest ge 8)
+  let level2 = supply*(rest ge 4)
+  let rest = rest - 4*(rest ge 4)
+  let level1 = supply*(rest ge 2)
+  let rest = rest - 2*(rest ge 2)
+  let level0 = supply*(rest ge 1)
+  alter @vp5[dc] = $&level5
+  alter @vp4[dc] = $&level4
+  alter @vp3[dc] = $&level3
+  alter @vp2[dc] = $&level2
+  alter @vp1[dc] = $&level1
+  alter @vp0[dc] = $&level0
+
+  * sign and magnitude, minus slicer
+  let sign_level = supply*(minus lt 0)
+  alter @vm_sign[dc] = $&sign_level
+  let rest = abs(minus)
+  let level5 = supply*(rest ge 32)
+  let rest = rest - 32*(rest ge 32)
+  let level4 = supply*(rest ge 16)
+  let rest = rest - 16*(rest ge 16)
+  let level3 = supply*(rest ge 8)
+  let rest = rest - 8*(rest ge 8)
+  let level2 = supply*(rest ge 4)
+  let rest = rest - 4*(rest ge 4)
+  let level1 = supply*(rest ge 2)
+  let rest = rest - 2*(rest ge 2)
+  let level0 = supply*(rest ge 1)
+  alter @vm5[dc] = $&level5
+  alter @vm4[dc] = $&level4
+  alter @vm3[dc] = $&level3
+  alter @vm2[dc] = $&level2
+  alter @vm1[dc] = $&level1
+  alter @vm0[dc] = $&level0
+
+  * one cycle, then the tracked slicer's edges
+  * The DR1 cycle runs on past its retime edge to read the retime flop.
+  let window = read_at
+  let read_at = read_at + period
+  if (stage eq 6) and (repeats eq 1)
+    let read_at = read_at + 300e-12
+  end
+  delete all
+  stop when time > $&read_at
+  resume
+  * Edge differences are measured directly, since absolute times late in the run keep too
+  * few digits.
+  if tracked eq 1
+    meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&window targ v(xplus.late_sig) val=$&half rise=1 td=$&window
+    meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&window targ v(xplus.edge_sig) val=$&half rise=1 td=$&window
+    let code = plus
+  else
+    meas tran skew_s trig v(xminus.late_ref) val=$&half rise=1 td=$&window targ v(xminus.late_sig) val=$&half rise=1 td=$&window
+    meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&window targ v(xminus.edge_sig) val=$&half rise=1 td=$&window
+    let code = minus
+  end
+  let skew = skew_s*1e12
+  let pair = pair_s*1e12
+  if (cycle gt 0) and (abs(pad_mv - previous_pad) gt 2)
+    let slope = (pair - previous_pair)/(pad_mv - previous_pad)
+  end
+  let previous_pad = pad_mv
+  let previous_pair = pair
+  let measured = pad_mv - skew/slope
+  echo "cycle $&cycle stage $&stage codes $&plus $&minus pad $&pad_mv skew $&skew threshold $&measured"
+  let cycle = cycle + 1
+  let repeats = repeats - 1
+
+  * a code held for two cycles is read on the second
+  if repeats gt 0
+    let pad_mv = measured + 5*(stage eq 6)
+  else
+    let next_stage = stage
+    * A 1 that is never decided leaves the slack unprinted, so the row fails as not measured.
+    if stage eq 6
+      meas tran q_peak max v(q_plus) from=$&window to=$&read_at
+      if q_peak gt half
+        meas tran decision_to_retime trig v(q_plus) val=$&half rise=1 td=$&window targ v(retime) val=$&half rise=1 td=$&window
+        let dr1_slack_ps = decision_to_retime*1e12
+        let dr1_decided = 1
+      end
+      let last = length(time) - 1
+      let dr1_retimed = v(xmux.plus_r)[last] gt half
+      let dr1_overdrive_mv = pad_mv - measured
+      let next_stage = 7
+    end
+
+    if stage eq 5
+      let return_mv = measured
+      let best = 1000
+      let h = 0
+      while h le reach
+        if known[trim + h + 63] eq 1
+          let distance = abs(threshold[trim + h + 63] - threshold[trim + 63] - 120)
+          if distance lt best
+            let best = distance
+            let dr1_code = trim + h
+          end
+        end
+        let h = h + 1
+      end
+      let plus = dr1_code
+      let minus = 2*trim - dr1_code
+      let tracked = 1
+      let pad_mv = threshold[dr1_code + 63] + 5
+      let repeats = 2
+      let next_stage = 6
+    end
+
+    if stage eq 4
+      let threshold[code + 63] = measured
+      let known[code + 63] = 1
+      let step_mv = 3
+      if code gt trim - back_reach
+        let step_mv = measured - previous_threshold
+      end
+      let previous_threshold = measured
+      let minus = minus + 1
+      let plus = 2*trim - minus
+      let pad_mv = measured + step_mv
+      let repeats = 1
+      if minus ge 0
+        let minus = trim
+        let plus = trim
+        let pad_mv = threshold[trim + 63]
+        let repeats = 2
+        let next_stage = 5
+      end
+    end
+
+    if stage eq 3
+      let threshold[code + 63] = measured
+      let known[code + 63] = 1
+      let back_reach = reach
+      let h = reach
+      while h ge 0
+        if threshold[trim + h + 63] - threshold[trim + 63] gt 120
+          let back_reach = h + 2
+        end
+        let h = h - 1
+      end
+      if back_reach gt reach
+        let back_reach = reach
+      end
+      let minus = trim - back_reach
+      let plus = trim + back_reach
+      let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
+      let repeats = 2
+      let next_stage = 4
+    end
+
+    if stage eq 2
+      let threshold[126] = measured
+      let known[126] = 1
+      let minus = trim - 63
+      let tracked = 2
+      let pad_mv = 2*threshold[trim + 63] - measured
+      let repeats = 2
+      let next_stage = 3
+    end
+
+    if stage eq 1
+      let threshold[code + 63] = measured
+      let known[code + 63] = 1
+      let step_mv = measured - previous_threshold
+      let previous_threshold = measured
+      if (trim lt 0) and (measured - threshold[63] ge 40)
+        let trim = code
+        if (measured - threshold[63] - 40) gt (40 - threshold[code + 62] + threshold[63])
+          let trim = code - 1
+        end
+      end
+      let plus = code + 1
+      let minus = plus
+      if trim ge 0
+        let minus = 2*trim - plus
+      end
+      let pad_mv = measured + step_mv
+      let repeats = 1
+      if (plus gt 63) or ((trim ge 0) and (plus gt trim + reach))
+        let plus = 63
+        let minus = 2*trim - 63
+        let pad_mv = measured + step_mv*(63 - code)
+        let repeats = 2
+        let next_stage = 2
+      end
+    end
+
+    if stage eq 0
+      let threshold[63] = measured
+      let known[63] = 1
+      let previous_threshold = measured
+      let plus = 1
+      let minus = 1
+      let pad_mv = measured + 3
+      let repeats = 1
+      let next_stage = 1
+    end
+    if minus lt -63
+      let minus = -63
+    end
+    if plus gt 63
+      let plus = 63
+    end
+    let stage = next_stage
+  end
+end
+
+* shifts from the trim code's threshold, h1 up on the plus side and down on the minus side
+let base = threshold[trim + 63]
+let plus_top_mv = threshold[126] - base
+let minus_top_code = trim - 63
+let minus_top_mv = base - threshold[minus_top_code + 63]
+let range_mv = plus_top_mv
+if minus_top_mv lt plus_top_mv
+  let range_mv = minus_top_mv
+end
+
+* largest step between adjacent h1 codes while the shift is below 120 mV, both sides
+let largest = 0
+let counted = 0
+let h = 0
+while h lt reach
+  let lower = trim + h + 63
+  if (known[lower] eq 1) and (known[lower + 1] eq 1) and (threshold[lower] - base lt 120)
+    let step = abs(threshold[lower + 1] - threshold[lower])
+    let counted = counted + 1
+    if step gt largest
+      let largest = step
+    end
+  end
+  let upper = trim - h + 63
+  if (known[upper] eq 1) and (known[upper - 1] eq 1) and (base - threshold[upper] lt 120)
+    let step = abs(threshold[upper] - threshold[upper - 1])
+    let counted = counted + 1
+    if step gt largest
+      let largest = step
+    end
+  end
+  let h = h + 1
+end
+
+* DR7: the same code count at the trim code and 30 codes up, where the gain-2 levels sit
+let dr7_codes = 1
+let best = 1000
+let h = 1
+while h le 16
+  let distance = abs(threshold[trim + h + 63] - base - 40)
+  if distance lt best
+    let best = distance
+    let dr7_codes = h
+  end
+  let h = h + 1
+end
+let dr7_trim_mv = threshold[trim + dr7_codes + 63] - base
+let dr7_levels_mv = threshold[trim + 30 + dr7_codes + 63] - threshold[trim + 30 + 63]
+
+let code0_mv = threshold[63]
+let trim_mv = base - code0_mv
+let return_error_mv = return_mv - base
+let dr1_h1_mv = threshold[dr1_code + 63] - base
+let dr1_threshold_mv = threshold[dr1_code + 63] - code0_mv
+echo "trim_code = $&trim"
+echo "trim_mv = $&trim_mv"
+echo "plus_top_mv = $&plus_top_mv"
+echo "minus_top_mv = $&minus_top_mv"
+echo "range_mv = $&range_mv"
+echo "steps_counted = $&counted"
+echo "step_mv = $&largest"
+echo "return_error_mv = $&return_error_mv"
+echo "dr7_codes = $&dr7_codes"
+echo "dr7_trim_mv = $&dr7_trim_mv"
+echo "dr7_levels_mv = $&dr7_levels_mv"
+echo "dr1_code = $&dr1_code"
+echo "dr1_h1_mv = $&dr1_h1_mv"
+echo "dr1_threshold_mv = $&dr1_threshold_mv"
+echo "dr1_overdrive_mv = $&dr1_overdrive_mv"
+echo "dr1_retimed = $&dr1_retimed"
+if dr1_decided eq 1
+  echo "dr1_slack_ps = $&dr1_slack_ps"
+end
+.endc
