@@ -57,19 +57,25 @@ Cw_decide decide 0 10f
 .control
 set num_threads=1
 
-* What is measured: the pad level at which both edges of a slicer reach its comparator
-* together, so the comparator's own offset, common to every code, is left out. Each cycle
-* the pad sits on the threshold predicted for the tracked slicer's code, and the threshold
-* is that pad level less the slicer's edge skew over the converter pair's slope, so one
-* cycle gives one code. Codes are written just after a retime edge, when the trim delays'
-* internal nodes are low.
+* What is measured: each code's threshold is the pad level at which both edges of the
+* slicer reach its comparator together, at mid-rail. Each cycle the pad sits on the
+* threshold predicted for the tracked slicer's code, and the threshold is that pad level
+* less the slicer's edge skew over the converter pair's slope, so one cycle gives one code.
+* The comparator decides a little later than that: it needs the reference edge about 0.5 ps
+* ahead at code 0 and more as the heavier codes slow that edge, so the true threshold rises
+* a few mV faster than this one over the range. The DR1 case finds the true threshold by
+* the comparator's decisions and prints the difference there.
+* Codes are written just after a retime edge, when the trim delays' internal nodes are low,
+* and the pad follows VREF as sampled in each cycle, since VREF settles over the first
+* tens of ns.
 * Stages: 0, code 0 on both slicers. 1, up: the plus slicer from code 1, the trim code t
 * is the one nearest +40 mV, and the minus slicer follows t - h1 from there, until
 * h1 = 46, which covers 120 mV and the DR7 codes. 2, the plus slicer at 63. 3, the minus
 * slicer at t - 63. 4, back: the minus slicer from two codes past 120 mV down to code -1,
 * since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
-* slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, the pad
-* 5 mV above its threshold.
+* slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
+* threshold by five halvings of the 16 mV above the edge threshold. 7, the pad 5 mV above
+* that threshold, and the decision against the retime edge.
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
@@ -90,6 +96,7 @@ let threshold = vector(127)
 let known = vector(127)*0
 let trim = -1
 let reach = 46
+let back_reach = reach
 let pad_mv = 0
 let step_mv = 3
 let slope = 0.5
@@ -102,14 +109,17 @@ let plus = 0
 let minus = 0
 let tracked = 1
 let dr1_code = 0
+let low = 0
+let high = 0
+let decided = 0
 let return_mv = 0
 let dr1_slack_ps = 0
 let dr1_decided = 0
-let dr1_overdrive_mv = 0
-let back_reach = 0
 let dr1_retimed = 0
+let dr1_threshold = 0
+let dr1_overdrive_mv = 0
 let cycle = 0
-while stage lt 7
+while stage lt 8
   let pad_level = vref_level + pad_mv/1000
   alter @vpad[dc] = $&pad_level
 
@@ -157,56 +167,85 @@ while stage lt 7
   alter @vm1[dc] = $&level1
   alter @vm0[dc] = $&level0
 
-  * one cycle, then the tracked slicer's edges
-  * The DR1 cycle runs on past its retime edge to read the retime flop.
-  let window = read_at
+  * one cycle, then the tracked slicer's edges, VREF at its sampling instant and the decision
+  * A cycle's edges are looked for from 300 ps after the previous retime edge, once the
+  * reset has cleared a late edge of the previous cycle and before the next sample. The
+  * DR1 cycle runs on past its retime edge to read the retime flop.
+  let start = read_at + 300e-12
   let read_at = read_at + period
-  if (stage eq 6) and (repeats eq 1)
+  if stage eq 7
     let read_at = read_at + 300e-12
   end
   delete all
   stop when time > $&read_at
   resume
+  let last = length(time) - 1
+  let decided = v(q_plus)[last] gt half
+  meas tran vref_sampled find v(vref) when v(in_en)=$&half fall=1 td=$&start
+
   * Edge differences are measured directly, since absolute times late in the run keep too
   * few digits.
   if tracked eq 1
-    meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&window targ v(xplus.late_sig) val=$&half rise=1 td=$&window
-    meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&window targ v(xplus.edge_sig) val=$&half rise=1 td=$&window
+    meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&start targ v(xplus.late_sig) val=$&half rise=1 td=$&start
+    meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&start targ v(xplus.edge_sig) val=$&half rise=1 td=$&start
     let code = plus
   else
-    meas tran skew_s trig v(xminus.late_ref) val=$&half rise=1 td=$&window targ v(xminus.late_sig) val=$&half rise=1 td=$&window
-    meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&window targ v(xminus.edge_sig) val=$&half rise=1 td=$&window
+    meas tran skew_s trig v(xminus.late_ref) val=$&half rise=1 td=$&start targ v(xminus.late_sig) val=$&half rise=1 td=$&start
+    meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&start targ v(xminus.edge_sig) val=$&half rise=1 td=$&start
     let code = minus
   end
   let skew = skew_s*1e12
   let pair = pair_s*1e12
-  if (cycle gt 0) and (abs(pad_mv - previous_pad) gt 2)
-    let slope = (pair - previous_pair)/(pad_mv - previous_pad)
+  let applied_mv = (pad_level - vref_sampled)*1000
+  if (cycle gt 0) and (abs(applied_mv - previous_pad) gt 2)
+    let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
+    if (new_slope gt 0.2) and (new_slope lt 1.5)
+      let slope = new_slope
+    end
   end
-  let previous_pad = pad_mv
+  let previous_pad = applied_mv
   let previous_pair = pair
-  let measured = pad_mv - skew/slope
-  echo "cycle $&cycle stage $&stage codes $&plus $&minus pad $&pad_mv skew $&skew threshold $&measured"
+  let measured = applied_mv - skew/slope
+  let vref_level = vref_sampled
+  echo "cycle $&cycle stage $&stage codes $&plus $&minus pad $&applied_mv skew $&skew threshold $&measured decision $&decided"
   let cycle = cycle + 1
   let repeats = repeats - 1
 
-  * a code held for two cycles is read on the second
-  if repeats gt 0
-    let pad_mv = measured + 5*(stage eq 6)
-  else
+  * a code held for more than one cycle is read on the last
+  if (repeats gt 0) and (stage lt 6)
+    let pad_mv = measured
+  end
+  if (repeats le 0) or (stage ge 6)
     let next_stage = stage
+
     * A 1 that is never decided leaves the slack unprinted, so the row fails as not measured.
-    if stage eq 6
-      meas tran q_peak max v(q_plus) from=$&window to=$&read_at
+    if stage eq 7
+      meas tran q_peak max v(q_plus) from=$&start to=$&read_at
       if q_peak gt half
-        meas tran decision_to_retime trig v(q_plus) val=$&half rise=1 td=$&window targ v(retime) val=$&half rise=1 td=$&window
+        meas tran decision_to_retime trig v(q_plus) val=$&half rise=1 td=$&start targ v(retime) val=$&half rise=1 td=$&start
         let dr1_slack_ps = decision_to_retime*1e12
         let dr1_decided = 1
       end
-      let last = length(time) - 1
       let dr1_retimed = v(xmux.plus_r)[last] gt half
-      let dr1_overdrive_mv = pad_mv - measured
-      let next_stage = 7
+      let dr1_overdrive_mv = applied_mv - dr1_threshold
+      let next_stage = 8
+    end
+
+    * the first DR1 cycle settles the new code, the next five halve
+    if stage eq 6
+      if repeats lt 5
+        if decided
+          let high = pad_mv
+        else
+          let low = pad_mv
+        end
+      end
+      let pad_mv = (low + high)/2
+      if repeats eq 0
+        let dr1_threshold = pad_mv
+        let pad_mv = dr1_threshold + 5
+        let next_stage = 7
+      end
     end
 
     if stage eq 5
@@ -226,8 +265,10 @@ while stage lt 7
       let plus = dr1_code
       let minus = 2*trim - dr1_code
       let tracked = 1
-      let pad_mv = threshold[dr1_code + 63] + 5
-      let repeats = 2
+      let low = threshold[dr1_code + 63]
+      let high = low + 16
+      let pad_mv = (low + high)/2
+      let repeats = 6
       let next_stage = 6
     end
 
@@ -252,10 +293,10 @@ while stage lt 7
       end
     end
 
+    * the back sweep starts after a long jump of the pad, so its first code gets three cycles
     if stage eq 3
       let threshold[code + 63] = measured
       let known[code + 63] = 1
-      let back_reach = reach
       let h = reach
       while h ge 0
         if threshold[trim + h + 63] - threshold[trim + 63] gt 120
@@ -269,7 +310,7 @@ while stage lt 7
       let minus = trim - back_reach
       let plus = trim + back_reach
       let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
-      let repeats = 2
+      let repeats = 3
       let next_stage = 4
     end
 
@@ -325,6 +366,14 @@ while stage lt 7
     end
     if plus gt 63
       let plus = 63
+    end
+
+    * pad range, above the point where the signal detector fires as soon as it is enabled
+    if pad_mv lt -190
+      let pad_mv = -190
+    end
+    if pad_mv gt 300
+      let pad_mv = 300
     end
     let stage = next_stage
   end
@@ -383,7 +432,8 @@ let code0_mv = threshold[63]
 let trim_mv = base - code0_mv
 let return_error_mv = return_mv - base
 let dr1_h1_mv = threshold[dr1_code + 63] - base
-let dr1_threshold_mv = threshold[dr1_code + 63] - code0_mv
+let dr1_threshold_mv = dr1_threshold - code0_mv
+let dr1_comparator_mv = dr1_threshold - threshold[dr1_code + 63]
 echo "trim_code = $&trim"
 echo "trim_mv = $&trim_mv"
 echo "plus_top_mv = $&plus_top_mv"
@@ -398,6 +448,7 @@ echo "dr7_levels_mv = $&dr7_levels_mv"
 echo "dr1_code = $&dr1_code"
 echo "dr1_h1_mv = $&dr1_h1_mv"
 echo "dr1_threshold_mv = $&dr1_threshold_mv"
+echo "dr1_comparator_mv = $&dr1_comparator_mv"
 echo "dr1_overdrive_mv = $&dr1_overdrive_mv"
 echo "dr1_retimed = $&dr1_retimed"
 if dr1_decided eq 1

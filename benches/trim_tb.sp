@@ -63,10 +63,19 @@ set num_threads=1
 * threshold is the pad level less the last skew over the pair's slope. Phases: both slicers
 * at code 0, then the plus slicer at +63 and the minus slicer at -63, first tracking the
 * plus slicer's threshold and then the minus slicer's. Codes are written just after a
-* retime edge, when the trim delays' internal nodes are low.
+* retime edge, when the trim delays' internal nodes are low. The pad follows VREF as sampled
+* in each cycle, since VREF settles over the first tens of ns.
 let phases = 3
 let per_phase = 4
 let cycles = phases*per_phase
+let down_beyond = 0
+
+* pad range
+* Below about VREF - 190 mV the signal converter's detector fires as soon as it is enabled at
+* slow, and its edge no longer follows the pad. A threshold below that is taken there, so the
+* downward shift is then a lower bound and flagged.
+let low_mv = -190
+let high_mv = 300
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
@@ -87,7 +96,7 @@ let pad_mv = 0
 let slope = 0.5
 let previous_pad = 0
 let previous_pair = 0
-let results = vector(2*phases)
+let results = vector(4)
 let j = 0
 while j lt cycles
   let phase = floor(j/per_phase)
@@ -144,46 +153,74 @@ while j lt cycles
   alter @vm1[dc] = $&level1
   alter @vm0[dc] = $&level0
 
-  * one cycle, then its edges at both slicers
-  let window = read_at
+  * one cycle, then the edge differences at the tracked slicer, and at both at code 0
+  * A cycle's edges are looked for from 300 ps after the previous retime edge, once the
+  * reset has cleared a late edge of the previous cycle and before the next sample.
+  let start = read_at + 300e-12
   let read_at = read_at + period
   delete all
   stop when time > $&read_at
   resume
-  meas tran sig_plus when v(xplus.edge_sig)=$&half rise=1 from=$&window to=$&read_at
-  meas tran ref_plus when v(xplus.edge_ref)=$&half rise=1 from=$&window to=$&read_at
-  meas tran late_sig_plus when v(xplus.late_sig)=$&half rise=1 from=$&window to=$&read_at
-  meas tran late_ref_plus when v(xplus.late_ref)=$&half rise=1 from=$&window to=$&read_at
-  meas tran sig_minus when v(xminus.edge_sig)=$&half rise=1 from=$&window to=$&read_at
-  meas tran ref_minus when v(xminus.edge_ref)=$&half rise=1 from=$&window to=$&read_at
-  meas tran late_sig_minus when v(xminus.late_sig)=$&half rise=1 from=$&window to=$&read_at
-  meas tran late_ref_minus when v(xminus.late_ref)=$&half rise=1 from=$&window to=$&read_at
-  let skew_plus = (late_sig_plus - late_ref_plus)*1e12
-  let skew_minus = (late_sig_minus - late_ref_minus)*1e12
-  let pair = (sig_plus - ref_plus)*1e12
-  let pair_minus = (sig_minus - ref_minus)*1e12
-  if (j gt 0) and (abs(pad_mv - previous_pad) gt 2)
-    let slope = (pair - previous_pair)/(pad_mv - previous_pad)
-  end
-  let previous_pad = pad_mv
-  let previous_pair = pair
-  let threshold_plus = pad_mv - skew_plus/slope
-  let threshold_minus = pad_mv - skew_minus/slope
-  let results[2*phase] = threshold_plus
-  let results[2*phase + 1] = threshold_minus
-  echo "cycle $&j codes $&plus $&minus pad $&pad_mv skew $&skew_plus $&skew_minus slope $&slope threshold $&threshold_plus $&threshold_minus"
-
-  * next pad level, on the threshold this cycle points to
-  if phase eq 2
-    let pad_mv = threshold_minus
+  if phase lt 2
+    meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&start targ v(xplus.late_sig) val=$&half rise=1 td=$&start
+    meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&start targ v(xplus.edge_sig) val=$&half rise=1 td=$&start
   else
-    let pad_mv = threshold_plus
+    meas tran skew_s trig v(xminus.late_ref) val=$&half rise=1 td=$&start targ v(xminus.late_sig) val=$&half rise=1 td=$&start
+    meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&start targ v(xminus.edge_sig) val=$&half rise=1 td=$&start
   end
-  if (j eq per_phase*2 - 1)
-    let pad_mv = results[3]
+  meas tran vref_sampled find v(vref) when v(in_en)=$&half fall=1 td=$&start
+  let applied_mv = (pad_level - vref_sampled)*1000
+  let vref_level = vref_sampled
+  let skew = skew_s*1e12
+  let pair = pair_s*1e12
+  let skew_minus = skew
+  if phase eq 0
+    meas tran skew_m trig v(xminus.late_ref) val=$&half rise=1 td=$&start targ v(xminus.late_sig) val=$&half rise=1 td=$&start
+    let skew_minus = skew_m*1e12
   end
-  if (j eq per_phase - 1)
+  if (j gt 0) and (abs(applied_mv - previous_pad) gt 2)
+    let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
+    if (new_slope gt 0.2) and (new_slope lt 1.5)
+      let slope = new_slope
+    end
+  end
+  let previous_pad = applied_mv
+  let previous_pair = pair
+  let tracked_mv = applied_mv - skew/slope
+  let minus_mv = applied_mv - skew_minus/slope
+  echo "cycle $&j codes $&plus $&minus pad $&applied_mv skew $&skew slope $&slope threshold $&tracked_mv $&minus_mv"
+
+  * next pad level, on the tracked slicer's threshold
+  * Only the tracked slicer's edges come before the retime edge for certain, so each phase
+  * keeps the threshold of the slicer it tracks, and both at code 0.
+  if phase eq 0
+    let results[0] = tracked_mv
+    let results[1] = minus_mv
+    let pad_mv = tracked_mv
+  end
+  if phase eq 1
+    let results[2] = tracked_mv
+    let pad_mv = tracked_mv
+  end
+  if phase eq 2
+    let results[3] = tracked_mv
+    let pad_mv = tracked_mv
+    let down_beyond = tracked_mv lt low_mv
+    if down_beyond
+      let results[3] = low_mv
+    end
+  end
+  if j eq per_phase - 1
     let pad_mv = results[0] + 63*3
+  end
+  if j eq 2*per_phase - 1
+    let pad_mv = results[1] - (results[2] - results[0])
+  end
+  if pad_mv gt high_mv
+    let pad_mv = high_mv
+  end
+  if pad_mv lt low_mv
+    let pad_mv = low_mv
   end
   let j = j + 1
 end
@@ -193,7 +230,7 @@ resume
 let zero_plus_mv = results[0]
 let zero_minus_mv = results[1]
 let up_mv = results[2] - results[0]
-let down_mv = results[1] - results[5]
+let down_mv = results[1] - results[3]
 let range_mv = up_mv
 if down_mv lt up_mv
   let range_mv = down_mv
@@ -202,5 +239,6 @@ echo "threshold_code0_plus_mv = $&zero_plus_mv"
 echo "threshold_code0_minus_mv = $&zero_minus_mv"
 echo "up_mv = $&up_mv"
 echo "down_mv = $&down_mv"
+echo "down_lower_bound = $&down_beyond"
 echo "range_mv = $&range_mv"
 .endc
