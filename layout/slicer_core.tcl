@@ -231,7 +231,7 @@ proc converter {} {
 
     # input switches, bottom plate on the inner stripes
     mos Min_p p 2.5 4 -3.0 $yp up {in bp} pg_in M Pg
-    mos Min_n n 2.5 2 -3.0 $yn down {bp in} ng_in M Ng
+    mos Min_n n 2.5 2 -3.51 $yn down {in bp} ng_in M Ng
     mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref M Pg
     mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref M Ng
 
@@ -292,18 +292,18 @@ proc converter {} {
 
     # source and drain channel between the rows
     track vdd M 16.2 {-23.2} 0.44
-    track in M 15.6 {-2.75}
+    track in M 15.6 {-3.0}
     track top M 15.6 {-12.7}
     track pg_in M 15.6 {-15.4}
-    track bp M 15.1 {-1.92}
+    track bp M 15.1 {-2.3}
     track top_rst_b M 15.1 {-13.4}
     track pg_ref M 15.1 {-18.7}
-    track vref M 14.6 {-5.7}
     track cross M 14.6
     track in_en_b M 14.6 {-16.3}
     track in_en M 14.6 {-19.8}
     track edge M 14.1 {-11.9}
     track ng_in M 14.1 {-19.3}
+    track vref M 13.6 {-1.3}
     track ng_ref M 13.6 {-21.0}
     track vss M 13.0 {-24.4} 0.44
 
@@ -329,8 +329,8 @@ proc converter {} {
     riser ng_in -19.3 {6.9 14.1}
     riser in_en -19.8 {5.9 14.6} 0.24 $bottom
     riser ng_ref -21.0 {6.4 13.6}
-    riser in -2.75 15.6 0.24 $bottom
-    riser vref -5.7 14.6 0.24 $bottom
+    riser in -3.0 15.6 0.24 $bottom
+    riser vref -1.3 13.6 0.24 $bottom
     riser edge -11.9 14.1 0.24 $bottom
 
     # supply straps, fed by the channel tracks, the tap strips and the inverters' rails
@@ -354,10 +354,10 @@ proc converter {} {
     # bottom plate down to its switches: TopMetal1 tab, TopVia1, Metal5 island, Via4, riser
     # TopVia1 keeps 1.17 um from the MIM edge
     set island [expr {$yc - 5.15}]
-    rect metal6 -2.74 [expr {$island - 0.63}] -1.1 [expr {$yc - 3.0}]
-    square via5 -1.92 $island 0.62
-    square via4 -1.92 $island 0.2
-    riser bp -1.92 15.1 0.24 $island
+    rect metal6 -3.12 [expr {$island - 0.63}] -1.48 [expr {$yc - 3.0}]
+    square via5 -2.3 $island 0.62
+    square via4 -2.3 $island 0.2
+    riser bp -2.3 15.1 0.24 $island
 
     # ramp node: Metal5 strap from the plate to the reset PMOS riser
     rect metal5 -12.95 24.6 $capx 25.4
@@ -472,7 +472,7 @@ proc slicer_core {} {
     place time_comparator Xcmp 0 $comparator_y
 
     # shared controls and the reference, then the supplies
-    jumper vref -2.0 -5.7 5.7
+    jumper vref -2.0 -1.3 3.0
     jumper top_rst_b -2.5 -13.4 13.4
     jumper cal -3.0 -17.0 17.0
     jumper in_en -3.5 -19.8 19.8
@@ -485,18 +485,18 @@ proc slicer_core {} {
         riser in_en [expr {$side * 19.8}] -3.5 0.24 -1.35
         riser vdd [expr {$side * 23.2}] -4.3 0.8 -1.35
         riser vss [expr {$side * 24.4}] -5.5 0.8 -1.35
-        riser vref [expr {$side * 5.7}] -2.0 0.24 -1.35
+        riser vref [expr {$side * 1.3}] -2.0 0.24 -1.35
         riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.0}] [expr {$comparator_y + 12.28}]] 0.5
         riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.58}]] 0.5
     }
-    riser vref 2.75 -2.0 0.24 -1.35
+    riser vref 3.0 -2.0 0.24 -1.35
 
     # ramp node: the two plates' Metal5 joined on the axis
     rect metal5 -0.6 27.0 0.6 30.5
 
     # ports
     set low [expr {$comparator_y - 1.0}]
-    foreach {name layer x y} [list pad metal4 -2.75 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
+    foreach {name layer x y} [list pad metal4 -3.0 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
             vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
             vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
             late_sig metal4 -5.6 $low late_ref metal4 5.6 $low cmp_en metal4 0.0 $low \
