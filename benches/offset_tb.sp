@@ -55,7 +55,7 @@ set num_threads=1
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 20n
+tran 10p 22.5n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
@@ -68,16 +68,17 @@ let last = length(time) - 1
 
 * steps 0 to 6: offset search in calibration mode, one trial bit each
 * steps 7 and 8: the codes on both sides of the split
-* steps 9 to 13: data mode at the found code, threshold against VREF by halvings of +/-16 mV
+* steps 9 to 15: data mode at the found code, threshold against VREF by seven halvings of
+* +/-64 mV
 let sar = 0
 let bit = 64
 let below = 0
 let above = 0
 let trim = 0
-let low = -0.016
-let high = 0.016
+let low = -0.064
+let high = 0.064
 let step = 0
-while step lt 14
+while step lt 16
   if step lt 7
     let code = sar + bit - 64
   end
@@ -167,7 +168,7 @@ resume
 * A threshold on the window's edge lies outside it, and its size is then unknown.
 let threshold_mv = (low + high)/2*1000
 let residual_mv = abs(threshold_mv)
-let bracketed = (low gt -0.016) and (high lt 0.016)
+let bracketed = (low gt -0.064) and (high lt 0.064)
 let flagged = (sar eq 127) or (sar eq 0)
 echo "trim_code = $&trim"
 echo "cal_flag = $&flagged"
