@@ -71,7 +71,7 @@ set num_threads=1
 * Stages: 0, code 0 on both slicers. 1, up: the plus slicer from code 1, the trim code t
 * is the one nearest +40 mV, and the minus slicer follows t - h1 from there, until
 * h1 = 46, which covers 120 mV and the DR7 codes. 2, the plus slicer at 63. 3, the minus
-* slicer at t - 63. 4, back: the minus slicer from two codes past 120 mV down to code -1,
+* slicer at t - 63. 4, back: the minus slicer from four codes past 120 mV down to code -1,
 * since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
 * slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
 * threshold by five halvings of the 16 mV above the edge threshold. 7, the pad 5 mV above
@@ -118,6 +118,7 @@ let dr1_decided = 0
 let dr1_retimed = 0
 let dr1_threshold = 0
 let dr1_overdrive_mv = 0
+let qb_at_retime = 0
 let cycle = 0
 while stage lt 8
   let pad_level = vref_level + pad_mv/1000
@@ -220,10 +221,13 @@ while stage lt 8
 
     * A 1 that is never decided leaves the slack unprinted, so the row fails as not measured.
     if stage eq 7
+      * A pair near balance lifts both outputs for a while, so the decision is q's last rise.
       meas tran q_peak max v(q_plus) from=$&start to=$&read_at
       if q_peak gt half
-        meas tran decision_to_retime trig v(q_plus) val=$&half rise=1 td=$&start targ v(retime) val=$&half rise=1 td=$&start
-        let dr1_slack_ps = decision_to_retime*1e12
+        meas tran retime_rise when v(retime)=$&half rise=1 from=$&start to=$&read_at
+        meas tran q_rise when v(q_plus)=$&half rise=last from=$&start to=$&read_at
+        let dr1_slack_ps = (retime_rise - q_rise)*1e12
+        meas tran qb_at_retime find v(qb_plus) at=$&retime_rise
         let dr1_decided = 1
       end
       let dr1_retimed = v(xmux.plus_r)[last] gt half
@@ -293,14 +297,15 @@ while stage lt 8
       end
     end
 
-    * the back sweep starts after a long jump of the pad, so its first code gets three cycles
+    * The back sweep starts after a long jump of the pad, which takes a few cycles to settle at
+* slow, so its first code gets four cycles and it starts four codes past 120 mV.
     if stage eq 3
       let threshold[code + 63] = measured
       let known[code + 63] = 1
       let h = reach
       while h ge 0
         if threshold[trim + h + 63] - threshold[trim + 63] gt 120
-          let back_reach = h + 2
+          let back_reach = h + 4
         end
         let h = h - 1
       end
@@ -310,7 +315,7 @@ while stage lt 8
       let minus = trim - back_reach
       let plus = trim + back_reach
       let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
-      let repeats = 3
+      let repeats = 4
       let next_stage = 4
     end
 
@@ -451,6 +456,7 @@ echo "dr1_threshold_mv = $&dr1_threshold_mv"
 echo "dr1_comparator_mv = $&dr1_comparator_mv"
 echo "dr1_overdrive_mv = $&dr1_overdrive_mv"
 echo "dr1_retimed = $&dr1_retimed"
+echo "dr1_qb_at_retime_v = $&qb_at_retime"
 if dr1_decided eq 1
   echo "dr1_slack_ps = $&dr1_slack_ps"
 end
