@@ -57,7 +57,7 @@ proc pin {net channel x y direction} {
 # Kit transistor centred on its diffusion at (x, y). The gate contacts face the gate channel
 # (up or down), source and drain stripes face the other way. Even stripes carry the first net,
 # odd stripes the second, counted from the left, or from the right when flipped. With a tongue,
-# the gate leaves sideways on Metal1 by that offset and the stripes join the gate's channel.
+# the gate leaves sideways on Metal1 by that offset and the stripes face the gate's side.
 proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {tongue 0}} {
     global pitch
     set activewidth [expr {0.3 + $pitch * $nf}]
@@ -88,7 +88,6 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {t
     # Source and drain stripes stay on Metal1, with one Via1 at the end that faces the channel,
     # so that neighbouring stripes couple on one metal only.
     set away [expr {$tongue == 0 ? -$sign : $sign}]
-    if {$tongue != 0} { set sdchannel $gatechannel }
     set end [expr {$y + $away * ($w / 2 - 0.22)}]
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
@@ -145,20 +144,22 @@ proc stdcell {name cell x y inputnet outputnet channel} {
     }
 }
 
-# Horizontal Metal3 track of one net in one channel: Metal2 stubs from every waiting pin, a via
-# at each, and the track across them and any extra points (risers, ports).
-proc track {net channel y {extra {}} {width 0.24}} {
+# Horizontal Metal3 track of one net in one or more channels: Metal2 stubs from every waiting
+# pin, a via at each, and the track across them and any extra points (risers, ports).
+proc track {net channels y {extra {}} {width 0.24}} {
     global pins stubwidth
-    if {![info exists pins($net,$channel)]} { error "no pins of $net in $channel" }
     set xs $extra
-    foreach p $pins($net,$channel) {
-        lassign $p px py direction
-        set far [expr {$y + ($y > $py ? 0.15 : -0.15)}]
-        wire metal2 $net [expr {$px - $stubwidth / 2}] $py [expr {$px + $stubwidth / 2}] $far
-        square via2 $px $y 0.2
-        lappend xs $px
+    foreach channel $channels {
+        if {![info exists pins($net,$channel)]} { error "no pins of $net in $channel" }
+        foreach p $pins($net,$channel) {
+            lassign $p px py direction
+            set far [expr {$y + ($y > $py ? 0.15 : -0.15)}]
+            wire metal2 $net [expr {$px - $stubwidth / 2}] $py [expr {$px + $stubwidth / 2}] $far
+            square via2 $px $y 0.2
+            lappend xs $px
+        }
+        unset pins($net,$channel)
     }
-    unset pins($net,$channel)
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 0.15}]
     set x2 [expr {[lindex $xs end] + 0.15}]
@@ -230,15 +231,17 @@ proc converter {} {
     set bottom -1.2
 
     # input switches, bottom plate on the inner stripes
-    mos Min_p p 2.5 4 -3.0 $yp up {in bp} pg_in M Pg
-    mos Min_n n 2.5 2 -3.51 $yn down {in bp} ng_in M Ng
-    mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref M Pg
-    mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref M Ng
+    # Each row meets its own pair of input and plate tracks, so that the stubs of the two nets
+    # run side by side over a short length only.
+    mos Min_p p 2.5 4 -3.0 $yp up {in bp} pg_in Mp Pg
+    mos Min_n n 2.5 2 -3.51 $yn down {in bp} ng_in Mn Ng
+    mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref Mp Pg
+    mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref Mn Ng
 
     # Crossing detector. Every terminal on cross faces the channel between the rows, so that the
     # node driven by the 1 um load stays short: the first NMOS takes its gate out sideways and
     # the second stage faces the channel with its gates.
-    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp M M 0 1.0
+    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp M Mn 0 1.0
     mos Md_load p 1.0 1 -6.585 $yp up {vdd cross} det_b M Pg
     mos Md_rst n 1.0 1 -8.505 $yn down {vss cross} det_b M Ng
     mos Md2_p p 0.5 1 -7.74 $yp down {vdd fire} cross Pg M
@@ -292,18 +295,20 @@ proc converter {} {
 
     # source and drain channel between the rows
     track vdd M 16.2 {-23.2} 0.44
-    track in M 15.6 {-3.0}
+    track bp Mp 15.6 {-2.49}
     track top M 15.6 {-12.7}
     track pg_in M 15.6 {-15.4}
-    track bp M 15.1 {-2.3}
+    track in Mp 15.1 {-4.02}
     track top_rst_b M 15.1 {-13.4}
     track pg_ref M 15.1 {-18.7}
     track cross M 14.6
+    track vref {Mp Mn} 14.6 {-1.3}
     track in_en_b M 14.6 {-16.3}
     track in_en M 14.6 {-19.8}
     track edge M 14.1 {-11.9}
     track ng_in M 14.1 {-19.3}
-    track vref M 13.6 {-1.3}
+    track bp Mn 13.6 {-2.49}
+    track in Mn 13.0 {-4.02}
     track ng_ref M 13.6 {-21.0}
     track vss M 13.0 {-24.4} 0.44
 
@@ -329,8 +334,8 @@ proc converter {} {
     riser ng_in -19.3 {6.9 14.1}
     riser in_en -19.8 {5.9 14.6} 0.24 $bottom
     riser ng_ref -21.0 {6.4 13.6}
-    riser in -3.0 15.6 0.24 $bottom
-    riser vref -1.3 13.6 0.24 $bottom
+    riser in -4.02 {15.1 13.0} 0.24 $bottom
+    riser vref -1.3 14.6 0.24 $bottom
     riser edge -11.9 14.1 0.24 $bottom
 
     # supply straps, fed by the channel tracks, the tap strips and the inverters' rails
@@ -354,10 +359,10 @@ proc converter {} {
     # bottom plate down to its switches: TopMetal1 tab, TopVia1, Metal5 island, Via4, riser
     # TopVia1 keeps 1.17 um from the MIM edge
     set island [expr {$yc - 5.15}]
-    rect metal6 -3.12 [expr {$island - 0.63}] -1.48 [expr {$yc - 3.0}]
-    square via5 -2.3 $island 0.62
-    square via4 -2.3 $island 0.2
-    riser bp -2.3 15.1 0.24 $island
+    rect metal6 -3.31 [expr {$island - 0.63}] -1.67 [expr {$yc - 3.0}]
+    square via5 -2.49 $island 0.62
+    square via4 -2.49 $island 0.2
+    riser bp -2.49 {15.6 13.6} 0.24 $island
 
     # ramp node: Metal5 strap from the plate to the reset PMOS riser
     rect metal5 -12.95 24.6 $capx 25.4
@@ -472,7 +477,7 @@ proc slicer_core {} {
     place time_comparator Xcmp 0 $comparator_y
 
     # shared controls and the reference, then the supplies
-    jumper vref -2.0 -1.3 3.0
+    jumper vref -2.0 -1.3 4.02
     jumper top_rst_b -2.5 -13.4 13.4
     jumper cal -3.0 -17.0 17.0
     jumper in_en -3.5 -19.8 19.8
@@ -489,14 +494,14 @@ proc slicer_core {} {
         riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.0}] [expr {$comparator_y + 12.28}]] 0.5
         riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.58}]] 0.5
     }
-    riser vref 3.0 -2.0 0.24 -1.35
+    riser vref 4.02 -2.0 0.24 -1.35
 
     # ramp node: the two plates' Metal5 joined on the axis
     rect metal5 -0.6 27.0 0.6 30.5
 
     # ports
     set low [expr {$comparator_y - 1.0}]
-    foreach {name layer x y} [list pad metal4 -3.0 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
+    foreach {name layer x y} [list pad metal4 -4.02 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
             vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
             vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
             late_sig metal4 -5.6 $low late_ref metal4 5.6 $low cmp_en metal4 0.0 $low \
