@@ -119,8 +119,19 @@ let dr1_retimed = 0
 let dr1_threshold = 0
 let dr1_overdrive_mv = 0
 let qb_at_retime = 0
+let low_mv = -190
+let high_mv = 300
+let minus_top_bound = 0
+let fresh = 1
 let cycle = 0
 while stage lt 8
+  * pad range, above the point where the signal detector fires as soon as it is enabled
+  if pad_mv lt low_mv
+    let pad_mv = low_mv
+  end
+  if pad_mv gt high_mv
+    let pad_mv = high_mv
+  end
   let pad_level = vref_level + pad_mv/1000
   alter @vpad[dc] = $&pad_level
 
@@ -198,7 +209,7 @@ while stage lt 8
   let skew = skew_s*1e12
   let pair = pair_s*1e12
   let applied_mv = (pad_level - vref_sampled)*1000
-  if (cycle gt 0) and (abs(applied_mv - previous_pad) gt 2)
+  if (fresh eq 0) and (abs(applied_mv - previous_pad) gt 2)
     let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
     if (new_slope gt 0.2) and (new_slope lt 1.5)
       let slope = new_slope
@@ -206,6 +217,7 @@ while stage lt 8
   end
   let previous_pad = applied_mv
   let previous_pair = pair
+  let fresh = 0
   let measured = applied_mv - skew/slope
   let vref_level = vref_sampled
   echo "cycle $&cycle stage $&stage codes $&plus $&minus pad $&applied_mv skew $&skew threshold $&measured decision $&decided"
@@ -298,10 +310,16 @@ while stage lt 8
     end
 
     * The back sweep starts after a long jump of the pad, which takes a few cycles to settle at
-* slow, so its first code gets four cycles and it starts four codes past 120 mV.
+* slow, so its first code gets four cycles, it starts four codes past 120 mV, and its slope
+* starts afresh rather than from the far end of the converter.
+    * A threshold below the pad range is taken at its end, as a lower bound on the shift.
     if stage eq 3
       let threshold[code + 63] = measured
       let known[code + 63] = 1
+      if measured lt low_mv
+        let threshold[code + 63] = low_mv
+        let minus_top_bound = 1
+      end
       let h = reach
       while h ge 0
         if threshold[trim + h + 63] - threshold[trim + 63] gt 120
@@ -316,6 +334,8 @@ while stage lt 8
       let plus = trim + back_reach
       let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
       let repeats = 4
+      let slope = 0.5
+      let fresh = 1
       let next_stage = 4
     end
 
@@ -371,14 +391,6 @@ while stage lt 8
     end
     if plus gt 63
       let plus = 63
-    end
-
-    * pad range, above the point where the signal detector fires as soon as it is enabled
-    if pad_mv lt -190
-      let pad_mv = -190
-    end
-    if pad_mv gt 300
-      let pad_mv = 300
     end
     let stage = next_stage
   end
@@ -443,6 +455,7 @@ echo "trim_code = $&trim"
 echo "trim_mv = $&trim_mv"
 echo "plus_top_mv = $&plus_top_mv"
 echo "minus_top_mv = $&minus_top_mv"
+echo "minus_top_lower_bound = $&minus_top_bound"
 echo "range_mv = $&range_mv"
 echo "steps_counted = $&counted"
 echo "step_mv = $&largest"
