@@ -58,7 +58,9 @@ Cw_decide decide 0 10f
 set num_threads=1
 
 * What is measured: the pad level at which both edges of a slicer reach its comparator
-* together, so the comparator's own offset, common to every code, is left out. The pad is
+* together at mid-rail, so the comparator's own offset is left out. It decides a few mV
+* above that level at high positive codes, whose slower reference edge it needs further
+* ahead, so the upward shift reads a little low. The pad is
 * moved each cycle by a secant step on that slicer's edge skew at the comparator, and the
 * threshold is the pad level less the last skew over the pair's slope. Phases: both slicers
 * at code 0, then the plus slicer at +63 and the minus slicer at -63, first tracking the
