@@ -76,8 +76,11 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {t
     set x0 [expr {$x - $left}]
     set y0 [expr {$y - $below}]
     box [um $x0] [um $y0] [um $x0] [um $y0]
+    # Wide devices get contacts on the middle 40% of each stripe only: their stripes face
+    # stripes of another net, and the shorter Metal1 couples much less.
+    set coverage [expr {$w >= 1.5 ? 40 : 100}]
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf $nf topc $topc botc $botc \
-        conn_gates $conn viagate $viagate viasrc 0 viadrn 0
+        conn_gates $conn viagate $viagate viasrc 0 viadrn 0 diffcov $coverage
     select cell $name
     lassign [box values] bx1 by1
     if {abs($bx1 - $x0) > 0.003 || abs($by1 - $y0) > 0.003} {
@@ -88,7 +91,7 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {t
     # Source and drain stripes stay on Metal1, with one Via1 at the end that faces the channel,
     # so that neighbouring stripes couple on one metal only.
     set away [expr {$tongue == 0 ? -$sign : $sign}]
-    set end [expr {$y + $away * ($w / 2 - 0.22)}]
+    set end [expr {$y + $away * ($coverage / 100.0 * ($w / 2 - 0.07) - 0.15)}]
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
         set index [expr {$flip ? $nf - $i : $i}]
@@ -374,11 +377,11 @@ proc converter {} {
 proc comparator {y} {
     set yn [expr {$y + 4.2}]
     set yp [expr {$y + 10.4}]
-    set bottom [expr {$y - 1.0}]
+    set bottom [expr {$y - 1.35}]
     # The two sides' gate tracks keep another track between them, so that they couple less, and
     # each side has one near and one far gate track, so that they load alike.
-    foreach {name value} {ng0 0.0 ng1 0.5 ng2 1.0 vss 6.3 tail 6.9 foot 7.4 side 7.9 out 8.4 vdd 9.0 \
-                          pg0 12.9 pg1 13.4 pg2 13.9 ptap 1.58 ntap 12.28} {
+    foreach {name value} {ng0 -0.35 ng1 0.15 ng2 0.65 vss 6.3 foot 6.9 tail 7.45 side 8.0 out 8.5 \
+                          vdd 9.1 pg0 12.9 pg1 13.4 pg2 13.9 ptap 1.72 ntap 12.28} {
         set at($name) [expr {$y + $value}]
     }
 
@@ -471,7 +474,7 @@ proc portlabel {name layer x y} {
 }
 
 proc slicer_core {} {
-    set comparator_y -20.4
+    set comparator_y -21.2
     place vtc Xsig 0 0
     place vtc Xref 0 0 1
     place time_comparator Xcmp 0 $comparator_y
@@ -491,8 +494,8 @@ proc slicer_core {} {
         riser vdd [expr {$side * 23.2}] -4.3 0.8 -1.35
         riser vss [expr {$side * 24.4}] -5.5 0.8 -1.35
         riser vref [expr {$side * 1.3}] -2.0 0.24 -1.35
-        riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.0}] [expr {$comparator_y + 12.28}]] 0.5
-        riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.58}]] 0.5
+        riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.1}] [expr {$comparator_y + 12.28}]] 0.5
+        riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.72}]] 0.5
     }
     riser vref 4.02 -2.0 0.24 -1.35
 
@@ -500,7 +503,7 @@ proc slicer_core {} {
     rect metal5 -0.6 27.0 0.6 30.5
 
     # ports
-    set low [expr {$comparator_y - 1.0}]
+    set low [expr {$comparator_y - 1.35}]
     foreach {name layer x y} [list pad metal4 -4.02 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
             vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
             vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
