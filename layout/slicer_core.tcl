@@ -88,8 +88,8 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {t
     }
     select clear
 
-    # Source and drain stripes stay on Metal1, with one Via1 at the end that faces the channel,
-    # so that neighbouring stripes couple on one metal only.
+    # Source and drain stripes stay on Metal1, with one Via1 at the channel end of their
+    # contacts, so that neighbouring stripes couple on one metal only.
     set away [expr {$tongue == 0 ? -$sign : $sign}]
     set end [expr {$y + $away * ($coverage / 100.0 * ($w / 2 - 0.07) - 0.15)}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -352,15 +352,16 @@ proc converter {} {
     stack -24.4 8.48 1 3
     rect metal1 -24.6 8.3 -22.4 8.66
 
-    # sampling capacitor, its top plate (Metal5) on the ramp node, its bottom plate on TopMetal1
+    # Sampling capacitor: the ramp node on its Metal5 electrode and the bottom plate bp on its
+    # TopMetal1 electrode, the one further from the substrate.
     set capx -8.8
     set capy 24.5
     box [um $capx] [um $capy] [um $capx] [um $capy]
     magic::gencell sg13g2::cap_cmim Cs w 7.3 l 7.3
     set yc [expr {$capy + 4.25}]
 
-    # bottom plate down to its switches: TopMetal1 tab, TopVia1, Metal5 island, Via4, riser
-    # TopVia1 keeps 1.17 um from the MIM edge
+    # Bottom plate down to its switches: TopMetal1 tab, TopVia1, Metal5 island, Via4, riser.
+    # TopVia1 must stay 1.17 um from the MIM edge, so the island sits below the plate.
     set island [expr {$yc - 5.15}]
     rect metal6 -3.31 [expr {$island - 0.63}] -1.67 [expr {$yc - 3.0}]
     square via5 -2.49 $island 0.62
