@@ -55,7 +55,7 @@ set num_threads=1
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 22.5n
+tran 10p 39.5n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
@@ -68,17 +68,24 @@ let last = length(time) - 1
 
 * steps 0 to 6: offset search in calibration mode, one trial bit each
 * steps 7 and 8: the codes on both sides of the split
-* steps 9 to 15: data mode at the found code, threshold against VREF by seven halvings of
-* +/-64 mV
+* steps 9 to 28: data mode at the found code, threshold against VREF by five halvings of
+* +/-24 mV, once after a 1 and once after a 0
+* At slow the time comparator leans toward its previous decision by several mV, so each
+* trial follows a cycle with the pad 48 mV above VREF (a sure 1) in the first search, or
+* 48 mV below (a sure 0) in the second. The offset is the middle of the two thresholds,
+* and half their distance is printed as the hysteresis.
 let sar = 0
 let bit = 64
 let below = 0
 let above = 0
 let trim = 0
-let low = -0.064
-let high = 0.064
+let window = 0.024
+let low = vector(2)*0 - window
+let high = vector(2)*0 + window
+let search = 0
+let trial = 0
 let step = 0
-while step lt 16
+while step lt 29
   if step lt 7
     let code = sar + bit - 64
   end
@@ -105,8 +112,14 @@ while step lt 16
     let code = -63
   end
   if step ge 9
-    let middle = (low + high)/2
-    let pad_level = v(vref)[last] + middle
+    let search = floor((step - 9)/10)
+    let trial = (step - 9) % 2
+    let middle = (low[search] + high[search])/2
+    let pad_offset = middle
+    if trial eq 0
+      let pad_offset = 0.048*(1 - 2*search)
+    end
+    let pad_level = v(vref)[last] + pad_offset
     alter @vpad[dc] = $&pad_level
   end
 
@@ -153,11 +166,11 @@ while step lt 16
   if step eq 8
     let above = ones
   end
-  if step ge 9
+  if (step ge 9) and (trial eq 1)
     if decision
-      let high = middle
+      let high[search] = middle
     else
-      let low = middle
+      let low[search] = middle
     end
   end
   let step = step + 1
@@ -166,13 +179,19 @@ delete all
 resume
 
 * A threshold on the window's edge lies outside it, and its size is then unknown.
-let threshold_mv = (low + high)/2*1000
+let after_one_mv = (low[0] + high[0])/2*1000
+let after_zero_mv = (low[1] + high[1])/2*1000
+let threshold_mv = (after_one_mv + after_zero_mv)/2
+let hysteresis_mv = (after_zero_mv - after_one_mv)/2
 let residual_mv = abs(threshold_mv)
-let bracketed = (low gt -0.064) and (high lt 0.064)
+let bracketed = (low[0] gt -window) and (high[0] lt window) and (low[1] gt -window) and (high[1] lt window)
 let flagged = (sar eq 127) or (sar eq 0)
 echo "trim_code = $&trim"
 echo "cal_flag = $&flagged"
+echo "threshold_after_one_mv = $&after_one_mv"
+echo "threshold_after_zero_mv = $&after_zero_mv"
 echo "threshold_mv = $&threshold_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 if bracketed
   echo "residual_mv = $&residual_mv"
 end
