@@ -71,7 +71,7 @@ set num_threads=1
 * Stages: 0, code 0 on both slicers. 1, up: the plus slicer from code 1, the trim code t
 * is the one nearest +40 mV, and the minus slicer follows t - h1 from there, until
 * h1 = 46, which covers 120 mV and the DR7 codes. 2, the plus slicer at 63. 3, the minus
-* slicer at t - 63. 4, back: the minus slicer from four codes past 120 mV down to code -1,
+* slicer at t - 63. 4, back: the minus slicer from eight codes past 120 mV down to code -1,
 * since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
 * slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
 * threshold by five halvings of the 16 mV above the edge threshold. 7, the pad 5 mV above
@@ -310,7 +310,7 @@ while stage lt 8
     end
 
     * The back sweep starts after a long jump of the pad, which takes a few cycles to settle at
-* slow, so its first code gets four cycles, it starts four codes past 120 mV, and its slope
+* slow, so its first code gets six cycles, it starts eight codes past 120 mV, and its slope
 * starts afresh rather than from the far end of the converter.
     * A threshold below the pad range is taken at its end, as a lower bound on the shift.
     if stage eq 3
@@ -323,7 +323,7 @@ while stage lt 8
       let h = reach
       while h ge 0
         if threshold[trim + h + 63] - threshold[trim + 63] gt 120
-          let back_reach = h + 4
+          let back_reach = h + 8
         end
         let h = h - 1
       end
@@ -333,7 +333,7 @@ while stage lt 8
       let minus = trim - back_reach
       let plus = trim + back_reach
       let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
-      let repeats = 4
+      let repeats = 6
       let slope = 0.5
       let fresh = 1
       let next_stage = 4
