@@ -32,8 +32,9 @@ Vm1 m1 0 0
 Vm0 m0 0 0
 
 * slicer under test
-* The phase's second slicer is left out to keep a sample near 40 s. The calibration search
-* and the data-mode threshold see the same loads, so its kick on pad and VREF cancels.
+* The phase's second slicer is left out, which saves about 40% of each sample's CPU time.
+* The calibration search and the data-mode threshold see the same loads, so its kick on pad
+* and VREF would largely cancel.
 Xplus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
 + sign m5 m4 m3 m2 m1 m0 q_plus qb_plus vdd 0 slicer
 
@@ -55,7 +56,7 @@ set num_threads=1
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 39.5n
+tran 10p 44.5n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
@@ -68,24 +69,24 @@ let last = length(time) - 1
 
 * steps 0 to 6: offset search in calibration mode, one trial bit each
 * steps 7 and 8: the codes on both sides of the split
-* steps 9 to 28: data mode at the found code, threshold against VREF by five halvings of
-* +/-24 mV, once after a 1 and once after a 0
+* steps 9 to 32: data mode at the found code, threshold against VREF by six halvings of
+* +/-40 mV, once after a 1 and once after a 0
 * At slow the time comparator leans toward its previous decision by several mV, so each
-* trial follows a cycle with the pad 48 mV above VREF (a sure 1) in the first search, or
-* 48 mV below (a sure 0) in the second. The offset is the middle of the two thresholds,
+* trial follows a cycle with the pad 64 mV above VREF (a sure 1) in the first search, or
+* 64 mV below (a sure 0) in the second. The offset is the middle of the two thresholds,
 * and half their distance is printed as the hysteresis.
 let sar = 0
 let bit = 64
 let below = 0
 let above = 0
 let trim = 0
-let window = 0.024
+let window = 0.040
 let low = vector(2)*0 - window
 let high = vector(2)*0 + window
 let search = 0
 let trial = 0
 let step = 0
-while step lt 29
+while step lt 33
   if step lt 7
     let code = sar + bit - 64
   end
@@ -112,12 +113,12 @@ while step lt 29
     let code = -63
   end
   if step ge 9
-    let search = floor((step - 9)/10)
+    let search = floor((step - 9)/12)
     let trial = (step - 9) % 2
     let middle = (low[search] + high[search])/2
     let pad_offset = middle
     if trial eq 0
-      let pad_offset = 0.048*(1 - 2*search)
+      let pad_offset = 0.064*(1 - 2*search)
     end
     let pad_level = v(vref)[last] + pad_offset
     alter @vpad[dc] = $&pad_level
