@@ -74,8 +74,9 @@ set num_threads=1
 * slicer at t - 63. 4, back: the minus slicer from eight codes past 120 mV down to code -1,
 * since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
 * slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
-* threshold by five halvings of the 16 mV above the edge threshold. 7, the pad 5 mV above
-* that threshold, and the decision against the retime edge.
+* threshold after a 0 by five halvings from 8 mV under to 40 mV over the edge threshold.
+* 7, after one more 0, the pad 5 mV above that threshold, and the decision against the
+* retime edge.
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
@@ -118,6 +119,7 @@ let dr1_decided = 0
 let dr1_retimed = 0
 let dr1_threshold = 0
 let dr1_overdrive_mv = 0
+let preset_mv = 0
 let qb_at_retime = 0
 let low_mv = -190
 let high_mv = 300
@@ -247,18 +249,25 @@ while stage lt 8
       let next_stage = 8
     end
 
-    * the first DR1 cycle settles the new code, the next five halve
+    * The comparator leans toward its previous decision, and a 1 after a 0 is the late case, so
+    * every DR1 trial follows a cycle with the pad 40 mV under the edge threshold, a sure 0.
+    * The first cycle settles the new code, then come five halvings, each a preset cycle and
+    * a trial, and a last preset before the DR1 cycle.
     if stage eq 6
-      if repeats lt 5
+      if ((repeats % 2) eq 1) and (repeats lt 10)
         if decided
           let high = pad_mv
         else
           let low = pad_mv
         end
       end
-      let pad_mv = (low + high)/2
+      if (repeats % 2) eq 0
+        let pad_mv = (low + high)/2
+      else
+        let pad_mv = preset_mv
+      end
       if repeats eq 0
-        let dr1_threshold = pad_mv
+        let dr1_threshold = (low + high)/2
         let pad_mv = dr1_threshold + 5
         let next_stage = 7
       end
@@ -281,10 +290,11 @@ while stage lt 8
       let plus = dr1_code
       let minus = 2*trim - dr1_code
       let tracked = 1
-      let low = threshold[dr1_code + 63]
-      let high = low + 16
-      let pad_mv = (low + high)/2
-      let repeats = 6
+      let low = threshold[dr1_code + 63] - 8
+      let high = threshold[dr1_code + 63] + 40
+      let preset_mv = threshold[dr1_code + 63] - 40
+      let pad_mv = preset_mv
+      let repeats = 11
       let next_stage = 6
     end
 
