@@ -194,6 +194,48 @@ Threshold of the core bench
    comparator's own decision and sets the pad 5 mV above it. A faster trim output stage moves
    that balance by several mV, so variants are compared after the search.
 
+Drawn slicer core
+-----------------
+
+Figures in this section come from the extracted core (``signoff run signoff/slicer_core.toml``
+and ``signoff sim signoff/slicer_core.toml core``) unless a note says otherwise.
+
+Converters placed by their corner
+   Magic's getcell placed each converter by its bounding box's corner and not by its origin, so
+   both converters landed shifted and vdd met vss. The script now moves each instance to its
+   recorded box and checks where it landed.
+
+Gate poly below the diffusion
+   A transistor with its gate contact on top has its poly 0.18 um below the diffusion, which the
+   first placement rule left out, and a Metal2 wire at the first detector NMOS came too close. The
+   placement now counts the poly extension.
+
+Design-rule slips
+   The kit's deck found the guard ring's implant 0.24 um from the inverters' tap implant (pSD.b),
+   Metal4 port labels past their wire ends (Pin.f_M4), a TopVia1 closer than 1.17 um to the MIM's
+   edge, 0.005 um of Metal1 around a Via1 (V1.c), two Via2 0.255 um apart on the detector's cross
+   node (V2.b) and a tap strip 0.185 um from a gate bar (M1.e). Each was moved, and the core has
+   no DRC error.
+
+Wiring on the bottom plates and the comparator sides
+   The first layout decided in 681 ps at slow with its comparator still unsettled at the end of
+   the window, against 600 ps. The bottom plates and the comparator sides carried about 14 fF of
+   wiring each and the detector's cross node 10 fF, where the schematic had estimated 1 to 1.5 fF.
+   Source and drain strips on Metal1 only, contacted on the middle 40% of wide devices, every
+   cross terminal in the middle channel, the pad and reference wires moved off the bottom plate,
+   and each transistor row on its own input and plate tracks brought this to 626.2, 625.6 and
+   601.4 ps (three recorded layouts), with the bottom plates at 9.5 fF and cross at 4.2 fF. The
+   comparator was still unsettled at slow. A wider detector load was 40 ps faster but moved the
+   detector trip 8.6 mV above VREF - 160 mV, and a wider comparator pair settled without being
+   faster, so neither was kept. The plate wiring had taken 14% of the converter gain (1.899 to
+   1.638 mV/ps at slow), and the ramp's sinks went from 11 to 13 copies to give it back. The core
+   now decides in 578.5 ps at slow, settled, with a gain of 1.817 mV/ps. The converter bench,
+   which runs the vtc schematic without wire loads, reads that gain higher than the core does.
+
+Comparator sides unequal
+   The comparator's side_ref gate track ran beside the vss bus and carried 0.6 fF more than
+   side_sig. The comparator moved 0.8 um down, and the extracted sides are 10.40 and 10.36 fF.
+
 Phase generator, DFE mux and deserializer
 -----------------------------------------
 
