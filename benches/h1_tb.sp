@@ -120,6 +120,8 @@ let dr1_retimed = 0
 let dr1_threshold = 0
 let dr1_overdrive_mv = 0
 let preset_mv = 0
+let presets_missed = 0
+let last_preset = 0
 let qb_at_retime = 0
 let low_mv = -190
 let high_mv = 300
@@ -254,6 +256,10 @@ while stage lt 8
     * The first cycle settles the new code, then come five halvings, each a preset cycle and
     * a trial, and a last preset before the DR1 cycle.
     if stage eq 6
+      if (repeats % 2) eq 0
+        let presets_missed = presets_missed + decided
+        let last_preset = decided
+      end
       if ((repeats % 2) eq 1) and (repeats lt 10)
         if decided
           let high = pad_mv
@@ -480,7 +486,9 @@ echo "dr1_comparator_mv = $&dr1_comparator_mv"
 echo "dr1_overdrive_mv = $&dr1_overdrive_mv"
 echo "dr1_retimed = $&dr1_retimed"
 echo "dr1_qb_at_retime_v = $&qb_at_retime"
-if dr1_decided eq 1
+* A DR1 cycle that does not follow a 0 is not the case, and its slack is left unprinted.
+echo "dr1_presets_missed = $&presets_missed"
+if (dr1_decided eq 1) and (last_preset eq 0)
   echo "dr1_slack_ps = $&dr1_slack_ps"
 end
 .endc
