@@ -123,7 +123,7 @@ let preset_mv = 0
 let presets_missed = 0
 let last_preset = 0
 let qb_at_retime = 0
-let low_mv = -190
+let low_mv = -170
 let high_mv = 300
 let minus_top_bound = 0
 let fresh = 1
@@ -201,6 +201,11 @@ while stage lt 8
 
   * Edge differences are measured directly, since absolute times late in the run keep too
   * few digits.
+  * An edge that never comes before the retime edge leaves the sentinel of 1 s. Only the
+  * minus slicer at t - 63 can lose one, its delayed signal edge, and its threshold then lies
+  * under the pad range.
+  let skew_s = 1
+  let pair_s = 1
   if tracked eq 1
     meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&start targ v(xplus.late_sig) val=$&half rise=1 td=$&start
     meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&start targ v(xplus.edge_sig) val=$&half rise=1 td=$&start
@@ -210,10 +215,15 @@ while stage lt 8
     meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&start targ v(xminus.edge_sig) val=$&half rise=1 td=$&start
     let code = minus
   end
+  let missing = (skew_s eq 1) or (pair_s eq 1)
+  if missing
+    let skew_s = 1e-9
+    let pair_s = previous_pair*1e-12
+  end
   let skew = skew_s*1e12
   let pair = pair_s*1e12
   let applied_mv = (pad_level - vref_sampled)*1000
-  if (fresh eq 0) and (abs(applied_mv - previous_pad) gt 2)
+  if (fresh eq 0) and (missing eq 0) and (abs(applied_mv - previous_pad) gt 2)
     let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
     if (new_slope gt 0.2) and (new_slope lt 1.5)
       let slope = new_slope

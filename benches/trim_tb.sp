@@ -68,20 +68,20 @@ set num_threads=1
 * retime edge, when the trim delays' internal nodes are low. The pad follows VREF as sampled
 * in each cycle, since VREF settles over the first tens of ns.
 let phases = 3
-let per_phase = 4
+let per_phase = 6
 let cycles = phases*per_phase
 let down_beyond = 0
 
 * pad range
-* Below about VREF - 190 mV the signal converter's detector fires as soon as it is enabled at
-* slow, and its edge no longer follows the pad. A threshold below that is taken there, so the
+* Below about VREF - 190 mV at slow the signal converter's detector fires as soon as it is
+* enabled, or its edge comes too late, and no longer follows the pad. A threshold below that is taken there, so the
 * downward shift is then a lower bound and flagged.
-let low_mv = -190
+let low_mv = -170
 let high_mv = 300
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 19n
+tran 10p 26n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
@@ -163,12 +163,21 @@ while j lt cycles
   delete all
   stop when time > $&read_at
   resume
+  * An edge that never comes before the retime edge leaves the sentinel of 1 s. It is the
+  * delayed edge, so the threshold lies beyond the pad range on that code's side.
+  let skew_s = 1
+  let pair_s = 1
   if phase lt 2
     meas tran skew_s trig v(xplus.late_ref) val=$&half rise=1 td=$&start targ v(xplus.late_sig) val=$&half rise=1 td=$&start
     meas tran pair_s trig v(xplus.edge_ref) val=$&half rise=1 td=$&start targ v(xplus.edge_sig) val=$&half rise=1 td=$&start
   else
     meas tran skew_s trig v(xminus.late_ref) val=$&half rise=1 td=$&start targ v(xminus.late_sig) val=$&half rise=1 td=$&start
     meas tran pair_s trig v(xminus.edge_ref) val=$&half rise=1 td=$&start targ v(xminus.edge_sig) val=$&half rise=1 td=$&start
+  end
+  let missing = (skew_s eq 1) or (pair_s eq 1)
+  if missing
+    let skew_s = 1e-9*((phase eq 2) - (phase eq 1))
+    let pair_s = previous_pair*1e-12
   end
   meas tran vref_sampled find v(vref) when v(in_en)=$&half fall=1 td=$&start
   let applied_mv = (pad_level - vref_sampled)*1000
@@ -180,7 +189,7 @@ while j lt cycles
     meas tran skew_m trig v(xminus.late_ref) val=$&half rise=1 td=$&start targ v(xminus.late_sig) val=$&half rise=1 td=$&start
     let skew_minus = skew_m*1e12
   end
-  if (j gt 0) and (abs(applied_mv - previous_pad) gt 2)
+  if (j gt 0) and (missing eq 0) and (abs(applied_mv - previous_pad) gt 4)
     let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
     if (new_slope gt 0.2) and (new_slope lt 1.5)
       let slope = new_slope
