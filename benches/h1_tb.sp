@@ -127,6 +127,8 @@ let low_mv = -170
 let high_mv = 300
 let minus_top_bound = 0
 let fresh = 1
+let holds = 0
+let hold = 0
 let cycle = 0
 while stage lt 8
   * pad range, above the point where the signal detector fires as soon as it is enabled
@@ -314,7 +316,16 @@ while stage lt 8
       let next_stage = 6
     end
 
-    if stage eq 4
+    * A code whose pad missed its threshold by more than 0.5 mV is held for up to five more
+    * cycles, since at slow the pad settles slowly after a jump or a stretch at the range's end.
+    let hold = (stage eq 4) and (abs(measured - applied_mv) gt 0.5) and (holds lt 5) and (measured gt low_mv)
+    if hold
+      let holds = holds + 1
+      let pad_mv = measured
+      let repeats = 1
+    end
+    if (stage eq 4) and (hold eq 0)
+      let holds = 0
       let threshold[code + 63] = measured
       let known[code + 63] = 1
       let step_mv = 3
