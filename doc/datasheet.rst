@@ -3,10 +3,11 @@ KRIVT datasheet
 
 KRIVT receives one DQ bit and its strobe from a DDR4-style DRAM at 1.6 Gb/s and delivers 16-bit
 words at 100 MHz. It is built in IHP SG13G2 at 1.2 V. This release has the data path in
-transistors on the schematic at the typical, slow and fast corners, the byte-lane training logic
-in SystemVerilog and the statistical model that the logic trains on. The drawn slicer core, the
-offset, trim and h1 benches, the logic's layout flow and the IBIS-AMI model are still open and
-stand in signoff/pending.
+transistors at the typical, slow and fast corners, with the slicer core drawn in Magic and
+simulated from its extracted netlist in every lane bench, the offset, trim and h1 benches on one
+slicer, the byte-lane training logic in SystemVerilog and the statistical model that the logic
+trains on. The logic's layout flow and the IBIS-AMI model are still open and stand in
+signoff/pending.
 
 Operation
 ---------
@@ -22,8 +23,8 @@ with bottom-plate sampling. The ramp's current sink runs all the time, and at th
 instant ramp_en steers its current onto the top-plate node, so each bottom plate falls from its
 sample and fires its crossing detector when it reaches the trip level. A higher input fires
 later. Two 6-bit trim delays, one on each edge, move the threshold, and a time comparator decides
-which edge came first. The two converters and the comparator form the cell slicer_core, which
-will be drawn and extracted.
+which edge came first. The two converters and the comparator form the drawn cell slicer_core
+(section Drawn slicer core).
 
 The plus slicer of a phase has its threshold at VREF + h1 and the minus slicer at VREF - h1. The
 dfe_mux of a phase retimes both decisions after the opposite strobe edge and selects by the other
@@ -312,6 +313,61 @@ those benches on the schematic, run by ``python -m krivt.crossed`` at the locked
 A figure outside its budget stands in signoff/pending with its value. ``make crossed`` runs the
 same benches at the crossed corners (slow at 0 C, fast at 100 C with 1.14 V, and the passives
 against the transistors) and records them in the crossed-corners report in doc/.
+
+Drawn slicer core
+-----------------
+
+The two converters and the time comparator of a slicer are one drawn cell, slicer_core, placed
+by a short Magic script (layout/slicer_core.tcl, ``make layout``) from the kit's transistor,
+MIM and standard-cell generators. The converters are one cell placed twice, mirrored about the
+vertical axis, each in its own guard ring with a well-tap strip. Their two 80 fF MIM capacitors
+sit side by side on the axis with the shared top-plate node joined between them, so the ramp
+reaches both alike, and no clock wire runs beside or over a bottom plate. The comparator sits
+below on the axis with each side's gate tracks matched. The ramp and the two trim delays stay
+outside the cell.
+
+.. image:: slicer_core_layout.png
+
+Layout of slicer_core, rendered by layout/render.py (``make layout-png``).
+
+``signoff run signoff/slicer_core.toml`` checks the cell: zero DRC errors in the kit's KLayout
+deck, the LVS match of Magic's extraction against the schematic, and the decision-time bench on
+the extracted netlist with capacitance only. The cell is 51.1 um by 55.7 um (2844 um2) and its
+wiring adds 234.6 fF. On the critical nets the extraction gives 9.52 fF on each bottom plate,
+9.62 fF on the top-plate node, 4.23 fF on each detector node, 5.69 fF on each detector's
+second stage, 3.47 fF on each edge output and 10.40 and 10.36 fF on the comparator's two sides.
+The decision time below is that of the core bench of signoff/slicer_core.toml, and the converter
+gain is the one the same bench prints, at ramp gain 1. The schematic column is the core's
+schematic, which carries no wire loads since the cell is drawn. Runs on commit 7162a3a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision time, schematic
+     - decision time, extracted
+     - converter gain, schematic
+     - converter gain, extracted
+   * - typical
+     - 414.8 ps
+     - 458.0 ps
+     - 2.372 mV/ps
+     - 2.045 mV/ps
+   * - slow
+     - 507.9 ps
+     - 578.5 ps
+     - 2.091 mV/ps
+     - 1.817 mV/ps
+   * - fast
+     - 351.8 ps
+     - 382.0 ps
+     - 2.614 mV/ps
+     - 2.289 mV/ps
+
+The locked limit is 600 ps at every corner. The wiring on the bottom plates takes 12 to 14% of
+the converter gain, which the ramp's sink gives back with two more copies (13 instead of 11).
+Every bench of signoff/krivt.toml that instantiates a slicer, the lane among them, simulates the
+extracted core.
 
 Power and CPU cost
 ------------------
