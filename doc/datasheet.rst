@@ -194,7 +194,11 @@ Blocks at the three corners
 
 Each leaf has its own bench (``make bench-CELL CORNER=...``), and signoff runs each at the three
 corners against the plan's budgets, held as rows of signoff/krivt.toml. The figures are from
-those benches on the schematic, run by ``python -m krivt.crossed`` at the locked corners.
+those benches on the schematic, run by ``python -m krivt.crossed`` at the locked corners. The
+converter, ramp and comparator rows are from ``signoff sim signoff/krivt.toml BENCH`` on commit
+7162a3a, where the converter and comparator schematics carry no wire loads (the drawn core's
+extraction supplies them) and the ramp has 13 sink copies. The extracted core's own gain and
+decision time are in section Drawn slicer core.
 
 .. list-table::
    :header-rows: 1
@@ -206,19 +210,19 @@ those benches on the schematic, run by ``python -m krivt.crossed`` at the locked
      - fast
    * - converter gain (mV/ps)
      - 1.6 to 2.2
-     - 2.151
-     - 2.266
-     - 2.399
+     - 2.618
+     - 2.674
+     - 2.874
    * - converter linearity (%)
      - at most 3
-     - 2.2
-     - 9.364
-     - 2.584
+     - 4.034
+     - 9.861
+     - 2.191
    * - gain-2 ratio
      - 1.96 to 2.04
-     - 2.256
-     - 1.964
-     - 2.033
+     - 2.263
+     - 1.904
+     - 2.137
    * - detector trip below VREF - 160 mV (mV)
      - 30 to 50
      - 58.54
@@ -226,19 +230,19 @@ those benches on the schematic, run by ``python -m krivt.crossed`` at the locked
      - 101.5
    * - lowest bottom plate, gain 1 (V)
      - at least -0.2
-     - -0.214
-     - -0.1675
-     - -0.1872
+     - -0.2286
+     - -0.1812
+     - -0.2062
    * - lowest bottom plate, gain 2 (V)
      - at least -0.2
-     - -0.2399
-     - -0.1853
-     - -0.2209
+     - -0.2571
+     - -0.2014
+     - -0.2391
    * - sample error, rising less falling slew (mV)
      - 
-     - 37.78
-     - 55.27
-     - 15.55
+     - 36.95
+     - 55.02
+     - 15.03
    * - trim shortest delay (ps)
      - at most 100
      - 95.54
@@ -251,9 +255,9 @@ those benches on the schematic, run by ``python -m krivt.crossed`` at the locked
      - 6.807
    * - comparator, 1 ps resolved (ps)
      - at most 100
-     - 89
-     - 140.5
-     - 56.43
+     - 73.39
+     - 114.5
+     - 47.31
    * - sampling instant after clk rises (ps)
      - 
      - 119
