@@ -86,11 +86,14 @@ Performance
 
 The lane figures come from the lane bench, which is what ``signoff run signoff/krivt.toml`` runs
 as bench lane at each corner. At each corner it characterises the blocks, builds the model, trains
-the RTL of krivt_byte on that model in Icarus, and runs the transistor lane on the schematic with
-the codes the logic found. The figures below are from such runs on commit 1261b49 (the same
-bench run by hand at each corner). A run of 184 bits proves no low error rate. It shows that the
-lane carries PRBS7, not a bit error ratio. Eye height and width are model estimates at 1e-12 with
-2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench.
+the RTL of krivt_byte on that model in Icarus, and runs the transistor lane with the codes the
+logic found. Since the slicer core is drawn, signoff gives every bench its extracted netlist, so
+the lane runs four extracted slicer cores among schematic blocks. The extracted figures below
+are from ``signoff sim signoff/krivt.toml lane`` at each corner on commit 7162a3a, and the
+schematic ones from the last lane runs before the core was drawn (commit 1261b49). A run of 184
+bits proves no low error rate. It shows that the lane carries PRBS7, not a bit error ratio. Eye
+height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter,
+from the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -104,57 +107,81 @@ lane carries PRBS7, not a bit error ratio. Eye height and width are model estima
    * - PRBS7 bits received wrong
      - 0
      - 0
+     - 33
+     - 0
+     - lane bench, extracted core, 7162a3a
+   * - 
+     -
+     - 0
      - 12
      - 0
-     - lane bench, schematic
+     - lane bench, schematic core, 1261b49
    * - bits compared (simulated)
      - at least 127
      - 144 (184)
      - 144 (184)
      - 144 (184)
-     - lane bench, schematic
+     - lane bench, both runs
    * - energy per bit, termination excluded
      - at most 8 pJ/bit at typical
+     - 4.82 pJ/bit
+     - 4.03 pJ/bit
+     - 5.77 pJ/bit
+     - lane bench, extracted core, 7162a3a
+   * - 
+     -
      - 4.59 pJ/bit
      - 3.90 pJ/bit
      - 5.54 pJ/bit
-     - lane bench, schematic
+     - lane bench, schematic core, 1261b49
    * - eye at the selected comparators, transistors
-     - 
-     - 246.0 mV
-     - 167.0 mV
-     - 279.2 mV
-     - lane bench, schematic
+     -
+     - 225.9 mV
+     - 123.5 mV
+     - 260.2 mV
+     - lane bench, extracted core, 7162a3a
    * - the same eye from the model
-     - 
-     - 270.5 mV
-     - 272.5 mV
-     - 262.0 mV
-     - lane bench, model
+     -
+     - 271.9 mV
+     - 264.6 mV
+     - 255.9 mV
+     - lane bench, model, 7162a3a
    * - model against transistors
      - at most 20%
+     - 20.4%
+     - 114.2%
+     - 1.7%
+     - lane bench, extracted core, 7162a3a
+   * - 
+     -
      - 9.9%
      - 63.1%
      - 6.2%
-     - lane bench
+     - lane bench, schematic core, 1261b49
    * - eye height at 1e-12
      - at least 60 mV
-     - 196.9 mV
-     - 198.7 mV
-     - 144.6 mV
-     - model bench, model estimate
+     - 188.8 mV
+     - 194.6 mV
+     - 148.8 mV
+     - model bench, model estimate from the extracted core, 7162a3a
    * - eye width at 1e-12
      - at least 0.35 UI
-     - 0.627 UI
-     - 0.619 UI
-     - 0.518 UI
-     - model bench, model estimate
+     - 0.618 UI
+     - 0.613 UI
+     - 0.523 UI
+     - model bench, model estimate from the extracted core, 7162a3a
    * - slicer core decision time
      - at most 600 ps
-     - 483.8 ps
-     - 583.7 ps
-     - 414.9 ps
-     - core bench by signoff sim on signoff/slicer_core.toml, schematic
+     - 458.0 ps
+     - 578.5 ps
+     - 382.0 ps
+     - core bench of signoff/slicer_core.toml, extracted, 7162a3a
+   * - 
+     -
+     - 414.8 ps
+     - 507.9 ps
+     - 351.8 ps
+     - the same bench, schematic without wire loads, 7162a3a
 
 The corners are tt at 1.2 V and 27 C, ss at 1.14 V and 100 C with the passives at their slow
 extreme, and ff at 1.26 V and 0 C with the passives at their fast extreme, with VDDQ equal to
@@ -163,7 +190,10 @@ behind the compared words, from the time between the signal edge and the delayed
 and that corner's converter gain. The model gives the same quantity on the same bits and strobe
 code without noise.
 
-Training on the model found these codes, which the transistor lane then used.
+Training on the model found these codes, which the transistor lane with the extracted cores then
+used (lane bench, commit 7162a3a). The slicer figures are the lane bench's own block runs on the
+extracted core at ramp gain 1, and the gain-2 ratio and offset are taken at VREF + 100 and
++ 200 mV, the levels gain 2 serves.
 
 .. list-table::
    :header-rows: 1
@@ -172,22 +202,31 @@ Training on the model found these codes, which the transistor lane then used.
      - dqs code
      - plus slicers
      - minus slicers
-     - slicer offset, converter gain, trim step (block runs)
+     - slicer offset, converter gain, trim step
+     - gain-2 ratio, offset at gain 2
    * - typical
      - 18
      - 12 (even), 12 (odd)
      - -12 (even), -12 (odd)
-     - 1.08 mV, 1.884 mV/ps, 3.489 mV
+     - -0.40 mV, 1.918 mV/ps, 3.551 mV
+     - 1.341, 35.61 mV
    * - slow
      - 10
-     - 10 (even), 10 (odd)
-     - -10 (even), -10 (odd)
-     - -0.78 mV, 1.851 mV/ps, 4.756 mV
+     - 9 (even), 9 (odd)
+     - -7 (even), -7 (odd)
+     - -4.37 mV, 2.133 mV/ps, 5.479 mV
+     - 0.951, 43.50 mV
    * - fast
-     - 22
-     - 12 (even), 12 (odd)
-     - -12 (even), -12 (odd)
-     - -0.47 mV, 2.238 mV/ps, 2.827 mV
+     - 23
+     - 7 (even), 7 (odd)
+     - -9 (even), -9 (odd)
+     - 1.47 mV, 2.198 mV/ps, 2.776 mV
+     - 1.087, 39.54 mV
+
+At gain 2 the extracted converter falls well short of twice the gain-1 figure (on the schematic
+core the typical ratio was 1.65). Training measures the ratio and uses it for h1, so the lane at
+typical and fast is not affected, but at slow a ratio under 1 compresses the two gain-2 levels,
+and the h1 that training found there (8 to 9 codes) has not been checked against the channel's.
 
 Blocks at the three corners
 ---------------------------
