@@ -454,16 +454,20 @@ The plan's retime edge, 100 to 130 ps after the opposite strobe edge, came too e
 decision: at slow a one is decided about 100 ps after the reference edge, which comes 425 to 450
 ps after sampling. Retime and decide were moved about 80 ps later, which leaves 332 ps of
 tracking at slow against the 400 ps planned (the input switch's time constant is 50 to 70 ps).
-Even so, at slow the lane still receives 12 of 144 compared bits wrong, every one a 1 taken as a
-0, because the latest decisions for ones still miss the retime flop's setup. At slow the
-transistor eye at the comparators is also 167 mV against the model's 272 mV, a 63% difference
-against 20%. The converter is 9.4% nonlinear there and samples rising and falling slews 55 mV
-apart, neither of which the model holds. prbs_errors and model_vs_transistors stay pending for
-the slow corner.
+Even so, the schematic lane at slow received 12 of 144 compared bits wrong, every one a 1 taken
+as a 0, because the latest decisions for ones still missed the retime flop's setup. With the
+extracted cores the slow lane receives 33 of 144 wrong (53 ones received against about 72 sent),
+and that run was not traced further. At slow the transistor eye at the comparators is 123.5 mV
+against the model's 264.6 mV with the extracted cores (167 against 272 mV on the schematic), and
+at typical 225.9 against 271.9 mV, 20.4% against the 20% allowed (9.9% on the schematic). The
+converter is 9.9% nonlinear at slow and samples rising and falling slews 15 to 55 mV apart,
+neither of which the model holds. prbs_errors stays pending for the slow corner and
+model_vs_transistors for typical and slow.
+
 The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink the
 strobe's high time by up to 164 ps. The converter misses its gain, linearity, trip and floor
 budgets at one corner or more, and its two top plates share the ramp node again, so rising and
-falling slews are sampled 15 to 56 mV apart. The gain-2 ratio is measured in training. Every
+falling slews are sampled 15 to 55 mV apart. The gain-2 ratio is measured in training. Every
 such figure stands in signoff/pending with its value, and the design notes keep the attempts.
 
 Plots
