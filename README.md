@@ -21,34 +21,38 @@ cancels each slicer's offset.
 
 ## Results
 
-All figures below come from the schematic (the slicer core is not drawn yet) unless they are
-marked as model estimates. The lane figures are from the lane bench, the bench that `signoff run
-signoff/krivt.toml` runs as lane, run by hand at each corner on commit 1261b49. At every corner
-it characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
-runs the transistor lane with the codes the logic found. Eye height and width are model estimates
-at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of 184 bits shows that the
-lane carries PRBS7, not an error rate.
+The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
+netlist; the other blocks are schematics. The lane figures are from the lane bench, the bench
+that `signoff run signoff/krivt.toml` runs as lane, run by `signoff sim` at each corner on commit
+7162a3a with the extracted core, beside the last schematic-core runs (commit 1261b49). At every
+corner the bench characterises the blocks, builds the model, trains the byte-lane RTL on the model
+in Icarus and runs the transistor lane with the codes the logic found. Eye height and width are
+model estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of 184
+bits shows that the lane carries PRBS7, not an error rate.
 
 | figure | limit | typical | slow | fast | run, view |
 |---|---|---|---|---|---|
-| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 12 | 0 | lane bench, schematic |
-| bits compared (bits simulated) | at least 127 | 144 (184) | 144 (184) | 144 (184) | lane bench, schematic |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.59 pJ/bit | 3.90 pJ/bit | 5.54 pJ/bit | lane bench, schematic |
-| model eye against the transistors' on the same bits | at most 20% | 9.9% | 63.1% | 6.2% | lane bench, schematic and model |
-| eye height at 1e-12 after h1 | at least 60 mV | 196.9 mV | 198.7 mV | 144.6 mV | model bench, model estimate |
-| eye width at 1e-12 after h1 | at least 0.35 UI | 0.627 UI | 0.619 UI | 0.518 UI | model bench, model estimate |
-| slicer core decision time | at most 600 ps | 483.8 ps | 583.7 ps | 414.9 ps | core bench, schematic |
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 33 | 0 | lane bench, extracted core |
+|  |  | 0 | 12 | 0 | lane bench, schematic core |
+| bits compared (bits simulated) | at least 127 | 144 (184) | 144 (184) | 144 (184) | lane bench, both |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.82 pJ/bit | 4.03 pJ/bit | 5.77 pJ/bit | lane bench, extracted core |
+| model eye against the transistors' on the same bits | at most 20% | 20.4% | 114.2% | 1.7% | lane bench, extracted core and model |
+|  |  | 9.9% | 63.1% | 6.2% | lane bench, schematic core and model |
+| eye height at 1e-12 after h1 | at least 60 mV | 188.8 mV | 194.6 mV | 148.8 mV | model bench, model estimate |
+| eye width at 1e-12 after h1 | at least 0.35 UI | 0.618 UI | 0.613 UI | 0.523 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 458.0 ps | 578.5 ps | 382.0 ps | core bench, extracted |
+|  |  | 414.8 ps | 507.9 ps | 351.8 ps | core bench, schematic without wire loads |
+| slicer core DRC errors, LVS | 0, match | 0, match |  |  | signoff/slicer_core.toml, layout |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
 
-The slicer core's decision time is the locked row of signoff/slicer_core.toml, met on the
-schematic at every corner. Its extracted figure waits for the drawn core. At slow the lane still
-receives 12 of 144 compared bits wrong, every one a 1 taken as a 0, because the latest decisions
-for ones miss the retime flop's setup, and its transistor eye (167 mV) lies 63% under the model's.
-Both rows stay pending for the slow corner. Rows not yet met, and parts not yet built, are listed
-in `signoff/pending` with their figures, and CI prints that list. The datasheet has the block
-figures at the three corners, the training codes, power and CPU cost, and the byte-lane logic's
-registers and verification.
+The drawn core is 2844 um2 and its wiring adds 234.6 fF. At slow the lane with the extracted
+cores receives 33 of 144 compared bits wrong (12 with the schematic core), and its transistor eye
+lies far under the model's. At typical the model's eye is 20.4% over the transistors', against
+20%. prbs_errors and model_vs_transistors stay pending. Rows not yet met, and parts not yet
+built, are listed in `signoff/pending` with their figures, and CI prints that list. The datasheet
+has the drawn core, the block figures at the three corners, the training codes, power and CPU
+cost, and the byte-lane logic's registers and verification.
 
 ## Using it
 
@@ -59,6 +63,7 @@ registers and verification.
 | `make model` | the model bench at `CORNER`: block runs and the statistical eye |
 | `make logic`, `make reset` | the byte-lane logic's self-checking bench and its reset test in Icarus |
 | `make crossed` | every block bench at the crossed corners, written to doc/crossed_corners.rst (outside CI) |
+| `make layout` | draws the slicer core with Magic into build/layout/slicer_core.gds (`make layout-png` renders doc/slicer_core_layout.png) |
 
 `make bench-CELL` runs one leaf's bench at `CORNER` (default typical), `make channel` regenerates
 the channel netlist and its loss plot, `make model-params` regenerates the typical model
@@ -66,7 +71,7 @@ parameters that the logic bench uses, and `make training-trace` the training plo
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (`iverilog` and
+The project needs ngspice, Magic (which draws the slicer core and, with KLayout and netgen, serves signoff's layout checks), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (`iverilog` and
 `vvp`), Python 3.11 with the packages of `requirements.txt` (installed into `.venv` by the make
 targets, cocotb among them), and `signoff`, the project's sign-off tool. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed
@@ -77,6 +82,7 @@ stands in `signoff/pending`.
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per leaf, slicer_core among them, and the levels slicer, krivt_rx and strobe_pads |
+| layout/ | the Magic script that draws slicer_core and the script that renders its plot |
 | benches/ | one ngspice bench per leaf, the slicer core's decision-time bench, the crossed corners and the generated channel netlist |
 | rtl/ | the byte-lane logic krivt_byte in SystemVerilog, with its word FIFO and PRBS7 checker |
 | krivt/ | the channel model, block characterisation, statistical model, training run, the lane, model, logic and reset benches and their measurements |
