@@ -80,7 +80,8 @@ set num_threads=1
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 200n
+* The run stops itself after the DR1 cycle; held codes at slow can take it past 200 ns.
+tran 10p 400n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
