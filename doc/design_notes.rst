@@ -236,6 +236,48 @@ Comparator sides unequal
    The comparator's side_ref gate track ran beside the vss bus and carried 0.6 fF more than
    side_sig. The comparator moved 0.8 um down, and the extracted sides are 10.40 and 10.36 fF.
 
+Offset, trim and h1 benches
+---------------------------
+
+Figures in this section come from ``signoff sim signoff/krivt.toml BENCH`` on the extracted core
+unless a note says otherwise.
+
+Code written during the precharge
+   A trim code written while the trim delay precharged made the next edge 5 to 9 ps late. The
+   benches write codes just after the retime edge.
+
+VREF drift
+   VREF settles over the first tens of nanoseconds, which moved early thresholds. Thresholds are
+   taken against VREF as sampled in each cycle.
+
+Absolute times late in a run
+   Late in a long run a measure keeps only 0.1 ps of absolute time, too coarse for skews of a few
+   picoseconds. Differences are measured with trig and targ.
+
+Edge caught in the next window
+   A late edge of one cycle was caught in the next cycle's window. Windows start 300 ps after the
+   retime edge.
+
+Converter floor at slow
+   At slow the converter stops following the pad between VREF - 170 and VREF - 190 mV. The pad is
+   held above VREF - 170 mV, so the trim bench's downward reach is a lower bound.
+
+Time step
+   A 20 ps maximum time step left 0.8 ps of skew error. The benches run with 10 ps.
+
+Comparator that does not clear at slow, open
+   At slow on the schematic, top_rst_b falls 184 ps after the retime edge, the detector's
+   reference edge 406 ps after it, and the trim outputs 596 to 682 ps after it, while cmp_en rises
+   again at 604 ps. The comparator then starts a conversion with its inputs still high and follows
+   its last decision: at code 0 a 1 persists down to 10 mV under the threshold and a 0 up to 8 mV
+   over it, and at code 31 a 1 persists 40 mV under. The offset search at slow lands on a rail in 4
+   of 10 mismatch samples and leaves up to 13.1 mV in the others, and the DR1 case cannot be set
+   up, since a 0 before it is never decided. Three searches were recorded: one bisection over
+   +-16 mV (4 of 10 samples not bracketed), one over +-64 mV (at most 1.5 mV, but the result
+   depended on the search path), and the threshold found after a 1 and after a 0 with the offset
+   as their middle (10.6 mV at worst on the schematic, 13.1 mV and 4 samples unmeasured on the
+   extracted core).
+
 Phase generator, DFE mux and deserializer
 -----------------------------------------
 
