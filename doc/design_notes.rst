@@ -276,7 +276,11 @@ Comparator that does not clear at slow, open
    +-16 mV (4 of 10 samples not bracketed), one over +-64 mV (at most 1.5 mV, but the result
    depended on the search path), and the threshold found after a 1 and after a 0 with the offset
    as their middle (10.6 mV at worst on the schematic, 13.1 mV and 4 samples unmeasured on the
-   extracted core).
+   extracted core). The trim delay's output pull-down, 0.4 um there, went to 1 um, which costs 4
+   ps of decision time at slow (582.9 ps on the extracted core). Without mismatch at slow the
+   search then ends at code 0 with 4.4 mV left, where it ran to code 63 before, but the threshold
+   after a 1 and after a 0 still lie 35 mV apart (-21.9 and +13.1 mV), so the comparator still
+   does not clear fully.
 
 Phase generator, DFE mux and deserializer
 -----------------------------------------
