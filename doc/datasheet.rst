@@ -415,10 +415,10 @@ extracted core.
 Power and CPU cost
 ------------------
 
-At typical the lane takes 7.28 mW from vdd and 7.17 mW from vddq, of which 7.09 mW is the
-termination's, so 4.59 pJ/bit is counted. By block, from the block benches at typical: four
-slicers about 3.4 mW
-(converter pairs with their ramps 0.52 mW each, two trim delays 0.23 mW, comparator 0.09 mW),
+At typical the lane with the extracted cores takes 7.65 mW from vdd and 7.17 mW from vddq, of
+which 7.09 mW is the termination's, so 4.82 pJ/bit is counted (lane bench, commit 7162a3a). By
+block, from the block benches at typical: four slicers about 3.5 mW (converter pairs with their
+ramps 0.53 mW each, two trim delays 0.23 mW, comparator 0.09 mW),
 two phase generators 2.1 mW, strobe amplifier 0.47 mW, strobe line 0.41 mW, bias 0.1 mW,
 deserializer 0.68 mW and VREF 0.07 mW.
 
@@ -429,8 +429,8 @@ deserializer 0.68 mW and VREF 0.07 mW.
      - CPU per corner
      - what it runs
    * - lane
-     - 16.8 / 15.3 / 16.3 min (typical / slow / fast)
-     - block runs, training in Icarus, 184-bit transistor lane (5.5 CPU s per simulated bit at typical, all parts counted)
+     - 22.2 / 19.2 / 21.0 min (typical / slow / fast), wall time of one thread
+     - block runs, training in Icarus, 184-bit transistor lane with the extracted cores (7.2 s per simulated bit at typical, all parts counted)
    * - model
      - about 2 min
      - block runs and the statistical eye
@@ -441,8 +441,20 @@ deserializer 0.68 mW and VREF 0.07 mW.
      - about 2 s (no corner)
      - reset test in Icarus
    * - core
-     - 2.5 to 3.5 min
-     - decision time with the threshold search
+     - 2.5 to 5 min
+     - decision time with the threshold search, extracted core
+   * - offset
+     - about 100 s per mismatch sample, 10 samples a corner
+     - the even-split trim search and the data-mode threshold after a 1 and after a 0
+   * - trim
+     - about 1.8 min
+     - thresholds at codes 0 and +-63 on both slicers of a phase
+   * - h1
+     - 9 to 14 min
+     - threshold at every h1 code up and back on both slicers, the DR7 spans and the DR1 case
+   * - slicer_core layout
+     - under 1 min
+     - Magic script, DRC in the kit's KLayout deck, LVS and extraction
    * - block benches
      - 10 s to 3.5 min each
      - the leaves' own benches (the strobe line is the longest)
