@@ -417,7 +417,7 @@ Power and CPU cost
 
 At typical the lane with the extracted cores takes 7.65 mW from vdd and 7.17 mW from vddq, of
 which 7.09 mW is the termination's, so 4.82 pJ/bit is counted (lane bench, commit 7162a3a). By
-block, from the block benches at typical: four slicers about 3.5 mW (converter pairs with their
+block, from the block benches at typical: four slicers about 3.4 mW (converter pairs with their
 ramps 0.53 mW each, two trim delays 0.23 mW, comparator 0.09 mW),
 two phase generators 2.1 mW, strobe amplifier 0.47 mW, strobe line 0.41 mW, bias 0.1 mW,
 deserializer 0.68 mW and VREF 0.07 mW.
