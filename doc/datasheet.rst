@@ -89,8 +89,8 @@ as bench lane at each corner. At each corner it characterises the blocks, builds
 the RTL of krivt_byte on that model in Icarus, and runs the transistor lane with the codes the
 logic found. Since the slicer core is drawn, signoff gives every bench its extracted netlist, so
 the lane runs four extracted slicer cores among schematic blocks. The extracted figures below
-are from ``signoff sim signoff/krivt.toml lane`` at each corner on commit 7162a3a, and the
-schematic ones from the last lane runs before the core was drawn (commit 1261b49). A run of 184
+are from ``signoff run`` on every configuration in a clean-clone CI run on commit 441d8e4, and
+the schematic ones from the last lane runs before the core was drawn (commit 1261b49). A run of 184
 bits proves no low error rate. It shows that the lane carries PRBS7, not a bit error ratio. Eye
 height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter,
 from the model bench.
@@ -107,9 +107,9 @@ from the model bench.
    * - PRBS7 bits received wrong
      - 0
      - 0
-     - 33
+     - 30
      - 0
-     - lane bench, extracted core, 7162a3a
+     - lane bench, extracted core, 441d8e4
    * - 
      -
      - 0
@@ -124,10 +124,10 @@ from the model bench.
      - lane bench, both runs
    * - energy per bit, termination excluded
      - at most 8 pJ/bit at typical
-     - 4.82 pJ/bit
-     - 4.03 pJ/bit
-     - 5.77 pJ/bit
-     - lane bench, extracted core, 7162a3a
+     - 4.83 pJ/bit
+     - 4.07 pJ/bit
+     - 5.79 pJ/bit
+     - lane bench, extracted core, 441d8e4
    * - 
      -
      - 4.59 pJ/bit
@@ -136,22 +136,22 @@ from the model bench.
      - lane bench, schematic core, 1261b49
    * - eye at the selected comparators, transistors
      -
-     - 225.9 mV
-     - 123.5 mV
-     - 260.2 mV
-     - lane bench, extracted core, 7162a3a
+     - 220.0 mV
+     - 120.4 mV
+     - 278.2 mV
+     - lane bench, extracted core, 441d8e4
    * - the same eye from the model
      -
-     - 271.9 mV
-     - 264.6 mV
-     - 255.9 mV
-     - lane bench, model, 7162a3a
+     - 265.4 mV
+     - 273.9 mV
+     - 263.0 mV
+     - lane bench, model, 441d8e4
    * - model against transistors
      - at most 20%
-     - 20.4%
-     - 114.2%
-     - 1.7%
-     - lane bench, extracted core, 7162a3a
+     - 20.7%
+     - 127.6%
+     - 5.5%
+     - lane bench, extracted core, 441d8e4
    * - 
      -
      - 9.9%
@@ -160,22 +160,22 @@ from the model bench.
      - lane bench, schematic core, 1261b49
    * - eye height at 1e-12
      - at least 60 mV
-     - 188.8 mV
-     - 194.6 mV
-     - 148.8 mV
-     - model bench, model estimate from the extracted core, 7162a3a
+     - 189.9 mV
+     - 194.2 mV
+     - 145.8 mV
+     - model bench, model estimate from the extracted core, 441d8e4
    * - eye width at 1e-12
      - at least 0.35 UI
-     - 0.618 UI
+     - 0.619 UI
      - 0.613 UI
-     - 0.523 UI
-     - model bench, model estimate from the extracted core, 7162a3a
+     - 0.519 UI
+     - model bench, model estimate from the extracted core, 441d8e4
    * - slicer core decision time
      - at most 600 ps
-     - 458.0 ps
-     - 578.5 ps
-     - 382.0 ps
-     - core bench of signoff/slicer_core.toml, extracted, 7162a3a
+     - 459.8 ps
+     - 582.9 ps
+     - 383.4 ps
+     - core bench of signoff/slicer_core.toml, extracted, 441d8e4
    * - 
      -
      - 414.8 ps
@@ -191,9 +191,9 @@ and that corner's converter gain. The model gives the same quantity on the same 
 code without noise.
 
 Training on the model found these codes, which the transistor lane with the extracted cores then
-used (lane bench, commit 7162a3a). The slicer figures are the lane bench's own block runs on the
-extracted core at ramp gain 1, and the gain-2 ratio and offset are taken at VREF + 100 and
-+ 200 mV, the levels gain 2 serves.
+used (lane bench, clean-clone CI run on commit 441d8e4). The slicer figures are the lane bench's
+own block runs on the extracted core at ramp gain 1, and the gain-2 ratio and offset are taken
+at VREF + 100 and + 200 mV, the levels gain 2 serves.
 
 .. list-table::
    :header-rows: 1
@@ -206,27 +206,27 @@ extracted core at ramp gain 1, and the gain-2 ratio and offset are taken at VREF
      - gain-2 ratio, offset at gain 2
    * - typical
      - 18
-     - 12 (even), 12 (odd)
-     - -12 (even), -12 (odd)
-     - -0.40 mV, 1.918 mV/ps, 3.551 mV
-     - 1.341, 35.61 mV
+     - 11 (even), 11 (odd)
+     - -11 (even), -11 (odd)
+     - -0.36 mV, 1.912 mV/ps, 3.616 mV
+     - 1.344, 35.71 mV
    * - slow
      - 10
-     - 9 (even), 9 (odd)
-     - -7 (even), -7 (odd)
-     - -4.37 mV, 2.133 mV/ps, 5.479 mV
-     - 0.951, 43.50 mV
+     - 10 (even), 10 (odd)
+     - -8 (even), -8 (odd)
+     - -4.53 mV, 2.138 mV/ps, 5.569 mV
+     - 0.947, 43.97 mV
    * - fast
      - 23
-     - 7 (even), 7 (odd)
-     - -9 (even), -9 (odd)
-     - 1.47 mV, 2.198 mV/ps, 2.776 mV
-     - 1.087, 39.54 mV
+     - 8 (even), 8 (odd)
+     - -10 (even), -10 (odd)
+     - 1.54 mV, 2.198 mV/ps, 2.894 mV
+     - 1.092, 38.93 mV
 
 At gain 2 the extracted converter falls well short of twice the gain-1 figure (on the schematic
 core the typical ratio was 1.65). Training measures the ratio and uses it for h1, so the lane at
 typical and fast is not affected, but at slow a ratio under 1 compresses the two gain-2 levels,
-and the h1 that training found there (8 to 9 codes) has not been checked against the channel's.
+and the h1 that training found there (9 codes) has not been checked against the channel's.
 
 Blocks at the three corners
 ---------------------------
@@ -407,16 +407,85 @@ schematic, which carries no wire loads since the cell is drawn. Runs on commit 7
      - 2.614 mV/ps
      - 2.289 mV/ps
 
-The locked limit is 600 ps at every corner. The wiring on the bottom plates takes 12 to 14% of
+The locked limit is 600 ps at every corner. With the trim delay's 1 um output pull-down (section
+Known limits of this release) the extracted core decides in 459.8, 582.9 and 383.4 ps (clean-clone CI run on
+commit 441d8e4). The wiring on the bottom plates takes 12 to 14% of
 the converter gain, which the ramp's sink gives back with two more copies (13 instead of 11).
 Every bench of signoff/krivt.toml that instantiates a slicer, the lane among them, simulates the
 extracted core.
 
+Offset, trim and h1
+-------------------
+
+Three benches exercise one slicer with its real neighbours: the extracted core, the ramp, both
+trim delays, a phase generator clocked by a strobe behind 50 ohm, the bias and VREF from
+vref_gen. A threshold is the pad level, against VREF as sampled in the same cycle, at which the
+slicer changes its decision (offset bench) or at which both edges reach the comparator together
+(trim and h1 benches).
+
+The offset bench draws 10 mismatch samples at fixed seeds at each corner. In each it runs the
+logic's even-split search on the 7-bit code with cal set, then searches the data-mode threshold
+once with every trial after a 1 and once after a 0, and prints the middle of the two as the
+residual offset and half their distance as the comparator's hysteresis. The trim bench gives the
+threshold at codes +63 and -63 with h1 at zero, and the h1 bench steps the plus and minus slicers
+of a phase from the code nearest +40 mV through every h1 code and back, as the logic applies h1
+around the trim code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - specification
+     - typical
+     - slow
+     - fast
+   * - offset left after the trim search, worst of 10 samples
+     - at most 10 mV
+     - 7.5 mV
+     - 13.1 mV
+     - 5.0 mV
+   * - comparator hysteresis, half the after-1 to after-0 distance, range over the samples
+     -
+     - 3.1 to 4.4 mV
+     - 15.0 to 20.0 mV
+     - 0 to 1.3 mV
+   * - trim reach, smaller side (upward side)
+     - at least 40 mV
+     - 171.8 mV (229.2 mV)
+     - 171.3 mV (221.5 mV)
+     - 172.3 mV (183.5 mV)
+   * - h1 reach
+     - at least 120 mV
+     - 190.6 mV
+     - 177.0 mV
+     - 146.1 mV
+   * - largest step between adjacent h1 codes up to 120 mV
+     - at most 8 mV
+     - 4.67 mV
+     - 10.04 mV
+     - 3.84 mV
+   * - DR1 case, decision ahead of the retime edge
+     - at least 80 ps (plan)
+     - 188.4 ps
+     - not set up
+     - 266.6 ps
+
+The figures are from the offset, trim and h1 benches of signoff/krivt.toml on the extracted core
+in a clean-clone CI run on commit 441d8e4.
+
+The trim bench holds the pad above VREF - 170 mV, where the slow converter stops following it,
+so its downward reach is a lower bound. The h1 bench also prints the threshold moved by the same
+code count around the trim code and 30 codes above it, where the gain-2 levels sit (review case
+DR7): over 10 codes at typical 39.49 against 35.76 mV, over 8 codes at slow 39.06 against 22.51 mV,
+and over 12 codes at fast 38.54 against 32.69 mV. At slow the trim steps 30 codes up are far
+smaller than near the trim code, which is review case DR7 still showing there.
+
 Power and CPU cost
 ------------------
 
-At typical the lane with the extracted cores takes 7.65 mW from vdd and 7.17 mW from vddq, of
-which 7.09 mW is the termination's, so 4.82 pJ/bit is counted (lane bench, commit 7162a3a). By
+At typical the lane with the extracted cores takes 7.66 mW from vdd and 7.17 mW from vddq, of
+which 7.09 mW is the termination's, so 4.83 pJ/bit is counted (lane bench, clean-clone CI run on
+commit 441d8e4). By
 block, from the block benches at typical: four slicers about 3.4 mW (converter pairs with their
 ramps 0.53 mW each, two trim delays 0.23 mW, comparator 0.09 mW),
 two phase generators 2.1 mW, strobe amplifier 0.47 mW, strobe line 0.41 mW, bias 0.1 mW,
@@ -468,13 +537,24 @@ ps after sampling. Retime and decide were moved about 80 ps later, which leaves 
 tracking at slow against the 400 ps planned (the input switch's time constant is 50 to 70 ps).
 Even so, the schematic lane at slow received 12 of 144 compared bits wrong, every one a 1 taken
 as a 0, because the latest decisions for ones still missed the retime flop's setup. With the
-extracted cores the slow lane receives 33 of 144 wrong (53 ones received against about 72 sent),
-and that run was not traced further. At slow the transistor eye at the comparators is 123.5 mV
-against the model's 264.6 mV with the extracted cores (167 against 272 mV on the schematic), and
-at typical 225.9 against 271.9 mV, 20.4% against the 20% allowed (9.9% on the schematic). The
+extracted cores the slow lane receives 30 of 144 wrong (51 ones received against about 72 sent),
+and that run was not traced further. At slow the transistor eye at the comparators is 120.4 mV
+against the model's 273.9 mV with the extracted cores (167 against 272 mV on the schematic), and
+at typical 220.0 against 265.4 mV, 20.7% against the 20% allowed (9.9% on the schematic). The
 converter is 9.9% nonlinear at slow and samples rising and falling slews 15 to 55 mV apart,
 neither of which the model holds. prbs_errors stays pending for the slow corner and
 model_vs_transistors for typical and slow.
+
+At slow the time comparator does not clear fully between conversions. The reference edge falls
+about 400 ps after the retime edge and the trim outputs follow it about 200 ps later, close to
+the next rise of cmp_en, so a conversion can start with the comparator's inputs still high and
+follow the last decision. The trim delay's output pull-down went from 0.4 um to 1 um for this,
+at 4 ps of decision time, but the offset bench still finds the thresholds after a 1 and after a
+0 30 to 40 mV apart at slow (0 to 9 mV at typical and fast). The offset left at slow reaches
+13.1 mV in one of ten samples, and the DR1 case of the h1 bench cannot be set up there, because
+the 0 that must come before it is never decided. offset_after_trim and dr1_decision_slack stay
+pending for the slow corner, and the h1 bench's largest step there (10.04 mV, h1_step) with
+them.
 
 The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink the
 strobe's high time by up to 164 ps. The converter misses its gain, linearity, trip and floor
