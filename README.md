@@ -22,36 +22,42 @@ cancels each slicer's offset.
 ## Results
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
-netlist; the other blocks are schematics. The lane figures are from the lane bench, the bench
-that `signoff run signoff/krivt.toml` runs as lane, run by `signoff sim` at each corner on commit
-7162a3a with the extracted core, beside the last schematic-core runs (commit 1261b49). At every
-corner the bench characterises the blocks, builds the model, trains the byte-lane RTL on the model
-in Icarus and runs the transistor lane with the codes the logic found. Eye height and width are
-model estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of 184
-bits shows that the lane carries PRBS7, not an error rate.
+netlist; the other blocks are schematics. The extracted figures are from `signoff run` on every
+configuration in a clean-clone CI run on commit 441d8e4, beside the last schematic-core lane runs
+(commit 1261b49). At every corner the lane bench characterises the blocks, builds the model,
+trains the byte-lane RTL on the model in Icarus and runs the transistor lane with the codes the
+logic found. Eye height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms
+DQ-to-DQS jitter. A lane run of 184 bits shows that the lane carries PRBS7, not an error rate.
 
 | figure | limit | typical | slow | fast | run, view |
 |---|---|---|---|---|---|
-| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 33 | 0 | lane bench, extracted core |
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 30 | 0 | lane bench, extracted core |
 |  |  | 0 | 12 | 0 | lane bench, schematic core |
 | bits compared (bits simulated) | at least 127 | 144 (184) | 144 (184) | 144 (184) | lane bench, both |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.82 pJ/bit | 4.03 pJ/bit | 5.77 pJ/bit | lane bench, extracted core |
-| model eye against the transistors' on the same bits | at most 20% | 20.4% | 114.2% | 1.7% | lane bench, extracted core and model |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.83 pJ/bit | 4.07 pJ/bit | 5.79 pJ/bit | lane bench, extracted core |
+| model eye against the transistors' on the same bits | at most 20% | 20.7% | 127.6% | 5.5% | lane bench, extracted core and model |
 |  |  | 9.9% | 63.1% | 6.2% | lane bench, schematic core and model |
-| eye height at 1e-12 after h1 | at least 60 mV | 188.8 mV | 194.6 mV | 148.8 mV | model bench, model estimate |
-| eye width at 1e-12 after h1 | at least 0.35 UI | 0.618 UI | 0.613 UI | 0.523 UI | model bench, model estimate |
-| slicer core decision time | at most 600 ps | 458.0 ps | 578.5 ps | 382.0 ps | core bench, extracted |
-|  |  | 414.8 ps | 507.9 ps | 351.8 ps | core bench, schematic without wire loads |
+| eye height at 1e-12 after h1 | at least 60 mV | 189.9 mV | 194.2 mV | 145.8 mV | model bench, model estimate |
+| eye width at 1e-12 after h1 | at least 0.35 UI | 0.619 UI | 0.613 UI | 0.519 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 459.8 ps | 582.9 ps | 383.4 ps | core bench, extracted |
+|  |  | 414.8 ps | 507.9 ps | 351.8 ps | core bench, schematic without wire loads (7162a3a) |
 | slicer core DRC errors, LVS | 0, match | 0, match |  |  | signoff/slicer_core.toml, layout |
+| offset after the trim search, worst of 10 samples | at most 10 mV | 7.5 mV | 13.1 mV | 5.0 mV | offset bench, extracted core |
+| trim reach, smaller side | at least 40 mV | 171.8 mV | 171.3 mV | 172.3 mV | trim bench, extracted core |
+| h1 reach | at least 120 mV | 190.6 mV | 177.0 mV | 146.1 mV | h1 bench, extracted core |
+| largest h1 step up to 120 mV | at most 8 mV | 4.67 mV | 10.04 mV | 3.84 mV | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
 
-The drawn core is 2844 um2 and its wiring adds 234.6 fF. At slow the lane with the extracted
-cores receives 33 of 144 compared bits wrong (12 with the schematic core), and its transistor eye
-lies far under the model's. At typical the model's eye is 20.4% over the transistors', against
-20%. prbs_errors and model_vs_transistors stay pending. Rows not yet met, and parts not yet
-built, are listed in `signoff/pending` with their figures, and CI prints that list. The datasheet
-has the drawn core, the block figures at the three corners, the training codes, power and CPU
+The drawn core is 2844 um2 and its wiring adds 234.6 fF. Three of the four planted faults are built (the
+logic's, the layout's and one circuit's), and each is caught. At slow the lane with the extracted
+cores receives 30 of 144 compared bits wrong (12 with the schematic core), and its transistor eye
+lies far under the model's. At typical the model's eye is 20.7% over the transistors', against
+20%. At slow the time comparator does not clear fully between conversions, which also leaves
+13.1 mV of offset in one mismatch sample and keeps the review's DR1 case from being set up.
+These rows stay pending. Rows not yet met, and parts not yet built, are listed in
+`signoff/pending` with their figures, and CI prints that list. The datasheet has the drawn core,
+the slicer benches, the block figures at the three corners, the training codes, power and CPU
 cost, and the byte-lane logic's registers and verification.
 
 ## Using it
