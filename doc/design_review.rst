@@ -29,8 +29,8 @@ simulated for them before the blocks were designed.
      - Converter bench, window slack and the VREF + 160 mV edge time. Not met yet: at typical the
        edge comes 578 ps after sampling and the slack is -78 ps (see the design notes). The h1
        bench runs DR1's case (h1 at 120 mV on a +40 mV trim, pad 5 mV above) on the extracted
-       core, row dr1_decision_slack: the decision comes 189.3 ps (typical) and 267 ps (fast)
-       ahead of the retime edge. At slow the case cannot be set up, because the comparator does
+       core, row dr1_decision_slack: the decision comes 188.4 ps (typical) and 266.6 ps (fast)
+       ahead of the retime edge (clean-clone CI run on commit 441d8e4). At slow the case cannot be set up, because the comparator does
        not clear before the next conversion, and the row is pending.
    * - DR2
      - Words reach the sequencer five to seven words after a code write, so a search judged a
@@ -80,9 +80,9 @@ simulated for them before the blocks were designed.
        levels measured by one slicer, level codes averaged.
      - Trim delay bench (worst 16-code step ratio, typical). The h1 bench prints the threshold
        moved by the same code count around the +40 mV trim code and 30 codes above it, where
-       the gain-2 levels sit: 38.98 against 35.09 mV over 10 codes at typical, 38.90 against
-       21.75 mV over 8 codes at slow and 40.28 against 34.06 mV over 13 codes at fast (extracted
-       core). The slow figures show DR7's effect still there. The applied h1 is not yet
+       the gain-2 levels sit: 39.49 against 35.76 mV over 10 codes at typical, 39.06 against
+       22.51 mV over 8 codes at slow and 38.54 against 32.69 mV over 12 codes at fast (extracted
+       core, clean-clone CI run on commit 441d8e4). The slow figures show DR7's effect still there. The applied h1 is not yet
        compared with the level difference that training measures.
    * - DR8
      - The deserializer clock port was named like the undelayed strobe, words were captured on
@@ -123,10 +123,10 @@ simulated for them before the blocks were designed.
      - A slicer_core cell (two converters and the time comparator) with its own configuration
        of kind analog, and the lane using its extracted netlist.
      - signoff/slicer_core.toml: the drawn core has no DRC error, matches its schematic, and
-       decides in 458.0, 578.5 and 382.0 ps on its extracted netlist (typical, slow, fast). The
+       decides in 459.8, 582.9 and 383.4 ps on its extracted netlist (typical, slow, fast). The
        layout key in signoff/krivt.toml puts the extracted core into every bench, and the lane
-       bench on it receives 0, 33 and 0 of 144 compared bits wrong. The slow corner stays open
-       under prbs_errors.
+       bench on it receives 0, 30 and 0 of 144 compared bits wrong (clean-clone CI run on commit
+       441d8e4). The slow corner stays open under prbs_errors.
    * - R3
      - The strobe pads had no termination in the plan's diagram; a bench resistor would hide
        open strobe pads, and resistors inside each lane would load the byte's strobe with 7.5
