@@ -184,7 +184,8 @@ again against those figures. The rows below keep that round's cases.
      - The drawn core's row failed on the schematic, so it could not guard a layout.
      - serious
      - decision_time/schematic is met at every corner before the core is drawn.
-     - signoff/slicer_core.toml, core bench. The extracted item waits for the layout.
+     - signoff/slicer_core.toml, core bench: met on the extracted core at 459.8, 582.9 and 383.4 ps
+       (typical, slow, fast; clean-clone CI run on commit 441d8e4).
    * - RV5
      - h1 learnt at gain 2 came out 15 to 24% off with a gain-2 ratio of 1.74 to 2.6.
      - moderate
