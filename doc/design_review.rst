@@ -177,9 +177,11 @@ again against those figures. The rows below keep that round's cases.
      - Short characterisation decks (strobe line without a channel run per code, four slicers,
        fixed-code trim cells), looser lane tolerances checked against the defaults, and the two
        configurations run side by side.
-     - The lane bench takes 16.8, 15.3 and 16.3 CPU minutes a corner (typical, slow, fast), over the 15
-       aimed at. CI prints its wall time, 1670 s on a clean clone of the commit after these runs
-       with 8 cores.
+     - The lane bench took 16.8, 15.3 and 16.3 CPU minutes a corner (typical, slow, fast) on the
+       schematic core and takes 22.2, 19.2 and 21.0 minutes with the extracted cores, over the 15
+       aimed at. CI prints its wall time: 1670 s on a clean clone with the schematic core, and
+       2145 s on commit b1396d4 with the extracted core and the offset, trim and h1 benches, on 8
+       cores, over the 30 minutes aimed at.
    * - RV4
      - The drawn core's row failed on the schematic, so it could not guard a layout.
      - serious
