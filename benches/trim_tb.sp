@@ -71,6 +71,7 @@ let phases = 3
 let per_phase = 6
 let cycles = phases*per_phase
 let down_beyond = 0
+let lost_at_zero = 0
 
 * pad range
 * Below about VREF - 190 mV at slow the signal converter's detector fires as soon as it is
@@ -222,6 +223,7 @@ while j lt cycles
     end
   end
   if j eq per_phase - 1
+    let lost_at_zero = missing
     let pad_mv = results[0] + 63*3
   end
   if j eq 2*per_phase - 1
@@ -251,5 +253,9 @@ echo "threshold_code0_minus_mv = $&zero_minus_mv"
 echo "up_mv = $&up_mv"
 echo "down_mv = $&down_mv"
 echo "down_lower_bound = $&down_beyond"
-echo "range_mv = $&range_mv"
+* Both edges must come at code 0, so a lost one there leaves the range unprinted and the row
+* fails as not measured.
+if lost_at_zero eq 0
+  echo "range_mv = $&range_mv"
+end
 .endc
