@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane channel benches word-order crossed layout layout-png
+.PHONY: setup test unit signoff lane lane-2g channel benches word-order crossed layout layout-png flow ami
 
 setup: .venv/installed
 
@@ -23,7 +23,7 @@ unit: setup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each into its own log, printed in turn.
-signoff: setup layout
+signoff: setup layout ami
 	@mkdir -p build
 	@jobs=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -93,3 +93,11 @@ reset: setup
 # regenerates doc/training_trace.png
 training-trace: setup
 	$(PYTHON) -m krivt.training --run-dir build/training --trace doc/training_trace.png
+
+# byte-lane logic through the stock OpenROAD flow, timed at slow and fast
+flow: setup
+	$(PYTHON) -m krivt.flow_bench --run-dir build/flow
+
+# IBIS-AMI receiver model, built with g++
+ami:
+	$(MAKE) -C ami
