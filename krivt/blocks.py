@@ -99,7 +99,7 @@ def stepped_bits(prefix, width, changes, codes, vdd, edge=CODE_EDGE):
     return text
 
 
-def strobe_sources(start, count, vddq):
+def strobe_sources(start, count, vddq, ui=UI):
     """The DRAM's strobe pair through 40 ohm and its own channel copy, toggling every UI from
     start, falling first. Before start the pair idles a little apart about its mean level, so
     that the amplifier and the line have a defined state at the operating point and the channel
@@ -110,7 +110,7 @@ def strobe_sources(start, count, vddq):
         points = [(0.0, level), (start, level)]
         for index in range(count):
             bit = (index + first) % 2
-            t = start + index * UI
+            t = start + index * ui
             points += [(t, points[-1][1]), (t + EDGE, bit)]
         text += f"V{name} {name}_src 0 PWL({pwl_text(points, vddq)})\n"
         text += f"Rdrv_{name} {name}_src {name}_near {DRIVER_OHM}\n"
@@ -151,7 +151,7 @@ def pair_edges(inputs, outputs, first_input):
     return list(zip(inputs[:count], outputs[:count]))
 
 
-def window_delay(inputs, outputs, begin, end, expected, settle=CODE_SETTLE):
+def window_delay(inputs, outputs, begin, end, expected, settle=CODE_SETTLE, strobe=STROBE):
     """Delay of the last output edge in [begin, end) whose input edge, the one nearest its output
     less the expected delay, came after the code settled. An output far from every input at that
     delay was launched under an earlier code and is passed over. Raises HoldTooShort when no edge
@@ -160,7 +160,7 @@ def window_delay(inputs, outputs, begin, end, expected, settle=CODE_SETTLE):
     matched = False
     for t_out in reversed(inside):
         t_in = min(inputs, key=lambda t: abs(t_out - expected - t))
-        if abs(t_out - t_in - expected) > 0.45 * STROBE:
+        if abs(t_out - t_in - expected) > 0.45 * strobe:
             continue
         matched = True
         if t_in >= begin + settle:
@@ -172,9 +172,9 @@ def window_delay(inputs, outputs, begin, end, expected, settle=CODE_SETTLE):
                        expected)
 
 
-def hold_for(longest, settle=CODE_SETTLE):
+def hold_for(longest, settle=CODE_SETTLE, strobe=STROBE):
     """Strobe periods per code that let one edge through the longest delay after a code change."""
-    return max(1, math.ceil((longest + settle + 250e-12) / STROBE))
+    return max(1, math.ceil((longest + settle + 250e-12) / strobe))
 
 
 # The line is measured at every even code and at 1 and 31; 15 checks the odd codes between.
@@ -218,20 +218,20 @@ def largest_misfit(curve, measured, codes):
     return max(abs(curve[code] - measured[code]) for code in codes)
 
 
-def strobe_line(setting, log=lambda text: None):
+def strobe_line(setting, log=lambda text: None, ui=UI):
     """The strobe-line curve from two runs: the line at code 0 with both phase generators, for the
     clock-to-sampling delay of each phase and the odd offset, and the line alone at LINE_CODES."""
-    phases = phase_run(setting)
+    phases = phase_run(setting, ui)
     reach = 0.7
     for _ in range(3):
         try:
-            delays = line_run(setting, reach, phases["line"])
+            delays = line_run(setting, reach, phases["line"], ui)
             break
         except HoldTooShort:
             reach += 0.4
     else:
         raise BlockError(f"the strobe line reaches further than {reach:.1f} times its code-0 delay")
-    hold = max(hold_for(delays[code]) for code in LINE_CODES)
+    hold = max(hold_for(delays[code], strobe=2 * ui) for code in LINE_CODES)
     line = piecewise_curve(delays, 32, LINE_SPAN)
     misfit = largest_misfit(line, delays, LINE_CHECKS)
     log(f"strobe line: {hold} periods per code, steps " + " ".join(
@@ -242,23 +242,23 @@ def strobe_line(setting, log=lambda text: None):
                       hold=hold, misfit=misfit)
 
 
-def strobe_deck(setting, start, count, title):
+def strobe_deck(setting, start, count, title, ui=UI):
     text = deck_head(setting, title)
     text += f".include {CHANNEL_DECK}\n" + supplies()
-    text += strobe_sources(start, count, setting.corner.vddq)
+    text += strobe_sources(start, count, setting.corner.vddq, ui)
     text += "Xbias nbias pbias vdd 0 bias\n"
     text += "Xamp dqs_t dqs_c nbias strobe vdd 0 dqs_amp\n"
     return text
 
 
-def phase_run(setting):
+def phase_run(setting, ui=UI):
     """Line at code 0 with both phase generators, a few periods after its first edge."""
     if not CHANNEL_DECK.is_file():
         raise BlockError(f"missing channel netlist {CHANNEL_DECK}")
     vdd = setting.corner.vdd
     start = 0.3e-9
-    stop = start + 7 * STROBE
-    text = strobe_deck(setting, start, int((stop - start) / UI) + 2, "strobe phases")
+    stop = start + 14 * ui
+    text = strobe_deck(setting, start, int((stop - start) / ui) + 2, "strobe phases", ui)
     text += "Xline strobe 0 0 0 0 0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     for phase in "eo":
         nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
@@ -293,19 +293,20 @@ def phase_figures(table, vdd, start):
     return figures
 
 
-def line_run(setting, reach, code0_delay):
+def line_run(setting, reach, code0_delay, ui=UI):
     """The line alone, loaded by the phase generators' input inverters, stepped through LINE_CODES
     after a lead-in at code 0. Each code is held for the periods that its delay needs, taken as
     the code-0 delay grown by `reach` at code 31. Each change comes 150 ps ahead of a rising pad
     crossing from the channel model, so that the first edge of the window is clean."""
     vdd = setting.corner.vdd
     start = 0.3e-9
-    first_rise = start + UI + channel.strobe_crossing(UI)
-    holds = [hold_for(code0_delay * (1 + reach * code / 31)) for code in LINE_CODES]
-    changes = [0.0] + [first_rise - 150e-12 + (holds[0] + 2 + sum(holds[1:index])) * STROBE
+    strobe = 2 * ui
+    first_rise = start + ui + channel.strobe_crossing(ui)
+    holds = [hold_for(code0_delay * (1 + reach * code / 31), strobe=strobe) for code in LINE_CODES]
+    changes = [0.0] + [first_rise - 150e-12 + (holds[0] + 2 + sum(holds[1:index])) * strobe
                        for index in range(1, len(LINE_CODES))]
-    stop = changes[-1] + holds[-1] * STROBE
-    text = strobe_deck(setting, start, int((stop - start) / UI) + 2, "strobe line curve")
+    stop = changes[-1] + holds[-1] * strobe
+    text = strobe_deck(setting, start, int((stop - start) / ui) + 2, "strobe line curve", ui)
     text += stepped_bits("code", 5, changes, list(LINE_CODES), vdd)
     text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     text += "Xload_e clk_e_in clk_e vdd 0 sg13g2_inv_2\nXload_o clk_o_in clk_o vdd 0 sg13g2_inv_2\n"
@@ -313,10 +314,10 @@ def line_run(setting, reach, code0_delay):
     text += control(stop, 50e-12, "strobe_line.txt", ["v(dqs_t)", "v(dqs_c)", "v(clk_e)"])
     spice.run(text, run_dir, "strobe_line")
     table = waves.read_table(run_dir / "strobe_line.txt")
-    return line_figures(table, vdd, start, changes, stop, code0_delay)
+    return line_figures(table, vdd, start, changes, stop, code0_delay, strobe)
 
 
-def line_figures(table, vdd, start, changes, stop, code0_delay):
+def line_figures(table, vdd, start, changes, stop, code0_delay, strobe=STROBE):
     times = table["time"]
     pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
     rises = measure.crossings(times, pad, 0.0, rising=True, after=start)
@@ -327,7 +328,7 @@ def line_figures(table, vdd, start, changes, stop, code0_delay):
     ends = list(changes[1:]) + [stop]
     for code, begin, end in zip(LINE_CODES, changes, ends):
         guess = code0_delay if code == 0 else expected_delay(delays, code)
-        delays[code] = window_delay(rises, outputs, begin, end, guess)
+        delays[code] = window_delay(rises, outputs, begin, end, guess, strobe=strobe)
     return delays
 
 
@@ -354,13 +355,13 @@ EDGE_NETS = ("late_sig", "late_ref")
 SLICER_CONVERSION = 1
 
 
-def slicer_deck(setting, vref):
+def slicer_deck(setting, vref, ui=UI):
     """Four slicers at code 0 on static pads behind 50 ohm, two per phase generator as in the
     lane, with the VREF divider and the termination on their own."""
     text = deck_head(setting, "slicer figures")
     text += supplies()
     text += "Xbias nbias pbias vdd 0 bias\nXvref vddq vref vdd 0 vref_gen\n"
-    text += "Vclk clk_src 0 PULSE(0 {vdd} 200p 40p 40p 585p 1250p)\n"
+    text += f"Vclk clk_src 0 PULSE(0 {{vdd}} 200p 40p 40p {(ui - 40e-12) * 1e12:g}p {2 * ui * 1e12:g}p)\n"
     text += "Rclk clk_src clk_in 50\nXdrv clk_b clk_in vdd 0 sg13g2_inv_4\nXdrv2 clk clk_b vdd 0 sg13g2_inv_4\n"
     groups = (len(SLICER_CASES) + 1) // 2
     for group in range(groups):
@@ -382,15 +383,15 @@ def slicer_deck(setting, vref):
     return text, vectors
 
 
-def slicer(setting):
+def slicer(setting, ui=UI):
     """Threshold offset, converter gain and gain-2 ratio of a slicer at code 0, VREF and the
     termination resistance."""
     vddq, vdd = setting.corner.vddq, setting.corner.vdd
     # The pads are set about the divider's nominal output; the figures are taken against the
     # VREF the divider really gives, read in the same run.
     vref = 0.70 * vddq
-    text, vectors = slicer_deck(setting, vref)
-    stop = 200e-12 + SLICER_CONVERSION * STROBE + 1.2e-9
+    text, vectors = slicer_deck(setting, vref, ui)
+    stop = 200e-12 + SLICER_CONVERSION * 2 * ui + 1.2e-9
     run_dir = setting.run_dir / "slicer"
     text += control(stop, 10e-12, "slicer.txt", vectors)
     spice.run(text, run_dir, "slicer")
@@ -522,12 +523,12 @@ class Figures:
     trim_skew: list     # s, codes -63..63
 
 
-def characterise(setting, log=lambda text: None):
+def characterise(setting, log=lambda text: None, ui=UI):
     """Every block figure at the setting's corner. The strobe runs and the slicer and trim runs
     go side by side, two ngspice runs at a time."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        strobe_job = pool.submit(strobe_line, setting, log)
-        slicer_job = pool.submit(slicer, setting)
+        strobe_job = pool.submit(strobe_line, setting, log, ui)
+        slicer_job = pool.submit(slicer, setting, ui)
         figures = slicer_job.result()
         trim_job = pool.submit(trim, setting)
         strobe = strobe_job.result()

@@ -113,14 +113,14 @@ def probes():
     return vectors
 
 
-def lane_run(setting, codes, bit_count, name="lane", skew=0.0):
+def lane_run(setting, codes, bit_count, name="lane", skew=0.0, ui=UI):
     start = START + skew
     data = prbs.prbs7(bit_count)
-    stop = start + bit_count * UI
+    stop = start + bit_count * ui
     if not CHANNEL_DECK.is_file():
         raise LaneError(f"missing channel netlist {CHANNEL_DECK}")
     text = blocks.deck_head(setting, "PRBS7 lane") + f".include {CHANNEL_DECK}\n"
-    text += supplies() + drivers(data, start, setting.corner.vddq) + reset_source(0.5e-9)
+    text += supplies() + drivers(data, start, setting.corner.vddq, ui) + reset_source(0.5e-9)
     text += rx_instance(codes)
     text += "".join(f"Cw_word{index} word{index} 0 {WORD_LOAD}\n" for index in range(16))
     text += f"Cw_word_clk word_clk 0 {WORD_LOAD}\n"
@@ -140,19 +140,19 @@ def evaluate(table, setting, params):
     received = prbs.serialize(words)
     result = prbs.compare(received, skip=SKIP_WORDS * prbs.WORD_BITS)
     begin, end = edges[SKIP_WORDS], edges[-1]
-    if end - begin < 2 * prbs.WORD_BITS * UI:
+    if end - begin < 2 * prbs.WORD_BITS * params.ui:
         raise LaneError("too few words for the energy window")
     p_vdd = -vdd * measure.window_mean(times, table["i(vdd)"], begin, end)
     # the ammeter runs from the supply into the receiver, so its current is positive
     p_vddq = vddq * measure.window_mean(times, table["i(vddq_rx)"], begin, end)
     pad_mean = measure.window_mean(times, table["dq"], begin, end)
     p_term = measure.termination_power(vddq, pad_mean, params.term_ohm)
-    energy = measure.energy_pj_per_bit([p_vdd, p_vddq], p_term, 1 / UI)
+    energy = measure.energy_pj_per_bit([p_vdd, p_vddq], p_term, 1 / params.ui)
     return result, energy, (begin, end), {"p_vdd_mw": p_vdd * 1e3, "p_vddq_mw": p_vddq * 1e3,
                                           "p_term_mw": p_term * 1e3, "words": len(words)}
 
 
-def conversions(table, vdd, begin, end):
+def conversions(table, vdd, begin, end, ui=UI):
     """Every conversion sampled in [begin, end), in time order: (instant, phase, plus skew,
     minus skew), skews as t(signal edge) - t(reference edge)."""
     times = table["time"]
@@ -164,7 +164,7 @@ def conversions(table, vdd, begin, end):
         for sign in "pm":
             net = f"xrx.xslicer_{phase}{sign}"
             skews[sign] = measure.edge_skews(times, table[f"{net}.late_sig"], table[f"{net}.late_ref"],
-                                             instants, vdd / 2, UI * 1.6)
+                                             instants, vdd / 2, ui * 1.6)
         found += [(t, phase, plus, minus) for t, plus, minus in zip(instants, skews["p"], skews["m"])]
     found.sort()
     if len(found) < prbs.PERIOD:
@@ -172,7 +172,7 @@ def conversions(table, vdd, begin, end):
     return found
 
 
-def sent_index(found, data, start, lead):
+def sent_index(found, data, start, lead, ui=UI):
     """The index in `data` of the bit each conversion decided.
 
     The decisions of the selected slicers are aligned with PRBS7, which fixes the index modulo
@@ -184,7 +184,7 @@ def sent_index(found, data, start, lead):
         before = int((plus if before else minus) > 0)
         decisions.append(before)
     shift = prbs.compare(decisions).shift
-    rough = (found[0][0] - start - lead) / UI
+    rough = (found[0][0] - start - lead) / ui
     first = shift + prbs.PERIOD * round((rough - shift) / prbs.PERIOD)
     indices = list(range(first, first + len(found)))
     if indices[0] < 1 or indices[-1] >= len(data):
@@ -199,8 +199,8 @@ def eye_comparison(table, setting, params, codes, data, start, window):
     """Transistor and model eye heights in mV on the same bits and sampling phase."""
     instants = {phase: model.place(params, model.phase_instant(params, codes.dqs, odd=phase == "o"))[1]
                 for phase in "eo"}
-    found = conversions(table, setting.corner.vdd, *window)
-    indices = sent_index(found, data, start, instants["e"])
+    found = conversions(table, setting.corner.vdd, *window, params.ui)
+    indices = sent_index(found, data, start, instants["e"], params.ui)
     bits = [data[index] for index in indices]
     before = [data[index - 1] for index in indices]
     plus = [entry[2] for entry in found]
@@ -222,6 +222,8 @@ def main(argv=None):
     parser.add_argument("--eye", help="write a PNG of the pad eye here")
     parser.add_argument("--dqs-code", type=int, choices=range(32), metavar="0..31",
                         help="force the strobe code and move the DQ launch to centre it")
+    parser.add_argument("--rate-gbps", type=float,
+                        help="bit rate other than 1.6 Gb/s; the blocks are characterised and the codes trained at it")
     args = parser.parse_args(argv)
 
     def log(text):
@@ -230,17 +232,22 @@ def main(argv=None):
     bit_count = (SKIP_WORDS + COMPARED_WORDS + 1) * prbs.WORD_BITS + LEAD_BITS
     try:
         setting = spice.setting(args.run_dir, args.corner)
-        params = model.characterise(setting, log)
+        ui = UI
+        if args.rate_gbps is not None:
+            if not 1.0 <= args.rate_gbps <= 2.2:
+                raise LaneError(f"bit rate {args.rate_gbps} Gb/s lies outside 1.0 to 2.2 Gb/s")
+            ui = 1e-9 / args.rate_gbps
+        params = model.characterise(setting, log, ui)
         codes, status = training.train(params, setting.run_dir / "training", seed=TRAINING_SEED)
         log(f"training: {status}")
         log(f"trained codes: {codes}")
         skew = 0.0
         if args.dqs_code is not None:
             late = params.strobe_curve[args.dqs_code] - params.eye_centre
-            skew = late - UI * round(late / UI)
+            skew = late - ui * round(late / ui)
             codes.dqs = args.dqs_code
             log(f"dqs code {args.dqs_code} forced, DQ launched {skew * 1e12:.1f} ps late to centre it")
-        table, start, data = lane_run(setting, codes, bit_count, skew=skew)
+        table, start, data = lane_run(setting, codes, bit_count, skew=skew, ui=ui)
         result, energy, window, powers = evaluate(table, setting, params)
         transistor, modelled, count = eye_comparison(table, setting, params, codes, data, start, window)
     except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError,
@@ -251,7 +258,7 @@ def main(argv=None):
     log(f"eye over {count} conversions: transistors {transistor:.1f} mV, model {modelled:.1f} mV")
     if args.eye:
         from . import plots
-        plots.pad_eye(table, start, UI, args.eye, setting.corner.name, params.eye_centre)
+        plots.pad_eye(table, start, params.ui, args.eye, setting.corner.name, params.eye_centre)
     print(f"bits_simulated = {bit_count}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")

@@ -458,13 +458,14 @@ class Lane:
 
 # characterisation
 
-def characterise(setting, log=lambda text: None):
-    """Params at the setting's corner from fresh block runs and the channel model."""
+def characterise(setting, log=lambda text: None, ui=None):
+    """Params at the setting's corner from fresh block runs and the channel model, at the unit
+    interval `ui` (the lane's 625 ps unless given)."""
     from . import blocks
 
-    figures = blocks.characterise(setting, log)
+    ui = ui or blocks.UI
+    figures = blocks.characterise(setting, log, ui)
     slicer = figures.slicer
-    ui = blocks.UI
     eye_centre = channel.edge_crossing() + channel.best_sample_offset(ui) - channel.strobe_crossing(ui)
     return Params(
         corner=setting.corner.name, vddq=setting.corner.vddq, vref=slicer["vref"],

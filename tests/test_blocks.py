@@ -1,6 +1,8 @@
+import pathlib
+
 import pytest
 
-from krivt import blocks, measure
+from krivt import blocks, measure, spice
 from pwl import level_at, pwl_points
 
 T = blocks.STROBE
@@ -59,6 +61,23 @@ def test_strobe_sources_idle_apart_then_toggle():
     assert level_at(complement, 1e-9 + 0.3e-9) == pytest.approx(1.2)
 
 
+def test_strobe_sources_at_2gbps_toggle_every_500ps():
+    text = blocks.strobe_sources(1e-9, 8, 1.2, ui=500e-12)
+    true, _ = (pwl_points(line) for line in text.splitlines() if line.startswith("Vdqs"))
+    assert level_at(true, 1e-9 + 0.45e-9) == pytest.approx(0.0)
+    assert level_at(true, 1e-9 + 0.62e-9) == pytest.approx(1.2)
+    assert level_at(true, 1e-9 + 1.12e-9) == pytest.approx(0.0)
+
+
+def test_slicer_clock_follows_the_unit_interval():
+    for ui, expected in ((625e-12, "585p 1250p)"), (500e-12, "460p 1000p)")):
+        corner = spice.Corner(name="typical", process="tt", vdd=1.2, temp=27.0, params={"vddq": 1.2})
+        setting = spice.Setting(corner, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("r"))
+        text, _ = blocks.slicer_deck(setting, 0.84, ui)
+        clock = next(line for line in text.splitlines() if line.startswith("Vclk"))
+        assert clock.endswith(expected)
+
+
 # strobe line
 
 def test_pair_edges_by_order():
@@ -101,6 +120,7 @@ def test_hold_for():
     assert blocks.hold_for(2.0e-9) == 2
     assert blocks.hold_for(2.9e-9) == 3
     assert blocks.hold_for(0.1e-9) == 1
+    assert blocks.hold_for(2.0e-9, strobe=1e-9) == 3
 
 
 def test_piecewise_curve_known_answer():

@@ -401,14 +401,26 @@ def test_characterise_scales_the_trim_by_the_gain(monkeypatch):
     slicer = {"offset": -3e-3, "offset_gain2": -5e-3, "gain": 1.5e9, "gain2_ratio": 1.9, "vref": 0.842,
               "term_ohm": 60.0}
     skews = [1.7e-12 * code for code in range(-63, 64)]
-    monkeypatch.setattr(blocks, "characterise",
-                        lambda setting, log: blocks.Figures(strobe=strobe, slicer=slicer, trim_skew=skews))
+    asked = []
+
+    def figures(setting, log, ui):
+        asked.append(ui)
+        return blocks.Figures(strobe=strobe, slicer=slicer, trim_skew=skews)
+
+    monkeypatch.setattr(blocks, "characterise", figures)
     corner = spice.Corner(name="typical", process="tt", vdd=1.2, temp=27.0, params={"vddq": 1.2})
     setting = spice.Setting(corner, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("r"))
     params = model.characterise(setting)
+    assert asked == [UI] and params.ui == UI
     assert params.trim[63 + 10] == pytest.approx(1.5e9 * 17e-12)
     assert params.trim[63 - 10] == pytest.approx(-1.5e9 * 17e-12)
     assert params.strobe_curve[31] == pytest.approx(2e-9 + 31 * 40e-12)
     assert params.eye_centre == pytest.approx(
         channel.edge_crossing() + channel.best_sample_offset(UI) - channel.strobe_crossing(UI))
     assert (params.offset, params.gain2_ratio, params.odd_offset) == (-3e-3, 1.9, 5e-12)
+
+    # at 2 Gb/s the blocks run at 500 ps, and the eye centre moves with the channel's pulse
+    fast = model.characterise(setting, ui=500e-12)
+    assert asked[-1] == 500e-12 and fast.ui == 500e-12
+    assert fast.eye_centre == pytest.approx(
+        channel.edge_crossing() + channel.best_sample_offset(500e-12) - channel.strobe_crossing(500e-12))
