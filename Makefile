@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane lane-2g channel benches word-order crossed layout layout-png flow ami
+.PHONY: setup test unit signoff lane channel benches word-order crossed layout layout-png flow ami rows
 
 setup: .venv/installed
 
@@ -101,3 +101,10 @@ flow: setup
 # IBIS-AMI receiver model, built with g++
 ami:
 	$(MAKE) -C ami
+
+# regenerates doc/rows.rst from the last sign-off run's figures; RUN names that run
+rows: setup
+	test -n "$(RUN)" || (echo "make rows needs RUN=..., the run that made the figures"; exit 1)
+	$(PYTHON) -m krivt.rows --run "$(RUN)" \
+		--config signoff/krivt.toml=build/signoff/krivt/spec/values.csv \
+		--config signoff/slicer_core.toml=build/signoff/slicer_core/spec/values.csv
