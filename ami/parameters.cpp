@@ -1,0 +1,123 @@
+#include "parameters.h"
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <stdexcept>
+#include <vector>
+
+namespace krivt {
+
+namespace {
+
+std::vector<std::string> tokens_of(const std::string &text) {
+    std::vector<std::string> tokens;
+    size_t index = 0;
+    while (index < text.size()) {
+        char character = text[index];
+        if (std::isspace(static_cast<unsigned char>(character))) {
+            ++index;
+        } else if (character == '(' || character == ')') {
+            tokens.emplace_back(1, character);
+            ++index;
+        } else if (character == '"') {
+            size_t end = text.find('"', index + 1);
+            if (end == std::string::npos)
+                throw std::runtime_error("unterminated string in the parameter string");
+            tokens.push_back(text.substr(index + 1, end - index - 1));
+            index = end + 1;
+        } else {
+            size_t end = index;
+            while (end < text.size() && !std::isspace(static_cast<unsigned char>(text[end])) &&
+                   text[end] != '(' && text[end] != ')')
+                ++end;
+            tokens.push_back(text.substr(index, end - index));
+            index = end;
+        }
+    }
+    return tokens;
+}
+
+double number_of(const std::string &name, const std::string &value) {
+    const char *begin = value.c_str();
+    char *end = nullptr;
+    errno = 0;
+    double number = std::strtod(begin, &end);
+    if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(number))
+        throw std::runtime_error("parameter " + name + " is not a number: '" + value + "'");
+    return number;
+}
+
+bool boolean_of(const std::string &name, const std::string &value) {
+    if (value == "True")
+        return true;
+    if (value == "False")
+        return false;
+    throw std::runtime_error("parameter " + name + " is not True or False: '" + value + "'");
+}
+
+void require(bool condition, const std::string &name, const std::string &range) {
+    if (!condition)
+        throw std::runtime_error("parameter " + name + " must be " + range);
+}
+
+void assign(Settings &settings, const std::string &name, const std::string &value) {
+    if (name == "h1_trained") {
+        settings.h1_trained = boolean_of(name, value);
+    } else if (name == "h1") {
+        settings.h1 = number_of(name, value);
+        require(std::fabs(settings.h1) <= 0.5, name, "within 0.5 V");
+    } else if (name == "h1_step") {
+        settings.h1_step = number_of(name, value);
+        require(settings.h1_step >= 0 && settings.h1_step <= 0.05, name, "0 to 50 mV");
+    } else if (name == "vref_offset") {
+        settings.vref_offset = number_of(name, value);
+        require(std::fabs(settings.vref_offset) <= 0.5, name, "within 0.5 V");
+    } else if (name == "slicer_offset") {
+        settings.slicer_offset = number_of(name, value);
+        require(std::fabs(settings.slicer_offset) <= 0.5, name, "within 0.5 V");
+    } else if (name == "noise") {
+        settings.noise = number_of(name, value);
+        require(settings.noise >= 0 && settings.noise <= 0.1, name, "0 to 100 mV");
+    } else if (name == "jitter") {
+        settings.jitter = number_of(name, value);
+        require(settings.jitter >= 0 && settings.jitter <= 100e-12, name, "0 to 100 ps");
+    } else if (name == "ber") {
+        settings.ber = number_of(name, value);
+        require(settings.ber > 0 && settings.ber < 0.5, name, "between 0 and 0.5");
+    } else if (name == "sampling_offset") {
+        settings.sampling_offset = number_of(name, value);
+        require(std::fabs(settings.sampling_offset) <= 1e-9, name, "within 1 ns");
+    } else if (name == "seed") {
+        double seed = number_of(name, value);
+        require(seed >= 0 && seed == std::floor(seed) && seed < 4e9, name, "a whole number from 0");
+        settings.seed = static_cast<long>(seed);
+    } else {
+        throw std::runtime_error("unknown parameter " + name);
+    }
+}
+
+}  // namespace
+
+Settings parse_settings(const std::string &text) {
+    std::vector<std::string> tokens = tokens_of(text);
+    if (tokens.size() < 3 || tokens.front() != "(" || tokens.back() != ")" || tokens[1] == "(" ||
+        tokens[1] == ")")
+        throw std::runtime_error("the parameter string is not '(root (name value)...)': '" + text + "'");
+
+    Settings settings;
+    size_t index = 2;
+    while (index < tokens.size() - 1) {
+        if (tokens[index] != "(" || index + 3 >= tokens.size() || tokens[index + 1] == "(" ||
+            tokens[index + 1] == ")" || tokens[index + 2] == "(" || tokens[index + 2] == ")" ||
+            tokens[index + 3] != ")")
+            throw std::runtime_error("garbled parameter string near token " + std::to_string(index) + ": '" +
+                                     text + "'");
+        assign(settings, tokens[index + 1], tokens[index + 2]);
+        index += 4;
+    }
+    return settings;
+}
+
+}  // namespace krivt

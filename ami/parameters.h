@@ -1,0 +1,24 @@
+// AMI parameter string of the KRIVT receiver
+#pragma once
+
+#include <string>
+
+namespace krivt {
+
+struct Settings {
+    bool h1_trained = true;
+    double h1 = 0.038;
+    double h1_step = 4.35e-3;
+    double vref_offset = -3.7e-3;
+    double slicer_offset = 0.0;
+    double noise = 2e-3;
+    double jitter = 5e-12;
+    double ber = 1e-12;
+    double sampling_offset = 0.0;
+    long seed = 7;
+};
+
+// Throws std::runtime_error on a garbled string, an unknown name or a value out of range.
+Settings parse_settings(const std::string &text);
+
+}  // namespace krivt
