@@ -1,9 +1,11 @@
-"""Model bench: block runs at one corner, then the statistical eye of the model built from them.
+"""Model bench: block runs at one corner, the statistical eye of the model built from them, and the
+IBIS-AMI model's eye on the same channel and parameters.
 
 The eye is a model estimate with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter, at 1e-12.
 """
 
 import argparse
+import math
 import resource
 import subprocess
 import sys
@@ -11,7 +13,8 @@ import time
 
 import numpy as np
 
-from . import blocks, channel, measure, model, spice, waves
+from . import ami, blocks, channel, measure, model, spice, waves
+
 
 def circuits_commit():
     """HEAD, and whether circuits/ differs from it."""
@@ -83,8 +86,25 @@ def main(argv=None):
     log(f"model: eye at 1e-12 is an estimate with {params.noise * 1e3:g} mV rms noise and "
         f"{params.jitter * 1e12:g} ps rms DQ-to-DQS jitter")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"eye_width_ui = {eye.width_ui:.4f}", flush=True)
+
+    try:
+        ami_eye = ami.eye(params)
+        error_pct = ami_error_pct(ami_eye.height, eye.height)
+    except (ami.AmiError, model.ModelError) as error:
+        log(f"model: AMI model: {error}")
+        return 1
+    log(f"model: AMI model eye {ami_eye.height * 1e3:.2f} mV by {ami_eye.width_ui:.4f} UI, h1 applied as "
+        f"{ami_eye.h1_applied * 1e3:.2f} mV")
+    print(f"ami_error_pct = {error_pct:.3f}")
     return 0
+
+
+def ami_error_pct(ami_height, model_height):
+    """Magnitude of the AMI model's eye height error against the model's, in %."""
+    if not (math.isfinite(ami_height) and math.isfinite(model_height)) or model_height <= 0:
+        raise model.ModelError(f"no error figure for eye heights {ami_height} (AMI) and {model_height} (model)")
+    return 100 * abs(ami_height - model_height) / model_height
 
 
 if __name__ == "__main__":

@@ -1,0 +1,328 @@
+import ctypes
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.signal import fftconvolve
+from scipy.stats import norm
+
+from krivt import ami, model, model_bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
+UI = 625e-12
+STEP = 1e-12
+PER_BIT = 625
+MAIN = 0.1
+POST = 0.03
+NOISE = 2e-3
+TAIL = norm.isf(1e-12)
+HALF_TAIL = norm.isf(2e-12)         # the worst level comes with half of the patterns
+QUARTER_TAIL = norm.isf(4e-12)
+
+QUIET = {"h1_trained": False, "h1": 0.0, "vref_offset": 0.0, "slicer_offset": 0.0, "noise": NOISE,
+         "jitter": 0.0, "ber": 1e-12, "sampling_offset": 0.0}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def library():
+    build = subprocess.run(["make", "-C", str(ROOT / "ami")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert ami.IBIS_FILE.is_file()
+
+
+def ramp_impulse(cursors, lead_bits=4, total_bits=40):
+    """Impulse whose step climbs 2 * cursor[i] during bit lead_bits + i, so that the pulse response
+    is a row of triangles one UI apart with exactly these cursors at their peaks."""
+    impulse = np.zeros(total_bits * PER_BIT)
+    for index, cursor in enumerate(cursors):
+        start = (lead_bits + index) * PER_BIT
+        impulse[start:start + PER_BIT] = 2 * cursor / UI
+    return impulse
+
+
+def run(cursors, **changes):
+    return ami.run(ramp_impulse(cursors), STEP, UI, {**QUIET, **changes})
+
+
+def pulse_of(impulse):
+    step = np.cumsum(impulse) * STEP
+    return (step - np.concatenate([np.zeros(PER_BIT), step[:-PER_BIT]])) / 2
+
+
+# known answers
+
+def test_single_cursor_eye_is_the_noise_tail():
+    eye = run([MAIN])
+    assert eye.height == pytest.approx(2 * (MAIN - TAIL * NOISE), abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(1 - TAIL * NOISE / MAIN, abs=0.005)
+    assert eye.h1_applied == 0.0
+
+
+def test_sampling_instant_is_the_pulse_peak():
+    eye = run([MAIN])
+    peak = (4 + 1) * PER_BIT * STEP
+    assert eye.sampling_time == pytest.approx(peak, abs=2 * STEP)
+
+
+def test_dfe_cancels_h1():
+    cancelled = run([MAIN, POST], h1=POST)
+    assert cancelled.height == pytest.approx(2 * (MAIN - TAIL * NOISE), abs=0.5e-3)
+    assert cancelled.h1_applied == pytest.approx(POST)
+
+
+def test_h1_factor_two_and_sign():
+    without = run([MAIN, POST], h1=0.0)
+    doubled = run([MAIN, POST], h1=2 * POST)
+    reversed_sign = run([MAIN, POST], h1=-POST)
+    assert without.height == pytest.approx(2 * (MAIN - POST - HALF_TAIL * NOISE), abs=0.5e-3)
+    assert doubled.height == pytest.approx(without.height, abs=0.5e-3)
+    assert reversed_sign.height == pytest.approx(2 * (MAIN - 2 * POST - HALF_TAIL * NOISE), abs=0.5e-3)
+
+
+def test_trained_h1_rounds_to_the_step():
+    eye = run([MAIN, POST], h1_trained=True, h1_step=0.007)
+    assert eye.h1_applied == pytest.approx(0.028)
+    assert eye.height == pytest.approx(2 * (MAIN - 0.002 - HALF_TAIL * NOISE), abs=0.5e-3)
+
+
+def test_threshold_is_vref_and_slicer_offset():
+    base = run([MAIN]).height
+    assert run([MAIN], vref_offset=0.01).height == pytest.approx(base - 0.02, abs=0.5e-3)
+    assert run([MAIN], slicer_offset=-0.01).height == pytest.approx(base - 0.02, abs=0.5e-3)
+    assert run([MAIN], vref_offset=0.01, slicer_offset=-0.01).height == pytest.approx(base, abs=1e-9)
+
+
+def test_sampling_offset_direction():
+    # without the DFE, h1 falls after the peak and rises before it
+    late = run([MAIN, POST], sampling_offset=0.1 * UI)
+    early = run([MAIN, POST], sampling_offset=-0.1 * UI)
+    assert late.height == pytest.approx(2 * (0.8 * (MAIN - POST) - QUARTER_TAIL * NOISE), abs=0.5e-3)
+    assert early.height == pytest.approx(2 * (0.8 * MAIN - POST - QUARTER_TAIL * NOISE), abs=0.5e-3)
+
+
+def test_returned_impulse_has_h1_taken_out():
+    eye = run([MAIN, POST], h1=POST)
+    pulse = pulse_of(eye.impulse_out)
+    instant = int(round(eye.sampling_time / STEP))
+    assert pulse[instant] == pytest.approx(MAIN, abs=0.5e-3)
+    assert pulse[instant + PER_BIT] == pytest.approx(0.0, abs=0.5e-3)
+    assert pulse[instant + 2 * PER_BIT] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_defaults_match_the_ami_file():
+    files = ami.load()
+    values = {name: parameter.pvalue for name, parameter in files.model_specific.items()
+              if parameter.pusage == "In"}
+    impulse = ramp_impulse([MAIN, POST])
+    from_file = ami.run(impulse, STEP, UI, values)
+    from_library = ami.run(impulse, STEP, UI, {})
+    assert from_library.height == from_file.height
+    assert from_library.h1_applied == from_file.h1_applied
+
+
+# against the statistical model
+
+def synthetic_params(**changes):
+    fields = dict(corner="typical", vddq=1.2, vref=0.84, term_ohm=60.0,
+                  strobe_curve=[700e-12 + 40e-12 * code for code in range(32)], odd_offset=0.0,
+                  eye_centre=405e-12, offset=-4e-3, offset_gain2=-7e-3, gain=1.6e9, gain2_ratio=2.0,
+                  trim=[2.8e-3 * code for code in range(-63, 64)])
+    fields.update(changes)
+    return model.Params(**fields)
+
+
+@pytest.fixture
+def synthetic_channel(monkeypatch):
+    t = np.arange(0, 20e-9, STEP)
+    v = np.zeros_like(t)
+    for level, middle in ((MAIN, 2e-9), (POST, 2e-9 + UI)):
+        v += level * np.clip(1 - np.abs(t - middle) / UI, 0, None)
+    monkeypatch.setattr(model, "pulse", lambda ui, vddq, term: (t, v, np.gradient(v, STEP)))
+    monkeypatch.setattr(model, "_eye_timing", lambda ui: 2e-9)
+
+
+@pytest.mark.parametrize("jitter", [5e-12, 10e-12])
+def test_matches_the_model_with_jitter(synthetic_channel, jitter):
+    params = synthetic_params(jitter=jitter, vref=0.85)
+    reference = model.statistical_eye(params)
+    eye = ami.eye(params)
+    assert eye.height == pytest.approx(reference.height, abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.005)
+    assert eye.h1_applied == pytest.approx(reference.h1_applied, abs=1e-9)
+
+
+def test_jitter_moves_the_eye(synthetic_channel):
+    narrow = ami.eye(synthetic_params(jitter=5e-12))
+    wide = ami.eye(synthetic_params(jitter=10e-12))
+    assert narrow.height - wide.height > 2e-3
+
+
+def test_impulse_gives_the_model_pulse_back():
+    params = model.Params.load(CASE)
+    impulse, interval = ami.impulse_response(params)
+    _, v, _ = model.pulse(params.ui, params.vddq, params.term_ohm)
+    assert interval == pytest.approx(STEP)
+    assert np.abs(pulse_of(impulse) - v).max() < 1e-9 * np.abs(v).max() + 1e-12
+
+
+def test_parameters_follow_the_model():
+    params = model.Params.load(CASE)
+    values = ami.parameters(params)
+    centre = model._eye_timing(params.ui)
+    k, cursor, _ = model.taps(params, centre)
+    trim, plus, minus = model.trained_codes(params, cursor[k == 1][0])
+    threshold = params.vref + params.offset + params.shift(trim) - model.mid_level(params)
+    assert values["vref_offset"] + values["slicer_offset"] == pytest.approx(threshold, abs=1e-12)
+    assert values["h1"] == pytest.approx((params.shift(plus) - params.shift(minus)) / 2)
+    assert values["noise"] == params.noise and values["jitter"] == params.jitter
+
+
+def test_project_channel_at_typical():
+    params = model.Params.load(CASE)
+    reference = model.statistical_eye(params)
+    eye = ami.eye(params)
+    assert eye.height == pytest.approx(reference.height, abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.005)
+    assert model_bench.ami_error_pct(eye.height, reference.height) < 0.5
+
+
+# bit by bit
+
+def getwave(cursors, bits, **changes):
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+    files = ami.load()
+    impulse = ramp_impulse(cursors)
+    initializer = AMIModelInitializer(
+        {"root_name": files.root_name, **QUIET, **changes}, info_params=files.reserved,
+        channel_response=(ctypes.c_double * impulse.size)(*impulse), row_size=impulse.size,
+        sample_interval=ctypes.c_double(STEP), bit_time=ctypes.c_double(UI))
+    library = AMIModel(str(files.library))
+    library.initialize(initializer)
+    symbols = np.repeat(np.asarray(bits, float) - 0.5, PER_BIT)
+    wave = fftconvolve(symbols, impulse * STEP)[:symbols.size]
+    # one call, so that the clock times end at the library's own -1
+    out, clocks, _ = library.getWave(wave, bits_per_call=len(bits))
+    clocks = clocks[:np.argmax(clocks < 0)]
+    return out, clocks + UI / 2, ami.parse_outputs(library.ami_params_out, files.root_name)
+
+
+def test_getwave_slices_with_the_dfe():
+    bits = np.random.default_rng(3).integers(0, 2, 64)
+    out, instants, outputs = getwave([MAIN, POST], bits, h1=POST)
+    assert np.diff(instants) == pytest.approx(UI, abs=1e-15)
+    assert instants[0] == pytest.approx(outputs["sampling_time"], abs=1e-15)
+    samples = np.round(instants / STEP).astype(int)
+    levels = out[samples[samples < out.size]]
+    expected = MAIN * (2 * bits[:levels.size] - 1)
+    assert np.abs(levels[2:] - expected[2:]).max() < 1e-3
+
+
+def test_getwave_jitter_spread():
+    bits = np.random.default_rng(4).integers(0, 2, 200)
+    _, instants, outputs = getwave([MAIN], bits, jitter=5e-12, seed=11)
+    drift = instants - (outputs["sampling_time"] + UI * np.arange(instants.size))
+    assert 3.5e-12 < drift.std() < 7e-12
+
+
+# failures
+
+def test_garbled_parameter_fails():
+    with pytest.raises(ami.AmiError, match="not a number"):
+        run([MAIN], noise="abc")
+    with pytest.raises(ami.AmiError, match="must be"):
+        run([MAIN], noise=-1e-3)
+    with pytest.raises(ami.AmiError, match="has no parameters"):
+        run([MAIN], gain=2)
+
+
+def test_missing_library_fails(tmp_path):
+    shutil.copy(ami.IBIS_FILE, tmp_path)
+    shutil.copy(ami.IBIS_FILE.with_suffix(".ami"), tmp_path)
+    with pytest.raises(ami.AmiError, match="missing"):
+        ami.load(tmp_path / "krivt_rx.ibs")
+    with pytest.raises(ami.AmiError, match="no IBIS file"):
+        ami.load(tmp_path / "absent.ibs")
+
+
+def test_garbled_ami_file_fails(tmp_path):
+    for name in ("krivt_rx.ibs", "krivt_rx.so"):
+        shutil.copy(ami.IBIS_FILE.parent / name, tmp_path)
+    text = (ROOT / "ami" / "krivt_rx.ami").read_text()
+    (tmp_path / "krivt_rx.ami").write_text(text.replace("(GetWave_Exists", "(GetWave_Exist"))
+    with pytest.raises(ami.AmiError, match="GetWave_Exists"):
+        ami.load(tmp_path / "krivt_rx.ibs")
+    (tmp_path / "krivt_rx.ami").write_text(text[:len(text) // 2])
+    with pytest.raises(ami.AmiError):
+        ami.load(tmp_path / "krivt_rx.ibs")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "(krivt_rx (eye_height 0.1)(eye_width 0.6)(h1_applied 0.03))",
+    "(krivt_rx (eye_height nan)(eye_width 0.6)(h1_applied 0.03)(sampling_time 1e-9))",
+    "(krivt_rx (eye_height 0.1x)(eye_width 0.6)(h1_applied 0.03)(sampling_time 1e-9))",
+    "(krivt_rx (eye_height 0.1)(eye_height 0.2)(eye_width 0.6)(h1_applied 0.03)(sampling_time 1e-9))",
+    "(other (eye_height 0.1)(eye_width 0.6)(h1_applied 0.03)(sampling_time 1e-9))",
+    "(krivt_rx (eye_height 0.1)(eye_width 0.6)(h1_applied 0.03)(sampling_time 1e-9)",
+])
+def test_garbled_outputs_fail(text):
+    with pytest.raises(ami.AmiError):
+        ami.parse_outputs(text, "krivt_rx")
+
+
+def test_outputs_read():
+    found = ami.parse_outputs("(krivt_rx (eye_height 0.19)(eye_width 0.62)(h1_applied 0.038)"
+                              "(sampling_time 1.25e-09))", "krivt_rx")
+    assert found == {"eye_height": 0.19, "eye_width": 0.62, "h1_applied": 0.038, "sampling_time": 1.25e-9}
+
+
+# error figure
+
+def test_error_pct_both_orders():
+    assert model_bench.ami_error_pct(0.19, 0.2) == pytest.approx(5.0)
+    assert model_bench.ami_error_pct(0.21, 0.2) == pytest.approx(5.0)
+    assert model_bench.ami_error_pct(0.2, 0.21) == pytest.approx(100 / 21)
+
+
+@pytest.mark.parametrize("heights", [(float("nan"), 0.2), (0.2, 0.0), (0.2, -0.1), (0.2, float("inf"))])
+def test_error_pct_refuses_garbage(heights):
+    with pytest.raises(model.ModelError):
+        model_bench.ami_error_pct(*heights)
+
+
+# files
+
+def test_ami_file_parses():
+    from pyibisami.ami.parser import parse_ami_file_contents
+
+    errors, warnings, root, _, reserved, specific = parse_ami_file_contents(
+        (ROOT / "ami" / "krivt_rx.ami").read_text())
+    assert (errors, warnings, root) == ([], [], "krivt_rx")
+    assert reserved["Init_Returns_Impulse"].pvalue is True
+    assert reserved["GetWave_Exists"].pvalue is True
+    assert set(ami.OUTPUTS) <= {name for name, item in specific.items() if item.pusage == "Out"}
+
+
+def test_ibis_file_parses():
+    from pyibisami.ibis.file import IBISModel
+    from pyibisami.ibis.model import RX_MODEL_TYPES, TX_MODEL_TYPES
+
+    receiver = IBISModel(str(ROOT / "ami" / "krivt_rx.ibs"), model_types=RX_MODEL_TYPES)
+    assert receiver.ibis_parsing_errors == "Success!"
+    assert (receiver.mod, receiver.dll_file, receiver.ami_file) == ("krivt_rx_dq", "krivt_rx.so", "krivt_rx.ami")
+    assert receiver.model.zin == pytest.approx(60.03, abs=0.01)
+    assert receiver.model.ccomp[0] == pytest.approx(218.4e-15)
+    assert receiver.model.spec_warnings == []
+
+    driver = IBISModel(str(ROOT / "ami" / "krivt_rx.ibs"), model_types=TX_MODEL_TYPES)
+    assert driver.mod == "pod40_driver"
+    assert driver.model.zout == pytest.approx(40.0)
+    assert driver.model.spec_warnings == []
+
+
+def test_build_is_incremental():
+    assert subprocess.run(["make", "-q", "-C", str(ROOT / "ami")], capture_output=True).returncode == 0
