@@ -20,7 +20,7 @@ $(LIBRARY): $(OBJECTS)
 $(BUILD)/%.o: %.cpp | $(BUILD)
 	$(CXX) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
-$(BUILD)/%: % | $(BUILD)
+$(SHIPPED): $(BUILD)/%: % | $(BUILD)
 	cp $< $@
 
 $(BUILD):
