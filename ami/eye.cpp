@@ -19,7 +19,7 @@ const double closed_level = -0.6;
 const double jitter_reach_sigmas = 5.0;
 const double offset_span_ui = 0.75;
 
-// best sampling offset: the cursors the opening counts
+// cursors counted in the opening that places the sampling instant
 const long precursors_counted = 4;
 const long postcursors_counted = 32;
 
