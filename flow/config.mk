@@ -1,0 +1,39 @@
+# krivt_byte on ihp-sg13g2, for the stock ORFS flow
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = krivt_byte
+export DESIGN_NICKNAME = krivt_byte
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(RTL_DIR)/krivt_word_fifo.sv $(RTL_DIR)/krivt_prbs_check.sv $(RTL_DIR)/krivt_byte.sv
+export SDC_FILE = $(FLOW_DIR)/krivt_byte.sdc
+export KRIVT_SDC = $(SDC_FILE)
+
+# kit Liberty at both corners, the slow one for mapping
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export LIB_FILES = $(SLOW_LIB_FILES)
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+
+# tracks on the cell grid, and a lighter layer adjustment
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Liberty limits fanout to 8, clock tree included
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# timing repair after the tree runs in post_cts.tcl, with port budgets from the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+
+# fillers only, no decap
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
