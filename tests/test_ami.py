@@ -326,3 +326,16 @@ def test_ibis_file_parses():
 
 def test_build_is_incremental():
     assert subprocess.run(["make", "-q", "-C", str(ROOT / "ami")], capture_output=True).returncode == 0
+
+
+def test_garbled_ibis_file_fails(tmp_path):
+    for name in ("krivt_rx.ami", "krivt_rx.so"):
+        shutil.copy(ami.IBIS_FILE.parent / name, tmp_path)
+    text = ami.IBIS_FILE.read_text()
+    start, end = text.index("[Algorithmic Model]"), text.index("[End Algorithmic Model]")
+    (tmp_path / "krivt_rx.ibs").write_text(text[:start] + text[end + len("[End Algorithmic Model]"):])
+    with pytest.raises(ami.AmiError, match="no executable"):
+        ami.load(tmp_path / "krivt_rx.ibs")
+    (tmp_path / "krivt_rx.ibs").write_text(text.replace("[Component]     krivt_rx\n", ""))
+    with pytest.raises(ami.AmiError, match="No component"):
+        ami.load(tmp_path / "krivt_rx.ibs")
