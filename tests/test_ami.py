@@ -339,3 +339,26 @@ def test_garbled_ibis_file_fails(tmp_path):
     (tmp_path / "krivt_rx.ibs").write_text(text.replace("[Component]     krivt_rx\n", ""))
     with pytest.raises(ami.AmiError, match="No component"):
         ami.load(tmp_path / "krivt_rx.ibs")
+
+
+# model bench
+
+def bench(monkeypatch, tmp_path, capsys, ibis_file):
+    real_eye = ami.eye
+    monkeypatch.setattr(model, "characterise", lambda *args, **kwargs: synthetic_params())
+    monkeypatch.setattr(ami, "eye", lambda params: real_eye(params, ibis_file))
+    status = model_bench.main(["--corner", "typical", "--run-dir", str(tmp_path / "run")])
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_bench_prints_the_error(synthetic_channel, monkeypatch, tmp_path, capsys):
+    status, figures = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE)
+    assert status == 0
+    assert list(figures) == ["eye_height_mv", "eye_width_ui", "ami_error_pct"]
+    assert float(figures["ami_error_pct"]) < 0.5
+
+
+def test_bench_fails_without_the_library(synthetic_channel, monkeypatch, tmp_path, capsys):
+    status, figures = bench(monkeypatch, tmp_path, capsys, tmp_path / "absent.ibs")
+    assert status == 1
+    assert list(figures) == ["eye_height_mv", "eye_width_ui"]
