@@ -40,7 +40,7 @@
         (seed (Usage In) (Type Integer) (Range 7 0 1000000)
             (Description "seed of the noise and jitter drawn in AMI_GetWave"))
         (ui (Usage Info) (Type Float) (Value 625e-12)
-            (Description "s, unit interval the receiver is built for; the model takes the simulator's bit time"))
+            (Description "s, unit interval the receiver is built for (the model takes the simulator bit time)"))
         (eye_height (Usage Out) (Type Float) (Value 0.0)
             (Description "V, eye height at the BER target about the threshold, at the sampling instant"))
         (eye_width (Usage Out) (Type Float) (Value 0.0)

@@ -106,7 +106,7 @@ def parameters(params):
 
 
 def parse_outputs(text, root_name):
-    """Figures of an AMI_parameters_out string; each of OUTPUTS must be there once, as a finite number."""
+    """Figures of an AMI_parameters_out string. Each of OUTPUTS must be there once, as a finite number."""
     match = re.fullmatch(rf"\s*\(\s*{re.escape(root_name)}\s*((?:\(\s*\w+\s+[^()\s]+\s*\)\s*)*)\)\s*", text or "")
     if not match:
         raise AmiError(f"garbled AMI_parameters_out: {text!r}")
