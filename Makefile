@@ -71,12 +71,12 @@ crossed: setup
 	$(PYTHON) -m krivt.crossed --jobs 4
 
 # block runs and the statistical eye at one corner, with its plot
-model: setup
+model: setup ami
 	mkdir -p build/model
 	$(PYTHON) -m krivt.model_bench --corner $(CORNER) --run-dir build/model/$(CORNER) --plot build/model/eye_$(CORNER).png
 
 # regenerates tests/cases/model_typical.json, the logic bench's model parameters, and doc/model_eye.png
-model-params: setup
+model-params: setup ami
 	mkdir -p build/model tests/cases
 	$(PYTHON) -m krivt.model_bench --corner typical --run-dir build/model/params \
 		--params tests/cases/model_typical.json --plot doc/model_eye.png

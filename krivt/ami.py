@@ -88,7 +88,7 @@ def impulse_response(params):
 def parameters(params):
     """AMI parameter values of the statistical model at its corner: h1 as the trim codes apply it,
     the threshold's distance from the pad's middle level and the strobe code's sampling offset."""
-    centre = model._eye_timing(params.ui)
+    centre = model.eye_timing(params.ui)
     k, cursor, _ = model.taps(params, centre)
     trim, plus, minus = model.trained_codes(params, cursor[k == 1][0])
     code = model.nearest_code(params)

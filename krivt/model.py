@@ -150,7 +150,7 @@ def mid_level(params):
 
 
 @functools.lru_cache(maxsize=None)
-def _eye_timing(ui):
+def eye_timing(ui):
     """Sampling time of the eye centre on the pulse response's axis (from the bit's source edge)."""
     return channel.edge_crossing() + channel.best_sample_offset(ui)
 
@@ -170,7 +170,7 @@ def place(params, instant_after_crossing):
     rising pad crossing. The eye centre maps onto the pulse's best sampling time."""
     where = (instant_after_crossing - params.eye_centre) / params.ui
     shift = round(where)
-    return shift, _eye_timing(params.ui) + (where - shift) * params.ui, where - shift
+    return shift, eye_timing(params.ui) + (where - shift) * params.ui, where - shift
 
 
 def phase_instant(params, dqs, odd=False):
@@ -270,7 +270,7 @@ def statistical_eye(params, ber=BER, step_s=3e-12, bin_v=0.2e-3, span_v=0.6):
     (VREF, the slicer offset and the trim code that cancels it): twice the distance to the nearer
     of the two contours.
     """
-    centre = _eye_timing(params.ui)
+    centre = eye_timing(params.ui)
     k, cursor, _ = taps(params, centre)
     h1 = cursor[k == 1][0]
     trim, plus, minus = trained_codes(params, h1)

@@ -88,6 +88,11 @@ def main(argv=None):
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.4f}", flush=True)
 
+    # A closed eye has no height to hold the AMI model to, so ami_error_pct stays unprinted and
+    # its row fails as not measured, while the eye rows above are still judged.
+    if eye.height <= 0:
+        log("model: the model's eye is closed, so the AMI model's eye height has nothing to be compared with")
+        return 0
     try:
         ami_eye = ami.eye(params)
         error_pct = ami_error_pct(ami_eye.height, eye.height)

@@ -141,7 +141,7 @@ def synthetic_channel(monkeypatch):
     for level, middle in ((MAIN, 2e-9), (POST, 2e-9 + UI)):
         v += level * np.clip(1 - np.abs(t - middle) / UI, 0, None)
     monkeypatch.setattr(model, "pulse", lambda ui, vddq, term: (t, v, np.gradient(v, STEP)))
-    monkeypatch.setattr(model, "_eye_timing", lambda ui: 2e-9)
+    monkeypatch.setattr(model, "eye_timing", lambda ui: 2e-9)
 
 
 @pytest.mark.parametrize("jitter", [5e-12, 10e-12])
@@ -171,7 +171,7 @@ def test_impulse_gives_the_model_pulse_back():
 def test_parameters_follow_the_model():
     params = model.Params.load(CASE)
     values = ami.parameters(params)
-    centre = model._eye_timing(params.ui)
+    centre = model.eye_timing(params.ui)
     k, cursor, _ = model.taps(params, centre)
     trim, plus, minus = model.trained_codes(params, cursor[k == 1][0])
     threshold = params.vref + params.offset + params.shift(trim) - model.mid_level(params)
@@ -343,9 +343,9 @@ def test_garbled_ibis_file_fails(tmp_path):
 
 # model bench
 
-def bench(monkeypatch, tmp_path, capsys, ibis_file):
+def bench(monkeypatch, tmp_path, capsys, ibis_file, **changes):
     real_eye = ami.eye
-    monkeypatch.setattr(model, "characterise", lambda *args, **kwargs: synthetic_params())
+    monkeypatch.setattr(model, "characterise", lambda *args, **kwargs: synthetic_params(**changes))
     monkeypatch.setattr(ami, "eye", lambda params: real_eye(params, ibis_file))
     status = model_bench.main(["--corner", "typical", "--run-dir", str(tmp_path / "run")])
     return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -362,3 +362,10 @@ def test_bench_fails_without_the_library(synthetic_channel, monkeypatch, tmp_pat
     status, figures = bench(monkeypatch, tmp_path, capsys, tmp_path / "absent.ibs")
     assert status == 1
     assert list(figures) == ["eye_height_mv", "eye_width_ui"]
+
+
+def test_bench_with_a_closed_eye_leaves_the_error_unprinted(synthetic_channel, monkeypatch, tmp_path, capsys):
+    status, figures = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE, vref=0.6)
+    assert status == 0
+    assert list(figures) == ["eye_height_mv", "eye_width_ui"]
+    assert float(figures["eye_height_mv"]) < 0

@@ -49,7 +49,7 @@ def synthetic(monkeypatch):
     def install(**shape):
         t, v, slope = synthetic_pulse(**shape)
         monkeypatch.setattr(model, "pulse", lambda ui, vddq, term: (t, v, slope))
-        monkeypatch.setattr(model, "_eye_timing", lambda ui: 2e-9)
+        monkeypatch.setattr(model, "eye_timing", lambda ui: 2e-9)
     return install
 
 
@@ -108,7 +108,7 @@ def test_committed_case_loads():
 # placing the sampling instant
 
 def test_place_known_answer(monkeypatch):
-    monkeypatch.setattr(model, "_eye_timing", lambda ui: 1.7e-9)
+    monkeypatch.setattr(model, "eye_timing", lambda ui: 1.7e-9)
     params = make_params(eye_centre=400e-12)
     shift, instant, where = model.place(params, 400e-12 + 2 * UI + 50e-12)
     assert shift == 2 and where == pytest.approx(0.08) and instant == pytest.approx(1.75e-9)
