@@ -83,6 +83,66 @@ targets, cocotb among them), and `signoff`, the project's sign-off tool. Only a 
 `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
 
+## IBIS-AMI model for board teams
+
+`make ami` builds the receiver's IBIS-AMI model with g++ into `build/ami/`, where the three files
+that ship sit together: `krivt_rx.ibs` (IBIS 5.0, the receiver pin `krivt_rx_dq` with 60 ohm to
+VDDQ and 218 fF of pad capacitance, its `[Algorithmic Model]`, and the 40 ohm pseudo-open-drain
+driver `pod40_driver` that the project's channel model uses), `krivt_rx.ami` (the parameters)
+and `krivt_rx.so` (the library for Linux on x86-64). The model takes the channel's impulse
+response at the DQ pad and works as the statistical model does: it places the sampling instant
+where the pulse opens most, takes h1 out with the one-tap DFE, and finds the eye at the BER target
+about the decision threshold with Gaussian noise on every decision and Gaussian DQ-to-DQS jitter
+on every sampling instant. `AMI_Init` returns the equalised impulse response and the eye height
+and width in `AMI_parameters_out`, and `AMI_GetWave` runs the slicer and the DFE bit by bit on a
+waveform. The eye is a model estimate that holds the noise and jitter set by the parameters and
+nothing else of the transistors.
+
+The impulse response is in V/s for a 1 V input step. pyibis-ami 10.0 loads the model like this,
+with `impulse` a NumPy array sampled every `dt` seconds:
+
+```python
+import ctypes
+
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+from pyibisami.ami.parser import parse_ami_file_contents
+from pyibisami.ibis.file import IBISModel
+from pyibisami.ibis.model import RX_MODEL_TYPES
+
+ibis = IBISModel("build/ami/krivt_rx.ibs", model_types=RX_MODEL_TYPES)
+_, _, root, _, reserved, _ = parse_ami_file_contents(ibis.ami_path.read_text())
+initializer = AMIModelInitializer(
+    {"root_name": root, "noise": 2e-3, "jitter": 5e-12}, info_params=reserved,
+    channel_response=(ctypes.c_double * impulse.size)(*impulse), row_size=impulse.size,
+    sample_interval=ctypes.c_double(dt), bit_time=ctypes.c_double(625e-12))
+receiver = AMIModel(str(ibis.dll_path))
+receiver.initialize(initializer)
+print(receiver.ami_params_out)      # eye_height, eye_width, h1_applied, sampling_time
+equalised = receiver.initOut        # impulse response after the DFE
+```
+
+| parameter | usage | default | effect |
+|---|---|---|---|
+| `h1_trained` | In | True | takes h1 from the channel's post cursor at the sampling instant, rounded to `h1_step` as training finds it; False applies `h1` |
+| `h1` | In | 0.038 V | DFE tap applied when `h1_trained` is False (0 to 0.2 V) |
+| `h1_step` | In | 4.35 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
+| `vref_offset` | In | -3.7 mV | VREF less the middle of the pad's two DC levels |
+| `slicer_offset` | In | 0 V | offset left after the trim (-20 to 20 mV); the eye is taken about `vref_offset + slicer_offset` |
+| `noise` | In | 2 mV rms | Gaussian noise at the pad, drawn for every decision |
+| `jitter` | In | 5 ps rms | Gaussian DQ-to-DQS jitter, drawn for every sampling instant |
+| `ber` | In | 1e-12 | error rate at which the eye is taken |
+| `sampling_offset` | In | 0 s | sampling instant after the eye centre (within +/-100 ps, the strobe code's step sets it) |
+| `seed` | In | 7 | seed of the noise and jitter drawn in `AMI_GetWave` |
+| `ui` | Info | 625 ps | unit interval the receiver is built for; the model uses the simulator's bit time |
+| `eye_height`, `eye_width` | Out | | eye height in V and open width in UI at `ber` |
+| `h1_applied`, `sampling_time` | Out | | DFE tap in V, and the sampling instant after the first sample of the impulse response |
+
+The defaults are the typical corner's. At slow `h1_step` is 6.16 mV and `vref_offset` 10.5 mV,
+at fast 3.55 mV and -20.0 mV. The model bench runs the library through pyibis-ami at every corner
+on the project's channel and prints `ami_error_pct`, its eye height against the statistical
+model's. The waveform and clock-time conventions are given in more detail in the model's own notes
+(IBIS-AMI model of the receiver, section Conventions).
+
 ## Layout of the repository
 
 | folder | contents |
@@ -91,6 +151,8 @@ stands in `signoff/pending`.
 | layout/ | the Magic script that draws slicer_core and the script that renders its plot |
 | benches/ | one ngspice bench per leaf, the slicer core's decision-time bench, the crossed corners and the generated channel netlist |
 | rtl/ | the byte-lane logic krivt_byte in SystemVerilog, with its word FIFO and PRBS7 checker |
+| flow/ | the OpenROAD flow script, configuration and SDC of krivt_byte |
+| ami/ | the IBIS-AMI model's C++ sources, its .ami and .ibs files and Makefile |
 | krivt/ | the channel model, block characterisation, statistical model, training run, the lane, model, logic and reset benches and their measurements |
 | tests/ | unit tests, the logic's cocotb bench (tests/logic), the typical model parameters (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
