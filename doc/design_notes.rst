@@ -534,3 +534,16 @@ Slow corner, open
    to come. At slow the transistor eye is also 167 mV against the model's 272 mV, because the
    converter is 9.4% nonlinear there and samples rising and falling slews 55 mV apart, neither of
    which the model holds.
+
+Block runs tied to 1.6 Gb/s
+   The block characterisation and the lane held the 625 ps unit interval as a constant, with a
+   hand-written 1250 ps clock in the slicer run, so a 2 Gb/s lane would have trained on figures
+   taken at 1.6 Gb/s. The strobe, line and slicer runs and the lane now take the unit interval
+   from the bit rate (``--rate-gbps``), and the model is built and trained at it.
+
+Strobe line at 2 Gb/s, slow, open
+   At slow the strobe line passes a 1 GHz strobe up to about code 20 and loses every edge from
+   about code 22 up, because its stages take about 280 ps to trip and the high time is 500 ps
+   (lane_2g bench at slow, commit 3dd04bb). The lane_2g bench then stops at the strobe-line run
+   and prints no figure at slow. The same slow stages set the line's 164.5 ps duty error at
+   1.6 Gb/s.
