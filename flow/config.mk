@@ -18,8 +18,9 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
+export GPL_ROUTABILITY_DRIVEN = 0
 export TNS_END_PERCENT = 100
 
 # tracks on the cell grid, and a lighter layer adjustment
@@ -35,5 +36,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
+# After global routing, repair moved the worst setup slack by 14 ps in ten minutes, so it is left out.
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # fillers only, no decap
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Stage reports take a minute or more each on this design, so only the final stage writes one.
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/final_metrics.tcl
+
+# worst slack per corner
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -1,0 +1,2 @@
+# the final stage writes its full timing report
+set ::env(SKIP_REPORT_METRICS) 0
