@@ -41,7 +41,7 @@ module krivt_byte (
         SWEEP_START, SWEEP_TRY, SWEEP_LOCK, SWEEP_CHECK, SWEEP_END, SWEEP_DONE,
         RELOCK_LOCK, RELOCK_CHECK,
         LMS_START, LMS_COUNT, LMS_NEXT, LMS_LEVEL_END,
-        H1_SETUP, H1_DIVIDE, H1_STORE,
+        H1_OPERANDS, H1_SETUP, H1_DIVIDE, H1_STORE,
         DATA_START, FINAL_LOCK, FINAL_COUNT,
         FINISH
     } state_t;
@@ -149,6 +149,8 @@ module krivt_byte (
     logic [4:0]  divide_count;
     logic [23:0] dividend, quotient;
     logic [17:0] divisor, remainder;
+    logic [11:0] difference_q, numerator_q, denominator_q;
+    logic        accepted_q, nominal_q;
     logic        h1_valid;
 
     logic [15:0] final_errors [8];
@@ -262,6 +264,7 @@ module krivt_byte (
             h1_index <= '0;
             divide_count <= '0;
             {dividend, quotient, divisor, remainder} <= '0;
+            {difference_q, numerator_q, denominator_q, accepted_q, nominal_q} <= '0;
             h1_valid <= 1'b0;
             for (int s = 0; s < 32; s++) begin
                 code[s] <= '0;
@@ -555,25 +558,36 @@ module krivt_byte (
                         gain2 <= 1'b0;
                         force_select <= 2'b00;
                         h1_index <= '0;
-                        state <= H1_SETUP;
+                        state <= H1_OPERANDS;
                     end else begin
                         lms_level <= lms_level + 2'd1;
                         state <= LMS_START;
                     end
                 end
 
+                // The level arithmetic and the multiply take a clock each, because together
+                // they do not fit one 10 ns cycle at the slow corner.
+                H1_OPERANDS: begin
+                    difference_q <= difference;
+                    numerator_q <= numerator;
+                    denominator_q <= denominator;
+                    accepted_q <= h1_accepted;
+                    nominal_q <= use_nominal;
+                    state <= H1_SETUP;
+                end
+
                 // h1 in gain-1 codes, rounded, by a shift-subtract divider
                 H1_SETUP: begin
-                    ratio_fallback[h1_index] <= use_nominal;
+                    ratio_fallback[h1_index] <= nominal_q;
                     quotient <= '0;
                     remainder <= '0;
                     divide_count <= '0;
-                    if (!h1_accepted) begin
+                    if (!accepted_q) begin
                         h1_rejected[h1_index] <= 1'b1;
                         state <= H1_STORE;
                     end else begin
-                        dividend <= 24'(difference * numerator) + 24'(denominator << 4);
-                        divisor <= 18'(denominator << 5);
+                        dividend <= 24'(difference_q * numerator_q) + 24'(denominator_q << 4);
+                        divisor <= 18'(denominator_q << 5);
                         state <= H1_DIVIDE;
                     end
                 end
@@ -595,7 +609,7 @@ module krivt_byte (
                     h1[h1_index] <= quotient > 24'd63 ? 6'd63 : quotient[5:0];
                     if (h1_index != 4'd15) begin
                         h1_index <= h1_index + 4'd1;
-                        state <= H1_SETUP;
+                        state <= H1_OPERANDS;
                     end else if (|h1_rejected) begin
                         lms_rejected <= 1'b1;
                         fail_step <= step;
