@@ -36,9 +36,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
-# After global routing, repair moved the worst setup slack by 14 ps in ten minutes, so it is left out.
-export SKIP_INCREMENTAL_REPAIR = 1
-
 # fillers only, no decap
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
@@ -48,3 +45,6 @@ export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/final_metrics.tcl
 
 # worst slack per corner
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+# The router reuses the access points that global routing found, which saves ten minutes.
+export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
