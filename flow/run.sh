@@ -1,5 +1,5 @@
 #!/bin/sh
-# krivt_byte through the stock ORFS flow into RUN_DIR: synthesis to detailed routing and the final reports.
+# krivt_byte through the stock ORFS flow, with every result, log and report under RUN_DIR
 # The flow's own "make lvs" fails as installed, so it is left out.
 set -eu
 
@@ -7,8 +7,13 @@ if [ $# -ne 1 ]; then
   echo "usage: $0 RUN_DIR" >&2
   exit 2
 fi
-: "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
-: "${PDK_ROOT:?PDK_ROOT must point at the kits}"
+: "${FLOW_HOME:=/opt/orfs/flow}"
+: "${PDK_ROOT:=/opt/pdk}"
+export FLOW_HOME PDK_ROOT
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "no ORFS flow in $FLOW_HOME" >&2
+  exit 2
+fi
 
 here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
