@@ -27,9 +27,10 @@ export TNS_END_PERCENT = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Liberty limits fanout to 8, clock tree included
+# Liberty limits fanout to 8, clock tree included. At 100 um between buffers the root of every
+# word clock drove 16 branches, so the buffers sit closer.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # timing repair after the tree runs in post_cts.tcl, with port budgets from the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
