@@ -27,8 +27,8 @@ export TNS_END_PERCENT = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Liberty limits fanout to 8, clock tree included. At 100 um between buffers the root of every
-# word clock drove 16 branches, so the buffers sit closer.
+# Liberty limits fanout to 8, clock tree included. At 100 um between buffers the roots of six word
+# clocks drove 16 branches each, so the buffers sit closer.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
