@@ -5,6 +5,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -13,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 STAGE = Path("ihp-sg13g2") / "krivt_byte" / "base"
+FOLDERS = ("logs", "reports", "results", "objects")
 CORNERS = ("slow", "fast")
 
 
@@ -21,7 +23,7 @@ class FlowError(RuntimeError):
 
 
 def run_folders(run_dir):
-    return {name: Path(run_dir) / name / STAGE for name in ("logs", "reports", "results")}
+    return {name: Path(run_dir) / name / STAGE for name in FOLDERS}
 
 
 def read_text(path):
@@ -80,6 +82,10 @@ def worst(slacks, check):
 def run(run_dir):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    # The flow's make skips stages whose results exist even when the settings changed, and a stale
+    # report would be read as this run's, so every earlier result goes first.
+    for name in FOLDERS:
+        shutil.rmtree(run_dir / name, ignore_errors=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(run_dir / "flow.log", "w") as log:

@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -107,3 +108,13 @@ def test_bench_prints_nothing_when_a_part_fails(monkeypatch, tmp_path, capsys, r
 
 def test_flow_script_is_executable():
     assert os.access(flow_bench.SCRIPT, os.X_OK)
+
+
+def test_results_of_an_earlier_run_are_not_read(monkeypatch, tmp_path, capsys):
+    stale = tmp_path / "run" / "logs" / "ihp-sg13g2" / "krivt_byte" / "base"
+    stale.mkdir(parents=True)
+    shutil.copy(CASES / "route_clean.log", stale / "5_2_route.log")
+    shutil.copy(CASES / "report_slow_worse.json", stale / "6_report.json")
+    status, out = bench(monkeypatch, tmp_path, capsys, "route_clean.log", None)
+    assert status != 0
+    assert out.out == ""
