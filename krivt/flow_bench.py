@@ -93,6 +93,7 @@ def run(run_dir):
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"flow wall time {wall / 60:.1f} min, CPU time {cpu / 60:.1f} min", file=sys.stderr)
     if done.returncode != 0:
         raise FlowError(f"the flow exited with {done.returncode}, see {run_dir}/flow.log")
     return wall, cpu
@@ -110,8 +111,7 @@ def main(argv=None):
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", "build/flow"))
     args = parser.parse_args(argv)
     try:
-        wall, cpu = run(args.run_dir)
-        print(f"flow wall time {wall / 60:.1f} min, CPU time {cpu / 60:.1f} min", file=sys.stderr)
+        run(args.run_dir)
         violations, slacks = figures(args.run_dir)
     except (FlowError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
