@@ -2,7 +2,7 @@
 set ::clock_tree_built 1
 source $::env(KRIVT_SDC)
 
-# Setup repair stalls on the h1 divider's load path after about 260 moves, so it stops at 300.
+# Setup repair once spent 18 minutes on one path that it could not close, so it stops after 300 moves.
 repair_timing_helper -max_iterations 300
 detailed_placement
 check_placement -verbose
