@@ -476,6 +476,56 @@ Calibration one code high
    The search kept the first code past the even split, up to one code high. Two more trials now
    keep whichever neighbour is nearer the even split.
 
+Logic layout flow
+-----------------
+
+Figures in this section come from runs of the stock ORFS flow (flow/run.sh) outside CI, with
+slack from OpenSTA on the global-route database with the 5% derate, since no run finished
+detailed routing.
+
+Divider operands in one cycle
+   The worst setup path at slow ran from h1_index through the level arithmetic and the 12 by 12
+   multiply into the h1 divider's dividend, -1.45 ns (utilisation 40%) and -1.49 ns
+   (utilisation 50%) after global routing. Arithmetic operator swapping with a hierarchical
+   flow gave -19.5 ns at floorplan and was dropped. The operands are now registered in a state
+   of their own a clock ahead of the multiply, and the worst path is -0.26 ns at slow, from the
+   word FIFO's read address through the PRBS lock logic. That path is open.
+
+Stage reports
+   The stock flow's reports after every stage took about 1.5 minutes each on this design. Only
+   the final stage writes them now.
+
+Repair after the clock tree
+   Timing repair after the tree spent 1,065 s on one path. It is capped at 300 moves, which
+   gave the same worst slack.
+
+Pin access twice
+   Pin access ran for about 10 minutes in global routing and again in the detailed router. The
+   router now reuses the access points of global routing.
+
+Word clock roots
+   The roots of six word clocks drove 16 branches each, against the kit Liberty's fanout limit
+   of 8. Clock buffers at most 50 um apart keep every root at 8 or fewer.
+
+One slack for both corners
+   The flow's metrics hold one worst slack over the slow and fast corners together. The final
+   stage also writes the worst setup and hold slack of each corner, which the flow bench reads.
+
+Placement estimates against routing
+   Setup slack at slow fell by about 0.9 ns from the placement's wire estimates to the global
+   route's parasitics, in each run where both were read.
+
+Stale results
+   The flow's make skips a stage whose result exists, even after a setting has changed. The flow
+   bench removes earlier results before it runs.
+
+Detailed routing, open
+   krivt_byte places as about 40,600 cells and 4,600 flip-flops. The flow takes about 25 minutes
+   to reach the router, and the router's first iteration took 42 minutes on two threads and left
+   15,409 violations (6,957 after the second). The flow bench does not finish within its 40
+   minutes, and its three rows stand in signoff/pending. More router threads or a smaller
+   logic are the levers left.
+
 Lane
 ----
 
