@@ -9,6 +9,7 @@ from scipy.signal import fftconvolve
 from scipy.stats import norm
 
 from krivt import ami, model, model_bench
+from test_model import make_params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
@@ -125,13 +126,7 @@ def test_defaults_match_the_ami_file():
 
 # against the statistical model
 
-def synthetic_params(**changes):
-    fields = dict(corner="typical", vddq=1.2, vref=0.84, term_ohm=60.0,
-                  strobe_curve=[700e-12 + 40e-12 * code for code in range(32)], odd_offset=0.0,
-                  eye_centre=405e-12, offset=-4e-3, offset_gain2=-7e-3, gain=1.6e9, gain2_ratio=2.0,
-                  trim=[2.8e-3 * code for code in range(-63, 64)])
-    fields.update(changes)
-    return model.Params(**fields)
+synthetic_params = make_params
 
 
 @pytest.fixture

@@ -362,10 +362,11 @@ def test_word_is_fast(typical):
     params, chosen = typical
     lane = model.Lane(params, seed=1)
     lane.word(chosen)
-    begin = time.perf_counter()
+    # CPU time, so that a loaded machine does not fail it
+    begin = time.process_time()
     for _ in range(2000):
         lane.word(chosen)
-    assert (time.perf_counter() - begin) / 2000 < 150e-6
+    assert (time.process_time() - begin) / 2000 < 150e-6
 
 
 def test_sequence_levels_known_answer(synthetic):
