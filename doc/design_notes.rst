@@ -476,6 +476,28 @@ Calibration one code high
    The search kept the first code past the even split, up to one code high. Two more trials now
    keep whichever neighbour is nearer the even split.
 
+IBIS-AMI model
+--------------
+
+AMI_Init's status ignored
+   pyibis-ami does not look at AMI_Init's return value, so a model that refused its parameters
+   still looked loaded. The project's loader treats a message from the model, or an output
+   string without one of its four figures, as a failure.
+
+Clock times across GetWave calls
+   pyibis-ami joins the whole clock-times array of every GetWave call and ignores the -1 end
+   mark, so after the first call its list holds stale entries. The tests pass a waveform in one
+   call.
+
+Expected heights with ISI
+   The worst level of a pattern with ISI occurs in only a half or a quarter of the patterns, so
+   the 1e-12 point lies in a tail of 2e-12 or 4e-12. The tests' expected heights were 0.5 mV off
+   until they took those tails.
+
+Slow convolution in the tests
+   A direct convolution of 40,000 by 25,000 samples took over 10 minutes. The tests use an FFT
+   convolution.
+
 Logic layout flow
 -----------------
 

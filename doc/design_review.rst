@@ -105,7 +105,10 @@ simulated for them before the blocks were designed.
      - moderate
      - A 600 ps window with 300 ps of track at 2 Gb/s, and a CPU table with stretch runs and
        faults.
-     - The 2 Gb/s lane bench (not built yet) and the CI wall time printed by .ci/run.
+     - The lane_2g bench trains and runs the transistor lane at 2 Gb/s: 0 of 144 compared bits
+       wrong at typical, 0 of 144 at fast, and no figure at slow, where the strobe line loses
+       the 1 GHz strobe from about code 22 up (clean-clone CI run on commit 37b9237). The CI wall time is printed by
+       .ci/run.
    * - R1
      - With one floating top plate shared by both converters, a pad slewing at 2 mV/ps moves
        the shared node during the 30 ps between the top switch and the input switch opening,

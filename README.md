@@ -23,8 +23,8 @@ cancels each slicer's offset.
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
 netlist; the other blocks are schematics. The extracted figures are from `signoff run` on every
-configuration in a clean-clone CI run on commit 441d8e4, beside the last schematic-core lane runs
-(commit 1261b49). At every corner the lane bench characterises the blocks, builds the model,
+configuration in a clean-clone CI run on commit 37b9237 (the same as on commit 441d8e4, where the
+circuits were last changed), beside the last schematic-core lane runs (commit 1261b49). At every corner the lane bench characterises the blocks, builds the model,
 trains the byte-lane RTL on the model in Icarus and runs the transistor lane with the codes the
 logic found. Eye height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms
 DQ-to-DQS jitter. A lane run of 184 bits shows that the lane carries PRBS7, not an error rate.
@@ -48,17 +48,24 @@ DQ-to-DQS jitter. A lane run of 184 bits shows that the lane carries PRBS7, not 
 | largest h1 step up to 120 mV | at most 8 mV | 4.67 mV | 10.04 mV | 3.84 mV | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
+| AMI model's eye height against the model's | at most 5% | 0.000% | 0.000% | 0.000% | model bench, model estimate |
+| router violations, setup and hold slack at slow and fast | 0, at least 0 ns | not measured |  |  | flow bench (detailed routing does not finish) |
+| PRBS7 bits received wrong at 2 Gb/s (compared) | stretch | 0 (144) | not measured | 0 (144) | lane_2g bench, extracted core |
 
-The drawn core is 2844 um2 and its wiring adds 234.6 fF. Three of the four planted faults are built (the
-logic's, the layout's and one circuit's), and each is caught. At slow the lane with the extracted
-cores receives 30 of 144 compared bits wrong (12 with the schematic core), and its transistor eye
-lies far under the model's. At typical the model's eye is 20.7% over the transistors', against
-20%. At slow the time comparator does not clear fully between conversions, which also leaves
-13.1 mV of offset in one mismatch sample and keeps the review's DR1 case from being set up.
-These rows stay pending. Rows not yet met, and parts not yet built, are listed in
-`signoff/pending` with their figures, and CI prints that list. The datasheet has the drawn core,
-the slicer benches, the block figures at the three corners, the training codes, power and CPU
-cost, and the byte-lane logic's registers and verification.
+The drawn core is 2844 um2 and its wiring adds 234.6 fF. All four planted faults are built, two
+in circuits (one of them, VREF tapped one unit low, moves the model's eye height), one in the
+logic and one in the layout, and each is caught. At slow the lane with the extracted cores
+receives 30 of 144 compared bits wrong (12 with the schematic core), and its transistor eye lies
+far under the model's. At typical the model's eye is 20.7% over the transistors', against 20%.
+At slow the time comparator does not clear fully between conversions, which also leaves 13.1 mV
+of offset in one mismatch sample and keeps the review's DR1 case from being set up. The logic's
+OpenROAD flow does not finish detailed routing within its bench time, so its three rows are not
+measured. At 2 Gb/s the lane makes no error at typical, and at slow the strobe line loses the
+1 GHz strobe at its upper codes. These rows stay pending. Rows not met are listed in
+`signoff/pending` with their figures, and CI prints that list. The datasheet has every row of
+the specification at each corner, the drawn core, the slicer benches, the block figures, the
+training codes and trace, the register map, the AMI model, the flow, power by block and the CPU
+cost of each bench.
 
 ## Using it
 
@@ -70,8 +77,12 @@ cost, and the byte-lane logic's registers and verification.
 | `make logic`, `make reset` | the byte-lane logic's self-checking bench and its reset test in Icarus |
 | `make crossed` | every block bench at the crossed corners, written to doc/crossed_corners.rst (outside CI) |
 | `make layout` | draws the slicer core with Magic into build/layout/slicer_core.gds (`make layout-png` renders doc/slicer_core_layout.png) |
+| `make ami` | builds the IBIS-AMI model into build/ami/ |
+| `make flow` | runs krivt_byte through the stock OpenROAD flow into build/flow and prints its router violations and slacks |
 
-`make bench-CELL` runs one leaf's bench at `CORNER` (default typical), `make channel` regenerates
+The 2 Gb/s lane runs at one corner as `.venv/bin/python -m krivt.lane --rate-gbps 2.0 --corner
+slow`. `make rows RUN=...` regenerates the datasheet's table of every
+row from the last sign-off run. `make bench-CELL` runs one leaf's bench at `CORNER` (default typical), `make channel` regenerates
 the channel netlist and its loss plot, `make model-params` regenerates the typical model
 parameters that the logic bench uses, and `make training-trace` the training plot.
 
