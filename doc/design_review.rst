@@ -184,7 +184,10 @@ again against those figures. The rows below keep that round's cases.
        schematic core and takes 22.2, 19.2 and 21.0 minutes with the extracted cores, over the 15
        aimed at. CI prints its wall time: 1670 s on a clean clone with the schematic core, and
        2145 s on commit b1396d4 with the extracted core and the offset, trim and h1 benches, on 8
-       cores, over the 30 minutes aimed at.
+       cores, over the 30 minutes aimed at. On commit 37b9237, with the 2 Gb/s lane, the AMI
+       model and the flow bench (stopped at its 40-minute limit in detailed routing), it took
+       5176 s, of which the first 29 minutes shared the machine with a release run of the same
+       commit.
    * - RV4
      - The drawn core's row failed on the schematic, so it could not guard a layout.
      - serious
