@@ -5,8 +5,8 @@ KRIVT receives one DQ bit and its strobe from a DDR4-style DRAM at 1.6 Gb/s and 
 words at 100 MHz. It is built in IHP SG13G2 at 1.2 V. This release has the data path in
 transistors at the typical, slow and fast corners, with the slicer core drawn in Magic and
 simulated from its extracted netlist in every lane bench, the offset, trim and h1 benches on one
-slicer, the byte-lane training logic in SystemVerilog with its layout from the kit's stock
-OpenROAD flow, the statistical model that the logic trains on, and an IBIS-AMI model for board
+slicer, the byte-lane training logic in SystemVerilog with a script that takes it through the
+kit's stock OpenROAD flow (whose detailed routing does not finish yet), the statistical model that the logic trains on, and an IBIS-AMI model for board
 teams. Every row of the specification is listed with its figures in section Specification rows.
 
 Operation
