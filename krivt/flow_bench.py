@@ -22,8 +22,8 @@ class FlowError(RuntimeError):
     pass
 
 
-def run_folders(run_dir):
-    return {name: Path(run_dir) / name / STAGE for name in FOLDERS}
+def log_folder(run_dir):
+    return Path(run_dir) / "logs" / STAGE
 
 
 def read_text(path):
@@ -100,9 +100,9 @@ def run(run_dir):
 
 
 def figures(run_dir):
-    folders = run_folders(run_dir)
-    violations = router_violations(read_text(folders["logs"] / "5_2_route.log"))
-    slacks = corner_slacks(read_text(folders["logs"] / "6_report.json"))
+    logs = log_folder(run_dir)
+    violations = router_violations(read_text(logs / "5_2_route.log"))
+    slacks = corner_slacks(read_text(logs / "6_report.json"))
     return violations, slacks
 
 
