@@ -18,7 +18,19 @@ TRAINING_SEED = 1
 # Looser than ngspice's defaults. On 64 bits at typical with the same codes they gave the same
 # words after the pipeline fill and supply power within 0.3%, for about a quarter less CPU time.
 LANE_OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
-LANE_STEP = 50e-12
+
+# Longest time step. With these options a 50 ps step put the sampling instants up to 50 ps
+# and the comparator skews up to 13 ps away from a run at ngspice's defaults with 10 ps steps
+# (24 ns at typical); 25 ps brought them within 18 ps and 4 ps for the same CPU time.
+LANE_STEP = 25e-12
+
+# The operating point goes straight to source stepping. Plain Newton and gmin stepping both fail
+# on the floating sampling plates first, and cost about half of its iterations.
+OPERATING_POINT = "rshunt=1e10 itl1=300 gminsteps=0 noopiter"
+
+# The run ends this many UI after the last word_clk rise that is read, which leaves room for the
+# delayed edges of the last conversion before it (they come within 1.6 UI of its sample).
+TAIL_UI = 2
 
 CHANNEL_DECK = spice.ROOT / "benches" / "channel.sp"
 
@@ -127,9 +139,35 @@ def lane_run(setting, codes, bit_count, name="lane", skew=0.0, ui=UI):
     vectors = ["v(word_clk)"] + [f"v(word{index})" for index in range(16)]
     vectors += ["v(dq)", "v(dqs_t)", "v(dqs_c)", "i(vdd)", "i(vddq_rx)"] + probes()
     run_dir = setting.run_dir / name
-    text += blocks.control(stop, LANE_STEP, f"{name}.txt", vectors, LANE_OPTIONS)
+    text += control(stop, setting.corner.vdd, SKIP_WORDS + COMPARED_WORDS, f"{name}.txt", vectors, ui)
     spice.run(text, run_dir, name)
     return waves.read_table(run_dir / f"{name}.txt"), start, data
+
+
+def control(stop, vdd, words, table, vectors, ui=UI):
+    """Transient up to `stop` at the latest, ended `TAIL_UI` after the word_clk rise that follows
+    the first by `words` word periods, with only `vectors` kept.
+
+    The first rise is read two word periods after START, well after the reset and the strobe
+    path's delay at any corner. A word_clk that never rises fails the measure, and so the run.
+    """
+    period = prbs.WORD_BITS * ui
+    check = START + 2 * period
+    return (f".option {OPERATING_POINT} {LANE_OPTIONS}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"save {' '.join(vectors)}\n"
+            f"stop when time > {check:.6e}\n"
+            f"tran {LANE_STEP * 1e12:g}p {stop * 1e12:.1f}p\n"
+            f"meas tran first_word_clk when v(word_clk)={vdd / 2:g} rise=1\n"
+            f"let end_at = first_word_clk + {words * period + TAIL_UI * ui:.6e}\n"
+            "delete all\n"
+            "stop when time > $&end_at\n"
+            "resume\n"
+            f"wrdata {table} {' '.join(vectors)}\n"
+            "rusage all\n"
+            ".endc\n.end\n")
 
 
 def evaluate(table, setting, params):
@@ -259,7 +297,7 @@ def main(argv=None):
     if args.eye:
         from . import plots
         plots.pad_eye(table, start, params.ui, args.eye, setting.corner.name, params.eye_centre)
-    print(f"bits_simulated = {bit_count}")
+    print(f"bits_simulated = {int((table['time'][-1] - start) / ui)}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
     print(f"energy_pj_per_bit = {energy:.4f}")

@@ -61,3 +61,23 @@ def test_sent_index_rejects_a_misplaced_stream():
     flipped = [(t, phase, -plus, -minus) for t, phase, plus, minus in found]
     with pytest.raises((lane.LaneError, prbs.CheckError)):
         lane.sent_index(flipped, data, 3e-9, 1.3e-9)
+
+
+def test_run_ends_after_the_last_word_read():
+    text = lane.control(118e-9, 1.2, 10, "lane.txt", ["v(word_clk)", "i(vdd)"])
+    lines = text.splitlines()
+    assert "save v(word_clk) i(vdd)" in lines
+    end = next(line for line in lines if line.startswith("let end_at"))
+    assert float(end.split("+")[1]) == pytest.approx(10 * 16 * UI + lane.TAIL_UI * UI)
+    assert "meas tran first_word_clk when v(word_clk)=0.6 rise=1" in lines
+    # the first rise is looked for before the second word period ends
+    check = next(line for line in lines if line.startswith("stop when time >") and "$&" not in line)
+    assert float(check.split(">")[1]) == pytest.approx(lane.START + 32 * UI)
+    assert lines.index(next(line for line in lines if line.startswith("tran"))) > lines.index(check)
+
+
+def test_run_end_follows_the_bit_rate():
+    ui = 500e-12
+    text = lane.control(95e-9, 1.2, 10, "lane.txt", ["v(word_clk)"], ui)
+    end = next(line for line in text.splitlines() if line.startswith("let end_at"))
+    assert float(end.split("+")[1]) == pytest.approx(10 * 16 * ui + lane.TAIL_UI * ui)
