@@ -118,3 +118,23 @@ def dfe_opening(plus, minus, bits, gain):
     if not ones or not zeros:
         raise MeasureError("the bits hold no one or no zero")
     return min(ones) - max(zeros)
+
+
+def slicer_memory(thresholds):
+    """Largest magnitude of threshold after a 1 less threshold after a 0 over the trim codes.
+
+    `thresholds` maps each trim code to its (after a 1, after a 0) pair, or to None where a
+    search did not bracket its threshold. One unbracketed threshold leaves no figure (None).
+    """
+    if not thresholds:
+        raise MeasureError("no trim code was measured")
+    worst = 0.0
+    for code, pair in thresholds.items():
+        if pair is None:
+            return None
+        after_one, after_zero = pair
+        for value in pair:
+            if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+                raise MeasureError(f"threshold {value!r} at trim code {code} is not a number")
+        worst = max(worst, abs(after_one - after_zero))
+    return worst

@@ -124,3 +124,31 @@ def test_dfe_opening_rejects_bad_input():
         measure.dfe_opening([0, 1], [0, 1, 2], [0, 1, 0], 1.0)
     with pytest.raises(measure.MeasureError):
         measure.dfe_opening([0, 0, 0], [0, 0, 0], [1, 1, 1], 1.0)
+
+
+def test_memory_is_a_magnitude_of_either_sign():
+    # after a 1 above after a 0, and below it
+    assert measure.slicer_memory({0: (2.5, 0.5)}) == pytest.approx(2.0)
+    assert measure.slicer_memory({0: (-21.875, 13.125)}) == pytest.approx(35.0)
+
+
+def test_memory_takes_the_largest_code_in_either_order():
+    first = {0: (1.0, 0.0), 63: (180.0, 176.0), -63: (-170.0, -172.0)}
+    assert measure.slicer_memory(first) == pytest.approx(4.0)
+    second = {0: (1.0, 0.0), 63: (180.0, 178.0), -63: (-170.0, -174.0)}
+    assert measure.slicer_memory(second) == pytest.approx(4.0)
+    third = {0: (-6.0, 0.0), 63: (180.0, 178.0), -63: (-170.0, -174.0)}
+    assert measure.slicer_memory(third) == pytest.approx(6.0)
+
+
+def test_memory_without_a_bracketed_threshold_has_no_figure():
+    assert measure.slicer_memory({0: (1.0, 0.0), 63: None, -63: (-170.0, -171.0)}) is None
+
+
+def test_memory_of_nothing_or_garbage_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.slicer_memory({})
+    with pytest.raises(measure.MeasureError):
+        measure.slicer_memory({0: (float("nan"), 0.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.slicer_memory({0: ("1.0", 0.0)})
