@@ -66,7 +66,13 @@ set num_threads=1
 * at code 0, then the plus slicer at +63 and the minus slicer at -63, first tracking the
 * plus slicer's threshold and then the minus slicer's. Codes are written just after a
 * retime edge, when the trim delays' internal nodes are low. The pad follows VREF as sampled
-* in each cycle, since VREF settles over the first tens of ns.
+* in each cycle, since VREF settles over the first tens of ns. The run ends with the last
+* cycle it reads.
+
+* Only the vectors read below are kept.
+save v(vdd) v(vref) v(retime) v(in_en)
+save v(xplus.late_sig) v(xplus.late_ref) v(xplus.edge_sig) v(xplus.edge_ref)
+save v(xminus.late_sig) v(xminus.late_ref) v(xminus.edge_sig) v(xminus.edge_ref)
 let phases = 3
 let per_phase = 6
 let cycles = phases*per_phase
@@ -237,8 +243,6 @@ while j lt cycles
   end
   let j = j + 1
 end
-delete all
-resume
 
 let zero_plus_mv = results[0]
 let zero_minus_mv = results[1]
