@@ -56,7 +56,8 @@ def main(argv=None):
         return 1
     if memory is None:
         codes = ", ".join(f"{code:+d}" for code, pair in thresholds.items() if pair is None)
-        print(f"slicer memory: no threshold bracketed at trim code {codes}, so no figure", file=sys.stderr)
+        print(f"slicer memory: no bracketed threshold at trim code {codes} (the bench skips the codes "
+              "after an unbracketed one), so no figure", file=sys.stderr)
         return 0
     print(f"memory_mv = {memory:.4f}")
     return 0
