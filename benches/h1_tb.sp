@@ -76,11 +76,16 @@ set num_threads=1
 * slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
 * threshold after a 0 by five halvings from 8 mV under to 40 mV over the edge threshold.
 * 7, after one more 0, the pad 5 mV above that threshold, and the decision against the
-* retime edge.
+* retime edge. 8, DR7: at gain 2 the plus slicer's codes at the threshold nearest VREF and at
+* two static levels 240 and 160 mV above VREF, the (1, 1) and (1, 0) levels of a 40 mV h1.
+* Only the vectors read below are kept.
+save v(vdd) v(vref) v(retime) v(in_en) v(q_plus) v(qb_plus) v(xmux.plus_r)
+save v(xplus.late_sig) v(xplus.late_ref) v(xplus.edge_sig) v(xplus.edge_ref)
+save v(xminus.late_sig) v(xminus.late_ref) v(xminus.edge_sig) v(xminus.edge_ref)
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-* The run stops itself after the DR1 cycle; held codes at slow can take it past 200 ns.
+* The run stops itself after the DR7 cycles; held codes at slow can take it past 200 ns.
 tran 10p 400n
 let last = length(time) - 1
 let supply = v(vdd)[last]
@@ -131,7 +136,32 @@ let fresh = 1
 let holds = 0
 let hold = 0
 let cycle = 0
-while stage lt 8
+let slope_floor = 0.2
+
+* DR7 state: gain-2 thresholds of the plus slicer by code, the target being bracketed
+* (0 for the threshold nearest VREF, then the two levels) and its lower code
+let gain2_threshold = vector(127)*0
+let gain2_known = vector(127)*0
+let level11 = 240
+let level10 = 160
+let dr7_phase = 0
+let dr7_first = 0
+let dr7_failed = 0
+let dr7_reads = 0
+let dr7_next = 0
+let last_code = 0
+let last_value = 0
+let previous_code = 0
+let previous_value = 0
+let local_step = 6
+let step1 = 3
+let step2 = 6
+let target = 0
+let bracket_low = 0
+let trim2 = 0
+let level10_codes = 0
+let level11_codes = 0
+while stage lt 9
   * pad range, above the point where the signal detector fires as soon as it is enabled
   if pad_mv lt low_mv
     let pad_mv = low_mv
@@ -190,6 +220,10 @@ while stage lt 8
   * A cycle's edges are looked for from 300 ps after the previous retime edge, once the
   * reset has cleared a late edge of the previous cycle and before the next sample. The
   * DR1 cycle runs on past its retime edge to read the retime flop.
+  if dr7_first eq 1
+    let read_at = read_at - 300e-12
+    let dr7_first = 0
+  end
   let start = read_at + 300e-12
   let read_at = read_at + period
   if stage eq 7
@@ -228,7 +262,7 @@ while stage lt 8
   let applied_mv = (pad_level - vref_sampled)*1000
   if (fresh eq 0) and (missing eq 0) and (abs(applied_mv - previous_pad) gt 2)
     let new_slope = (pair - previous_pair)/(applied_mv - previous_pad)
-    if (new_slope gt 0.2) and (new_slope lt 1.5)
+    if (new_slope gt slope_floor) and (new_slope lt 1.5)
       let slope = new_slope
     end
   end
@@ -261,7 +295,115 @@ while stage lt 8
       end
       let dr1_retimed = v(xmux.plus_r)[last] gt half
       let dr1_overdrive_mv = applied_mv - dr1_threshold
+
+      * DR7 starts at gain 2 with the plus slicer at code 0. The converter's slope halves, so
+      * the slope starts afresh from half the gain-1 value and may fall further.
+      alter @vgain2[dc] = $&supply
+      let dr7_first = 1
+      let plus = 0
+      let tracked = 1
+      let step1 = (threshold[71] - threshold[63])/8
+      let pad_mv = threshold[63]
+      let slope = slope/2
+      let slope_floor = 0.05
+      let fresh = 1
+      let holds = 0
       let next_stage = 8
+    end
+
+    * DR7: each code is read again until the pad sits within 0.5 mV of its threshold, since
+    * at slow the converter keeps about a third of a pad step into the next cycle.
+    if stage eq 8
+      if (abs(measured - applied_mv) gt 0.5) and (holds lt 5) and (missing eq 0)
+        let holds = holds + 1
+        let pad_mv = measured
+      else
+        let holds = 0
+        let dr7_failed = dr7_failed + missing
+        let dr7_reads = dr7_reads + 1
+        let gain2_threshold[plus + 63] = measured
+        let gain2_known[plus + 63] = 1
+        let previous_code = last_code
+        let previous_value = last_value
+        let last_code = plus
+        let last_value = measured
+        if dr7_phase eq 1
+          let step2 = (gain2_threshold[71] - gain2_threshold[63])/8
+          let target = 0
+          let dr7_phase = 2
+          if step2 le 0
+            let dr7_failed = 1
+            let dr7_phase = 5
+          end
+        end
+        if dr7_phase eq 0
+          let dr7_next = 8
+          let dr7_phase = 1
+        end
+
+        * the target between codes k and k + 1, read once each, the next code from a secant
+        * through the last two codes read
+        let local_step = step2
+        if (dr7_phase ge 2) and (last_code ne previous_code)
+          let local_step = (last_value - previous_value)/(last_code - previous_code)
+          if local_step le 0
+            let local_step = step2
+          end
+        end
+        let bracket_low = last_code + floor((target - last_value)/local_step)
+        let resolving = (dr7_phase ge 2) and (dr7_phase le 4)
+        while resolving
+          let k = bracket_low
+          if (k lt -63) or (k gt 62) or (dr7_reads gt 40)
+            let dr7_failed = 1
+            let dr7_phase = 5
+            break
+          end
+          if gain2_known[k + 63] eq 0
+            let dr7_next = k
+            break
+          end
+          if gain2_known[k + 64] eq 0
+            let dr7_next = k + 1
+            break
+          end
+          if gain2_threshold[k + 63] gt target
+            let bracket_low = k - 1
+          else
+            if gain2_threshold[k + 64] le target
+              let bracket_low = k + 1
+            else
+              let fraction = (target - gain2_threshold[k + 63])/(gain2_threshold[k + 64] - gain2_threshold[k + 63])
+              if dr7_phase eq 4
+                let level11_codes = k + fraction
+              end
+              if dr7_phase eq 3
+                let level10_codes = k + fraction
+                let target = level11
+              end
+              if dr7_phase eq 2
+                let trim2 = k + (fraction gt 0.5)
+                let target = level10
+              end
+              let dr7_phase = dr7_phase + 1
+              let bracket_low = last_code + floor((target - last_value)/local_step)
+            end
+          end
+          let resolving = (dr7_phase ge 2) and (dr7_phase le 4)
+        end
+
+        if dr7_phase ge 5
+          alter @vgain2[dc] = 0
+          let next_stage = 9
+        else
+          let plus = dr7_next
+          if dr7_phase eq 1
+            let pad_mv = gain2_threshold[63] + 16*step1
+          else
+            let pad_mv = last_value + (dr7_next - last_code)*local_step
+          end
+        end
+      end
     end
 
     * The comparator leans toward its previous decision, and a 1 after a 0 is the late case, so
@@ -483,6 +625,70 @@ end
 let dr7_trim_mv = threshold[trim + dr7_codes + 63] - base
 let dr7_levels_mv = threshold[trim + 30 + dr7_codes + 63] - threshold[trim + 30 + 63]
 
+* DR7: the h1 code as the logic derives it from the gain-2 levels, with the gain-2 ratio
+* measured on the (1, 0) level, applied at gain 1 about the gain-1 offset code. Its error
+* is counted against the code count whose threshold shift is exactly half the level
+* difference.
+let trim1 = 0
+let best = 1000
+let c = 0
+while (c le trim + reach) and (c le 63)
+  if (known[c + 63] eq 1) and (abs(threshold[c + 63]) lt best)
+    let best = abs(threshold[c + 63])
+    let trim1 = c
+  end
+  let c = c + 1
+end
+let level10_gain1 = -1
+let c = trim1
+while (c lt trim + reach) and (c lt 63)
+  if (known[c + 63] eq 1) and (known[c + 64] eq 1) and (threshold[c + 63] le level10) and (threshold[c + 64] gt level10)
+    let level10_gain1 = c + (level10 - threshold[c + 63])/(threshold[c + 64] - threshold[c + 63])
+  end
+  let c = c + 1
+end
+let dr7_level10 = level10_codes - trim2
+let dr7_level10_gain1 = level10_gain1 - trim1
+let dr7_difference = level11_codes - level10_codes
+let dr7_ratio = 0
+if dr7_level10 gt 0
+  let dr7_ratio = dr7_level10_gain1/dr7_level10
+end
+let dr7_accepted = (dr7_phase eq 5) and (dr7_failed eq 0) and (level10_gain1 ge 0) and (dr7_level10 gt 0) and (dr7_difference gt 0) and (dr7_difference lt 2*dr7_level10)
+let dr7_h1 = floor(dr7_difference/2*dr7_ratio + 0.5)
+if dr7_h1 gt 63
+  let dr7_h1 = 63
+end
+let dr7_true_mv = (level11 - level10)/2
+let dr7_applied_mv = 0
+let dr7_ideal = -1
+if trim1 + dr7_h1 gt 63
+  let dr7_accepted = 0
+end
+if dr7_accepted
+  let dr7_accepted = (known[trim1 + dr7_h1 + 63] eq 1) and (known[trim1 - dr7_h1 + 63] eq 1)
+end
+if dr7_accepted
+  let dr7_applied_mv = (threshold[trim1 + dr7_h1 + 63] - threshold[trim1 - dr7_h1 + 63])/2
+  let previous_shift = 0
+  let x = 1
+  while (x le 63) and (dr7_ideal lt 0)
+    if (trim1 + x gt 63) or (trim1 - x lt -63)
+      break
+    end
+    if (known[trim1 + x + 63] eq 0) or (known[trim1 - x + 63] eq 0)
+      break
+    end
+    let shift = (threshold[trim1 + x + 63] - threshold[trim1 - x + 63])/2
+    if shift ge dr7_true_mv
+      let dr7_ideal = x - 1 + (dr7_true_mv - previous_shift)/(shift - previous_shift)
+    end
+    let previous_shift = shift
+    let x = x + 1
+  end
+end
+let dr7_error_codes = abs(dr7_h1 - dr7_ideal)
+
 let code0_mv = threshold[63]
 let trim_mv = base - code0_mv
 let return_error_mv = return_mv - base
@@ -512,5 +718,19 @@ echo "dr1_qb_at_retime_v = $&qb_at_retime"
 echo "dr1_presets_missed = $&presets_missed"
 if (dr1_decided eq 1) and (last_preset eq 0)
   echo "dr1_slack_ps = $&dr1_slack_ps"
+end
+echo "dr7_gain2_trim = $&trim2"
+echo "dr7_level11_codes = $&level11_codes"
+echo "dr7_level10_codes = $&level10_codes"
+echo "dr7_gain1_trim = $&trim1"
+echo "dr7_level10_gain1_codes = $&level10_gain1"
+echo "dr7_ratio = $&dr7_ratio"
+echo "dr7_h1_code = $&dr7_h1"
+echo "dr7_applied_mv = $&dr7_applied_mv"
+echo "dr7_true_mv = $&dr7_true_mv"
+* A level out of reach, a lost edge or codes outside the sweeps leave the error unprinted.
+if dr7_accepted and (dr7_ideal ge 0)
+  echo "dr7_ideal_codes = $&dr7_ideal"
+  echo "dr7_error_codes = $&dr7_error_codes"
 end
 .endc
