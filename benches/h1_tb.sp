@@ -1,4 +1,4 @@
-* slicer threshold over the h1 codes around a +40 mV trim, and the DR1 decision at 120 mV
+* slicer threshold over the h1 codes around a +40 mV trim, the DR1 decision at 120 mV and the DR7 h1 code
 
 .include $ROOT/circuits/slicer.sp
 
