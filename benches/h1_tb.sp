@@ -78,6 +78,7 @@ set num_threads=1
 * 7, after one more 0, the pad 5 mV above that threshold, and the decision against the
 * retime edge. 8, DR7: at gain 2 the plus slicer's codes at the threshold nearest VREF and at
 * two static levels 240 and 160 mV above VREF, the (1, 1) and (1, 0) levels of a 40 mV h1.
+* Code 63 is read first, and a level above its threshold ends DR7 unmeasured.
 * Only the vectors read below are kept.
 save v(vdd) v(vref) v(retime) v(in_en) v(q_plus) v(qb_plus) v(xmux.plus_r)
 save v(xplus.late_sig) v(xplus.late_ref) v(xplus.edge_sig) v(xplus.edge_ref)
@@ -328,16 +329,16 @@ while stage lt 9
         let last_code = plus
         let last_value = measured
         if dr7_phase eq 1
-          let step2 = (gain2_threshold[71] - gain2_threshold[63])/8
+          let step2 = (gain2_threshold[126] - gain2_threshold[63])/63
           let target = 0
           let dr7_phase = 2
-          if step2 le 0
+          if (step2 le 0) or (gain2_threshold[126] le level11)
             let dr7_failed = 1
             let dr7_phase = 5
           end
         end
         if dr7_phase eq 0
-          let dr7_next = 8
+          let dr7_next = 63
           let dr7_phase = 1
         end
 
@@ -398,7 +399,7 @@ while stage lt 9
         else
           let plus = dr7_next
           if dr7_phase eq 1
-            let pad_mv = gain2_threshold[63] + 16*step1
+            let pad_mv = level11 + 10
           else
             let pad_mv = last_value + (dr7_next - last_code)*local_step
           end
@@ -719,17 +720,19 @@ echo "dr1_presets_missed = $&presets_missed"
 if (dr1_decided eq 1) and (last_preset eq 0)
   echo "dr1_slack_ps = $&dr1_slack_ps"
 end
-echo "dr7_gain2_trim = $&trim2"
-echo "dr7_level11_codes = $&level11_codes"
-echo "dr7_level10_codes = $&level10_codes"
-echo "dr7_gain1_trim = $&trim1"
-echo "dr7_level10_gain1_codes = $&level10_gain1"
-echo "dr7_ratio = $&dr7_ratio"
-echo "dr7_h1_code = $&dr7_h1"
-echo "dr7_applied_mv = $&dr7_applied_mv"
-echo "dr7_true_mv = $&dr7_true_mv"
 * A level out of reach, a lost edge or codes outside the sweeps leave the error unprinted.
+let dr7_top_mv = gain2_threshold[126]
+echo "dr7_gain2_top_mv = $&dr7_top_mv"
 if dr7_accepted and (dr7_ideal ge 0)
+  echo "dr7_gain2_trim = $&trim2"
+  echo "dr7_level11_codes = $&level11_codes"
+  echo "dr7_level10_codes = $&level10_codes"
+  echo "dr7_gain1_trim = $&trim1"
+  echo "dr7_level10_gain1_codes = $&level10_gain1"
+  echo "dr7_ratio = $&dr7_ratio"
+  echo "dr7_h1_code = $&dr7_h1"
+  echo "dr7_applied_mv = $&dr7_applied_mv"
+  echo "dr7_true_mv = $&dr7_true_mv"
   echo "dr7_ideal_codes = $&dr7_ideal"
   echo "dr7_error_codes = $&dr7_error_codes"
 end
