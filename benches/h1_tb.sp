@@ -77,8 +77,10 @@ set num_threads=1
 * threshold after a 0 by five halvings from 8 mV under to 40 mV over the edge threshold.
 * 7, after one more 0, the pad 5 mV above that threshold, and the decision against the
 * retime edge. 8, DR7: at gain 2 the plus slicer's codes at the threshold nearest VREF and at
-* two static levels 240 and 160 mV above VREF, the (1, 1) and (1, 0) levels of a 40 mV h1.
-* Code 63 is read first, and a level above its threshold ends DR7 unmeasured.
+* two static levels 200 and 120 mV above VREF, the (1, 1) and (1, 0) levels of a 40 mV h1.
+* Code 63 is read first, and a level above its threshold ends DR7 unmeasured. At gain 2 that
+* threshold is about 238 mV at slow and 225 mV at fast, so the levels sit below the plan's
+* first estimate of 240 and 160 mV.
 * Only the vectors read below are kept.
 save v(vdd) v(vref) v(retime) v(in_en) v(q_plus) v(qb_plus) v(xmux.plus_r)
 save v(xplus.late_sig) v(xplus.late_ref) v(xplus.edge_sig) v(xplus.edge_ref)
@@ -143,8 +145,8 @@ let slope_floor = 0.2
 * (0 for the threshold nearest VREF, then the two levels) and its lower code
 let gain2_threshold = vector(127)*0
 let gain2_known = vector(127)*0
-let level11 = 240
-let level10 = 160
+let level11 = 200
+let level10 = 120
 let dr7_phase = 0
 let dr7_first = 0
 let dr7_failed = 0
