@@ -19,9 +19,9 @@ TRAINING_SEED = 1
 # words after the pipeline fill and supply power within 0.3%, for about a quarter less CPU time.
 LANE_OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
 
-# Longest time step. With these options a 50 ps step put the sampling instants up to 50 ps
-# and the comparator skews up to 13 ps away from a run at ngspice's defaults with 10 ps steps
-# (24 ns at typical); 25 ps brought them within 18 ps and 4 ps for the same CPU time.
+# Longest time step. The comparator skews still move with it: at typical with the same codes
+# the transistor eye read 220.0, 229.3 and 234.2 mV at 50, 25 and 15 ps, with the same words.
+# A 25 ps step costs about what 50 ps did, since far fewer steps are rejected.
 LANE_STEP = 25e-12
 
 # The operating point goes straight to source stepping. Plain Newton and gmin stepping both fail
