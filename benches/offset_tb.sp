@@ -92,7 +92,7 @@ let trial = 0
 let step = 0
 
 * steps from 33: the slicer's memory, the same two searches at trim codes -63, +63 and 0,
-* each about its own threshold
+* each with its window and presets about its own threshold
 * Codes -63 and +63 first get a coarse threshold from six trials between 100 and 300 mV
 * from VREF on their side, each trial after the last. A coarse search that ends on an edge
 * of that span leaves the threshold unbracketed, and its fine searches are skipped. Code 0
