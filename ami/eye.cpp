@@ -19,6 +19,9 @@ const double closed_level = -0.6;
 const double jitter_reach_sigmas = 5.0;
 const double offset_span_ui = 0.75;
 
+// slope cursors taken pattern by pattern, besides the main cursor
+const size_t slope_taps = 6;
+
 // cursors counted in the opening that places the sampling instant
 const long precursors_counted = 4;
 const long postcursors_counted = 32;
@@ -97,13 +100,19 @@ Pulse pulse_of(const double *impulse, long length, double sample_interval, doubl
         step[n] = sum;
     }
 
-    Pulse pulse{std::vector<double>(length), sample_interval, bit_time};
-    Pulse shifted{step, sample_interval, bit_time};
+    Pulse pulse{std::vector<double>(length), sample_interval, bit_time, std::vector<double>(length)};
+    Pulse shifted{step, sample_interval, bit_time, {}};
     for (long n = 0; n < length; ++n) {
         double earlier = n * sample_interval - bit_time;
         double before = earlier < 0 ? 0.0 : shifted.at(earlier);
         pulse.values[n] = (step[n] - before) / 2;
     }
+    // central differences inside, one-sided at the ends
+    const std::vector<double> &v = pulse.values;
+    pulse.slopes[0] = (v[1] - v[0]) / sample_interval;
+    pulse.slopes[length - 1] = (v[length - 1] - v[length - 2]) / sample_interval;
+    for (long n = 1; n < length - 1; ++n)
+        pulse.slopes[n] = (v[n + 1] - v[n - 1]) / (2 * sample_interval);
     return pulse;
 }
 
@@ -142,6 +151,17 @@ double best_sample_offset(const Pulse &pulse, double crossing) {
         }
     }
     return best_offset;
+}
+
+double Pulse::slope_at(double time) const {
+    double position = time / sample_interval;
+    if (position <= 0)
+        return slopes.front();
+    long below = static_cast<long>(std::floor(position));
+    if (below >= static_cast<long>(slopes.size()) - 1)
+        return slopes.back();
+    double fraction = position - below;
+    return slopes[below] + fraction * (slopes[below + 1] - slopes[below]);
 }
 
 Cursors cursors_at(const Pulse &pulse, double instant) {
@@ -194,14 +214,87 @@ std::vector<double> level_cdf(double main, const std::vector<double> &isi, doubl
     return cdf;
 }
 
-// Width in UI of the open span that holds offset 0, its ends interpolated.
-double open_width(const std::vector<double> &offsets_ui, const std::vector<double> &heights) {
+// Distribution functions on the grid of the ones' and the zeros' levels,
+// sum b[k] taps[k] - spread |sum b[k] slopes[k]| + Gaussian noise with b[0] = +1 or -1 and every
+// other b[k] = +/-1 equally likely. The main cursor and the largest slope cursors are taken
+// pattern by pattern; the other cursors enter through a product of cosines, their slopes taken at
+// the sign that the counted cursors give. zeros holds the upper tail, P(level >= grid[n]).
+void pattern_cdfs(const std::vector<double> &taps, const std::vector<double> &slopes, double spread,
+                  double noise, const std::vector<double> &grid, std::vector<double> &ones,
+                  std::vector<double> &zeros) {
+    size_t size = grid.size();
+    size_t half = size / 2;
+    double step = grid[1] - grid[0];
+
+    std::vector<size_t> others;
+    for (size_t k = 1; k < taps.size(); ++k)
+        others.push_back(k);
+    std::stable_sort(others.begin(), others.end(),
+                     [&](size_t a, size_t b) { return std::fabs(slopes[a]) > std::fabs(slopes[b]); });
+    size_t count = spread != 0 ? std::min(slope_taps, others.size()) : 0;
+    std::vector<size_t> counted(others.begin(), others.begin() + count);
+    std::vector<size_t> rest(others.begin() + count, others.end());
+
+    std::vector<double> omega(half + 1);
+    for (size_t m = 0; m <= half; ++m)
+        omega[m] = 2 * pi * static_cast<double>(m) / (static_cast<double>(size) * step);
+    std::vector<double> rest_minus(half + 1, 1.0), rest_plus(half + 1, 1.0);
+    for (size_t m = 0; m <= half; ++m) {
+        double noise_part = std::exp(-0.5 * (noise * omega[m]) * (noise * omega[m]));
+        rest_minus[m] = rest_plus[m] = noise_part;
+        for (size_t k : rest) {
+            rest_minus[m] *= std::cos((taps[k] + spread * slopes[k]) * omega[m]);
+            rest_plus[m] *= std::cos((taps[k] - spread * slopes[k]) * omega[m]);
+        }
+    }
+
+    long patterns = 1L << count;
+    for (int side = 0; side < 2; ++side) {
+        double main = side == 0 ? 1.0 : -1.0;
+        std::vector<std::complex<double>> spectrum(size);
+        for (long pattern = 0; pattern < patterns; ++pattern) {
+            double slope = main * slopes[0];
+            double level = main * taps[0];
+            for (size_t j = 0; j < count; ++j) {
+                double bit = (pattern >> j) & 1 ? 1.0 : -1.0;
+                slope += bit * slopes[counted[j]];
+                level += bit * taps[counted[j]];
+            }
+            level -= spread * std::fabs(slope);
+            const std::vector<double> &product = slope >= 0 ? rest_plus : rest_minus;
+            for (size_t m = 0; m <= half; ++m)
+                spectrum[m] += std::polar(product[m] / static_cast<double>(patterns), -omega[m] * (level - grid[0]));
+        }
+        spectrum[0] = spectrum[0].real();
+        spectrum[half] = spectrum[half].real();
+        for (size_t m = 1; m < half; ++m)
+            spectrum[size - m] = std::conj(spectrum[m]);
+        fft(spectrum, true);
+        std::vector<double> &cdf = side == 0 ? ones : zeros;
+        cdf.assign(size, 0.0);
+        double sum = 0;
+        if (side == 0) {
+            for (size_t n = 0; n < size; ++n) {
+                sum += spectrum[n].real() / static_cast<double>(size);
+                cdf[n] = sum;
+            }
+        } else {
+            for (size_t n = size; n-- > 0;) {
+                sum += spectrum[n].real() / static_cast<double>(size);
+                cdf[n] = sum;
+            }
+        }
+    }
+}
+
+// Width in UI of the open span that holds the offset at, its ends interpolated.
+double open_width(const std::vector<double> &offsets_ui, const std::vector<double> &heights, double at) {
     if (offsets_ui.size() != heights.size() || offsets_ui.size() < 3)
         throw std::runtime_error("offsets and heights must be equal and at least 3 long");
     long count = static_cast<long>(heights.size());
     long centre = 0;
     for (long i = 1; i < count; ++i)
-        if (std::fabs(offsets_ui[i]) < std::fabs(offsets_ui[centre]))
+        if (std::fabs(offsets_ui[i] - at) < std::fabs(offsets_ui[centre] - at))
             centre = i;
     if (heights[centre] <= 0)
         return 0;
@@ -227,8 +320,10 @@ Eye statistical_eye(const double *impulse, long length, double sample_interval, 
     Pulse pulse = pulse_of(impulse, length, sample_interval, bit_time);
     double crossing = edge_crossing(impulse, length, sample_interval);
     double centre = crossing + best_sample_offset(pulse, crossing);
-    double h1 = cursors_at(pulse, centre).of(1);
+    double h1 = cursors_at(pulse, centre + settings.sampling_offset).of(1);
     double applied = applied_h1(settings, h1);
+    double mean_lag = (settings.lag_rise + settings.lag_fall) / 2;
+    double spread = (settings.lag_rise - settings.lag_fall) / 2;
 
     std::vector<double> grid(bins);
     for (long i = 0; i < bins; ++i)
@@ -239,23 +334,32 @@ Eye statistical_eye(const double *impulse, long length, double sample_interval, 
                             : 0;
     long half = std::lround(offset_span_ui * bit_time / offset_step);
 
-    // level distributions at each offset
-    std::vector<std::vector<double>> cdfs;
+    // held level distributions at each offset: the converter keeps part of its last sample, one
+    // strobe period before, and holds a moving pad as it was its lag before
+    std::vector<std::vector<double>> ones, zeros;
     for (long i = -half - jitter_reach; i <= half + jitter_reach; ++i) {
-        Cursors cursors = cursors_at(pulse, centre + i * offset_step);
-        double main = 0;
-        double residual_h1 = 0;
-        std::vector<double> isi;
-        for (size_t j = 0; j < cursors.index.size(); ++j) {
-            if (cursors.index[j] == 0)
-                main = cursors.value[j];
-            else if (cursors.index[j] == 1)
-                residual_h1 = cursors.value[j] - applied;
-            else
-                isi.push_back(cursors.value[j]);
+        double instant = centre + i * offset_step;
+        Cursors cursors = cursors_at(pulse, instant);
+        std::vector<size_t> order(cursors.index.size());
+        for (size_t j = 0; j < order.size(); ++j)
+            order[j] = j;
+        std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+            return std::labs(cursors.index[a]) < std::labs(cursors.index[b]);
+        });
+        std::vector<double> taps, slopes;
+        for (size_t j : order) {
+            long k = cursors.index[j];
+            double time = instant + k * bit_time;
+            double earlier = time - 2 * bit_time;
+            double held = (1 - settings.memory) * cursors.value[j] +
+                          settings.memory * (earlier < 0 ? 0.0 : pulse.at(earlier));
+            double slope = pulse.slope_at(time);
+            taps.push_back(held - mean_lag * slope - (k == 1 ? applied : 0.0));
+            slopes.push_back(slope);
         }
-        isi.push_back(residual_h1);
-        cdfs.push_back(level_cdf(main, isi, settings.noise, grid));
+        ones.emplace_back();
+        zeros.emplace_back();
+        pattern_cdfs(taps, slopes, spread, settings.noise, grid, ones.back(), zeros.back());
     }
 
     // jitter mixing
@@ -276,22 +380,35 @@ Eye statistical_eye(const double *impulse, long length, double sample_interval, 
     eye.threshold = settings.vref_offset + settings.slicer_offset;
     for (long i = -half; i <= half; ++i) {
         long index = i + half + jitter_reach;
-        double inner = closed_level;
+        double upper = closed_level;
+        double lower = -closed_level;
         for (long n = 0; n < bins; ++n) {
             double mixed = 0;
             for (long j = -jitter_reach; j <= jitter_reach; ++j)
-                mixed += weights[j + jitter_reach] * cdfs[index + j][n];
+                mixed += weights[j + jitter_reach] * ones[index + j][n];
             if (mixed >= settings.ber) {
-                inner = grid[n];
+                upper = grid[n];
+                break;
+            }
+        }
+        for (long n = bins; n-- > 0;) {
+            double mixed = 0;
+            for (long j = -jitter_reach; j <= jitter_reach; ++j)
+                mixed += weights[j + jitter_reach] * zeros[index + j][n];
+            if (mixed >= settings.ber) {
+                lower = grid[n];
                 break;
             }
         }
         eye.offsets_ui.push_back(i * offset_step / bit_time);
-        eye.heights.push_back(2 * (inner - std::fabs(eye.threshold)));
+        eye.upper.push_back(upper);
+        eye.lower.push_back(lower);
+        eye.heights.push_back(2 * std::min(upper - eye.threshold, eye.threshold - lower));
     }
 
-    eye.height = interpolate(eye.offsets_ui, eye.heights, settings.sampling_offset / bit_time);
-    eye.width_ui = open_width(eye.offsets_ui, eye.heights);
+    double where = settings.sampling_offset / bit_time;
+    eye.height = interpolate(eye.offsets_ui, eye.heights, where);
+    eye.width_ui = open_width(eye.offsets_ui, eye.heights, where);
     return eye;
 }
 

@@ -13,8 +13,10 @@ struct Pulse {
     std::vector<double> values;
     double sample_interval;
     double bit_time;
+    std::vector<double> slopes;
 
     double at(double time) const;
+    double slope_at(double time) const;
 };
 
 struct Cursors {
@@ -26,6 +28,8 @@ struct Cursors {
 
 struct Eye {
     std::vector<double> offsets_ui;
+    std::vector<double> upper;
+    std::vector<double> lower;
     std::vector<double> heights;
     double centre;
     double height;
@@ -42,7 +46,10 @@ Cursors cursors_at(const Pulse &pulse, double instant);
 double applied_h1(const Settings &settings, double channel_h1);
 std::vector<double> level_cdf(double main, const std::vector<double> &isi, double noise,
                               const std::vector<double> &grid);
-double open_width(const std::vector<double> &offsets_ui, const std::vector<double> &heights);
+void pattern_cdfs(const std::vector<double> &taps, const std::vector<double> &slopes, double spread,
+                  double noise, const std::vector<double> &grid, std::vector<double> &ones,
+                  std::vector<double> &zeros);
+double open_width(const std::vector<double> &offsets_ui, const std::vector<double> &heights, double at = 0.0);
 Eye statistical_eye(const double *impulse, long length, double sample_interval, double bit_time,
                     const Settings &settings);
 

@@ -35,8 +35,14 @@
             (Description "s rms, Gaussian DQ-to-DQS jitter for every sampling instant"))
         (ber (Usage In) (Type Float) (Range 1e-12 1e-18 1e-3)
             (Description "error rate at which the eye is taken"))
-        (sampling_offset (Usage In) (Type Float) (Range 0.0 -100e-12 100e-12)
+        (sampling_offset (Usage In) (Type Float) (Range 0.0 -312.5e-12 312.5e-12)
             (Description "s, sampling instant after the eye centre that the receiver finds"))
+        (lag_rise (Usage In) (Type Float) (Range 0.0 -100e-12 100e-12)
+            (Description "s, a rising pad is held as it was this long before the sampling instant"))
+        (lag_fall (Usage In) (Type Float) (Range 0.0 -100e-12 100e-12)
+            (Description "s, the same for a falling pad"))
+        (memory (Usage In) (Type Float) (Range 0.0 -0.2 0.2)
+            (Description "part of the converter's last sample, one strobe period before, held in the next"))
         (seed (Usage In) (Type Integer) (Range 7 0 1000000)
             (Description "seed of the noise and jitter drawn in AMI_GetWave"))
         (ui (Usage Info) (Type Float) (Value 625e-12)

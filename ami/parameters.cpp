@@ -89,6 +89,13 @@ void assign(Settings &settings, const std::string &name, const std::string &valu
     } else if (name == "sampling_offset") {
         settings.sampling_offset = number_of(name, value);
         require(std::fabs(settings.sampling_offset) <= 1e-9, name, "within 1 ns");
+    } else if (name == "lag_rise" || name == "lag_fall") {
+        double lag = number_of(name, value);
+        require(std::fabs(lag) <= 100e-12, name, "within 100 ps");
+        (name == "lag_rise" ? settings.lag_rise : settings.lag_fall) = lag;
+    } else if (name == "memory") {
+        settings.memory = number_of(name, value);
+        require(std::fabs(settings.memory) <= 0.2, name, "within 0.2");
     } else if (name == "seed") {
         double seed = number_of(name, value);
         require(seed >= 0 && seed == std::floor(seed) && seed < 4e9, name, "a whole number from 0");

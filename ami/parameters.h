@@ -15,6 +15,9 @@ struct Settings {
     double jitter = 5e-12;
     double ber = 1e-12;
     double sampling_offset = 0.0;
+    double lag_rise = 0.0;
+    double lag_fall = 0.0;
+    double memory = 0.0;
     long seed = 7;
 };
 

@@ -85,23 +85,25 @@ def impulse_response(params):
     return impulse, interval
 
 
-def parameters(params):
-    """AMI parameter values of the statistical model at its corner: h1 as the trim codes apply it,
-    the threshold's distance from the pad's middle level and the strobe code's sampling offset."""
-    centre = model.eye_timing(params.ui)
-    k, cursor, _ = model.taps(params, centre)
-    trim, plus, minus = model.trained_codes(params, cursor[k == 1][0])
-    code = model.nearest_code(params)
+def parameters(params, codes, odd=False):
+    """AMI parameter values of the statistical model at its corner for one phase at the trained
+    codes: h1 as the trim codes apply it, the threshold's distance from the pad's middle level,
+    the strobe code's sampling offset and the converter's sampling lags and memory."""
+    threshold, applied = model.phase_thresholds(params, codes, odd)
+    _, _, where = model.place(params, model.phase_instant(params, codes.dqs, odd))
     return {
         "h1_trained": False,
-        "h1": (params.shift(plus) - params.shift(minus)) / 2,
+        "h1": applied,
         "h1_step": params.step,
         "vref_offset": params.vref - model.mid_level(params),
-        "slicer_offset": params.offset + params.shift(trim),
+        "slicer_offset": threshold,
         "noise": params.noise,
         "jitter": params.jitter,
         "ber": model.BER,
-        "sampling_offset": model.place(params, params.strobe_curve[code])[2] * params.ui,
+        "sampling_offset": where * params.ui,
+        "lag_rise": params.lag_rise,
+        "lag_fall": params.lag_fall,
+        "memory": params.level_memory,
     }
 
 
@@ -153,7 +155,8 @@ def run(impulse, interval, ui, values, ibis_file=IBIS_FILE):
                   impulse_out=np.array(library.initOut), message=message)
 
 
-def eye(params, ibis_file=IBIS_FILE):
-    """The AMI model's eye on the model's channel and parameters at the params' corner."""
+def eye(params, codes, odd=False, ibis_file=IBIS_FILE):
+    """The AMI model's eye on the model's channel and parameters at the params' corner, for one
+    phase at the trained codes."""
     impulse, interval = impulse_response(params)
-    return run(impulse, interval, params.ui, parameters(params), ibis_file)
+    return run(impulse, interval, params.ui, parameters(params, codes, odd), ibis_file)

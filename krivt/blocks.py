@@ -65,11 +65,13 @@ def supplies():
 
 def control(stop, step, table, vectors, options=""):
     # Floating sampling plates need the node shunts and gmin stepping for the operating point,
-    # as in the lane.
+    # as in the lane. Only the written vectors are kept, because ngspice otherwise holds every
+    # node of the run.
     return (f".option rshunt=1e10 itl1=300 gminsteps=100 {options}\n"
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"save {' '.join(vectors)}\n"
             f"tran {step * 1e12:g}p {stop * 1e12:.1f}p\n"
             f"wrdata {table} {' '.join(vectors)}\n"
             "rusage all\n"
@@ -119,14 +121,14 @@ def strobe_sources(start, count, vddq, ui=UI):
     return text
 
 
-# strobe line
+# strobe path
 
 @dataclass
 class StrobeLine:
-    even: list          # s, even phase's sampling instant after the strobe's rising pad crossing, per code
-    odd_offset: float   # s, odd phase's instant after the falling crossing less the even one's, code 0
+    even: list          # s, strobe's rising pad crossing to clk_e rising at the phase generator, per code
+    odd: list           # s, falling pad crossing to clk_o rising, per code
     hold: int           # strobe periods of the longest code window in the line run
-    misfit: float       # s, curve against the delay measured at a check code
+    misfit: float       # s, curves against the delays measured at a check code
 
 
 def pair_edges(inputs, outputs, first_input):
@@ -181,6 +183,11 @@ def hold_for(longest, settle=CODE_SETTLE, strobe=STROBE):
 LINE_CODES = (0, 1) + tuple(range(2, 32, 2)) + (31, 15)
 LINE_SPAN = 2
 LINE_CHECKS = (15,)
+# UI of the code-0 run after the strobe starts
+PHASE_RUN_UI = 14
+# Strobe periods at code 0 ahead of the first code window. The line's delay creeps up by about
+# 10 ps over its first 10 ns from the operating point (typical, code 18).
+LEAD_PERIODS = 6
 
 
 def piecewise_curve(measured, size, span):
@@ -218,28 +225,26 @@ def largest_misfit(curve, measured, codes):
     return max(abs(curve[code] - measured[code]) for code in codes)
 
 
-def strobe_line(setting, log=lambda text: None, ui=UI):
-    """The strobe-line curve from two runs: the line at code 0 with both phase generators, for the
-    clock-to-sampling delay of each phase and the odd offset, and the line alone at LINE_CODES."""
-    phases = phase_run(setting, ui)
+def strobe_line(setting, code0, log=lambda text: None, ui=UI):
+    """The line's curves for both phases from the line stepped through LINE_CODES, with the phase
+    generators on its outputs. code0 holds the delays of the code-0 run (phase_figures), from
+    which each code's hold is sized."""
     reach = 0.7
     for _ in range(3):
         try:
-            delays = line_run(setting, reach, phases["line"], ui)
+            even, odd = line_run(setting, reach, code0, ui)
             break
         except HoldTooShort:
             reach += 0.4
     else:
         raise BlockError(f"the strobe line reaches further than {reach:.1f} times its code-0 delay")
-    hold = max(hold_for(delays[code], strobe=2 * ui) for code in LINE_CODES)
-    line = piecewise_curve(delays, 32, LINE_SPAN)
-    misfit = largest_misfit(line, delays, LINE_CHECKS)
+    hold = max(hold_for(max(even[code], odd[code]) + ui, strobe=2 * ui) for code in LINE_CODES)
+    curves = [piecewise_curve(delays, 32, LINE_SPAN) for delays in (even, odd)]
+    misfit = max(largest_misfit(curve, delays, LINE_CHECKS) for curve, delays in zip(curves, (even, odd)))
     log(f"strobe line: {hold} periods per code, steps " + " ".join(
-        f"{(later - earlier) * 1e12:.0f}" for earlier, later in zip(line, line[1:]))
+        f"{(later - earlier) * 1e12:.0f}" for earlier, later in zip(curves[0], curves[0][1:]))
         + f" ps, misfit at code 15 {misfit * 1e12:.1f} ps")
-    shift = phases["even"] - phases["line"]
-    return StrobeLine(even=[delay + shift for delay in line], odd_offset=phases["odd_offset"],
-                      hold=hold, misfit=misfit)
+    return StrobeLine(even=curves[0], odd=curves[1], hold=hold, misfit=misfit)
 
 
 def strobe_deck(setting, start, count, title, ui=UI):
@@ -251,85 +256,106 @@ def strobe_deck(setting, start, count, title, ui=UI):
     return text
 
 
-def phase_run(setting, ui=UI):
-    """Line at code 0 with both phase generators, a few periods after its first edge."""
+STROBE_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(clk_e)", "v(clk_o)", "v(in_en_e)", "v(in_en_o)"]
+
+
+def lane_numerics():
+    """The lane run's simulator options and largest step. The starved line's delay depends on
+    them, so the strobe-path runs take the lane's own."""
+    from . import lane
+
+    return lane.LANE_OPTIONS, lane.LANE_STEP
+
+
+def phase_run(setting, name, start, stop, changes, codes, ui=UI):
+    """Strobe pads, channel, amplifier and line with both phase generators on its outputs, the
+    generators' outputs loaded as PHASE_LOADS, the line's code taking codes[i] from changes[i]."""
     if not CHANNEL_DECK.is_file():
         raise BlockError(f"missing channel netlist {CHANNEL_DECK}")
-    vdd = setting.corner.vdd
-    start = 0.3e-9
-    stop = start + 14 * ui
-    text = strobe_deck(setting, start, int((stop - start) / ui) + 2, "strobe phases", ui)
-    text += "Xline strobe 0 0 0 0 0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
+    text = strobe_deck(setting, start, int((stop - start) / ui) + 2, name.replace("_", " "), ui)
+    text += stepped_bits("code", 5, changes, list(codes), setting.corner.vdd)
+    text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     for phase in "eo":
         nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
         text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
         text += "".join(f"Cload_{name}_{phase} {name}_{phase} 0 {load}\n"
                         for name, load in PHASE_LOADS.items())
-    run_dir = setting.run_dir / "strobe_phases"
-    text += control(stop, 20e-12, "phases.txt",
-                    ["v(dqs_t)", "v(dqs_c)", "v(clk_e)", "v(in_en_e)", "v(in_en_o)"])
-    spice.run(text, run_dir, "phases")
-    return phase_figures(waves.read_table(run_dir / "phases.txt"), vdd, start)
+    run_dir = setting.run_dir / name
+    options, step = lane_numerics()
+    text += control(stop, step, f"{name}.txt", STROBE_VECTORS, options)
+    spice.run(text, run_dir, name)
+    return waves.read_table(run_dir / f"{name}.txt")
 
 
-def phase_figures(table, vdd, start):
-    """Delays of the last edges in the run: pad rise to clk_e rise and to in_en_e fall, pad fall to
-    in_en_o fall."""
+def code0_run(setting, ui=UI):
+    """The strobe path at code 0, a few periods after its first edge."""
+    start = 0.3e-9
+    stop = start + PHASE_RUN_UI * ui
+    table = phase_run(setting, "strobe_phases", start, stop, [0.0], [0], ui)
+    return phase_figures(table, setting.corner.vdd, start)
+
+
+def pad_crossings(table, start):
     times = table["time"]
     pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
     rises = measure.crossings(times, pad, 0.0, rising=True, after=start)
     falls = measure.crossings(times, pad, 0.0, rising=False, after=start)
-    if not rises or not falls:
+    if len(rises) < 2 or len(falls) < 2:
         raise BlockError("the strobe does not toggle at the pad")
+    return rises, falls
+
+
+def phase_figures(table, vdd, start):
+    """Delays of the last edges in the run: pad rise to clk_e rise and to in_en_e fall, pad fall
+    to clk_o rise and to in_en_o fall."""
+    times = table["time"]
+    rises, falls = pad_crossings(table, start)
     figures = {}
-    for name, inputs, wave, rising in (("line", rises, "clk_e", True), ("even", rises, "in_en_e", False),
-                                       ("odd", falls, "in_en_o", False)):
+    for name, inputs, wave, rising in (("line_even", rises, "clk_e", True), ("even", rises, "in_en_e", False),
+                                       ("line_odd", falls, "clk_o", True), ("odd", falls, "in_en_o", False)):
         outputs = measure.crossings(times, table[wave], vdd / 2, rising=rising, after=start)
         pairs = pair_edges(inputs, outputs, inputs[0])
         if len(pairs) < 2:
             raise BlockError(f"{wave}: fewer than two edges through the line")
         figures[name] = pairs[-1][1] - pairs[-1][0]
-    figures["odd_offset"] = figures.pop("odd") - figures["even"]
     return figures
 
 
-def line_run(setting, reach, code0_delay, ui=UI):
-    """The line alone, loaded by the phase generators' input inverters, stepped through LINE_CODES
-    after a lead-in at code 0. Each code is held for the periods that its delay needs, taken as
-    the code-0 delay grown by `reach` at code 31. Each change comes 150 ps ahead of a rising pad
-    crossing from the channel model, so that the first edge of the window is clean."""
-    vdd = setting.corner.vdd
+def line_run(setting, reach, code0, ui=UI):
+    """The strobe path stepped through LINE_CODES after a lead-in at code 0. Each code is held for
+    the periods that its delay needs, taken as the code-0 delay grown by `reach` at code 31. Each
+    change comes 150 ps ahead of a rising pad crossing from the channel model, so that the first
+    edge of the window is clean."""
     start = 0.3e-9
     strobe = 2 * ui
+    longest0 = max(code0["line_even"], code0["line_odd"])
     first_rise = start + ui + channel.strobe_crossing(ui)
-    holds = [hold_for(code0_delay * (1 + reach * code / 31), strobe=strobe) for code in LINE_CODES]
-    changes = [0.0] + [first_rise - 150e-12 + (holds[0] + 2 + sum(holds[1:index])) * strobe
+    # The first falling crossing after a change comes a UI after the rising one, so the odd
+    # phase's edge needs that UI more.
+    holds = [hold_for(longest0 * (1 + reach * code / 31) + ui, strobe=strobe) for code in LINE_CODES]
+    changes = [0.0] + [first_rise - 150e-12 + (holds[0] + LEAD_PERIODS + sum(holds[1:index])) * strobe
                        for index in range(1, len(LINE_CODES))]
     stop = changes[-1] + holds[-1] * strobe
-    text = strobe_deck(setting, start, int((stop - start) / ui) + 2, "strobe line curve", ui)
-    text += stepped_bits("code", 5, changes, list(LINE_CODES), vdd)
-    text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
-    text += "Xload_e clk_e_in clk_e vdd 0 sg13g2_inv_2\nXload_o clk_o_in clk_o vdd 0 sg13g2_inv_2\n"
-    run_dir = setting.run_dir / "strobe_line"
-    text += control(stop, 50e-12, "strobe_line.txt", ["v(dqs_t)", "v(dqs_c)", "v(clk_e)"])
-    spice.run(text, run_dir, "strobe_line")
-    table = waves.read_table(run_dir / "strobe_line.txt")
-    return line_figures(table, vdd, start, changes, stop, code0_delay, strobe)
+    table = phase_run(setting, "strobe_line", start, stop, changes, LINE_CODES, ui)
+    return line_figures(table, setting.corner.vdd, start, changes, stop, code0, strobe)
 
 
-def line_figures(table, vdd, start, changes, stop, code0_delay, strobe=STROBE):
+def line_figures(table, vdd, start, changes, stop, code0, strobe=STROBE):
+    """Each code window's delays, pad rise to clk_e rise and pad fall to clk_o rise."""
     times = table["time"]
-    pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
-    rises = measure.crossings(times, pad, 0.0, rising=True, after=start)
-    outputs = measure.crossings(times, table["clk_e"], vdd / 2, rising=True, after=start)
-    if len(rises) < 2 or len(outputs) < 2:
-        raise BlockError("the strobe does not pass the line")
-    delays = {}
-    ends = list(changes[1:]) + [stop]
-    for code, begin, end in zip(LINE_CODES, changes, ends):
-        guess = code0_delay if code == 0 else expected_delay(delays, code)
-        delays[code] = window_delay(rises, outputs, begin, end, guess, strobe=strobe)
-    return delays
+    rises, falls = pad_crossings(table, start)
+    found = []
+    for inputs, wave, first in ((rises, "clk_e", code0["line_even"]), (falls, "clk_o", code0["line_odd"])):
+        outputs = measure.crossings(times, table[wave], vdd / 2, rising=True, after=start)
+        if len(outputs) < 2:
+            raise BlockError(f"the strobe does not pass the line to {wave}")
+        delays = {}
+        ends = list(changes[1:]) + [stop]
+        for code, begin, end in zip(LINE_CODES, changes, ends):
+            guess = first if code == 0 else expected_delay(delays, code)
+            delays[code] = window_delay(inputs, outputs, begin, end, guess, strobe=strobe)
+        found.append(delays)
+    return found
 
 
 def expected_delay(known, code):
@@ -344,96 +370,289 @@ def expected_delay(known, code):
     return known[lower] + step * (code - lower)
 
 
-# slicer at static inputs
+# converters
 
-# name, pad level above the measured VREF in volts, gain2
-# Gain 2 serves levels from VREF + 100 mV up, and about VREF its edges come out together, so its
-# gain and its threshold (extrapolated) are taken from the levels it serves.
-SLICER_CASES = (("low", -0.05, 0), ("high", 0.05, 0), ("g2_lower", 0.10, 1), ("g2_upper", 0.20, 1))
+@dataclass
+class Converter:
+    levels: list            # V from VREF, rising, gain 1
+    skew: list              # s, signal edge less reference edge at trim code 0, per level
+    levels_gain2: list      # V from VREF, gain 2
+    skew_gain2: list
+    lag_rise: float         # s, see model.Params
+    lag_fall: float
+    memory_levels: list     # V from VREF
+    memory: list            # s/V, see model.Params
+    vref: float             # V, at the sampling instants
+    term_ohm: float
+    clock_to_sample: dict   # s, clk_e rise to in_en_e fall ("e") and clk_o rise to in_en_o fall ("o")
+
+
+# Each slicer converts once per strobe period through its phase's generator, two slicers on each
+# as in the lane, all at trim code 0. A number is the pad level from VREF in volts at that
+# conversion; "rise" and "fall" ramp the pad through VREF at SLEW about the expected instant. The
+# first conversion settles the plates from the operating point and is not used.
+CONVERTER_RUNS = (
+    ("e1", "e", 0, (-0.3, -0.3, -0.25, -0.2, 0.0, -0.15, -0.1, -0.05, 0.05, "rise")),
+    ("o1", "o", 0, (0.3, 0.3, 0.25, 0.2, -0.2, 0.2, 0.0, 0.15, 0.1, "fall")),
+    ("e2", "e", 1, (-0.3, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.075)),
+    ("o2", "o", 1, (0.3, 0.3, 0.25, 0.2, 0.175, 0.15, 0.125, 0.1, 0.075, 0.3)),
+)
+# Each memory pair holds one level after a last sample above it and after one below it, as
+# (slicer, conversion) twice.
+MEMORY_PAIRS = {-0.2: (("e1", 3), ("o1", 4)), 0.0: (("e1", 4), ("o1", 6)), 0.2: (("o1", 3), ("o1", 5))}
+SLEW = 1e9
+RAMP = 0.25
+# The pad takes each level this long after the last sampling instant.
+LEVEL_CHANGE = 150e-12
+LEVEL_EDGE = 40e-12
+# the DQ pad as the slicers see it in the lane: termination and channel, and the pad capacitance
+PAD_OHM = 30.0
+PAD_CAP = "200f"
+# V from VREF; a level this far out may lie beyond the converter's range
+OUTER_LEVEL = 0.25
+# a measured level this far from its schedule means the pad was not where the run meant it
+LEVEL_TOLERANCE = 0.03
+FIRST_CLOCK = 200e-12
+# V from VREF, the levels gain 2 serves
+GAIN2_SPAN = (0.1, 0.3)
+# the clock source's edge and its two kit inverters, ahead of the phase generator
+CLOCK_DRIVER = 100e-12
 EDGE_NETS = ("late_sig", "late_ref")
-# The first conversion after the operating point settles the floating plates, so the second is used.
-SLICER_CONVERSION = 1
 
 
-def slicer_deck(setting, vref, ui=UI):
-    """Four slicers at code 0 on static pads behind 50 ohm, two per phase generator as in the
-    lane, with the VREF divider and the termination on their own."""
-    text = deck_head(setting, "slicer figures")
+def schedule_times(phase, count, clock_to_sample, ui=UI):
+    """Expected sampling instants of a phase's conversions."""
+    first = FIRST_CLOCK + CLOCK_DRIVER + (ui if phase == "o" else 0.0) + clock_to_sample
+    return [first + index * 2 * ui for index in range(count)]
+
+
+def pad_points(conversions, instants):
+    """PWL points (s, V from VREF) of one slicer's pad: each level from LEVEL_CHANGE after the
+    instant before, each ramp from 250 ps before its instant to LEVEL_CHANGE after it."""
+    points = []
+    for index, (level, instant) in enumerate(zip(conversions, instants)):
+        change = instants[index - 1] + LEVEL_CHANGE if index else 0.0
+        if isinstance(level, str):
+            sign = {"rise": 1, "fall": -1}[level]
+            ramp_start = instant - RAMP / SLEW
+            if ramp_start < change + LEVEL_EDGE:
+                raise BlockError("a ramp starts before the conversion ahead of it ends")
+            start_level = -sign * RAMP
+            end_level = sign * LEVEL_CHANGE * SLEW
+            if points and change > points[-1][0]:
+                points.append((change, points[-1][1]))
+            points += [(change + LEVEL_EDGE, start_level), (ramp_start, start_level),
+                       (instant + LEVEL_CHANGE, end_level)]
+        elif points:
+            if change > points[-1][0]:
+                points.append((change, points[-1][1]))
+            points.append((change + LEVEL_EDGE, level))
+        else:
+            points.append((0.0, level))
+    return points
+
+
+def slicer_deck(setting, vref, clock_to_sample, ui=UI):
+    """Four slicers at code 0, two on each phase generator as in the lane, clocked by the strobe
+    line's two outputs as kit inverters drive them, with the VREF divider and the termination on
+    their own. Each pad follows its schedule behind the pad's own source impedance."""
+    text = deck_head(setting, "converter curves")
     text += supplies()
     text += "Xbias nbias pbias vdd 0 bias\nXvref vddq vref vdd 0 vref_gen\n"
-    text += f"Vclk clk_src 0 PULSE(0 {{vdd}} 200p 40p 40p {(ui - 40e-12) * 1e12:g}p {2 * ui * 1e12:g}p)\n"
-    text += "Rclk clk_src clk_in 50\nXdrv clk_b clk_in vdd 0 sg13g2_inv_4\nXdrv2 clk clk_b vdd 0 sg13g2_inv_4\n"
-    groups = (len(SLICER_CASES) + 1) // 2
-    for group in range(groups):
-        text += (f"Xpg{group} clk tr{group} ie{group} re{group} ce{group} rt{group} dc{group} "
-                 "vdd 0 phase_gen\n")
-        text += f"Cw_rt{group} rt{group} 0 10f\nCw_dc{group} dc{group} 0 40f\n"
+    for phase, delay in (("e", FIRST_CLOCK), ("o", FIRST_CLOCK + ui)):
+        text += (f"Vclk_{phase} clk_{phase}_src 0 PULSE(0 {{vdd}} {delay * 1e12:g}p 40p 40p "
+                 f"{(ui - 40e-12) * 1e12:g}p {2 * ui * 1e12:g}p)\n"
+                 f"Rclk_{phase} clk_{phase}_src clk_{phase}_in 50\n"
+                 f"Xclk_{phase}_b clk_{phase}_b clk_{phase}_in vdd 0 sg13g2_inv_1\n"
+                 f"Xclk_{phase} clk_{phase} clk_{phase}_b vdd 0 sg13g2_inv_2\n")
+    for phase in "eo":
+        nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
+        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
+        text += f"Cw_retime_{phase} retime_{phase} 0 10f\nCw_decide_{phase} decide_{phase} 0 40f\n"
     vectors = []
     zero = " ".join(rail(bit) for bit in sign_magnitude(0))
-    for index, (name, level, gain2) in enumerate(SLICER_CASES):
-        group = index // 2
-        text += (f"Vpad_{name} pad_src_{name} 0 {vref + level:.5f}\n"
-                 f"Rpad_{name} pad_src_{name} pad_{name} 50\n")
-        text += (f"Xs_{name} pad_{name} vref 0 {rail(gain2)} tr{group} ie{group} re{group} ce{group} "
-                 f"nbias pbias\n+ {zero} q_{name} qb_{name} vdd 0 slicer\n")
-        vectors += [f"v(xs_{name}.{net})" for net in EDGE_NETS]
+    count = max(len(conversions) for _, _, _, conversions in CONVERTER_RUNS)
+    for name, phase, gain2, conversions in CONVERTER_RUNS:
+        instants = schedule_times(phase, len(conversions), clock_to_sample[phase], ui)
+        points = [(t, vref + level) for t, level in pad_points(conversions, instants)]
+        text += (f"Vpad_{name} pad_src_{name} 0 PWL({pwl_text(points, 1.0)})\n"
+                 f"Rpad_{name} pad_src_{name} pad_{name} {PAD_OHM:g}\nCpad_{name} pad_{name} 0 {PAD_CAP}\n")
+        text += (f"Xs_{name} pad_{name} vref 0 {rail(gain2)} top_rst_b_{phase} in_en_{phase} ramp_en_{phase} "
+                 f"cmp_en_{phase} nbias pbias\n+ {zero} q_{name} qb_{name} vdd 0 slicer\n")
+        vectors += [f"v(pad_{name})"] + [f"v(xs_{name}.{net})" for net in EDGE_NETS]
     text += "* termination at VREF's nominal level\n"
     text += "Vterm_pad term_pad 0 {0.7*vddq}\nXterm term_pad vddq vdd 0 rx_term\n"
-    vectors += ["v(vref)", "i(vterm_pad)", "v(ie0)"]
-    return text, vectors
+    vectors += ["v(vref)", "i(vterm_pad)", "v(clk_e)", "v(clk_o)", "v(in_en_e)", "v(in_en_o)"]
+    last = schedule_times("o", count, clock_to_sample["o"], ui)[-1]
+    return text, vectors, last + 0.9e-9
 
 
-def slicer(setting, ui=UI):
-    """Threshold offset, converter gain and gain-2 ratio of a slicer at code 0, VREF and the
-    termination resistance."""
+
+def converter(setting, clock_to_sample, ui=UI):
+    """Converter curves at both gains, sampling lags, memory, VREF and the termination, from one
+    run of four slicers. clock_to_sample gives each phase's expected clock-to-sample delay, from
+    which the pads are timed."""
     vddq, vdd = setting.corner.vddq, setting.corner.vdd
     # The pads are set about the divider's nominal output; the figures are taken against the
     # VREF the divider really gives, read in the same run.
     vref = 0.70 * vddq
-    text, vectors = slicer_deck(setting, vref, ui)
-    stop = 200e-12 + SLICER_CONVERSION * 2 * ui + 1.2e-9
+    text, vectors, stop = slicer_deck(setting, vref, clock_to_sample, ui)
     run_dir = setting.run_dir / "slicer"
     text += control(stop, 10e-12, "slicer.txt", vectors)
     spice.run(text, run_dir, "slicer")
     table = waves.read_table(run_dir / "slicer.txt")
-    return slicer_figures(table, vdd, vddq, vref)
+    return converter_figures(table, vdd, vddq, ui)
 
 
-def conversion_skews(table, vdd, names, conversion=SLICER_CONVERSION):
-    """t(reference edge) - t(signal edge) of each slicer in one conversion, which begins at that
-    falling crossing of in_en, and that instant as "sample"."""
+def sampling_instants(table, vdd, phase, count, ui=UI):
+    """Each in_en fall of a phase that follows one of the phase's clock rises, the first `count`,
+    and the mean clock-to-sample delay from the second on."""
     times = table["time"]
-    samples = measure.crossings(times, table["ie0"], vdd / 2, rising=False)
-    if len(samples) <= conversion:
-        raise BlockError(f"{len(samples)} conversions in the slicer run, {conversion + 1} needed")
-    sample = samples[conversion]
-    skews = {"sample": sample}
-    for name in names:
-        sig = measure.first_crossing(times, table[f"xs_{name}.late_sig"], vdd / 2, after=sample)
-        ref = measure.first_crossing(times, table[f"xs_{name}.late_ref"], vdd / 2, after=sample)
-        skews[name] = ref - sig
-    return skews
+    clocks = measure.crossings(times, table[f"clk_{phase}"], vdd / 2, rising=True)
+    samples = measure.crossings(times, table[f"in_en_{phase}"], vdd / 2, rising=False)
+    instants = []
+    for clock in clocks[:count]:
+        later = [t for t in samples if clock < t < clock + ui]
+        if not later:
+            raise BlockError(f"in_en_{phase} does not fall within a UI of the clock edge at {clock * 1e9:.3f} ns")
+        instants.append(later[0])
+    if len(instants) < count:
+        raise BlockError(f"{len(instants)} conversions of phase {phase} in the converter run, {count} needed")
+    delays = [sample - clock for sample, clock in zip(instants[1:], clocks[1:])]
+    return instants, sum(delays) / len(delays)
 
 
-def slicer_figures(table, vdd, vddq, vref_nominal):
-    levels = {name: vref_nominal + level for name, level, _ in SLICER_CASES}
-    skews = conversion_skews(table, vdd, levels)
-    # the reference converter holds VREF as it was at the sampling instant
-    vref = float(np.interp(skews.pop("sample"), table["time"], table["vref"]))
-    threshold, gain = measure.slicer_threshold(levels["low"], levels["high"], skews["low"], skews["high"])
-    threshold2, gain2 = measure.slicer_threshold(levels["g2_lower"], levels["g2_upper"],
-                                                 skews["g2_lower"], skews["g2_upper"])
+def converter_figures(table, vdd, vddq, ui=UI):
+    times = table["time"]
+    samples = {}
+    delays = {}
+    for phase in "eo":
+        count = max(len(conversions) for _, p, _, conversions in CONVERTER_RUNS if p == phase)
+        samples[phase], delays[phase] = sampling_instants(table, vdd, phase, count, ui)
+
+    # every conversion: scheduled level, pad and previous pad from VREF, slope, skew
+    found = {}
+    every_instant = []
+    for name, phase, gain2, conversions in CONVERTER_RUNS:
+        instants = samples[phase][:len(conversions)]
+        every_instant += instants
+        rows = []
+        for index, (level, instant) in enumerate(zip(conversions, instants)):
+            try:
+                skew = measure.edge_skews(times, table[f"xs_{name}.late_sig"], table[f"xs_{name}.late_ref"],
+                                          [instant], vdd / 2, 1.6 * ui)[0]
+            except measure.MeasureError:
+                # Beyond its range the converter's edge does not come at all, which ends its curve
+                # there; anywhere else a missing edge is a broken run.
+                if isinstance(level, str) or abs(level) < OUTER_LEVEL:
+                    raise
+                skew = None
+            reference = float(np.interp(instant, times, table["vref"]))
+            pad = float(np.interp(instant, times, table[f"pad_{name}"])) - reference
+            slope = float(np.interp(instant + 20e-12, times, table[f"pad_{name}"])
+                          - np.interp(instant - 20e-12, times, table[f"pad_{name}"])) / 40e-12
+            if not isinstance(level, str) and abs(pad - level) > LEVEL_TOLERANCE:
+                raise BlockError(f"slicer {name}: pad {pad * 1e3:.1f} mV from VREF at conversion {index}, "
+                                 f"scheduled {level * 1e3:.0f} mV")
+            previous = rows[-1]["pad"] if rows else pad
+            rows.append({"index": index, "level": level, "pad": pad, "previous": previous, "slope": slope,
+                         "skew": skew, "gain2": gain2})
+        # the first conversion follows the operating point
+        found[name] = rows[1:]
+    vref = float(np.mean([np.interp(t, times, table["vref"]) for t in every_instant]))
+
+    rough = static_curve([row for rows in found.values() for row in rows if not row["gain2"]], None)
+    levels = sorted(MEMORY_PAIRS)
+    memory = [memory_from(found, level, rough) for level in levels]
+    # The memory is taken at gain 1; at gain 2 its skew is scaled by the curves' ratio over the
+    # span gain 2 serves.
+    rough2 = static_curve([row for rows in found.values() for row in rows if row["gain2"]], None)
+    span = [np.interp(GAIN2_SPAN, *curve) for curve in (rough, rough2)]
+    scale = (span[1][1] - span[1][0]) / (span[0][1] - span[0][0])
+    curves = {}
+    for gain2, factor in ((0, 1.0), (1, scale)):
+        curves[gain2] = static_curve([row for rows in found.values() for row in rows if row["gain2"] == gain2],
+                                     (levels, [value * factor for value in memory]))
+    lags = {}
+    for rows in found.values():
+        for row in rows:
+            if isinstance(row["level"], str):
+                lags[row["level"]] = lag_from(row, curves[0], (levels, memory))
+    if set(lags) != {"rise", "fall"}:
+        raise BlockError("the converter run needs one rising and one falling ramp")
+
     current = abs(table["i(vterm_pad)"][-1])
     if current <= 0:
         raise BlockError("the termination drew no current")
-    return {
-        "offset": threshold - vref,
-        "offset_gain2": threshold2 - vref,
-        "gain": gain,
-        "gain2_ratio": gain2 / gain,
-        "vref": vref,
-        "term_ohm": (vddq - 0.7 * vddq) / current,
-    }
+    return Converter(levels=curves[0][0], skew=curves[0][1], levels_gain2=curves[1][0], skew_gain2=curves[1][1],
+                     lag_rise=lags["rise"], lag_fall=lags["fall"], memory_levels=levels, memory=memory, vref=vref,
+                     term_ohm=(vddq - 0.7 * vddq) / current, clock_to_sample=delays)
+
+
+def local_level(points, skew):
+    """Level of a skew on a curve given as (level, skew) points, by the run of points about VREF
+    whose skew rises with the level. Below and above the run the converter is taken as linear."""
+    points = sorted(points)
+    levels = [point[0] for point in points]
+    skews = [point[1] for point in points]
+    low = high = min(range(len(points)), key=lambda index: abs(levels[index]))
+    while low > 0 and skews[low - 1] < skews[low]:
+        low -= 1
+    while high < len(points) - 1 and skews[high + 1] > skews[high]:
+        high += 1
+    if high - low < 1:
+        raise BlockError("the converter's skew does not rise with the level about VREF")
+    levels, skews = levels[low:high + 1], skews[low:high + 1]
+    if skew < skews[0]:
+        return levels[0] + (skew - skews[0]) * (levels[1] - levels[0]) / (skews[1] - skews[0])
+    if skew > skews[-1]:
+        return levels[-1] + (skew - skews[-1]) * (levels[-1] - levels[-2]) / (skews[-1] - skews[-2])
+    return float(np.interp(skew, skews, levels))
+
+
+def memory_from(found, level, rough):
+    """Skew per volt of the last sample above the level, at one memory pair's level. The two
+    conversions of the pair sit a few millivolts apart, which the rough curve takes out."""
+    pair = [row for name, index in MEMORY_PAIRS[level] for row in found.get(name, []) if row["index"] == index]
+    if len(pair) != 2 or any(row["skew"] is None for row in pair):
+        raise BlockError(f"the memory pair at {level * 1e3:.0f} mV is missing from the converter run")
+    levels, skews = rough
+    lead = [row["previous"] - row["pad"] for row in pair]
+    if abs(lead[0] - lead[1]) < 0.2:
+        raise BlockError(f"the memory pair at {level * 1e3:.0f} mV follows samples too close together")
+    slope = float(np.interp(pair[0]["pad"], levels, np.gradient(skews, levels)))
+    return ((pair[0]["skew"] - pair[1]["skew"]) - slope * (pair[0]["pad"] - pair[1]["pad"])) / (lead[0] - lead[1])
+
+
+def memory_taken_out(row, memory):
+    """A conversion's skew without the memory of its last sample; memory is (levels, s/V) or None."""
+    if memory is None:
+        return row["skew"]
+    return row["skew"] - float(np.interp(row["pad"], *memory)) * (row["previous"] - row["pad"])
+
+
+def static_curve(rows, memory):
+    """Pad level and skew, memory taken out, at each scheduled level, repeated levels averaged,
+    ramps left out."""
+    grouped = {}
+    for row in rows:
+        if isinstance(row["level"], str) or row["skew"] is None:
+            continue
+        grouped.setdefault(row["level"], []).append((row["pad"], memory_taken_out(row, memory)))
+    if len(grouped) < 3:
+        raise BlockError("fewer than three converter levels")
+    levels = [float(np.mean([pad for pad, _ in grouped[level]])) for level in sorted(grouped)]
+    skews = [float(np.mean([skew for _, skew in grouped[level]])) for level in sorted(grouped)]
+    return levels, skews
+
+
+def lag_from(row, curve, memory):
+    """Sampling lag of a ramp conversion: how much earlier the pad was at the level the converter
+    holds, memory taken out."""
+    if abs(row["slope"]) < 0.5 * SLEW or (row["slope"] > 0) != (row["level"] == "rise"):
+        raise BlockError(f"the {row['level']} ramp moves at {row['slope'] * 1e-9:.2f} mV/ps at its instant")
+    held = local_level(list(zip(*curve)), memory_taken_out(row, memory))
+    return -(held - row["pad"]) / row["slope"]
 
 
 # trim delays
@@ -519,27 +738,44 @@ def trim_skews(delays):
 @dataclass
 class Figures:
     strobe: StrobeLine
-    slicer: dict
+    converter: Converter
     trim_skew: list     # s, codes -63..63
+    even: list          # s, even phase's sampling instant after the rising pad crossing, per code
+    odd: list           # s, odd phase's sampling instant after the falling pad crossing, per code
 
 
 def characterise(setting, log=lambda text: None, ui=UI):
-    """Every block figure at the setting's corner. The strobe runs and the slicer and trim runs
-    go side by side, two ngspice runs at a time."""
+    """Every block figure at the setting's corner, two ngspice runs at a time: the strobe path at
+    code 0 and then through its codes on one side, the trim cells and then the converters on the
+    other. The converter run is timed from the code-0 run's clock-to-sample delays.
+
+    A sampling instant is the line's delay to the phase generator at its code plus the
+    generator's own delay to the input switch with the four slicers on it."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        strobe_job = pool.submit(strobe_line, setting, log, ui)
-        slicer_job = pool.submit(slicer, setting, ui)
-        figures = slicer_job.result()
+        code0_job = pool.submit(code0_run, setting, ui)
         trim_job = pool.submit(trim, setting)
-        strobe = strobe_job.result()
+        code0 = code0_job.result()
+        strobe_job = pool.submit(strobe_line, setting, code0, log, ui)
+        estimate = {"e": code0["even"] - code0["line_even"], "o": code0["odd"] - code0["line_odd"]}
+        converter_job = pool.submit(converter, setting, estimate, ui)
         skews, trim_misfit = trim_skews(trim_job.result())
-    log(f"strobe line: even phase {strobe.even[0] * 1e12:.1f} ps after the rising crossing at code 0, "
-        f"{(strobe.even[-1] - strobe.even[0]) * 1e12:.1f} ps reach, odd offset {strobe.odd_offset * 1e12:.1f} ps")
-    log("slicer: offset {:.2f} mV ({:.2f} mV at gain 2), gain {:.3f} mV/ps, gain-2 ratio {:.3f}, "
-        "vref {:.4f} V, termination {:.2f} ohm".format(
-            figures["offset"] * 1e3, figures["offset_gain2"] * 1e3, figures["gain"] * 1e-9,
-            figures["gain2_ratio"], figures["vref"], figures["term_ohm"]))
-    log(f"trim: {skews[0] * 1e12:.1f} ps at -63, {skews[-1] * 1e12:.1f} ps at +63, "
-        f"{figures['gain'] * skews[-1] / 63 * 1e3:.3f} mV mean step at gain 1, check codes within "
+        figures = converter_job.result()
+        strobe = strobe_job.result()
+    even = [delay + figures.clock_to_sample["e"] for delay in strobe.even]
+    odd = [delay + figures.clock_to_sample["o"] for delay in strobe.odd]
+    log(f"strobe path: even phase samples {even[0] * 1e12:.1f} ps after the rising crossing at code 0, "
+        f"{(even[-1] - even[0]) * 1e12:.1f} ps reach, odd phase {odd[0] * 1e12:.1f} ps after the falling "
+        f"crossing; clock to sample {figures.clock_to_sample['e'] * 1e12:.1f} and "
+        f"{figures.clock_to_sample['o'] * 1e12:.1f} ps with the slicers, "
+        f"{estimate['e'] * 1e12:.1f} and {estimate['o'] * 1e12:.1f} ps with the capacitive loads")
+    log("converter at gain 1: " + " ".join(f"{level * 1e3:.0f}:{skew * 1e12:.1f}"
+                                             for level, skew in zip(figures.levels, figures.skew))
+        + " (mV:ps); at gain 2: " + " ".join(f"{level * 1e3:.0f}:{skew * 1e12:.1f}"
+                                              for level, skew in zip(figures.levels_gain2, figures.skew_gain2)))
+    log(f"converter: sampling lag {figures.lag_rise * 1e12:.1f} ps rising, {figures.lag_fall * 1e12:.1f} ps "
+        "falling, memory " + ", ".join(f"{memory * 1e9:.4f} ps/mV at {level * 1e3:.0f} mV"
+                                        for level, memory in zip(figures.memory_levels, figures.memory))
+        + f" of the last sample, vref {figures.vref:.4f} V, termination {figures.term_ohm:.2f} ohm")
+    log(f"trim: {skews[0] * 1e12:.1f} ps at -63, {skews[-1] * 1e12:.1f} ps at +63, check codes within "
         f"{trim_misfit * 1e12:.2f} ps")
-    return Figures(strobe=strobe, slicer=figures, trim_skew=skews)
+    return Figures(strobe=strobe, converter=figures, trim_skew=skews, even=even, odd=odd)

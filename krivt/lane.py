@@ -1,6 +1,7 @@
 """Lane bench: PRBS7 through drivers, channels and the transistor receiver with trained codes."""
 
 import argparse
+import dataclasses
 import sys
 
 from . import blocks, measure, model, prbs, spice, training, waves
@@ -195,24 +196,48 @@ def sent_index(found, data, start, lead, ui=UI):
     return indices
 
 
-def eye_comparison(table, setting, params, codes, data, start, window):
-    """Transistor and model eye heights in mV on the same bits and sampling phase."""
+def eye_comparison(table, setting, params, codes, data, start, window, log=lambda text: None):
+    """Transistor and model eye heights in mV on the same bits and sampling phase, both
+    input-referred through the corner's converter curve, and the conversions counted."""
     instants = {phase: model.place(params, model.phase_instant(params, codes.dqs, odd=phase == "o"))[1]
                 for phase in "eo"}
     found = conversions(table, setting.corner.vdd, *window, params.ui)
     indices = sent_index(found, data, start, instants["e"], params.ui)
-    bits = [data[index] for index in indices]
-    before = [data[index - 1] for index in indices]
-    plus = [entry[2] for entry in found]
-    minus = [entry[3] for entry in found]
-    transistor = 1e3 * measure.dfe_opening([0.0] + plus, [0.0] + minus, [before[0]] + bits, params.gain)
+    entries = [(phase, plus, minus, index) for (_, phase, plus, minus), index in zip(found, indices)]
+    transistor, modelled = model.lane_openings(params, codes, data, entries, instants)
 
-    h1 = (params.shift(codes.ref["ep"]) - params.shift(codes.ref["em"])) / 2
-    levels = {phase: model.sequence_levels(params, data, instant, h1) for phase, instant in instants.items()}
-    ones = [levels[phase][index - 1] for (_, phase, _, _), index in zip(found, indices) if data[index]]
-    zeros = [levels[phase][index - 1] for (_, phase, _, _), index in zip(found, indices) if not data[index]]
-    modelled = 1e3 * (min(ones) - max(zeros))
+    # what each term of the model moves, for the record
+    terms = {"without memory": dataclasses.replace(params, memory=[0.0] * len(params.memory)),
+             "without sampling lags": dataclasses.replace(params, lag_rise=0.0, lag_fall=0.0)}
+    moved = {name: model.lane_openings(changed, codes, data, entries, instants)[1] for name, changed in terms.items()}
+    log("model eye " + ", ".join(f"{name} {value:.1f} mV" for name, value in moved.items()))
+    before = [data[index - 1] for index in indices]
+    bits = [data[index] for index in indices]
+    small_signal = 1e3 * measure.dfe_opening([0.0] + [entry[1] for entry in entries],
+                                             [0.0] + [entry[2] for entry in entries], [before[0]] + bits, params.gain)
+    log(f"transistor eye by the gain about the threshold, {params.gain * 1e-9:.3f} mV/ps: {small_signal:.1f} mV")
+    log(instant_check(table, setting.corner.vdd, params, codes, found, start))
     return transistor, modelled, len(found)
+
+
+def instant_check(table, vdd, params, codes, found, start):
+    """The lane's own sampling instants after their strobe crossings at the pad, against the
+    model's at the same code."""
+    times = table["time"]
+    pad = [true - complement for true, complement in zip(table["dqs_t"], table["dqs_c"])]
+    text = []
+    for phase, rising in (("e", True), ("o", False)):
+        crossings = measure.crossings(times, pad, 0.0, rising=rising, after=start)
+        expected = model.phase_instant(params, codes.dqs, odd=phase == "o")
+        delays = []
+        for instant, found_phase, _, _ in found:
+            if found_phase == phase:
+                delays.append(min((instant - t for t in crossings if t < instant),
+                                  key=lambda delay: abs(delay - expected)))
+        lane_delay = sum(delays) / len(delays)
+        text.append(f"{'even' if phase == 'e' else 'odd'} {lane_delay * 1e12:.1f} ps in the lane against "
+                    f"{expected * 1e12:.1f} ps in the model")
+    return "sampling instants after the strobe crossing: " + ", ".join(text)
 
 
 def main(argv=None):
@@ -249,7 +274,7 @@ def main(argv=None):
             log(f"dqs code {args.dqs_code} forced, DQ launched {skew * 1e12:.1f} ps late to centre it")
         table, start, data = lane_run(setting, codes, bit_count, skew=skew, ui=ui)
         result, energy, window, powers = evaluate(table, setting, params)
-        transistor, modelled, count = eye_comparison(table, setting, params, codes, data, start, window)
+        transistor, modelled, count = eye_comparison(table, setting, params, codes, data, start, window, log)
     except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError,
             blocks.BlockError, model.ModelError, training.TrainingError) as error:
         log(f"lane: {error}")

@@ -121,9 +121,20 @@ def drawn_offsets(seed=5, sigma_mv=15.0):
 
 
 def curve_step(params, step_s, centre_code):
-    """Strobe curve with an even step, the even phase at an eye centre at centre_code."""
+    """Params whose strobe curve has an even step, the even phase at an eye centre at
+    centre_code, and the odd phase as far from it as in params on average."""
     start = params.eye_centre - centre_code * step_s
-    return [start + code * step_s for code in range(model.DQS_CODES)]
+    even = [start + code * step_s for code in range(model.DQS_CODES)]
+    apart = float(np.mean(np.subtract(params.odd_curve, params.strobe_curve)))
+    return dataclasses.replace(params, strobe_curve=even, odd_curve=[instant + apart for instant in even])
+
+
+def with_gain2_ratio(params, ratio):
+    """Params whose gain-2 converter has `ratio` times the gain-1 gain over the span gain 2
+    serves, its skews scaled about the middle of that span."""
+    middle = float(params.skew_at(sum(model.GAIN2_SPAN) / 2, gain2=True))
+    scale = params.gain2_ratio / ratio
+    return dataclasses.replace(params, skew_gain2=[middle + (skew - middle) * scale for skew in params.skew_gain2])
 
 
 def run_cases(runner, run_dir, params, log):
@@ -188,7 +199,7 @@ def run_cases(runner, run_dir, params, log):
         record(name, flagged(result, 2, "sweep"))
 
     # eye A centred at code 14 is the widest run, and the next eye passes from code 24 to 31
-    case_params = dataclasses.replace(params, strobe_curve=curve_step(params, 40e-12, 14))
+    case_params = curve_step(params, 40e-12, 14)
     result = run("last_pass_in_next_eye", case_params, lane_setup(1))
     found = trained(result) + h1_lands(case_params, result)
     if abs(eye_position(case_params, model.DQS_CODES - 1)) > 0.3:
@@ -198,7 +209,7 @@ def run_cases(runner, run_dir, params, log):
     record("last_pass_in_next_eye", found)
 
     # the run cut by code 0 is narrower than the next eye's, whose centre is the one to take
-    case_params = dataclasses.replace(params, strobe_curve=curve_step(params, 40e-12, 0))
+    case_params = curve_step(params, 40e-12, 0)
     result = run("eye_centre_near_code_0", case_params, lane_setup(1))
     found = trained(result)
     moved = eye_position(case_params, result["final_code"]) - eye_position(params, nominal["final_code"])
@@ -226,7 +237,7 @@ def run_cases(runner, run_dir, params, log):
         found.append("calibration flagged a slicer")
     record("offsets_15mv", found)
 
-    case_params = dataclasses.replace(params, gain2_ratio=1.74)
+    case_params = with_gain2_ratio(params, 1.74)
     result = run("gain2_ratio_1p74", case_params, lane_setup(1))
     record("gain2_ratio_1p74", trained(result) + h1_lands(case_params, result))
 

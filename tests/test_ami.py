@@ -8,8 +8,8 @@ import pytest
 from scipy.signal import fftconvolve
 from scipy.stats import norm
 
-from krivt import ami, model, model_bench
-from test_model import make_params
+from krivt import ami, model, model_bench, training
+from test_model import codes, make_params, memory
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
@@ -139,20 +139,47 @@ def synthetic_channel(monkeypatch):
     monkeypatch.setattr(model, "eye_timing", lambda ui: 2e-9)
 
 
+CODES = codes(dqs=0, trim=2, h1=17)
+
+
 @pytest.mark.parametrize("jitter", [5e-12, 10e-12])
 def test_matches_the_model_with_jitter(synthetic_channel, jitter):
     params = synthetic_params(jitter=jitter, vref=0.85)
-    reference = model.statistical_eye(params)
-    eye = ami.eye(params)
+    reference, _ = model.statistical_eye(params, CODES)
+    eye = ami.eye(params, CODES, reference.odd)
     assert eye.height == pytest.approx(reference.height, abs=0.5e-3)
     assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.005)
     assert eye.h1_applied == pytest.approx(reference.h1_applied, abs=1e-9)
 
 
+@pytest.mark.parametrize("lags", [(-8e-12, 20e-12), (20e-12, -8e-12)])
+def test_matches_the_model_with_memory_and_lags(synthetic_channel, lags):
+    late = [405e-12 + 0.1 * UI] * 32
+    params = synthetic_params(vref=0.85, lag_rise=lags[0], lag_fall=lags[1], memory=memory(0.1),
+                              strobe_curve=late, odd_curve=late)
+    reference, _ = model.statistical_eye(params, CODES)
+    plain, _ = model.statistical_eye(synthetic_params(vref=0.85, strobe_curve=params.strobe_curve,
+                                                      odd_curve=params.odd_curve), CODES)
+    eye = ami.eye(params, CODES, reference.odd)
+    assert abs(reference.height - plain.height) > 5e-3
+    assert eye.height == pytest.approx(reference.height, abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.005)
+
+
 def test_jitter_moves_the_eye(synthetic_channel):
-    narrow = ami.eye(synthetic_params(jitter=5e-12))
-    wide = ami.eye(synthetic_params(jitter=10e-12))
+    narrow = ami.eye(synthetic_params(jitter=5e-12), CODES)
+    wide = ami.eye(synthetic_params(jitter=10e-12), CODES)
     assert narrow.height - wide.height > 2e-3
+
+
+def test_memory_and_common_lag_known_answers():
+    # a tenth of each cursor moves to the bit two later; the DFE takes 0.9 h1 and leaves two taps
+    held = run([MAIN, POST], h1=0.9 * POST, memory=0.1)
+    assert held.height == pytest.approx(2 * (0.8 * MAIN - 0.1 * POST - QUARTER_TAIL * NOISE), abs=0.5e-3)
+    # where every cursor is on a straight part of its triangle, a common lag samples earlier
+    late = run([MAIN, POST], h1=POST, sampling_offset=0.1 * UI, lag_rise=20e-12, lag_fall=20e-12)
+    early = run([MAIN, POST], h1=POST, sampling_offset=0.1 * UI - 20e-12)
+    assert late.height == pytest.approx(early.height, abs=0.5e-3)
 
 
 def test_impulse_gives_the_model_pulse_back():
@@ -163,22 +190,35 @@ def test_impulse_gives_the_model_pulse_back():
     assert np.abs(pulse_of(impulse) - v).max() < 1e-9 * np.abs(v).max() + 1e-12
 
 
+def case_codes(params):
+    """Codes at the strobe code nearest the eye centre, with the channel's h1 there."""
+    dqs = int(np.argmin([abs(model.place(params, instant)[2]) for instant in params.strobe_curve]))
+    _, instant, _ = model.place(params, params.strobe_curve[dqs])
+    k, cursor, _ = model.taps(params, instant)
+    return codes(dqs=dqs, h1=round(float(cursor[k == 1][0]) / params.step))
+
+
 def test_parameters_follow_the_model():
     params = model.Params.load(CASE)
-    values = ami.parameters(params)
-    centre = model.eye_timing(params.ui)
-    k, cursor, _ = model.taps(params, centre)
-    trim, plus, minus = model.trained_codes(params, cursor[k == 1][0])
-    threshold = params.vref + params.offset + params.shift(trim) - model.mid_level(params)
-    assert values["vref_offset"] + values["slicer_offset"] == pytest.approx(threshold, abs=1e-12)
-    assert values["h1"] == pytest.approx((params.shift(plus) - params.shift(minus)) / 2)
+    trained = case_codes(params)
+    for odd in (False, True):
+        values = ami.parameters(params, trained, odd)
+        plus, minus = (params.threshold(trained.ref[name]) for name in (("op", "om") if odd else ("ep", "em")))
+        threshold = (plus + minus) / 2 - model.mid_level(params)
+        assert values["vref_offset"] + values["slicer_offset"] == pytest.approx(threshold, abs=1e-12)
+        assert values["h1"] == pytest.approx((plus - minus) / 2)
+        where = model.place(params, model.phase_instant(params, trained.dqs, odd))[2]
+        assert values["sampling_offset"] == pytest.approx(where * params.ui)
     assert values["noise"] == params.noise and values["jitter"] == params.jitter
+    assert (values["lag_rise"], values["lag_fall"]) == (params.lag_rise, params.lag_fall)
+    assert values["memory"] == pytest.approx(params.level_memory)
 
 
 def test_project_channel_at_typical():
     params = model.Params.load(CASE)
-    reference = model.statistical_eye(params)
-    eye = ami.eye(params)
+    trained = case_codes(params)
+    reference, _ = model.statistical_eye(params, trained)
+    eye = ami.eye(params, trained, reference.odd)
     assert eye.height == pytest.approx(reference.height, abs=0.5e-3)
     assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.005)
     assert model_bench.ami_error_pct(eye.height, reference.height) < 0.5
@@ -232,6 +272,10 @@ def test_garbled_parameter_fails():
         run([MAIN], noise=-1e-3)
     with pytest.raises(ami.AmiError, match="has no parameters"):
         run([MAIN], gain=2)
+    with pytest.raises(ami.AmiError, match="must be"):
+        run([MAIN], lag_rise=200e-12)
+    with pytest.raises(ami.AmiError, match="must be"):
+        run([MAIN], memory=0.5)
 
 
 def test_missing_library_fails(tmp_path):
@@ -341,7 +385,10 @@ def test_garbled_ibis_file_fails(tmp_path):
 def bench(monkeypatch, tmp_path, capsys, ibis_file, **changes):
     real_eye = ami.eye
     monkeypatch.setattr(model, "characterise", lambda *args, **kwargs: synthetic_params(**changes))
-    monkeypatch.setattr(ami, "eye", lambda params: real_eye(params, ibis_file))
+    # strobe code 8 samples the synthetic channel 0.016 UI from its eye centre
+    trained = codes(dqs=8, trim=2, h1=17)
+    monkeypatch.setattr(training, "train", lambda params, run_dir, seed: (trained, {"status": 2}))
+    monkeypatch.setattr(ami, "eye", lambda params, trained, odd: real_eye(params, trained, odd, ibis_file))
     status = model_bench.main(["--corner", "typical", "--run-dir", str(tmp_path / "run")])
     return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 

@@ -1,5 +1,6 @@
 import pathlib
 
+import numpy as np
 import pytest
 
 from krivt import blocks, measure, spice
@@ -69,13 +70,49 @@ def test_strobe_sources_at_2gbps_toggle_every_500ps():
     assert level_at(true, 1e-9 + 1.12e-9) == pytest.approx(0.0)
 
 
-def test_slicer_clock_follows_the_unit_interval():
+def setting_at(corner_name="typical"):
+    corner = spice.Corner(name=corner_name, process="tt", vdd=1.2, temp=27.0, params={"vddq": 1.2})
+    return spice.Setting(corner, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("r"))
+
+
+def test_converter_clocks_follow_the_unit_interval():
     for ui, expected in ((625e-12, "585p 1250p)"), (500e-12, "460p 1000p)")):
-        corner = spice.Corner(name="typical", process="tt", vdd=1.2, temp=27.0, params={"vddq": 1.2})
-        setting = spice.Setting(corner, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("r"))
-        text, _ = blocks.slicer_deck(setting, 0.84, ui)
-        clock = next(line for line in text.splitlines() if line.startswith("Vclk"))
-        assert clock.endswith(expected)
+        text, _, _ = blocks.slicer_deck(setting_at(), 0.84, {"e": 150e-12, "o": 150e-12}, ui)
+        clocks = [line for line in text.splitlines() if line.startswith("Vclk")]
+        assert len(clocks) == 2 and all(clock.endswith(expected) for clock in clocks)
+        # the odd phase's clock rises one UI after the even one's
+        delays = [float(clock.split("PULSE(")[1].split()[2].rstrip("p")) for clock in clocks]
+        assert delays[1] - delays[0] == pytest.approx(ui * 1e12)
+
+
+def test_converter_deck_puts_two_slicers_on_each_phase():
+    text, vectors, stop = blocks.slicer_deck(setting_at(), 0.84, {"e": 150e-12, "o": 160e-12})
+    generators = [line for line in text.splitlines() if line.startswith("Xphase_")]
+    assert [line.split()[1] for line in generators] == ["clk_e", "clk_o"]
+    slicers = [line for line in text.splitlines() if line.startswith("Xs_")]
+    assert sorted(line.split()[6] for line in slicers) == ["in_en_e", "in_en_e", "in_en_o", "in_en_o"]
+    assert "v(xs_o2.late_ref)" in vectors and "i(vterm_pad)" in vectors
+    last = blocks.schedule_times("o", 10, 160e-12)[-1]
+    assert stop == pytest.approx(last + 0.9e-9)
+
+
+def test_pad_points_hold_each_level_and_ramp_through_vref():
+    instants = [0.5e-9 + index * T for index in range(4)]
+    points = blocks.pad_points((0.1, -0.2, "rise", 0.05), instants)
+    assert level_at(points, instants[0]) == pytest.approx(0.1)
+    assert level_at(points, instants[1]) == pytest.approx(-0.2)
+    # the level changes after the sample before it, not ahead of it
+    assert level_at(points, instants[0] + 100e-12) == pytest.approx(0.1)
+    assert level_at(points, instants[0] + 250e-12) == pytest.approx(-0.2)
+    assert level_at(points, instants[2]) == pytest.approx(0.0, abs=1e-9)
+    assert (level_at(points, instants[2] + 50e-12) - level_at(points, instants[2] - 50e-12)) / 100e-12 \
+        == pytest.approx(blocks.SLEW)
+    assert level_at(points, instants[3]) == pytest.approx(0.05)
+    falling = blocks.pad_points((0.0, "fall"), instants[:2])
+    assert level_at(falling, instants[1] - 100e-12) == pytest.approx(0.1)
+    assert all(t1 >= t0 for (t0, _), (t1, _) in zip(points, points[1:]))
+    with pytest.raises(blocks.BlockError):
+        blocks.pad_points((0.0, "rise"), [0.5e-9, 0.7e-9])
 
 
 # strobe line
@@ -154,15 +191,19 @@ def test_expected_delay():
     assert blocks.expected_delay({0: 2e-9}, 1) == pytest.approx(2.04e-9)
 
 
-def strobe_table(delay_even, delay_clk, delay_odd, stop=12e-9):
+def strobe_table(delay_even, delay_clk, delay_odd, delay_clk_odd=None, stop=12e-9):
     times = grid(stop)
     pad_rises = [1.0e-9 + k * T for k in range(9)]
     pad_falls = [t - blocks.UI for t in pad_rises] + [pad_rises[-1] + blocks.UI]
     edges = sorted(pad_falls + pad_rises)
     true = square(times, edges, rising_first=False)
     table = {"time": times, "dqs_t": true, "dqs_c": [VDD - v for v in true]}
-    clk_edges = sorted([t + delay_clk for t in pad_rises] + [t + delay_clk + blocks.UI for t in pad_rises])
-    table["clk_e"] = square(times, [t for t in clk_edges if t < stop])
+    delay_clk_odd = delay_clk if delay_clk_odd is None else delay_clk_odd
+    rises_e = [t + delay_clk for t in pad_rises]
+    rises_o = [t + delay_clk_odd for t in pad_falls]
+    table["clk_e"] = square(times, sorted([t for t in rises_e] + [t + blocks.UI for t in rises_e]))
+    table["clk_o"] = square(times, sorted([t for t in rises_o if t > 0.3e-9] + [t + blocks.UI for t in rises_o
+                                                                              if t > 0.3e-9]))
     # in_en falls at each sampling instant and rises 400 ps later
     for name, inputs, delay in (("in_en_e", pad_rises, delay_even), ("in_en_o", pad_falls, delay_odd)):
         falls = [t + delay for t in inputs if t + delay + 0.5e-9 < stop]
@@ -171,14 +212,17 @@ def strobe_table(delay_even, delay_clk, delay_odd, stop=12e-9):
 
 
 def test_phase_figures_known_answer():
-    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.77e-9)
+    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.77e-9, delay_clk_odd=2.70e-9)
     figures = blocks.phase_figures(table, VDD, 0.3e-9)
-    assert figures["line"] == pytest.approx(2.69e-9, abs=1e-12)
+    assert figures["line_even"] == pytest.approx(2.69e-9, abs=1e-12)
     assert figures["even"] == pytest.approx(2.75e-9, abs=1e-12)
-    assert figures["odd_offset"] == pytest.approx(20e-12, abs=1e-12)
-    # odd early by the same amount gives the opposite sign
-    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.73e-9)
-    assert blocks.phase_figures(table, VDD, 0.3e-9)["odd_offset"] == pytest.approx(-20e-12, abs=1e-12)
+    assert figures["line_odd"] == pytest.approx(2.70e-9, abs=1e-12)
+    assert figures["odd"] == pytest.approx(2.77e-9, abs=1e-12)
+    # odd early gives the smaller figure
+    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.73e-9, delay_clk_odd=2.68e-9)
+    figures = blocks.phase_figures(table, VDD, 0.3e-9)
+    assert (figures["odd"], figures["line_odd"]) == (pytest.approx(2.73e-9, abs=1e-12),
+                                                     pytest.approx(2.68e-9, abs=1e-12))
 
 
 def test_phase_figures_rejects_a_still_strobe():
@@ -189,77 +233,157 @@ def test_phase_figures_rejects_a_still_strobe():
         blocks.phase_figures(table, VDD, 0.3e-9)
 
 
-# slicer
+# converters
 
-def slicer_table(gain, threshold, gain2, threshold2, vref=0.842, gain2_near=None):
-    """Edges of each case after the second in_en fall, from a linear converter whose gain at gain 2
-    may differ about VREF (gain2_near)."""
-    times = grid(4e-9)
-    samples = [0.3e-9, 1.55e-9, 2.8e-9]
-    table = {"time": times, "ie0": square(times, sorted(samples + [t + 0.7e-9 for t in samples]),
-                                          rising_first=False),
-             "vref": [vref] * len(times), "i(vterm_pad)": [-0.3 * 1.2 / 60.0] * len(times)}
-    for name, level, g2 in blocks.SLICER_CASES:
-        slope, centre = (gain2, threshold2) if g2 else (gain, threshold)
-        if g2 and abs(level) < 0.08 and gain2_near:
-            slope = gain2_near
-        pad = 0.7 * 1.2 + level
-        sig = 0.4e-9 + (pad - 0.5) / slope
-        ref = 0.4e-9 + (centre - 0.5) / slope
-        for net, delay in (("late_sig", sig), ("late_ref", ref)):
-            edges = [sample + delay for sample in samples]
-            table[f"xs_{name}.{net}"] = square(times, sorted(edges + [t + 0.3e-9 for t in edges]), width=10e-12)
+def converter_curve(level):
+    """A converter that tells nothing apart below VREF - 150 mV and steepens above VREF + 100 mV."""
+    if level < -0.15:
+        return -0.15 / 1.8e9
+    if level > 0.1:
+        return 0.1 / 1.8e9 + (level - 0.1) / 1.4e9
+    return level / 1.8e9
+
+
+def edge(times, at, width=200e-12):
+    return square(times, [at, at + width], width=10e-12)
+
+
+MEMORY = (-0.2, 0.0, 0.2)
+
+
+def converter_table(memory=(0.04e-9, 0.02e-9, 0.01e-9), lag_rise=-5e-12, lag_fall=12e-12, delays=None,
+                    vref=0.842, swap=False, move=None, silent=()):
+    """The converter run's vectors from a known converter: each conversion's skew is the curve's at
+    the pad less the pad's slope times its lag, with `memory` (s/V at MEMORY's levels) times the
+    last sample's lead over the level added; the gain-2 converter has half the skew. The pads are
+    timed from an estimate 10 to 15 ps early, as the deck times them. The signal edges of the
+    (slicer, conversion) pairs in `silent` never come."""
+    delays = delays or {"e": 170e-12, "o": 175e-12}
+    estimate = {"e": 160e-12, "o": 160e-12}
+    count = max(len(conversions) for *_, conversions in blocks.CONVERTER_RUNS)
+    stop = blocks.schedule_times("o", count, estimate["o"])[-1] + 0.9e-9
+    times = grid(stop, 2e-12)
+    table = {"time": times, "vref": [vref] * len(times), "i(vterm_pad)": [-0.3 * 1.2 / 60.0] * len(times)}
+    instants = {}
+    for phase, first in (("e", 0.0), ("o", blocks.UI)):
+        clocks = [blocks.FIRST_CLOCK + blocks.CLOCK_DRIVER + first + index * T for index in range(count)]
+        # square() crosses mid-rail half its 40 ps edge after each edge time
+        table[f"clk_{phase}"] = square(times, sorted([t - 20e-12 for t in clocks] + [t + blocks.UI for t in clocks]))
+        instants[phase] = [t + delays[phase] for t in clocks]
+        table[f"in_en_{phase}"] = square(times, sorted([t - 20e-12 for t in instants[phase]]
+                                                       + [t + 400e-12 for t in instants[phase]]), rising_first=False)
+    for name, phase, gain2, conversions in blocks.CONVERTER_RUNS:
+        scheduled = blocks.schedule_times(phase, len(conversions), estimate[phase])
+        points = blocks.pad_points(conversions, scheduled)
+        if move and move[0] == name:
+            points = [(t, level + move[1]) for t, level in points]
+        pad = [level_at(points, t) for t in times]
+        table[f"pad_{name}"] = [vref + level for level in pad]
+        sig_edges, ref_edges = [], []
+        previous = None
+        for instant in instants[phase][:len(conversions)]:
+            level = level_at(points, instant)
+            slope = (level_at(points, instant + 5e-12) - level_at(points, instant - 5e-12)) / 10e-12
+            held = level - (lag_rise if slope > 0 else lag_fall) * slope
+            lead = (level if previous is None else previous) - level
+            previous = level
+            skew = (converter_curve(held) + float(np.interp(level, MEMORY, memory)) * lead) / (2.0 if gain2 else 1.0)
+            ref_edges.append(instant + 300e-12)
+            if (name, len(ref_edges) - 1) not in silent:
+                sig_edges.append(instant + 300e-12 + skew)
+        waves = [square(times, sorted(edges + [t + 200e-12 for t in edges]), width=10e-12)
+                 for edges in (sig_edges, ref_edges)]
+        if swap:
+            waves.reverse()
+        table[f"xs_{name}.late_sig"], table[f"xs_{name}.late_ref"] = waves
     return table
 
 
-def test_slicer_figures_known_answer():
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
-    figures = blocks.slicer_figures(table, VDD, 1.2, 0.84)
-    assert figures["gain"] == pytest.approx(1.6e9, rel=0.01)
-    assert figures["gain2_ratio"] == pytest.approx(2.0, rel=0.01)
-    assert figures["offset"] == pytest.approx(0.846 - 0.842, abs=0.1e-3)
-    assert figures["offset_gain2"] == pytest.approx(0.838 - 0.842, abs=0.1e-3)
-    assert figures["term_ohm"] == pytest.approx(60.0)
-    assert figures["vref"] == pytest.approx(0.842)
+@pytest.fixture(scope="module")
+def converter_run():
+    return converter_table()
 
 
-def test_slicer_offset_against_vref_at_the_sampling_instant():
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
-    # VREF sags by 3 mV after the second sample
-    table["vref"] = [0.842 if t < 1.6e-9 else 0.839 for t in table["time"]]
-    assert blocks.slicer_figures(table, VDD, 1.2, 0.84)["offset"] == pytest.approx(0.004, abs=0.1e-3)
+def test_converter_figures_known_answer(converter_run):
+    found = blocks.converter_figures(converter_run, VDD, 1.2)
+    assert found.clock_to_sample["e"] == pytest.approx(170e-12, abs=0.2e-12)
+    assert found.clock_to_sample["o"] == pytest.approx(175e-12, abs=0.2e-12)
+    assert found.memory_levels == list(MEMORY)
+    assert found.memory == pytest.approx([0.04e-9, 0.02e-9, 0.01e-9], abs=0.001e-9)
+    assert found.lag_rise == pytest.approx(-5e-12, abs=0.5e-12)
+    assert found.lag_fall == pytest.approx(12e-12, abs=0.5e-12)
+    assert found.vref == pytest.approx(0.842) and found.term_ohm == pytest.approx(60.0)
+    # every level with its own skew, memory taken out; the gain-2 ones at half the skew
+    for levels, skews, factor in ((found.levels, found.skew, 1.0), (found.levels_gain2, found.skew_gain2, 2.0)):
+        assert levels[0] == pytest.approx(-0.3, abs=0.01) and levels[-1] == pytest.approx(0.3, abs=0.01)
+        for level, skew in zip(levels, skews):
+            assert skew == pytest.approx(converter_curve(level) / factor, abs=0.05e-12 if factor == 1 else 0.3e-12)
+    assert len(found.levels) == 13 and len(found.levels_gain2) == 16
 
 
-def test_slicer_gain2_from_the_levels_gain_2_serves():
-    # gain 2 flattens below VREF + 80 mV; its threshold is the extrapolation of the upper levels
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838, gain2_near=0.5e9)
-    figures = blocks.slicer_figures(table, VDD, 1.2, 0.84)
-    assert figures["gain2_ratio"] == pytest.approx(2.0, rel=0.01)
-    assert figures["offset_gain2"] == pytest.approx(0.838 - 0.842, abs=0.1e-3)
+def test_converter_figures_memory_and_lags_in_both_signs():
+    memory = (-0.01e-9, 0.03e-9, -0.02e-9)
+    found = blocks.converter_figures(converter_table(memory=memory, lag_rise=12e-12, lag_fall=-5e-12), VDD, 1.2)
+    assert found.memory == pytest.approx(list(memory), abs=0.001e-9)
+    assert found.lag_rise == pytest.approx(12e-12, abs=0.5e-12)
+    assert found.lag_fall == pytest.approx(-5e-12, abs=0.5e-12)
 
 
-def test_slicer_figures_reject_swapped_edges():
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
-    for name, _, _ in blocks.SLICER_CASES:
-        table[f"xs_{name}.late_sig"], table[f"xs_{name}.late_ref"] = (
-            table[f"xs_{name}.late_ref"], table[f"xs_{name}.late_sig"])
+def test_converter_curve_ends_where_its_edges_stop():
+    # gain 2 converts no level 300 mV above VREF, so its curve ends at 250 mV
+    found = blocks.converter_figures(converter_table(silent=(("o2", 0), ("o2", 1), ("o2", 9))), VDD, 1.2)
+    assert found.levels_gain2[-1] == pytest.approx(0.25, abs=0.01)
+    assert found.levels[-1] == pytest.approx(0.3, abs=0.01)
+    # a missing edge inside the span is a broken run
     with pytest.raises(measure.MeasureError):
-        blocks.slicer_figures(table, VDD, 1.2, 0.84)
+        blocks.converter_figures(converter_table(silent=(("e1", 5),)), VDD, 1.2)
 
 
-def test_slicer_figures_need_conversions_and_current():
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
+def test_converter_figures_reject_garbled_runs(converter_run):
+    with pytest.raises((blocks.BlockError, measure.MeasureError)):
+        blocks.converter_figures(converter_table(swap=True), VDD, 1.2)
+    # a pad 50 mV away from its schedule
+    with pytest.raises(blocks.BlockError, match="scheduled"):
+        blocks.converter_figures(converter_table(move=("e2", 0.05)), VDD, 1.2)
+    table = dict(converter_run)
     table["i(vterm_pad)"] = [0.0] * len(table["time"])
     with pytest.raises(blocks.BlockError):
-        blocks.slicer_figures(table, VDD, 1.2, 0.84)
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
-    table["ie0"] = [VDD] * len(table["time"])
+        blocks.converter_figures(table, VDD, 1.2)
+    table = dict(converter_run)
+    table["in_en_o"] = [VDD] * len(table["time"])
     with pytest.raises(blocks.BlockError):
-        blocks.slicer_figures(table, VDD, 1.2, 0.84)
-    table = slicer_table(gain=1.6e9, threshold=0.846, gain2=3.2e9, threshold2=0.838)
-    del table["xs_low.late_sig"]
+        blocks.converter_figures(table, VDD, 1.2)
+    table = dict(converter_run)
+    del table["xs_e1.late_sig"]
     with pytest.raises(KeyError):
-        blocks.slicer_figures(table, VDD, 1.2, 0.84)
+        blocks.converter_figures(table, VDD, 1.2)
+
+
+def test_local_level_inside_and_beyond_the_rising_run():
+    points = [(-0.3, -50e-12), (-0.2, -40e-12), (-0.1, -45e-12), (0.0, 0.0), (0.1, 50e-12), (0.2, 90e-12)]
+    assert blocks.local_level(points, 25e-12) == pytest.approx(0.05)
+    assert blocks.local_level(points, 70e-12) == pytest.approx(0.15)
+    # the run about VREF starts at -100 mV, where the skew stops falling with the level
+    assert blocks.local_level(points, -90e-12) == pytest.approx(-0.1 - 0.1 * 45 / 45)
+    assert blocks.local_level(points[::-1], 25e-12) == pytest.approx(0.05)
+    with pytest.raises(blocks.BlockError):
+        blocks.local_level([(0.0, 1e-12), (0.1, 0.0), (-0.1, 2e-12)], 0.0)
+
+
+def test_static_curve_takes_the_memory_out_and_averages():
+    rows = [{"level": 0.1, "pad": 0.1, "previous": 0.2, "skew": 12e-12},
+            {"level": 0.1, "pad": 0.1, "previous": 0.0, "skew": 8e-12},
+            {"level": -0.1, "pad": -0.1, "previous": -0.1, "skew": -10e-12},
+            {"level": 0.0, "pad": 0.0, "previous": 0.1, "skew": 3e-12},
+            {"level": "rise", "pad": 0.0, "previous": 0.0, "skew": 5e-12}]
+    # 0.02 ps/mV at 100 mV and 0.03 ps/mV at VREF
+    memory = ([0.0, 0.1], [30e-12, 20e-12])
+    levels, skews = blocks.static_curve(rows, memory)
+    assert levels == pytest.approx([-0.1, 0.0, 0.1])
+    assert skews == pytest.approx([-10e-12, 0.0, 10e-12])
+    assert blocks.static_curve(rows, None)[1] == pytest.approx([-10e-12, 3e-12, 10e-12])
+    with pytest.raises(blocks.BlockError):
+        blocks.static_curve(rows[:2], memory)
 
 
 # trim
@@ -332,31 +456,37 @@ def test_line_figures_follow_each_code():
     hold = 4
     start = 0.3e-9
     rises = [1.0e-9 + k * T for k in range(90)]
-    changes = [0.0] + [rises[0] - 150e-12 + (hold + 2 + index * hold) * T for index in range(len(blocks.LINE_CODES) - 1)]
+    changes = [0.0] + [rises[0] - 150e-12 + (hold + 2 + index * hold) * T
+                       for index in range(len(blocks.LINE_CODES) - 1)]
     stop = changes[-1] + hold * T
 
-    def delay(code):
-        return 2.7e-9 + 41e-12 * code + (3e-12 if code >= 16 else 0.0)
+    def delay(code, odd=False):
+        return 2.7e-9 + 41e-12 * code + (3e-12 if code >= 16 else 0.0) + (12e-12 + 1e-12 * code if odd else 0.0)
 
-    outputs = []
-    for t_in in rises:
-        active = max(index for index, change in enumerate(changes) if change <= t_in)
-        outputs.append(t_in + delay(blocks.LINE_CODES[active]))
     times = grid(stop)
     pad_falls = [t - blocks.UI for t in rises]
     true = square(times, sorted(pad_falls + rises), rising_first=False)
-    clk = square(times, sorted([t for t in outputs if t < stop] + [t + blocks.UI for t in outputs if t + blocks.UI < stop]))
-    table = {"time": times, "dqs_t": true, "dqs_c": [VDD - v for v in true], "clk_e": clk}
-    delays = blocks.line_figures(table, VDD, start, changes, stop, 2.7e-9)
+    table = {"time": times, "dqs_t": true, "dqs_c": [VDD - v for v in true]}
+    for wave, inputs, odd in (("clk_e", rises, False), ("clk_o", pad_falls, True)):
+        outputs = []
+        for t_in in inputs:
+            active = max(index for index, change in enumerate(changes) if change <= t_in)
+            outputs.append(t_in + delay(blocks.LINE_CODES[active], odd))
+        # high for half a UI, so that the pulses stay apart where the delay drops from code 31 to 15
+        table[wave] = square(times, sorted([t for t in outputs if start < t < stop]
+                                           + [t + blocks.UI / 2 for t in outputs if start < t + blocks.UI / 2 < stop]))
+    code0 = {"line_even": 2.7e-9, "line_odd": 2.712e-9}
+    even, odd = blocks.line_figures(table, VDD, start, changes, stop, code0)
     for code in blocks.LINE_CODES:
-        assert delays[code] == pytest.approx(delay(code), abs=0.5e-12)
+        assert even[code] == pytest.approx(delay(code), abs=0.5e-12)
+        assert odd[code] == pytest.approx(delay(code, odd=True), abs=0.5e-12)
     # a last window shorter than the line's delay
     with pytest.raises(blocks.HoldTooShort):
-        blocks.line_figures(table, VDD, start, changes, changes[-1] + T, 2.7e-9)
+        blocks.line_figures(table, VDD, start, changes, changes[-1] + T, code0)
     # a line that stops passing edges at code 31
-    table["clk_e"] = [value if time < changes[-1] + 1e-9 else 0.0 for time, value in zip(times, clk)]
+    table["clk_o"] = [value if time < changes[-1] + 1e-9 else 0.0 for time, value in zip(times, table["clk_o"])]
     with pytest.raises(blocks.BlockError, match="lost"):
-        blocks.line_figures(table, VDD, start, changes, stop, 2.7e-9)
+        blocks.line_figures(table, VDD, start, changes, stop, code0)
 
 
 def test_largest_misfit_in_either_order():

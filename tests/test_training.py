@@ -8,11 +8,18 @@ from krivt import logic_bench, model, reset_bench, training
 STEP = 2.9e-3
 
 
-def params(**changes):
+LEVELS = [0.05 * step for step in range(-6, 7)]
+
+
+def params(offset=0.0, offset_gain2=0.0, trim_step=STEP, **changes):
+    """A linear converter of 1.8 mV/ps at gain 1 and 3.6 mV/ps at gain 2 whose trim codes move the
+    threshold by trim_step each at gain 1."""
     base = model.Params(corner="typical", vddq=1.2, vref=0.84, term_ohm=60.0,
-                        strobe_curve=[100e-12 + 40e-12 * code for code in range(32)], odd_offset=0.0,
-                        eye_centre=400e-12, offset=0.0, offset_gain2=0.0, gain=1.8e9, gain2_ratio=2.0,
-                        trim=[STEP * code for code in range(-63, 64)])
+                        strobe_curve=[100e-12 + 40e-12 * code for code in range(32)],
+                        odd_curve=[100e-12 + 40e-12 * code for code in range(32)], eye_centre=400e-12,
+                        levels=LEVELS, skew=[(level - offset) / 1.8e9 for level in LEVELS], levels_gain2=LEVELS,
+                        skew_gain2=[(level - offset_gain2) / 3.6e9 for level in LEVELS],
+                        trim_skew=[trim_step / 1.8e9 * code for code in range(-63, 64)])
     return dataclasses.replace(base, **changes)
 
 
@@ -37,7 +44,23 @@ def test_channel_h1_code_is_the_first_postcursor_in_gain1_codes(monkeypatch):
     monkeypatch.setattr(model, "taps", lambda p, instant: (k, np.array([0.001, 0.2, 0.029, 0.01]), None))
     assert logic_bench.channel_h1_code(params(), 5) == pytest.approx(10.0)
     # a trim step twice as large halves the code
-    assert logic_bench.channel_h1_code(params(trim=[2 * STEP * c for c in range(-63, 64)]), 5) == pytest.approx(5.0)
+    assert logic_bench.channel_h1_code(params(trim_step=2 * STEP), 5) == pytest.approx(5.0)
+
+
+def test_curve_step_moves_both_phases():
+    moved = logic_bench.curve_step(params(odd_curve=[110e-12 + 40e-12 * code for code in range(32)]), 40e-12, 14)
+    assert moved.strobe_curve[14] == pytest.approx(400e-12)
+    assert moved.odd_curve[14] == pytest.approx(410e-12)
+    assert moved.strobe_curve[15] - moved.strobe_curve[14] == pytest.approx(40e-12)
+
+
+def test_with_gain2_ratio_sets_the_ratio_and_keeps_the_span_middle():
+    base = params()
+    assert base.gain2_ratio == pytest.approx(2.0)
+    for ratio in (1.74, 2.3):
+        changed = logic_bench.with_gain2_ratio(base, ratio)
+        assert changed.gain2_ratio == pytest.approx(ratio)
+        assert changed.skew_at(0.2, gain2=True) == pytest.approx(base.skew_at(0.2, gain2=True))
 
 
 def test_eye_position_counts_from_the_nearest_centre():
