@@ -29,6 +29,9 @@ LOWEST_TOP = 0.2
 # A converter segment whose skew rises by less than this part of the slope at the curve's anchor
 # no longer turns level into time, and input-referred levels stop at its end.
 WORKING_SLOPE = 0.25
+# Codes either side of zero over which the trim step is averaged. Further out the converter's
+# curve bends, and the step there says little about the codes that trim and h1 take.
+STEP_SPAN = 16
 # slope taps counted pattern by pattern in the statistical eye, besides the main cursor
 SLOPE_TAPS = 6
 
@@ -205,8 +208,8 @@ class Params:
 
     @property
     def step(self):
-        """Mean trim step at gain 1."""
-        return (self.shift(CODE_LIMIT) - self.shift(-CODE_LIMIT)) / (2 * CODE_LIMIT)
+        """Mean trim step at gain 1 over the codes about zero that the trim and h1 use."""
+        return (self.shift(STEP_SPAN) - self.shift(-STEP_SPAN)) / (2 * STEP_SPAN)
 
     @property
     def gain(self):
