@@ -392,14 +392,14 @@ class Converter:
 # conversion; "rise" and "fall" ramp the pad through VREF at SLEW about the expected instant. The
 # first conversion settles the plates from the operating point and is not used.
 CONVERTER_RUNS = (
-    ("e1", "e", 0, (-0.3, -0.3, -0.25, -0.2, 0.0, -0.15, -0.1, -0.05, 0.05, "rise")),
-    ("o1", "o", 0, (0.3, 0.3, 0.25, 0.2, -0.2, 0.2, 0.0, 0.15, 0.1, "fall")),
-    ("e2", "e", 1, (-0.3, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.075)),
-    ("o2", "o", 1, (0.3, 0.3, 0.25, 0.2, 0.175, 0.15, 0.125, 0.1, 0.075, 0.3)),
+    ("e1", "e", 0, (-0.3, -0.3, 0.0, -0.25, -0.2, -0.3, 0.2, -0.15, -0.1, -0.05, "rise")),
+    ("o1", "o", 0, (0.3, 0.3, -0.2, 0.3, 0.0, 0.25, 0.2, 0.15, 0.1, 0.05, "fall")),
+    ("e2", "e", 1, (-0.3, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.075, 0.1)),
+    ("o2", "o", 1, (0.3, 0.3, 0.25, 0.2, 0.175, 0.15, 0.125, 0.1, 0.075, 0.3, 0.3)),
 )
 # Each memory pair holds one level after a last sample above it and after one below it, as
 # (slicer, conversion) twice.
-MEMORY_PAIRS = {-0.2: (("e1", 3), ("o1", 4)), 0.0: (("e1", 4), ("o1", 6)), 0.2: (("o1", 3), ("o1", 5))}
+MEMORY_PAIRS = {-0.2: (("e1", 4), ("o1", 2)), 0.0: (("e1", 2), ("o1", 4)), 0.2: (("e1", 6), ("o1", 6))}
 SLEW = 1e9
 RAMP = 0.25
 # The pad takes each level this long after the last sampling instant.

@@ -92,7 +92,8 @@ def test_converter_deck_puts_two_slicers_on_each_phase():
     slicers = [line for line in text.splitlines() if line.startswith("Xs_")]
     assert sorted(line.split()[6] for line in slicers) == ["in_en_e", "in_en_e", "in_en_o", "in_en_o"]
     assert "v(xs_o2.late_ref)" in vectors and "i(vterm_pad)" in vectors
-    last = blocks.schedule_times("o", 10, 160e-12)[-1]
+    count = max(len(conversions) for *_, conversions in blocks.CONVERTER_RUNS)
+    last = blocks.schedule_times("o", count, 160e-12)[-1]
     assert stop == pytest.approx(last + 0.9e-9)
 
 
@@ -331,12 +332,12 @@ def test_converter_figures_memory_and_lags_in_both_signs():
 
 def test_converter_curve_ends_where_its_edges_stop():
     # gain 2 converts no level 300 mV above VREF, so its curve ends at 250 mV
-    found = blocks.converter_figures(converter_table(silent=(("o2", 0), ("o2", 1), ("o2", 9))), VDD, 1.2)
+    found = blocks.converter_figures(converter_table(silent=(("o2", 0), ("o2", 1), ("o2", 9), ("o2", 10))), VDD, 1.2)
     assert found.levels_gain2[-1] == pytest.approx(0.25, abs=0.01)
     assert found.levels[-1] == pytest.approx(0.3, abs=0.01)
     # a missing edge inside the span is a broken run
     with pytest.raises(measure.MeasureError):
-        blocks.converter_figures(converter_table(silent=(("e1", 5),)), VDD, 1.2)
+        blocks.converter_figures(converter_table(silent=(("e1", 7),)), VDD, 1.2)
 
 
 def test_converter_figures_reject_garbled_runs(converter_run):
