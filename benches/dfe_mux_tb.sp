@@ -9,12 +9,12 @@ Vclk_e clk_e_src 0 pulse(0 {vdd} 200p 50p 50p 575p 1250p)
 Rclk_e clk_e_src clk_e 50
 Vclk_o clk_o_src 0 pulse({vdd} 0 200p 50p 50p 575p 1250p)
 Rclk_o clk_o_src clk_o 50
-Xphase_e clk_e top_e in_e ramp_e cmp_e retime_e decide_e vdd 0 phase_gen
-Xphase_o clk_o top_o in_o ramp_o cmp_o retime_o decide_o vdd 0 phase_gen
+Xphase_e clk_e in_o top_e in_e ramp_e cmp_e retime_e decide_e vdd 0 phase_gen
+Xphase_o clk_o in_e top_o in_o ramp_o cmp_o retime_o decide_o vdd 0 phase_gen
 
 * a twin of the even phase generator clocks the forced muxes and the probes, so the data-mode
 * pair sees the clock loads of the lane
-Xphase_x clk_e top_x in_x ramp_x cmp_x retime_x decide_x vdd 0 phase_gen
+Xphase_x clk_e in_o top_x in_x ramp_x cmp_x retime_x decide_x vdd 0 phase_gen
 
 * comparator decisions, high from cmp_en rising to cmp_en falling in the cycles set by each level
 Vplus_e plus_e_level_src 0 pwl(

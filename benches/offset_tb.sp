@@ -18,7 +18,14 @@ Cpad pad 0 200f
 * strobe behind 50 ohm, 50 ps edges
 Vclk clk_src 0 PULSE(0 {vdd} 200p 50p 50p 575p 1250p)
 Rclk clk_src clk 50
-Xphase clk top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+Xphase clk in_en_o top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+
+* the other phase: a twin generator on the complementary strobe, with a phase's slicer loads
+.include $ROOT/benches/phase_loads.sp
+Vclk_o clk_o_src 0 PULSE({vdd} 0 200p 50p 50p 575p 1250p)
+Rclk_o clk_o_src clk_o 50
+Xphase_o clk_o in_en top_rst_b_o in_en_o ramp_en_o cmp_en_o retime_o decide_o vdd 0 phase_gen
+Xloads_o top_rst_b_o in_en_o ramp_en_o cmp_en_o vref nbias vdd 0 phase_loads
 
 * static controls from the logic's registers
 Vcal cal 0 {vdd}

@@ -8,34 +8,22 @@ Vload vload 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 200p 50p 50p 575p 1250p)
 Rclk clk_src clk 50
 
-Xdut clk top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+.include $ROOT/benches/phase_loads.sp
 
-* top_rst_b load: 8 reset PMOS w=2u and wiring
-Xrst_load vload top_rst_b vload vload sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=8
-Cw_top_rst_b top_rst_b 0 8f
+* bias and VREF for the slicer loads
+Xbias nbias pbias vload 0 bias
+Vvref vref_src 0 {0.7*vdd}
+Rvref vref_src vref 1k
+Cvref vref 0 2p
 
-* in_en load: 4 switch inverters and their NMOS switches
-Xin_inv1 in_en_b1 in_en vload 0 sg13g2_inv_2
-Xin_inv2 in_en_b2 in_en vload 0 sg13g2_inv_2
-Xin_inv3 in_en_b3 in_en vload 0 sg13g2_inv_2
-Xin_inv4 in_en_b4 in_en vload 0 sg13g2_inv_2
-Xin_switch 0 in_en 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4
-Cw_in_en in_en 0 6f
+Xdut clk other top_rst_b in_en ramp_en cmp_en retime decide vdd 0 phase_gen
+Xloads top_rst_b in_en ramp_en cmp_en vref nbias vload 0 phase_loads
 
-* ramp_en load: 2 ramps, each a steering switch and the inverter of its twin
-Xramp_inv1 ramp_en_b1 ramp_en vload 0 sg13g2_inv_1
-Xramp_inv2 ramp_en_b2 ramp_en vload 0 sg13g2_inv_1
-Xramp_load 0 ramp_en 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2
-Cw_ramp_en ramp_en 0 6f
-
-* cmp_en load: 2 time comparators and 4 crossing detector gates
-Xcomparator1 0 0 cmp_en cmp_q1 cmp_qb1 vload 0 time_comparator
-Xcomparator2 0 0 cmp_en cmp_q2 cmp_qb2 vload 0 time_comparator
-Xdetector1 det_b1 cmp_en vload 0 sg13g2_inv_1
-Xdetector2 det_b2 cmp_en vload 0 sg13g2_inv_1
-Xdetector3 det_b3 cmp_en vload 0 sg13g2_inv_1
-Xdetector4 det_b4 cmp_en vload 0 sg13g2_inv_1
-Cw_cmp_en cmp_en 0 6f
+* the other phase, a twin on the complementary clock with the same slicer loads
+Vclk_o clk_o_src 0 pulse({vdd} 0 200p 50p 50p 575p 1250p)
+Rclk_o clk_o_src clk_o 50
+Xtwin clk_o in_en top_rst_b_o other ramp_en_o cmp_en_o retime_o decide_o vload 0 phase_gen
+Xloads_o top_rst_b_o other ramp_en_o cmp_en_o vref nbias vload 0 phase_loads
 
 * retime and decide loads: the phase's dfe_mux and the deserializer's decide_e pins
 * Each flop clock pin is an inv_1-sized inverter, so 12 inv_1 stand for the 12 flops on decide_e.

@@ -15,8 +15,8 @@ Xbias nbias pbias vdd vss bias
 Xamp dqs_t dqs_c nbias strobe vdd vss dqs_amp
 Xline strobe dqs_code4 dqs_code3 dqs_code2 dqs_code1 dqs_code0 nbias pbias clk_e clk_o
 + vdd vss dqs_delay
-Xphase_e clk_e top_rst_b_e in_en_e ramp_en_e cmp_en_e retime_e decide_e vdd vss phase_gen
-Xphase_o clk_o top_rst_b_o in_en_o ramp_en_o cmp_en_o retime_o decide_o vdd vss phase_gen
+Xphase_e clk_e in_en_o top_rst_b_e in_en_e ramp_en_e cmp_en_e retime_e decide_e vdd vss phase_gen
+Xphase_o clk_o in_en_e top_rst_b_o in_en_o ramp_en_o cmp_en_o retime_o decide_o vdd vss phase_gen
 
 * speculative slicers
 Xslicer_ep dq vref cal gain2 top_rst_b_e in_en_e ramp_en_e cmp_en_e nbias pbias

@@ -1,5 +1,5 @@
 * phase_gen: conversion phases of one slicer phase
-.subckt phase_gen clk top_rst_b in_en ramp_en cmp_en retime decide vdd vss
+.subckt phase_gen clk other top_rst_b in_en ramp_en cmp_en retime decide vdd vss
 
 * local reference, the bias cell's beta multiplier at 20 uA
 * Its current moves by less than 10% over the corners, so the starved parts of the retime and

@@ -262,7 +262,8 @@ def phase_run(setting, ui=UI):
     text += "Xline strobe 0 0 0 0 0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     for phase in "eo":
         nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
-        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
+        other = "in_en_o" if phase == "e" else "in_en_e"
+        text += f"Xphase_{phase} clk_{phase} {other} {nets} vdd 0 phase_gen\n"
         text += "".join(f"Cload_{name}_{phase} {name}_{phase} 0 {load}\n"
                         for name, load in PHASE_LOADS.items())
     run_dir = setting.run_dir / "strobe_phases"
@@ -365,9 +366,16 @@ def slicer_deck(setting, vref, ui=UI):
     text += "Rclk clk_src clk_in 50\nXdrv clk_b clk_in vdd 0 sg13g2_inv_4\nXdrv2 clk clk_b vdd 0 sg13g2_inv_4\n"
     groups = (len(SLICER_CASES) + 1) // 2
     for group in range(groups):
-        text += (f"Xpg{group} clk tr{group} ie{group} re{group} ce{group} rt{group} dc{group} "
+        text += (f"Xpg{group} clk ie_o tr{group} ie{group} re{group} ce{group} rt{group} dc{group} "
                  "vdd 0 phase_gen\n")
         text += f"Cw_rt{group} rt{group} 0 10f\nCw_dc{group} dc{group} 0 40f\n"
+    # the other phase, a twin generator on the complementary clock with a phase's slicer loads
+    text += f".include {spice.ROOT / 'benches' / 'phase_loads.sp'}\n"
+    text += f"Vclk_o clk_o_src 0 PULSE({{vdd}} 0 200p 40p 40p {(ui - 40e-12) * 1e12:g}p {2 * ui * 1e12:g}p)\n"
+    text += "Rclk_o clk_o_src clk_o_in 50\nXdrv_o clk_o_b clk_o_in vdd 0 sg13g2_inv_4\n"
+    text += "Xdrv2_o clk_o clk_o_b vdd 0 sg13g2_inv_4\n"
+    text += "Xpg_o clk_o ie0 tr_o ie_o re_o ce_o rt_o dc_o vdd 0 phase_gen\n"
+    text += "Xloads_o tr_o ie_o re_o ce_o vref nbias vdd 0 phase_loads\n"
     vectors = []
     zero = " ".join(rail(bit) for bit in sign_magnitude(0))
     for index, (name, level, gain2) in enumerate(SLICER_CASES):
