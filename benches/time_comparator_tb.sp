@@ -8,13 +8,15 @@ Ren en_s en_r 50
 
 * Each instance gets ref at 0.3 ns (1.55 ns) and sig skewed by t_sig - t_ref, then the opposite skew in
 * the second cycle. Edges are 40 ps behind 50 ohm into a kit inverter, as from a trim delay.
+* Both inputs stay high until 345 ps after en falls, as the trim outputs of a slicer do at slow
+* at their highest codes, so the second decision follows a precharge with the inputs still on.
 .param t1=0.3n t2=1.55n
 .subckt skew_pair sig ref en_r q qb vdd vss skew=0
 Xen_drv en en_r vdd vss sg13g2_inv_4
-Vsig sig_s vss pwl(0 {vdd} {t1+skew} {vdd} {t1+skew+40p} 0 {t1+0.55n} 0 {t1+0.59n} {vdd}
-+ {t2-skew} {vdd} {t2-skew+40p} 0 {t2+0.55n} 0 {t2+0.59n} {vdd})
-Vref ref_s vss pwl(0 {vdd} {t1} {vdd} {t1+40p} 0 {t1+0.55n} 0 {t1+0.59n} {vdd}
-+ {t2} {vdd} {t2+40p} 0 {t2+0.55n} 0 {t2+0.59n} {vdd})
+Vsig sig_s vss pwl(0 {vdd} {t1+skew} {vdd} {t1+skew+40p} 0 {t1+0.85n} 0 {t1+0.89n} {vdd}
++ {t2-skew} {vdd} {t2-skew+40p} 0 {t2+0.85n} 0 {t2+0.89n} {vdd})
+Vref ref_s vss pwl(0 {vdd} {t1} {vdd} {t1+40p} 0 {t1+0.85n} 0 {t1+0.89n} {vdd}
++ {t2} {vdd} {t2+40p} 0 {t2+0.85n} 0 {t2+0.89n} {vdd})
 Rsig sig_s sig_r 50
 Rref ref_s ref_r 50
 Xsig_drv sig sig_r vdd vss sg13g2_inv_1
@@ -34,7 +36,7 @@ Xp5 sig4 ref4 en_r q4 qb4 vdd 0 skew_pair skew=5p
 Xp20 sig5 ref5 en_r q5 qb5 vdd 0 skew_pair skew=20p
 
 .control
-tran 2p 2.3n
+tran 2p 2.6n
 let half = mean(v(vdd)) / 2
 let skews = vector(6)
 let skews[0] = -20

@@ -1,11 +1,18 @@
 * time_comparator: precharged latch, first rising input pulls its side low
 .subckt time_comparator sig ref en q qb vdd vss
 
-* precharge and equalize while en is low
+* sides precharged and equalised while en is low
 * The equalizer clears the last decision, which otherwise left up to 35 mV between the sides and biased the next one.
 XMpre_s side_sig en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMpre_r side_ref en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMeq side_sig en side_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The feet and the tail float behind off devices once en falls, and the last winner's foot is
+* left lower. At the next enable the cross pair coupled that into the sides, about 24 mV with
+* the sign of the last decision at slow, so feet and tail are precharged and the feet equalised.
+XMpre_fs foot_sig en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_fr foot_ref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMeq_f foot_sig en foot_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_t tail en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * cross-coupled pair
 * 4 um PMOS: with both inputs high the sides sit near 0.5 V at the slow corner, where the NMOS
