@@ -49,26 +49,24 @@ Cw_decide decide 0 10f
 set noaskquit
 tran 5p 4.2n
 
-* reference edges, the third rising clock crossing and the fall after it
+* one cycle, from the second rising clock crossing: this phase's sample, the other phase's
+* sample half a period later, retime, reset, tracking and the next sample
 let supply = v(vdd)[0]
 let half = supply/2
 meas tran t_clk when v(clk)=$&half rise=2
-meas tran t_clk_fall when v(clk)=$&half fall=1 td=$&t_clk
-meas tran t_clk_next when v(clk)=$&half rise=1 td=$&t_clk_fall
-
-* edges of one cycle
 meas tran top_rise when v(top_rst_b)=$&half rise=1 td=$&t_clk
 meas tran in_fall when v(in_en)=$&half fall=1 td=$&t_clk
 meas tran ramp_rise when v(ramp_en)=$&half rise=1 td=$&t_clk
 meas tran cmp_rise when v(cmp_en)=$&half rise=1 td=$&t_clk
-meas tran ret_rise when v(retime)=$&half rise=1 td=$&t_clk_fall
-meas tran ramp_fall when v(ramp_en)=$&half fall=1 td=$&ret_rise
-meas tran cmp_fall when v(cmp_en)=$&half fall=1 td=$&ret_rise
-meas tran top_fall when v(top_rst_b)=$&half fall=1 td=$&t_clk_fall
-meas tran in_rise when v(in_en)=$&half rise=1 td=$&t_clk_fall
-meas tran dec_rise when v(decide)=$&half rise=1 td=$&t_clk_next
-meas tran top_rise_next when v(top_rst_b)=$&half rise=1 td=$&t_clk_next
-meas tran in_fall_next when v(in_en)=$&half fall=1 td=$&t_clk_next
+meas tran other_fall when v(other)=$&half fall=1 td=$&in_fall
+meas tran ret_rise when v(retime)=$&half rise=1 td=$&other_fall
+meas tran ramp_fall when v(ramp_en)=$&half fall=1 td=$&other_fall
+meas tran cmp_fall when v(cmp_en)=$&half fall=1 td=$&other_fall
+meas tran top_fall when v(top_rst_b)=$&half fall=1 td=$&other_fall
+meas tran in_rise when v(in_en)=$&half rise=1 td=$&other_fall
+meas tran in_fall_next when v(in_en)=$&half fall=1 td=$&in_rise
+meas tran top_rise_next when v(top_rst_b)=$&half rise=1 td=$&in_rise
+meas tran dec_rise when v(decide)=$&half rise=1 td=$&ret_rise
 
 * supply power over two periods
 let t_end = t_clk + 2500p
@@ -79,18 +77,23 @@ let t_s_ps = (in_fall - t_clk)*1e12
 let in_en_lag_ps = (in_fall - top_rise)*1e12
 let ramp_en_lag_ps = (ramp_rise - in_fall)*1e12
 let cmp_en_skew_ps = abs(cmp_rise - ramp_rise)*1e12
-let retime_delay_ps = (ret_rise - t_clk_fall)*1e12
-let decide_delay_ps = (dec_rise - t_clk_next)*1e12
+let retime_after_other_ps = (ret_rise - other_fall)*1e12
+let decide_after_retime_ps = (dec_rise - ret_rise)*1e12
 let ramp_en_hold_ps = (ramp_fall - ret_rise)*1e12
 let cmp_en_hold_ps = (cmp_fall - ret_rise)*1e12
+let top_rst_hold_ps = (top_fall - ret_rise)*1e12
 let top_rst_lag_ps = (top_fall - ramp_fall)*1e12
 let in_en_release_ps = (in_rise - top_fall)*1e12
-let in_en_rise_ps = (in_rise - ret_rise)*1e12
-let reset_ps = (top_rise_next - top_fall)*1e12
+let reset_ps = (in_rise - ret_rise)*1e12
 let track_ps = (in_fall_next - in_rise)*1e12
+let top_release_lead_ps = (in_fall_next - top_rise_next)*1e12
 let power_uw = -supply_current*supply*1e6
 
 * timing contract
+* The top plates are released before the input switch opens, and the ramp and comparator
+* start after it. The reset phases start at retime, after it so that the retime flops still
+* see the decision, and within 50 ps of it. The ramp stops before the top plates are reset,
+* and the top plates are reset before the input switch closes.
 let order_ok = 1
 if in_en_lag_ps lt 20 or in_en_lag_ps gt 40
   let order_ok = 0
@@ -98,19 +101,22 @@ end
 if ramp_en_lag_ps lt 10 or ramp_en_lag_ps gt 40
   let order_ok = 0
 end
-if retime_delay_ps lt 100 or retime_delay_ps gt 130
+if ramp_en_hold_ps lt 0 or ramp_en_hold_ps gt 50
   let order_ok = 0
 end
-if decide_delay_ps lt 100 or decide_delay_ps gt 130
+if cmp_en_hold_ps lt 0 or cmp_en_hold_ps gt 50
   let order_ok = 0
 end
-if ramp_en_hold_ps lt 40 or cmp_en_hold_ps lt 40
+if top_rst_hold_ps lt 0 or top_rst_hold_ps gt 50
   let order_ok = 0
 end
 if top_rst_lag_ps lt 0
   let order_ok = 0
 end
 if in_en_release_ps lt 20
+  let order_ok = 0
+end
+if decide_after_retime_ps lt 610 or decide_after_retime_ps gt 640
   let order_ok = 0
 end
 if reset_ps lt 100 or track_ps lt 400
@@ -121,15 +127,16 @@ echo "t_s_ps = $&t_s_ps"
 echo "in_en_lag_ps = $&in_en_lag_ps"
 echo "ramp_en_lag_ps = $&ramp_en_lag_ps"
 echo "cmp_en_skew_ps = $&cmp_en_skew_ps"
-echo "retime_delay_ps = $&retime_delay_ps"
-echo "decide_delay_ps = $&decide_delay_ps"
+echo "retime_after_other_ps = $&retime_after_other_ps"
+echo "decide_after_retime_ps = $&decide_after_retime_ps"
 echo "ramp_en_hold_ps = $&ramp_en_hold_ps"
 echo "cmp_en_hold_ps = $&cmp_en_hold_ps"
+echo "top_rst_hold_ps = $&top_rst_hold_ps"
 echo "top_rst_lag_ps = $&top_rst_lag_ps"
 echo "in_en_release_ps = $&in_en_release_ps"
-echo "in_en_rise_ps = $&in_en_rise_ps"
 echo "reset_ps = $&reset_ps"
 echo "track_ps = $&track_ps"
+echo "top_release_lead_ps = $&top_release_lead_ps"
 echo "order_ok = $&order_ok"
 echo "power_uw = $&power_uw"
 .endc
