@@ -20,18 +20,22 @@ Rvref vref_src vref 1k
 Cvref vref 0 2p
 
 * pad behind 50 ohm with its 200 fF, at VREF + 160 mV moved by lift
+* The first two cycles convert the prior level, which sets the previous decision, and the pad
+* moves to the level under test while the second cycle tracks.
 Vlift lift 0 0
-Bpad pad_src 0 V = {vref_level} + 0.16 + v(lift)
+Vprior prior 0 0
+Bpad pad_src 0 V = {vref_level} + 0.16 + v(prior)
++ + (v(lift) - v(prior))*min(max((time - 2250p)/50p, 0), 1)
 Rpad pad_src pad 50
 Cpad pad 0 200f
 
-* phase controls, 40 ps edges behind 50 ohm
-* Sampling instant 70 ps into each cycle, ramp_en and cmp_en 20 ps later, both down at
-* 850 ps, top_rst_b at 870 ps and in_en back at 900 ps.
-Vrst rst_src 0 PULSE(0 {vdd} 20p 40p 40p 790p {period})
-Vin in_src 0 PULSE({vdd} 0 50p 40p 40p 790p {period})
-Vramp ramp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
-Vcmp cmp_src 0 PULSE(0 {vdd} 70p 40p 40p 720p {period})
+* phase controls as the phase generator gives them at slow, 40 ps edges behind 50 ohm
+* Sampling instant 90 ps into each cycle, ramp_en and cmp_en 20 ps later, both down at
+* 810 ps (retime), top_rst_b down at 830 ps and in_en back at 930 ps.
+Vrst rst_src 0 PULSE(0 {vdd} 30p 40p 40p 780p {period})
+Vin in_src 0 PULSE({vdd} 0 70p 40p 40p 840p {period})
+Vramp ramp_src 0 PULSE(0 {vdd} 90p 40p 40p 700p {period})
+Vcmp cmp_src 0 PULSE(0 {vdd} 90p 40p 40p 700p {period})
 Rrst rst_src top_rst_b 50
 Rin in_src in_en 50
 Rramp ramp_src ramp_en 50
@@ -57,13 +61,16 @@ Xq_load q_flop 0 q vdd vdd 0 sg13g2_dfrbpq_1
 Xqb_load qb_flop 0 qb vdd vdd 0 sg13g2_dfrbpq_1
 
 .control
-* Each run is two cycles: the first settles the trim delays' floating bottom plates, the
-* second is measured.
+* Runs 1 and 2 are two cycles each: the first settles the trim delays' floating bottom plates,
+* the second is measured. The threshold runs and the decision runs are three cycles: two at
+* the prior level and the third, measured, at the level under test.
 let c2 = 1250e-12
 let c3 = 2500e-12
+let c4 = 3750e-12
 
 * run 1: shortest delays, pad at VREF + 160 mV
-tran 1p 2.5n
+alter @vprior[dc] = 0
+tran 2p 2.5n
 let supply = v(vdd)[0]
 let half = supply/2
 meas tran es_a when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
@@ -77,7 +84,8 @@ set skew_pass = "$&skew0"
 alter @vm5[dc] = $&supply
 alter @vm4[dc] = $&supply
 alter @vlift[dc] = -0.06
-tran 1p 2.5n
+alter @vprior[dc] = -0.06
+tran 2p 2.5n
 let supply = v(vdd)[0]
 let half = supply/2
 meas tran es_b when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
@@ -119,78 +127,111 @@ alter @vm2[dc] = $&b2
 alter @vm1[dc] = $&b1
 alter @vm0[dc] = $&b0
 
-* threshold that code sets, found by the comparator itself in five halvings of +/-16 mV
-* A pad above the threshold fires the reference edge first, and q is then high as the
-* window closes.
-set low_pass = "-0.016"
-set high_pass = "0.016"
-repeat 5
-  let low = $low_pass
-  let high = $high_pass
-  let middle = (low + high)/2
-  set middle_pass = "$&middle"
-  alter @vlift[dc] = $&middle
-  tran 1p 2.5n
-  let half = v(vdd)[0]/2
-  meas tran ts when v(in_en)=$&half fall=1 from=$&c2 to=$&c3
-  let tend = ts + 740e-12
-  meas tran q_end find v(q) at=$&tend
-  if q_end gt half
-    set high_pass = "$middle_pass"
+* threshold that code sets, found by the comparator itself in five halvings of +/-16 mV,
+* once after a 1 (prior 150 mV above VREF + 160 mV) and once after a 0 (150 mV below)
+* A pad above the threshold fires the reference edge first, and q is then high at retime,
+* 720 ps after the sampling instant at slow.
+foreach prior 0.15 -0.15
+  set low_pass = "-0.016"
+  set high_pass = "0.016"
+  alter @vprior[dc] = $prior
+  repeat 5
+    let low = $low_pass
+    let high = $high_pass
+    let middle = (low + high)/2
+    set middle_pass = "$&middle"
+    alter @vlift[dc] = $&middle
+    tran 2p 3.75n
+    let half = v(vdd)[0]/2
+    meas tran ts when v(in_en)=$&half fall=1 from=$&c3 to=$&c4
+    let tend = ts + 720e-12
+    meas tran q_end find v(q) at=$&tend
+    if q_end gt half
+      set high_pass = "$middle_pass"
+    else
+      set low_pass = "$middle_pass"
+    end
+  end
+  let threshold = 160 + ($low_pass + $high_pass)/2*1000
+  if $prior gt 0
+    set threshold_1 = "$&threshold"
   else
-    set low_pass = "$middle_pass"
+    set threshold_0 = "$&threshold"
   end
 end
-let threshold = 160 + ($low_pass + $high_pass)/2*1000
-set threshold_pass = "$&threshold"
 
-* run 3: pad 5 mV above that threshold
-let lift = (threshold + 5 - 160)/1000
-alter @vlift[dc] = $&lift
-tran 1p 2.5n
-let supply = v(vdd)[0]
-let half = supply/2
-let gain = $gain_pass
-let step = $step_pass
-let step_mv = $step_mv_pass
-let code = $code_pass
-let threshold = $threshold_pass
-meas tran ts when v(in_en)=$&half fall=1 from=$&c2 to=$&c3
+* decision runs: pad 5 mV above each threshold, after a 1 and after a 0
+* A pair close to metastable can lift both outputs for a while, so the decision is q's last
+* rise before retime, with q and qb at clear logic levels then.
+set decision_pass = "0"
+set settled_pass = "1"
+foreach prior 0.15 -0.15
+  if $prior gt 0
+    let lift = ($threshold_1 + 5 - 160)/1000
+  else
+    let lift = ($threshold_0 + 5 - 160)/1000
+  end
+  alter @vlift[dc] = $&lift
+  alter @vprior[dc] = $prior
+  tran 2p 3.75n
+  let supply = v(vdd)[0]
+  let half = supply/2
+  meas tran ts when v(in_en)=$&half fall=1 from=$&c3 to=$&c4
+  let tend = ts + 720e-12
+  meas tran tq when v(q)=$&half rise=last from=$&ts to=$&tend
+  meas tran q_end find v(q) at=$&tend
+  meas tran qb_end find v(qb) at=$&tend
+  let settled = (q_end gt 0.75*supply) and (qb_end lt 0.25*supply)
+  let decision = (tq - ts)*1e12
+  let later = max(decision, $decision_pass)
+  set decision_pass = "$&later"
+  let both = settled and $settled_pass
+  set settled_pass = "$&both"
+  if $prior gt 0
+    set decision_1 = "$&decision"
+  else
+    set decision_0 = "$&decision"
+  end
+end
 
-* decision: q's last rise before the window closes, with q and qb at clear logic levels then
-* A pair close to metastable can lift both outputs for a while, so the first crossing of q
-* is not taken as the decision.
-let tend = ts + 740e-12
-meas tran tq when v(q)=$&half rise=last from=$&ts to=$&tend
-meas tran q_end find v(q) at=$&tend
-meas tran qb_end find v(qb) at=$&tend
-let settled = (q_end gt 0.75*supply) and (qb_end lt 0.25*supply)
-meas tran es when v(edge_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran er when v(edge_ref)=$&half rise=1 from=$&c2 to=$&c3
-meas tran ls when v(late_sig)=$&half rise=1 from=$&c2 to=$&c3
-meas tran lr when v(late_ref)=$&half rise=1 from=$&c2 to=$&c3
+* edges, resolve and power in the last run, the one after a 0
+meas tran es when v(edge_sig)=$&half rise=1 from=$&c3 to=$&c4
+meas tran er when v(edge_ref)=$&half rise=1 from=$&c3 to=$&c4
+meas tran ls when v(late_sig)=$&half rise=1 from=$&c3 to=$&c4
+meas tran lr when v(late_ref)=$&half rise=1 from=$&c3 to=$&c4
 let glitch_end = tq + 100e-12
 meas tran qb_peak max v(qb) from=$&ts to=$&glitch_end
-let decision = (tq - ts)*1e12
 let edge_sig = (es - ts)*1e12
 let edge_ref = (er - ts)*1e12
 let late_skew = (ls - lr)*1e12
 let resolve = (tq - ls)*1e12
 let trim_shortest = (ls - es)*1e12
-
-* power over the measured cycle
-meas tran i_core avg i(Vdd_core) from=$&c2 to=$&c3
-meas tran i_ramp avg i(Vdd_ramp) from=$&c2 to=$&c3
-meas tran i_trim avg i(Vdd_trim) from=$&c2 to=$&c3
+meas tran i_core avg i(Vdd_core) from=$&c3 to=$&c4
+meas tran i_ramp avg i(Vdd_ramp) from=$&c3 to=$&c4
+meas tran i_trim avg i(Vdd_trim) from=$&c3 to=$&c4
 let p_core = -i_core*supply*1e6
 let p_ramp = -i_ramp*supply*1e6
 let p_trim = -i_trim*supply*1e6
+
+let gain = $gain_pass
+let step = $step_pass
+let step_mv = $step_mv_pass
+let code = $code_pass
+let threshold_after_one = $threshold_1
+let threshold_after_zero = $threshold_0
+let memory = threshold_after_one - threshold_after_zero
+let decision = $decision_pass
+let decision_after_one = $decision_1
+let decision_after_zero = $decision_0
+let settled = $settled_pass
 
 * A code outside 0 to 63 cannot set the threshold, and an unsettled or wrong decision is no
 * decision. The decision time is then left unprinted, so that the row fails as not measured.
 if (code le 63) and (code ge 0) and (settled eq 1)
   echo "decision_ps = $&decision"
 end
+echo "decision_after_one_ps = $&decision_after_one"
+echo "decision_after_zero_ps = $&decision_after_zero"
 echo "edge_sig_ps = $&edge_sig"
 echo "edge_ref_ps = $&edge_ref"
 echo "trim_shortest_ps = $&trim_shortest"
@@ -202,7 +243,9 @@ echo "gain_mv_per_ps = $&gain"
 echo "trim_step_ps = $&step"
 echo "trim_step_mv = $&step_mv"
 echo "code = $&code"
-echo "threshold_mv = $&threshold"
+echo "threshold_after_one_mv = $&threshold_after_one"
+echo "threshold_after_zero_mv = $&threshold_after_zero"
+echo "memory_mv = $&memory"
 echo "power_core_uw = $&p_core"
 echo "power_ramp_uw = $&p_ramp"
 echo "power_trim_uw = $&p_trim"

@@ -19,12 +19,12 @@ XCcore_n core_n vss cap_cmim w=10u l=10u
 XCcore_p vdd core_p cap_cmim w=10u l=10u
 
 * clock input
-Xclk_b clk_b clk vdd vss sg13g2_inv_4
+Xclk_b clk_b clk vdd vss sg13g2_inv_8
 * drives the input enable's NOR, about 140 fF
 Xclk_d clk_d clk_b vdd vss sg13g2_inv_16
 * the ramp and comparator gates' own branch, so they open a fixed two gates after clk_b
-Xclk_e clk_e clk_b vdd vss sg13g2_inv_4
-Xclk_db clk_db clk_e vdd vss sg13g2_inv_8
+Xclk_e clk_e clk_b vdd vss sg13g2_inv_8
+Xclk_db clk_db clk_e vdd vss sg13g2_inv_16
 
 * retime, three skewed gates behind the other phase's sampling edge
 * Timed from the other phase's input switch and not from this phase's own sampling edge, so a
@@ -68,11 +68,11 @@ XMdarm_n darm in_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 * Each window gate opens on the clock through one PMOS and closes on retime through the NMOS
 * stack, so both edges of the window are one stage from their cause. The PMOS on retime only
 * holds the gate high, since the clock has already opened it.
-* 4 top-plate reset PMOS, 4 detector gates and wiring, about 45 fF
-XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2 ad=1.632p as=3.264p pd=10.28u ps=20.56u
+* 4 top-plate reset PMOS, the detector resets and wiring, about 120 fF
+XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.175p as=3.2625p pd=17.175u ps=25.7625u
 XPrst_b top_rst_b retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNrst_b top_rst_b retime rst_s vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XNrst_b top_rst_b retime rst_s vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
+XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
 
 * input enable
 * It falls one stage behind top_rst_b as the clock rises. It rises once the clock has fallen and
@@ -94,16 +94,16 @@ XNin_c in_en clk_d vss vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=5.8p as=6.525p pd
 XNin_l in_en late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * ramp and comparator enables, opened one stage after the input enable
-* 2 ramp steering switches and their inverters, about 25 fF
-XPramp_a ramp_en clk_db vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+* 2 ramp steering switches, about 45 fF
+XPramp_a ramp_en clk_db vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2 ad=1.87p as=3.74p pd=11.68u ps=23.36u
 XPramp_b ramp_en retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNramp_b ramp_en retime ramp_s vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XNramp_a ramp_s clk_db vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+XNramp_b ramp_en retime ramp_s vss sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.03p as=3.045p pd=16.03u ps=24.045u
+XNramp_a ramp_s clk_db vss vss sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.03p as=3.045p pd=16.03u ps=24.045u
 * 2 comparators, about 40 fF, so wider than the ramp driver
 XPcmp_a cmp_en clk_db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XPcmp_b cmp_en retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNcmp_b cmp_en retime cmp_s vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
-XNcmp_a cmp_s clk_db vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+XNcmp_b cmp_en retime cmp_s vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=18.32u ps=27.48u
+XNcmp_a cmp_s clk_db vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=18.32u ps=27.48u
 
 Cw_clk_b clk_b vss 2f
 Cw_clk_d clk_d vss 1f

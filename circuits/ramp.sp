@@ -5,8 +5,10 @@
 * The sink runs all the time and ramp_en only moves its current from vdd onto top, so the
 * ramp starts with ramp_en's edge and without a kick from a starting mirror. The idle side
 * sits on a fixed 0.7 VDD, so the current changes sides about two thirds of the way up ramp_en's edge.
-XMon top ramp_en tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMoff vdd vsteer tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The pair is 12 um wide so that the tail stays high enough for the sinks at twice the current:
+* at 4 um the tail fell to 0.26 V at gain 2 at slow, and gain 2 gave 1.65 times the current.
+XMon top ramp_en tail vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u
+XMoff vdd vsteer tail vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u
 XRsteer_hi vdd vsteer vss rhigh w=0.5u l=30u
 XRsteer_lo vsteer vss vss rhigh w=0.5u l=70u
 XCsteer vsteer vss cap_cmim w=6u l=6u
@@ -27,8 +29,8 @@ XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=13 ad=0.714p as=0.714p pd=4.88u
 
 * floor clamp
 * Source follower from the steering level: it takes the whole sink current once top reaches
-* about 0.2 V, so a plate holding 0.4 VDDQ stays above -0.2 V.
-XMfloor vdd vsteer top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* about 0.3 V, so a plate holding 0.4 VDDQ stays above -0.2 V.
+XMfloor vdd vsteer top vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
 
 * wire loads
 Cw_top top vss 3f

@@ -8,20 +8,25 @@ XMpre_r side_ref en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p p
 XMeq side_sig en side_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * The feet and the tail float behind off devices once en falls, and the last winner's foot is
 * left lower. At the next enable the cross pair coupled that into the sides, about 24 mV with
-* the sign of the last decision at slow, so feet and tail are precharged and the feet equalised.
-XMpre_fs foot_sig en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpre_fr foot_ref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMeq_f foot_sig en foot_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpre_t tail en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the sign of the last decision at slow, so the feet are equalised and, through the cross pair
+* whose gates the precharge holds high, held at ground with the tail while en is low. Held at
+* VDD instead, they swung down at every enable and pulled both sides to about 0.7 V, where
+* the pair regenerates slowly at slow. The tail device must clear feet and tail within about
+* 250 ps of the trim outputs falling, or their level at the next enable follows the last
+* decisions and moves the threshold by about 10 mV at slow; while the trim outputs are still on
+* it pulls the sides down part way, which the retime flops no longer see.
+Xen_inv en_b en vdd vss sg13g2_inv_1
+XMeq_f foot_sig en_b foot_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_t tail en_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * cross-coupled pair
-* 4 um PMOS: with both inputs high the sides sit near 0.5 V at the slow corner, where the NMOS
+* 6 um PMOS: with both inputs high the sides sit near 0.5 V at the slow corner, where the NMOS
 * pair is near threshold, and the PMOS pair must finish the decision.
 * wide NMOS for regeneration gain at mid-rail
 * The pair and input devices have two fingers on a shared drain, which keeps the side and foot nodes light.
-XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMp_s side_sig side_ref vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 XMn_s foot_sig side_ref tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
-XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMp_r side_ref side_sig vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 XMn_r foot_ref side_sig tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 
 * input pair and tail
@@ -32,9 +37,10 @@ XMtail tail en vss vss sg13_lv_nmos w=14u l=0.13u ng=1 ad=4.76p as=4.76p pd=28.6
 
 * output drivers
 * strong PMOS trips on the side's early fall and drives one flop D input and its wire
-* A wider PMOS lifts the trip into the range where a slow near-balanced pair still sits, and both outputs read high.
+* A wider PMOS lifts the trip into the range where a slow near-balanced pair still sits, and both
+* outputs read high; at 3 um the loser's output is low about 40 ps sooner at slow than at 4 um.
 XMn_q q side_ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMp_q q side_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMp_q q side_ref vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 XMn_qb qb side_sig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMp_qb qb side_sig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMp_qb qb side_sig vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 .ends time_comparator

@@ -23,11 +23,13 @@ Cw_nloc nloc vss 2f
 * starved discharge
 * 34 copies of the local 10 uA set the step
 XMsink x nloc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=34 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 3.5 um, because at the slow corner the switch still limits the current and sets the shortest delay
-XMsw a in x vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.595p as=1.19p pd=4.18u ps=8.36u
-* returns a to vdd between conversions at code 63
+* 8 um, so the sink and not the switch sets the current at every corner; at 3.5 um the switch
+* limited it at slow, and the step at slow was 2.3 times that at fast while the converter's
+* gain moves by 10%
+XMsw a in x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+* returns a to vdd between conversions, at code 63 within 1 mV by 100 ps before the next sample at slow
 * Switch and precharge have two fingers on a shared drain to keep a light at code 0.
-XMpre a in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+XMpre a in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 Cw_x x vss 1f
 Cw_a a vss 3f
 
