@@ -8,16 +8,16 @@ XMpre_r side_ref en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p p
 XMeq side_sig en side_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * The feet and the tail float behind off devices once en falls, and the last winner's foot is
 * left lower. At the next enable the cross pair coupled that into the sides, about 24 mV with
-* the sign of the last decision at slow, so the feet are equalised and, through the cross pair
-* whose gates the precharge holds high, held at ground with the tail while en is low. Held at
-* VDD instead, they swung down at every enable and pulled both sides to about 0.7 V, where
-* the pair regenerates slowly at slow. The tail device must clear feet and tail within about
-* 250 ps of the trim outputs falling, or their level at the next enable follows the last
-* decisions and moves the threshold by about 10 mV at slow; while the trim outputs are still on
-* it pulls the sides down part way, which the retime flops no longer see.
-Xen_inv en_b en vdd vss sg13g2_inv_1
-XMeq_f foot_sig en_b foot_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpre_t tail en_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* the sign of the last decision at slow, so the tail is held at ground while en is low, and the
+* feet with it through the cross pair, whose gates the precharge holds high; that also makes
+* the feet equal. Held at VDD instead, feet and tail swung down at every enable and pulled both
+* sides to about 0.7 V, where the pair regenerates slowly at slow. The tail device must clear
+* them within about 250 ps of the trim outputs falling, or their level at the next enable
+* follows the last decisions; while the trim outputs are still on it pulls the sides down part
+* way, which the retime flops no longer see.
+XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMpre_t tail en_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 
 * cross-coupled pair
 * 6 um PMOS: with both inputs high the sides sit near 0.5 V at the slow corner, where the NMOS

@@ -233,124 +233,128 @@ proc converter {} {
     set yp 17.9
     set bottom -1.2
 
-    # input switches, bottom plate on the inner stripes
-    # Each row meets its own pair of input and plate tracks, so that the stubs of the two nets
-    # run side by side over a short length only.
-    mos Min_p p 2.5 4 -3.0 $yp up {in bp} pg_in Mp Pg
-    mos Min_n n 2.5 2 -3.51 $yn down {in bp} ng_in Mn Ng
-    mos Mref_p p 1.0 1 -5.175 $yp up {vref bp} pg_ref Mp Pg
-    mos Mref_n n 0.5 1 -5.175 $yn down {vref bp} ng_ref Mn Ng
+    # input switches; the PMOS sits in a well of its own, tied to the input
+    mos Min_p p 2.0 8 -4.0 $yp up {in bp} pg_in Mp Pg
+    mos Min_n n 2.0 4 -3.6 $yn down {in bp} ng_in Mn Ng
+    mos Mref_p p 1.0 1 -9.125 $yp up {vref bp} pg_ref Mp Pg
+    mos Mref_n n 0.5 1 -9.125 $yn down {vref bp} ng_ref Mn Ng
 
-    # Crossing detector. Every terminal on cross faces the channel between the rows, so that the
-    # node driven by the 1 um load stays short: the first NMOS takes its gate out sideways and
-    # the second stage faces the channel with its gates.
-    mos Md_n n 3.35 2 -6.84 $yn up {vss cross} bp M Mn 0 1.0
-    mos Md_load p 1.0 1 -6.585 $yp up {vdd cross} det_b M Pg
-    mos Md_rst n 1.0 1 -8.505 $yn down {vss cross} det_b M Ng
-    mos Md2_p p 0.5 1 -7.74 $yp down {vdd fire} cross Pg M
-    mos Md2_n n 2.0 1 -9.915 $yn up {vss fire} cross Ng M
-    mos Md2_rst p 1.0 1 -9.405 $yp down {vdd fire} top_rst_b Pg M
-    mos Md3_p p 2.0 2 -11.07 $yp up {vdd edge} fire M Pg
-    mos Md3_n n 1.0 1 -11.325 $yn down {vss edge} fire M Ng
-    mos Mrst p 2.0 2 -12.99 $yp up {vdd top} top_rst_b M Pg
+    # crossing detector, every terminal on cross facing the channel between the rows
+    mos Md_n n 3.35 2 -10.79 $yn up {vss cross} bp M Mn 0 1.0
+    mos Md_load p 1.0 1 -10.535 $yp up {vdd cross} det_b M Pg
+    mos Md_rst n 2.0 1 -12.455 $yn down {vss cross} det_b M Ng
+    mos Md2_p p 0.5 1 -11.69 $yp down {vdd fire} cross Pg M
+    mos Md2_n n 2.0 1 -13.865 $yn up {vss fire} cross Ng M
+    mos Md2_rst p 2.0 2 -13.28 $yp down {vdd fire} top_rst_b Pg M
+    mos Md3_p p 2.0 2 -15.2 $yp up {vdd edge} fire M Pg
+    mos Md3_n n 1.0 1 -15.275 $yn down {vss edge} fire M Ng
+    mos Md3_rst n 1.5 2 -16.99 $yn down {vss edge} det_b M Ng
 
-    # input select pass gates
-    mos Ms_pin_p p 2.0 1 -14.655 $yp up {pg_in in_en_b} cal M Pg
-    mos Ms_pin_n n 2.0 1 -14.655 $yn down {pg_in in_en_b} cal_b M Ng
-    mos Ms_pref_p p 1.0 1 -16.065 $yp up {pg_ref in_en_b} cal_b M Pg
-    mos Ms_pref_n n 1.0 1 -16.065 $yn down {pg_ref in_en_b} cal M Ng
-    mos Ms_pin_off p 0.5 1 -17.475 $yp up {pg_in vdd} cal_b M Pg
-    mos Ms_nin_off n 0.5 1 -17.475 $yn down {ng_in vss} cal M Ng
-    mos Ms_pref_off p 0.5 1 -18.885 $yp up {pg_ref vdd} cal M Pg
-    mos Ms_nref_off n 0.5 1 -18.885 $yn down {ng_ref vss} cal_b M Ng
-    mos Ms_nin_p p 2.0 1 -20.295 $yp up {ng_in in_en} cal M Pg
-    mos Ms_nin_n n 2.0 1 -20.295 $yn down {ng_in in_en} cal_b M Ng
-    mos Ms_nref_p p 1.0 1 -21.705 $yp up {ng_ref in_en} cal_b M Pg
-    mos Ms_nref_n n 1.0 1 -21.705 $yn down {ng_ref in_en} cal M Ng
+    # top plate reset
+    mos Mrst p 2.0 4 -17.63 $yp up {vdd top} top_rst_b M Pg
+
+    # input select: NAND gates on the PMOS switch gates, pass gates on the NMOS switch gates
+    mos Ms_pin_p p 2.0 4 -20.57 $yp up {vdd pg_in} in_en M Pg
+    mos Ms_pin_c p 1.0 1 -22.745 $yp up {vdd pg_in} cal_b M Pg
+    mos Ms_pin_n n 2.0 3 -20.315 $yn down {pg_in pin_s} in_en M Ng
+    mos Ms_pin_s n 2.0 3 -23.0 $yn down {pin_s vss} cal_b M Ng
+    mos Ms_pref_p p 1.0 1 -24.155 $yp up {vdd pg_ref} in_en M Pg
+    mos Ms_pref_c p 1.0 1 -25.565 $yp up {vdd pg_ref} cal M Pg
+    mos Ms_pref_n n 1.0 1 -24.92 $yn down {pg_ref pref_s} in_en M Ng
+    mos Ms_pref_s n 1.0 1 -26.33 $yn down {pref_s vss} cal M Ng
+    mos Ms_nin_p p 2.0 2 -28.03 $yp up {ng_in in_en} cal M Pg
+    mos Ms_nin_n n 2.0 2 -28.03 $yn down {ng_in in_en} cal_b M Ng
+    mos Ms_nin_off n 0.5 1 -31.51 $yn down {ng_in vss} cal M Ng
+    mos Ms_nref_p p 1.0 1 -29.695 $yp up {ng_ref in_en} cal_b M Pg
+    mos Ms_nref_n n 1.0 1 -29.695 $yn down {ng_ref in_en} cal M Ng
+    mos Ms_nref_off n 0.5 1 -32.92 $yn down {ng_ref vss} cal_b M Ng
 
     # control inverters, on the guard ring's lower side
-    stdcell Xcal_inv sg13g2_inv_1 -16.08 0.25 cal cal_b Ng
-    stdcell Xtrack_inv sg13g2_inv_2 -18.0 0.25 in_en in_en_b Ng
-    stdcell Xdet_inv sg13g2_inv_1 -13.2 0.25 top_rst_b det_b Ng
+    stdcell Xcal_inv sg13g2_inv_1 -19.3 0.25 cal cal_b Ng
+    stdcell Xdet_inv sg13g2_inv_2 -12.0 0.25 top_rst_b det_b Ng
 
     # wells, taps and guard ring
-    rect nwell -22.45 16.3 -1.5 20.55
-    tapstrip n -22.15 19.85 -1.85 20.21
-    tapstrip p -22.4 8.3 -0.6 8.66
-    tapstrip p -25.5 -0.95 -0.6 -0.45
-    tapstrip p -25.5 22.8 -0.6 23.3
-    tapstrip p -25.5 -0.95 -25.0 23.3
+    rect nwell -30.45 16.3 -8.41 20.55
+    rect nwell -6.5 16.3 -1.5 20.55
+    tapstrip n -30.15 19.85 -8.71 20.21
+    tapstrip n -6.2 19.85 -1.8 20.21
+    tapstrip p -36.1 8.3 -0.6 8.66
+    tapstrip p -36.6 -0.95 -0.6 -0.45
+    tapstrip p -36.6 22.8 -0.6 23.3
+    tapstrip p -36.6 -0.95 -36.1 23.3
     tapstrip p -1.1 -0.95 -0.6 23.3
-    rect metal1 -18.0 -0.75 -11.76 0.1
+    rect metal1 -19.3 -0.75 -10.08 0.1
     tie vss Ng 8.48
     tie vdd Pg 20.03
 
     # gate channel of the NMOS row
-    track fire Ng 7.9 {-10.6}
-    track cal_b Ng 7.9 {-18.2}
-    track det_b Ng 7.4 {-7.3}
-    track cal Ng 7.4 {-17.0}
-    track ng_in Ng 6.9 {-19.3}
-    track ng_ref Ng 6.4 {-21.0}
-    track top_rst_b Ng 5.9 {-13.4}
-    track in_en Ng 5.9 {-19.8}
-    track in_en_b Ng 5.9 {-16.3}
+    track ng_in Ng 7.9 {-30.6}
+    track ng_ref Ng 7.4 {-32.2}
+    track cal_b Ng 6.9 {-30.0}
+    track det_b Ng 6.9 {-11.2}
+    track cal Ng 6.4 {-27.3}
+    track top_rst_b Ng 6.4 {-16.3}
+    track in_en Ng 5.9 {-26.7}
+    track fire Ng 5.9 {-14.6}
 
     # source and drain channel between the rows
-    track vdd M 16.2 {-23.2} 0.44
+    track vdd M 16.2 {-34.2} 0.44
+    track ng_in M 15.6 {-30.6}
+    track pg_ref M 15.6 {-25.0}
+    track pg_in M 15.6 {-22.0}
+    track top M 15.6 {-18.4}
+    track cross M 15.6
     track bp Mp 15.6 {-2.49}
-    track top M 15.6 {-12.7}
-    track pg_in M 15.6 {-15.4}
-    track in Mp 15.1 {-4.02}
-    track top_rst_b M 15.1 {-13.4}
-    track pg_ref M 15.1 {-18.7}
-    track cross M 14.6
+    track in_en M 15.1 {-26.7}
+    track top_rst_b M 15.1 {-16.3}
+    track in Mp 15.1 {-2.0}
+    track ng_ref M 14.6 {-32.2}
     track vref {Mp Mn} 14.6 {-1.3}
-    track in_en_b M 14.6 {-16.3}
-    track in_en M 14.6 {-19.8}
-    track edge M 14.1 {-11.9}
-    track ng_in M 14.1 {-19.3}
+    track pref_s M 14.1
+    track pin_s M 14.1
+    track edge M 14.1 {-15.6}
     track bp Mn 13.6 {-2.49}
-    track in Mn 13.0 {-4.02}
-    track ng_ref M 13.6 {-21.0}
-    track vss M 13.0 {-24.4} 0.44
+    track in Mn 13.0 {-2.0}
+    track vss M 13.0 {-35.4} 0.44
 
     # gate channel of the PMOS row
-    track det_b Pg 20.7 {-7.3}
-    track cal Pg 20.7 {-17.0}
-    track fire Pg 21.2 {-10.6}
-    track top_rst_b Pg 21.2 {-13.4}
-    track cal_b Pg 21.2 {-18.2}
-    track pg_ref Pg 21.7 {-18.7}
-    track pg_in Pg 22.2 {-15.4}
+    track det_b Pg 22.2 {-11.2}
+    track in_en Pg 21.7 {-26.7}
+    track top_rst_b Pg 21.7 {-16.3}
+    track fire Pg 21.7 {-14.6}
+    track cal Pg 21.2 {-27.3}
+    track pg_ref Pg 21.2 {-25.0}
+    track cal_b Pg 20.7 {-30.0}
+    track pg_in Pg 20.7 {-22.0}
+
     leftover
 
     # risers between the channels, and down to the ports
-    riser det_b -7.3 {7.4 20.7}
-    riser fire -10.6 {7.9 21.2}
-    riser top_rst_b -13.4 {5.9 15.1 21.2} 0.24 $bottom
-    riser pg_in -15.4 {15.6 22.2}
-    riser in_en_b -16.3 {5.9 14.6}
-    riser cal -17.0 {7.4 20.7} 0.24 $bottom
-    riser cal_b -18.2 {7.9 21.2}
-    riser pg_ref -18.7 {15.1 21.7}
-    riser ng_in -19.3 {6.9 14.1}
-    riser in_en -19.8 {5.9 14.6} 0.24 $bottom
-    riser ng_ref -21.0 {6.4 13.6}
-    riser in -4.02 {15.1 13.0} 0.24 $bottom
-    riser vref -1.3 14.6 0.24 $bottom
-    riser edge -11.9 14.1 0.24 $bottom
+    riser vref -1.3 {14.6} 0.24 $bottom
+    riser det_b -11.2 {6.9 22.2}
+    riser fire -14.6 {5.9 21.7}
+    riser edge -15.6 {14.1} 0.24 $bottom
+    riser top_rst_b -16.3 {6.4 15.1 21.7} 0.24 $bottom
+    riser pg_in -22.0 {15.6 20.7}
+    riser pg_ref -25.0 {15.6 21.2}
+    riser in_en -26.7 {5.9 15.1 21.7} 0.24 $bottom
+    riser cal -27.3 {6.4 21.2} 0.24 $bottom
+    riser cal_b -30.0 {6.9 20.7}
+    riser ng_in -30.6 {7.9 15.6}
+    riser ng_ref -32.2 {7.4 14.6}
+    riser in -2.0 {13.0 15.1 20.03} 0.24 $bottom
+    # the switch PMOS's well tap joins the input
+    stack -2.0 20.03 1 3
 
     # supply straps, fed by the channel tracks, the tap strips and the inverters' rails
-    riser vdd -23.2 {4.03 16.2 20.03} 0.8 $bottom
-    riser vss -24.4 {-0.7 8.48 13.0} 0.8 $bottom
-    rect metal1 -23.4 3.83 -11.76 4.23
-    rect metal1 -23.4 19.85 -22.15 20.21
-    stack -23.2 4.03 1 3
-    stack -23.2 20.03 1 3
-    stack -24.4 -0.7 1 3
-    stack -24.4 8.48 1 3
-    rect metal1 -24.6 8.3 -22.4 8.66
+    riser vdd -34.2 {4.03 16.2 20.03} 0.8 $bottom
+    riser vss -35.4 {-0.7 8.48 13.0} 0.8 $bottom
+    rect metal1 -34.4 3.83 -10.08 4.23
+    rect metal1 -34.4 19.85 -30.15 20.21
+    stack -34.2 4.03 1 3
+    stack -34.2 20.03 1 3
+    stack -35.4 -0.7 1 3
+    stack -35.4 8.48 1 3
 
     # Sampling capacitor: the ramp node on its Metal5 electrode and the bottom plate bp on its
     # TopMetal1 electrode, the one further from the substrate.
@@ -369,9 +373,9 @@ proc converter {} {
     riser bp -2.49 {15.6 13.6} 0.24 $island
 
     # ramp node: Metal5 strap from the plate to the reset PMOS riser
-    rect metal5 -12.95 24.6 $capx 25.4
-    square via4 -12.7 25.0 0.2
-    riser top -12.7 15.6 0.24 25.0
+    rect metal5 -18.65 24.6 $capx 25.4
+    square via4 -18.4 25.0 0.2
+    riser top -18.4 15.6 0.24 25.0
 }
 
 # Time comparator, symmetric about x = 0 with the signal side on the left, its lowest track at y.
@@ -392,8 +396,8 @@ proc comparator {y} {
     mos Mpre_r p 1.5 1 1.41 $yp up {vdd side_ref} en M Pg 1
 
     # cross-coupled pair, input pair and tail
-    mos Mp_s p 2.0 2 -3.075 $yp up {vdd side_sig} side_ref M Pg
-    mos Mp_r p 2.0 2 3.075 $yp up {vdd side_ref} side_sig M Pg 1
+    mos Mp_s p 2.0 3 -3.075 $yp up {vdd side_sig} side_ref M Pg
+    mos Mp_r p 2.0 3 3.075 $yp up {vdd side_ref} side_sig M Pg 1
     mos Mtail n 3.5 4 0.0 $yn down {vss tail} en M Ng
     mos Mn_s n 3.0 4 -2.94 $yn down {tail foot_sig} side_ref M Ng
     mos Mn_r n 3.0 4 2.94 $yn down {tail foot_ref} side_sig M Ng 1
@@ -401,15 +405,21 @@ proc comparator {y} {
     mos Min_r n 1.5 2 5.37 $yn down {foot_ref side_ref} ref M Ng 1
 
     # output drivers
-    mos Mp_qb p 2.0 2 -4.995 $yp up {vdd qb} side_sig M Pg
-    mos Mp_q p 2.0 2 4.995 $yp up {vdd q} side_ref M Pg 1
+    mos Mp_qb p 1.5 2 -4.995 $yp up {vdd qb} side_sig M Pg
+    mos Mp_q p 1.5 2 4.995 $yp up {vdd q} side_ref M Pg 1
     mos Mn_qb n 1.0 1 -7.035 $yn down {vss qb} side_sig M Ng
     mos Mn_q n 1.0 1 7.035 $yn down {vss q} side_ref M Ng 1
 
+    # feet and tail held at ground while en is low, with the inverter for en_b, left of the
+    # supply risers
+    mos Men_p p 1.0 1 -12.0 $yp up {vdd en_b} en M Pg
+    mos Men_n n 0.5 1 -12.0 $yn down {vss en_b} en M Ngl
+    mos Mpre_t n 1.5 2 -13.8 $yn down {tail vss} en_b M Ngb
+
     # wells and taps
-    rect nwell -6.0 [expr {$yp - 1.35}] 6.0 [expr {$at(ntap) + 0.5}]
-    tapstrip n -5.7 [expr {$at(ntap) - 0.18}] 5.7 [expr {$at(ntap) + 0.18}]
-    tapstrip p -7.7 [expr {$at(ptap) - 0.18}] 7.7 [expr {$at(ptap) + 0.18}]
+    rect nwell -12.8 [expr {$yp - 1.35}] 6.0 [expr {$at(ntap) + 0.5}]
+    tapstrip n -12.5 [expr {$at(ntap) - 0.18}] 5.7 [expr {$at(ntap) + 0.18}]
+    tapstrip p -14.8 [expr {$at(ptap) - 0.18}] 7.7 [expr {$at(ptap) + 0.18}]
 
     # gate channels
     track side_ref Ng $at(ng2) {4.2}
@@ -417,8 +427,10 @@ proc comparator {y} {
     track en Ng $at(ng1)
     track ref Ng $at(ng1) {5.6}
     track side_sig Ng $at(ng0) {-4.2}
+    track en Ngl $at(ng1) {-11.4}
+    track en_b Ngb $at(ng1) {-12.8}
     track side_sig Pg $at(pg0) {-4.2}
-    track en Pg $at(pg1)
+    track en Pg $at(pg1) {-11.4}
     track side_ref Pg $at(pg2) {4.2}
 
     # source and drain channel
@@ -429,6 +441,7 @@ proc comparator {y} {
     track side_ref M $at(side) {4.2}
     track foot_sig M $at(foot)
     track foot_ref M $at(foot)
+    track en_b M $at(foot) {-12.8}
     track tail M $at(tail)
     track vss M $at(vss) {-10.0 10.0} 0.44
     leftover
@@ -437,6 +450,8 @@ proc comparator {y} {
     riser side_sig -4.2 [list $at(ng0) $at(side) $at(pg0)]
     riser side_ref 4.2 [list $at(ng2) $at(side) $at(pg2)]
     riser en 0.0 [list $at(ng1) $at(pg1)] 0.24 $bottom
+    riser en -11.4 [list $at(ng1) $at(pg1)]
+    riser en_b -12.8 [list $at(ng1) $at(foot)]
     riser sig -5.6 $at(ng1) 0.24 $bottom
     riser ref 5.6 $at(ng1) 0.24 $bottom
     riser qb -7.6 $at(out) 0.24 $bottom
@@ -481,31 +496,31 @@ proc slicer_core {} {
     place time_comparator Xcmp 0 $comparator_y
 
     # shared controls and the reference, then the supplies
-    jumper vref -2.0 -1.3 4.02
-    jumper top_rst_b -2.5 -13.4 13.4
-    jumper cal -3.0 -17.0 17.0
-    jumper in_en -3.5 -19.8 19.8
-    jumper vdd -4.3 -24.4 24.4 0.8
-    jumper vss -5.5 -24.4 24.4 0.8
+    jumper vref -2.0 -1.3 2.0
+    jumper top_rst_b -2.5 -16.3 16.3
+    jumper cal -3.0 -27.3 27.3
+    jumper in_en -3.5 -26.7 26.7
+    jumper vdd -4.3 -35.4 35.4 0.8
+    jumper vss -5.5 -35.4 35.4 0.8
     foreach side {-1 1} {
-        set x [expr {$side * 17.0}]
+        set x [expr {$side * 27.3}]
         riser cal $x -3.0 0.24 -1.35
-        riser top_rst_b [expr {$side * 13.4}] -2.5 0.24 -1.35
-        riser in_en [expr {$side * 19.8}] -3.5 0.24 -1.35
-        riser vdd [expr {$side * 23.2}] -4.3 0.8 -1.35
-        riser vss [expr {$side * 24.4}] -5.5 0.8 -1.35
+        riser top_rst_b [expr {$side * 16.3}] -2.5 0.24 -1.35
+        riser in_en [expr {$side * 26.7}] -3.5 0.24 -1.35
+        riser vdd [expr {$side * 34.2}] -4.3 0.8 -1.35
+        riser vss [expr {$side * 35.4}] -5.5 0.8 -1.35
         riser vref [expr {$side * 1.3}] -2.0 0.24 -1.35
         riser vdd [expr {$side * 9.0}] [list -4.3 [expr {$comparator_y + 9.1}] [expr {$comparator_y + 12.28}]] 0.5
         riser vss [expr {$side * 10.0}] [list -5.5 [expr {$comparator_y + 6.3}] [expr {$comparator_y + 1.72}]] 0.5
     }
-    riser vref 4.02 -2.0 0.24 -1.35
+    riser vref 2.0 -2.0 0.24 -1.35
 
     # ramp node: the two plates' Metal5 joined on the axis
     rect metal5 -0.6 27.0 0.6 30.5
 
     # ports
     set low [expr {$comparator_y - 1.35}]
-    foreach {name layer x y} [list pad metal4 -4.02 -1.2 edge_sig metal4 -11.9 -1.2 edge_ref metal4 11.9 -1.2 \
+    foreach {name layer x y} [list pad metal4 -2.0 -1.2 edge_sig metal4 -15.6 -1.2 edge_ref metal4 15.6 -1.2 \
             vref metal3 0.0 -2.0 top_rst_b metal3 0.0 -2.5 cal metal3 0.0 -3.0 in_en metal3 0.0 -3.5 \
             vdd metal3 0.0 -4.3 vss metal3 0.0 -5.5 top metal5 0.0 28.75 \
             late_sig metal4 -5.6 $low late_ref metal4 5.6 $low cmp_en metal4 0.0 $low \
