@@ -17,20 +17,22 @@ XCsteer vsteer vss cap_cmim w=6u l=6u
 XRf nbias g vss rhigh w=0.5u l=15u
 XCf g vss cap_cmim w=10u l=10u
 
-* sinks, 13.6 times the 20 uA bias diode each
-* Two more copies than the schematic alone needed: the drawn core's plate wiring took 14% of the
-* converter gain, and the slow corner's decision needs it back.
+* sinks, 15.75 times the 20 uA bias diode each
+* Four more copies than the schematic alone needed: the drawn core's plate wiring takes about a
+* third of the converter gain, and the slow corner's decision needs part of it back.
 * The second leg has its own static switch, and the first an identical one held on, so
 * gain 2 doubles the current exactly.
 XS1 tail vdd x1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM1 x1 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=13 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XM1 x1 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=15 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 XS2 tail gain2 x2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=13 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=15 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 
 * floor clamp
 * Source follower from the steering level: it takes the whole sink current once top reaches
-* about 0.3 V, so a plate holding 0.4 VDDQ stays above -0.2 V.
-XMfloor vdd vsteer top vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
+* about 0.2 V, so a plate holding 0.4 VDDQ stays near -0.2 V. Wider, it held top at 0.3 V at
+* slow, where the detector still needed the plate to fall another 0.2 V, and the upper levels
+* fired late.
+XMfloor vdd vsteer top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * wire loads
 Cw_top top vss 3f

@@ -53,16 +53,16 @@ Xdet_inv det_b det_en vdd vss sg13g2_inv_2
 XMd_n cross bp vss vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.139p as=2.278p pd=7.38u ps=14.76u
 * load, sets the trip near 0.6 V at slow
 XMd_load cross det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMd_rst cross det_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMd_rst cross det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * skewed toward the rising cross and the rising edge
 XMd2_p fire cross vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMd2_n fire cross vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * clears the edge as soon as det_en falls, so the trim delay precharges in time
-XMd2_rst fire det_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMd2_rst fire det_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * drives one trim delay input and its wire
 XMd3_p edge fire vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMd3_n edge fire vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * edge reset on the detector's own phase, so the trim delay starts its precharge at once
-XMd3_rst edge det_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMd3_rst edge det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends vtc

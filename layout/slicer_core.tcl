@@ -242,13 +242,13 @@ proc converter {} {
     # crossing detector, every terminal on cross facing the channel between the rows
     mos Md_n n 3.35 2 -10.79 $yn up {vss cross} bp M Mn 0 1.0
     mos Md_load p 1.0 1 -10.535 $yp up {vdd cross} det_b M Pg
-    mos Md_rst n 2.0 1 -12.455 $yn down {vss cross} det_b M Ng
+    mos Md_rst n 1.0 1 -12.455 $yn down {vss cross} det_b M Ng
     mos Md2_p p 0.5 1 -11.69 $yp down {vdd fire} cross Pg M
     mos Md2_n n 2.0 1 -13.865 $yn up {vss fire} cross Ng M
-    mos Md2_rst p 2.0 2 -13.28 $yp down {vdd fire} top_rst_b Pg M
+    mos Md2_rst p 1.5 1 -13.28 $yp down {vdd fire} top_rst_b Pg M
     mos Md3_p p 2.0 2 -15.2 $yp up {vdd edge} fire M Pg
     mos Md3_n n 1.0 1 -15.275 $yn down {vss edge} fire M Ng
-    mos Md3_rst n 1.5 2 -16.99 $yn down {vss edge} det_b M Ng
+    mos Md3_rst n 1.0 1 -16.99 $yn down {vss edge} det_b M Ng
 
     # top plate reset
     mos Mrst p 2.0 4 -17.63 $yp up {vdd top} top_rst_b M Pg
