@@ -277,7 +277,8 @@ def phase_run(setting, name, start, stop, changes, codes, ui=UI):
     text += "Xline strobe code4 code3 code2 code1 code0 nbias pbias clk_e clk_o vdd 0 dqs_delay\n"
     for phase in "eo":
         nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
-        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
+        other = "in_en_o" if phase == "e" else "in_en_e"
+        text += f"Xphase_{phase} clk_{phase} {other} {nets} vdd 0 phase_gen\n"
         text += "".join(f"Cload_{name}_{phase} {name}_{phase} 0 {load}\n"
                         for name, load in PHASE_LOADS.items())
     run_dir = setting.run_dir / name
@@ -467,7 +468,8 @@ def slicer_deck(setting, vref, clock_to_sample, ui=UI):
                  f"Xclk_{phase} clk_{phase} clk_{phase}_b vdd 0 sg13g2_inv_2\n")
     for phase in "eo":
         nets = " ".join(f"{name}_{phase}" for name in PHASE_LOADS)
-        text += f"Xphase_{phase} clk_{phase} {nets} vdd 0 phase_gen\n"
+        other = "in_en_o" if phase == "e" else "in_en_e"
+        text += f"Xphase_{phase} clk_{phase} {other} {nets} vdd 0 phase_gen\n"
         text += f"Cw_retime_{phase} retime_{phase} 0 10f\nCw_decide_{phase} decide_{phase} 0 40f\n"
     vectors = []
     zero = " ".join(rail(bit) for bit in sign_magnitude(0))
