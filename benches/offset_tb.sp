@@ -62,12 +62,11 @@ save v(vdd) v(retime) v(q_plus) v(vref)
 * cycle. The trim delays' internal nodes are low at that point, so a unit switched off
 * leaves no charge on its floating plate; a code written during the precharge makes the
 * next edge up to 9 ps late. Without noise every decision at one code is the same, so one
-* cycle stands for the logic's 64. The run ends with the last decision it needs, well
-* before the transient's stop time.
+* cycle stands for the logic's 64.
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-tran 10p 200n
+tran 10p 44.5n
 let last = length(time) - 1
 let supply = v(vdd)[last]
 let half = supply/2
@@ -97,36 +96,7 @@ let high = vector(2)*0 + window
 let search = 0
 let trial = 0
 let step = 0
-
-* steps from 33: the slicer's memory, the same two searches at trim codes -63, +63 and 0,
-* each with its window and presets about its own threshold
-* Codes -63 and +63 first get a coarse threshold from six trials between 100 and 300 mV
-* from VREF on their side, each trial after the last. A coarse search that ends on an edge
-* of that span leaves the threshold unbracketed, and its fine searches are skipped. Code 0
-* is the found code in a slicer without offset, and its searches are then those above.
-* One unbracketed code leaves the memory unprinted, so the codes after it are skipped. Code
-* -63 comes first because its threshold can lie below the converter's range, where every
-* pad level decides 1.
-let memory_code = vector(3)*0
-let memory_code[0] = -63
-let memory_code[1] = 63
-let memory_stop = 0
-let memory_one = vector(3)*0
-let memory_zero = vector(3)*0
-let memory_bracketed = vector(3)*0
-let memory = 0
-let memory_stage = 0
-let memory_step = 0
-let centre = 0
-let near = 0.100
-let far = 0.300
-let side = 1
-let memory_low = vector(2)*0
-let memory_high = vector(2)*0
-let done = 0
-
-while done eq 0
-  let pad_offset = 0
+while step lt 33
   if step lt 7
     let code = sar + bit - 64
   end
@@ -152,7 +122,7 @@ while done eq 0
   if code lt -63
     let code = -63
   end
-  if (step ge 9) and (step lt 33)
+  if step ge 9
     let search = floor((step - 9)/12)
     let trial = (step - 9) % 2
     let middle = (low[search] + high[search])/2
@@ -160,56 +130,6 @@ while done eq 0
     if trial eq 0
       let pad_offset = 0.064*(1 - 2*search)
     end
-  end
-
-  * memory: the next code's searches start here; code 0 at the found code 0 is taken over
-  if step ge 33
-    while (memory_stage eq 0) and (memory lt 3)
-      let code = memory_code[memory]
-      if (code eq 0) and (trim eq 0)
-        let memory_one[memory] = (low[0] + high[0])/2
-        let memory_zero[memory] = (low[1] + high[1])/2
-        let memory_bracketed[memory] = (low[0] gt -window) and (high[0] lt window) and (low[1] gt -window) and (high[1] lt window)
-        let memory = memory + 1
-      else
-        if memory_stop
-          let memory = memory + 1
-        else
-          let memory_step = 0
-          let memory_stage = 2
-          let centre = 0
-          if code ne 0
-            let memory_stage = 1
-            let side = code/63
-            let near = 0.100
-            let far = 0.300
-          end
-        end
-      end
-    end
-    if memory ge 3
-      let done = 1
-      break
-    end
-    let code = memory_code[memory]
-    if memory_stage eq 1
-      let pad_offset = side*(near + far)/2
-    end
-    if memory_stage eq 2
-      if memory_step eq 0
-        let memory_low = vector(2)*0 + centre - window
-        let memory_high = vector(2)*0 + centre + window
-      end
-      let search = floor(memory_step/12)
-      let trial = memory_step % 2
-      let middle = (memory_low[search] + memory_high[search])/2
-      let pad_offset = middle
-      if trial eq 0
-        let pad_offset = centre + 0.064*(1 - 2*search)
-      end
-    end
-  end
-  if step ge 9
     let pad_level = v(vref)[last] + pad_offset
     alter @vpad[dc] = $&pad_level
   end
@@ -257,57 +177,17 @@ while done eq 0
   if step eq 8
     let above = ones
   end
-  if (step ge 9) and (step lt 33) and (trial eq 1)
+  if (step ge 9) and (trial eq 1)
     if decision
       let high[search] = middle
     else
       let low[search] = middle
     end
   end
-
-  * coarse trials move the near or far end of the span, in magnitude from VREF
-  if (step ge 33) and (memory_stage eq 1)
-    if decision eq (side gt 0)
-      let far = (near + far)/2
-    else
-      let near = (near + far)/2
-    end
-    let memory_step = memory_step + 1
-    if memory_step eq 6
-      let memory_step = 0
-      let memory_stage = 2
-      let centre = side*(near + far)/2
-      if (near eq 0.100) or (far eq 0.300)
-        let memory_one[memory] = centre
-        let memory_zero[memory] = centre
-        let memory_bracketed[memory] = 0
-        let memory_stop = 1
-        let memory = memory + 1
-        let memory_stage = 0
-      end
-    end
-  else
-    if (step ge 33) and (memory_stage eq 2)
-      if trial eq 1
-        if decision
-          let memory_high[search] = middle
-        else
-          let memory_low[search] = middle
-        end
-      end
-      let memory_step = memory_step + 1
-      if memory_step eq 24
-        let memory_one[memory] = (memory_low[0] + memory_high[0])/2
-        let memory_zero[memory] = (memory_low[1] + memory_high[1])/2
-        let memory_bracketed[memory] = (memory_low[0] gt centre - window) and (memory_high[0] lt centre + window) and (memory_low[1] gt centre - window) and (memory_high[1] lt centre + window)
-        let memory_stop = memory_bracketed[memory] eq 0
-        let memory = memory + 1
-        let memory_stage = 0
-      end
-    end
-  end
   let step = step + 1
 end
+delete all
+resume
 
 * A threshold on the window's edge lies outside it, and its size is then unknown.
 let after_one_mv = (low[0] + high[0])/2*1000
@@ -326,26 +206,4 @@ echo "hysteresis_mv = $&hysteresis_mv"
 if bracketed
   echo "residual_mv = $&residual_mv"
 end
-
-* thresholds against VREF after a 1 and after a 0 at each memory code, for the memory script
-let memory_one = memory_one*1000
-let memory_zero = memory_zero*1000
-let one = memory_one[2]
-let zero = memory_zero[2]
-let flag = memory_bracketed[2]
-echo "memory_code0_after_one_mv = $&one"
-echo "memory_code0_after_zero_mv = $&zero"
-echo "memory_code0_bracketed = $&flag"
-let one = memory_one[1]
-let zero = memory_zero[1]
-let flag = memory_bracketed[1]
-echo "memory_up63_after_one_mv = $&one"
-echo "memory_up63_after_zero_mv = $&zero"
-echo "memory_up63_bracketed = $&flag"
-let one = memory_one[0]
-let zero = memory_zero[0]
-let flag = memory_bracketed[0]
-echo "memory_down63_after_one_mv = $&one"
-echo "memory_down63_after_zero_mv = $&zero"
-echo "memory_down63_bracketed = $&flag"
 .endc

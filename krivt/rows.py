@@ -14,6 +14,7 @@ VIEWS = {
     "lane": "transistors, extracted core",
     "lane_2g": "transistors, extracted core",
     "offset": "transistors, extracted core",
+    "memory": "transistors, extracted core",
     "trim": "transistors, extracted core",
     "h1": "transistors, extracted core",
     "model": "model from block runs with the extracted core",

@@ -1,4 +1,4 @@
-"""Slicer memory from the offset bench's log: python3 -m krivt.slicer_memory [--log run.log]."""
+"""Slicer memory from the memory bench's log: python3 -m krivt.slicer_memory [--log run.log]."""
 
 import argparse
 import os
@@ -8,7 +8,7 @@ import sys
 
 from . import measure
 
-# trim codes and the tags the offset bench prints them under
+# trim codes and the tags the memory bench prints them under
 CODES = {0: "code0", 63: "up63", -63: "down63"}
 
 LINE = re.compile(r"^\s*(memory_\w+)\s*=\s*(\S+)\s*$")
