@@ -17,15 +17,16 @@ XCsteer vsteer vss cap_cmim w=6u l=6u
 XRf nbias g vss rhigh w=0.5u l=15u
 XCf g vss cap_cmim w=10u l=10u
 
-* sinks, 15.75 times the 20 uA bias diode each
-* Four more copies than the schematic alone needed: the drawn core's plate wiring takes about a
-* third of the converter gain, and the slow corner's decision needs part of it back.
+* sinks, 18.9 times the 20 uA bias diode each
+* Seven more copies than the schematic alone needed: the drawn core's plate wiring takes about a
+* third of the converter gain, and the slow corner's decision needs part of it back. More would
+* also raise the trim step in mV (6.3 mV at slow with 18) toward the h1 step limit.
 * The second leg has its own static switch, and the first an identical one held on, so
 * gain 2 doubles the current exactly.
 XS1 tail vdd x1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM1 x1 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=15 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XM1 x1 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=18 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 XS2 tail gain2 x2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=15 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=18 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 
 * floor clamp
 * Source follower from the steering level: it takes the whole sink current once top reaches

@@ -55,12 +55,15 @@ XMd_n cross bp vss vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.139p as=2.278p pd=7
 XMd_load cross det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_rst cross det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * skewed toward the rising cross and the rising edge
+* The 4 um NMOS answers cross lower on its slow rise: against 2 um the edge comes about 15 ps
+* sooner at slow on the drawn core.
 XMd2_p fire cross vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMd2_n fire cross vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMd2_n fire cross vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 * clears the edge as soon as det_en falls, so the trim delay precharges in time
 XMd2_rst fire det_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* drives one trim delay input and its wire
-XMd3_p edge fire vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* drives one trim delay input and its wire; at 6 um against 4 um the edge is about 7 ps sooner
+* and its steeper rise takes another 7 ps off the trim delay at slow
+XMd3_p edge fire vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMd3_n edge fire vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * edge reset on the detector's own phase, so the trim delay starts its precharge at once
 XMd3_rst edge det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -244,9 +244,9 @@ proc converter {} {
     mos Md_load p 1.0 1 -10.535 $yp up {vdd cross} det_b M Pg
     mos Md_rst n 1.0 1 -12.455 $yn down {vss cross} det_b M Ng
     mos Md2_p p 0.5 1 -11.69 $yp down {vdd fire} cross Pg M
-    mos Md2_n n 2.0 1 -13.865 $yn up {vss fire} cross Ng M
+    mos Md2_n n 2.0 2 -13.865 $yn up {vss fire} cross Ng M
     mos Md2_rst p 1.5 1 -13.28 $yp down {vdd fire} top_rst_b Pg M
-    mos Md3_p p 2.0 2 -15.2 $yp up {vdd edge} fire M Pg
+    mos Md3_p p 2.0 3 -15.2 $yp up {vdd edge} fire M Pg
     mos Md3_n n 1.0 1 -15.275 $yn down {vss edge} fire M Ng
     mos Md3_rst n 1.0 1 -16.99 $yn down {vss edge} det_b M Ng
 
@@ -391,18 +391,18 @@ proc comparator {y} {
     }
 
     # precharge and equalizer
-    mos Meq p 1.0 1 0.0 $yp up {side_sig side_ref} en M Pg
-    mos Mpre_s p 1.5 1 -1.41 $yp up {vdd side_sig} en M Pg
-    mos Mpre_r p 1.5 1 1.41 $yp up {vdd side_ref} en M Pg 1
+    mos Meq p 2.0 1 0.0 $yp up {side_sig side_ref} en M Pg
+    mos Mpre_s p 2.0 2 -1.41 $yp up {vdd side_sig} en M Pg
+    mos Mpre_r p 2.0 2 1.41 $yp up {vdd side_ref} en M Pg 1
 
     # cross-coupled pair, input pair and tail
-    mos Mp_s p 2.0 3 -3.075 $yp up {vdd side_sig} side_ref M Pg
-    mos Mp_r p 2.0 3 3.075 $yp up {vdd side_ref} side_sig M Pg 1
+    mos Mp_s p 2.0 2 -3.075 $yp up {vdd side_sig} side_ref M Pg
+    mos Mp_r p 2.0 2 3.075 $yp up {vdd side_ref} side_sig M Pg 1
     mos Mtail n 3.5 4 0.0 $yn down {vss tail} en M Ng
     mos Mn_s n 3.0 4 -2.94 $yn down {tail foot_sig} side_ref M Ng
     mos Mn_r n 3.0 4 2.94 $yn down {tail foot_ref} side_sig M Ng 1
-    mos Min_s n 1.5 2 -5.37 $yn down {foot_sig side_sig} sig M Ng
-    mos Min_r n 1.5 2 5.37 $yn down {foot_ref side_ref} ref M Ng 1
+    mos Min_s n 3.0 2 -5.37 $yn down {foot_sig side_sig} sig M Ng
+    mos Min_r n 3.0 2 5.37 $yn down {foot_ref side_ref} ref M Ng 1
 
     # output drivers
     mos Mp_qb p 1.5 2 -4.995 $yp up {vdd qb} side_sig M Pg
