@@ -69,7 +69,7 @@ XMdarm_n darm in_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 * stack, so both edges of the window are one stage from their cause. The PMOS on retime only
 * holds the gate high, since the clock has already opened it.
 * 4 top-plate reset PMOS, the detector resets and wiring, about 120 fF
-XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.175p as=3.2625p pd=17.175u ps=25.7625u
+XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.03p as=3.045p pd=16.03u ps=24.045u
 XPrst_b top_rst_b retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNrst_b top_rst_b retime rst_s vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
 XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
@@ -80,9 +80,13 @@ XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=
 * one inverter. Only these two gates follow the ramp, against three in the retime chain, so the
 * reset after retime stays close to the ramp's own length at every corner.
 * 5 converter switch gates and their wiring stand for about 250 fF on in_en.
-* about 130 uA from the reference, switched below the mirror so the switch's edge stays off
+* about 140 uA from the reference, switched below the mirror so the switch's edge stays off
 * the mirror gate
-XMlate_src late_s core_p vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=4.35p pd=22.9u ps=32.62u
+* The width sets the reset and with it the tracking: at 21.6 um the drawn core's loads give a
+* reset of 123 ps and 402 ps of tracking at slow and a reset of 101 ps at fast, and the window
+* that meets both is about half a micron wide, since the starved path spreads about 20 ps
+* further over the corners than the retime chain.
+XMlate_src late_s core_p vdd vdd sg13_lv_pmos w=21.6u l=0.5u ng=4 ad=3.132p as=4.698p pd=24.72u ps=35.24u
 XMlate_sw late_p other late_s vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 XMlate_rst late_p other vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMlate_bp late_b late_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -102,8 +106,8 @@ XNramp_a ramp_s clk_db vss vss sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.03p as=3.045
 * 2 comparators, about 40 fF, so wider than the ramp driver
 XPcmp_a cmp_en clk_db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XPcmp_b cmp_en retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNcmp_b cmp_en retime cmp_s vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=18.32u ps=27.48u
-XNcmp_a cmp_s clk_db vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=18.32u ps=27.48u
+XNcmp_b cmp_en retime cmp_s vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.32u ps=33.48u
+XNcmp_a cmp_s clk_db vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.32u ps=33.48u
 
 Cw_clk_b clk_b vss 2f
 Cw_clk_d clk_d vss 1f
