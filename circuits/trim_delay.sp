@@ -59,6 +59,8 @@ XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd
 * 1 um, because at slow 0.4 um left the comparator input high at the next cmp_en and the
 * comparator followed its last decision. It costs 4 ps of decision time there.
 XMn_out out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMp_out out a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+* 5 um: with the comparator's 6 um inputs on out, 6 um took the delay's power at code 32 to
+* 151 uW at typical against 150; 5 um costs about 1.5 ps at code 0.
+XMp_out out a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
 Cw_out out vss 5f
 .ends trim_delay
