@@ -15,6 +15,12 @@ Vpad pad_src 0 {0.7*vddq}
 Rpad pad_src pad 50
 Cpad pad 0 200f
 
+* The slicer's VREF input is vref_gen's output moved by a series source, so that a threshold
+* beyond VREF +/- 300 mV (trim codes +/-63 at slow reach about 400 mV) is met with both inputs
+* inside the input range: the pad moves by half the trial's difference and this input by the
+* other half the other way, and vref_gen's own output impedance stays in the path.
+Vshift vref_in vref 0
+
 * strobe behind 50 ohm, 50 ps edges
 Vclk clk_src 0 PULSE(0 {vdd} 200p 50p 50p 575p 1250p)
 Rclk clk_src clk 50
@@ -40,7 +46,7 @@ Vm0 m0 0 0
 
 * slicer under test
 * The phase's second slicer is left out, as in the offset bench.
-Xplus pad vref cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
+Xplus pad vref_in cal gain2 top_rst_b in_en ramp_en cmp_en nbias pbias
 + sign m5 m4 m3 m2 m1 m0 q_plus qb_plus vdd 0 slicer
 
 * retime flops and select of the phase, the deserializer's decide pins as kit inverters
@@ -73,15 +79,14 @@ stop when time > $&read_at
 resume
 let last = length(time) - 1
 
-* At each trim code, -63, +63 and 0 in turn, the threshold against VREF by six halvings of
-* +/-40 mV about the code's own threshold, once with each trial after a cycle 64 mV above it
-* (after a 1) and once after a cycle 64 mV below it (after a 0).
-* Codes -63 and +63 first get a coarse threshold from six trials between 100 and 300 mV
+* At each trim code, -63, +63 and 0 in turn, the threshold (pad less the slicer's VREF input)
+* by six halvings of +/-40 mV about the code's own threshold, once with each trial after a
+* cycle 64 mV above it (after a 1) and once after a cycle 64 mV below it (after a 0).
+* Codes -63 and +63 first get a coarse threshold from six trials between 100 and 550 mV
 * from VREF on their side, each trial after the last. A coarse search that ends on an edge
 * of that span leaves the threshold unbracketed, and its fine searches are skipped. One
 * unbracketed code leaves the memory unprinted, so the codes after it are skipped. Code
-* -63 comes first because its threshold can lie below the converter's range, where every
-* pad level decides 1.
+* -63 comes first because its threshold lies furthest from VREF.
 let window = 0.040
 let memory_code = vector(3)*0
 let memory_code[0] = -63
@@ -95,7 +100,7 @@ let memory_stage = 0
 let memory_step = 0
 let centre = 0
 let near = 0.100
-let far = 0.300
+let far = 0.550
 let side = 1
 let memory_low = vector(2)*0
 let memory_high = vector(2)*0
@@ -118,7 +123,7 @@ while done eq 0
         let memory_stage = 1
         let side = code/63
         let near = 0.100
-        let far = 0.300
+        let far = 0.550
       end
     end
   end
@@ -144,8 +149,10 @@ while done eq 0
       let pad_offset = centre + 0.064*(1 - 2*search)
     end
   end
-  let pad_level = v(vref)[last] + pad_offset
+  let pad_level = v(vref)[last] + pad_offset/2
   alter @vpad[dc] = $&pad_level
+  let shift_level = -pad_offset/2
+  alter @vshift[dc] = $&shift_level
 
   * sign and magnitude
   let sign_level = supply*(code lt 0)
@@ -189,7 +196,7 @@ while done eq 0
       let memory_step = 0
       let memory_stage = 2
       let centre = side*(near + far)/2
-      if (near eq 0.100) or (far eq 0.300)
+      if (near eq 0.100) or (far eq 0.550)
         let memory_one[memory] = centre
         let memory_zero[memory] = centre
         let memory_bracketed[memory] = 0
