@@ -5,9 +5,11 @@ Vdd vdd 0 {vdd}
 Vsource vsource 0 {vdd}
 
 * decide clocks 625 ps apart behind 50 ohm, 40 ps 10-90 edges
-Vdecide_e decide_e_src 0 pulse(0 {vdd} 400p 50p 50p 575p 1250p)
+* Each is high for about 1 ns and low for about 200 ps, as the phase generator gives them at slow,
+* so each stream's clock falls about 400 ps after the other's rising edge.
+Vdecide_e decide_e_src 0 pulse(0 {vdd} 400p 50p 50p 950p 1250p)
 Rdecide_e decide_e_src decide_e 50
-Vdecide_o decide_o_src 0 pulse(0 {vdd} 1025p 50p 50p 575p 1250p)
+Vdecide_o decide_o_src 0 pulse(0 {vdd} 1025p 50p 50p 950p 1250p)
 Rdecide_o decide_o_src decide_o 50
 
 * reset released between the first and second decide_e edges

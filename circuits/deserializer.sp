@@ -46,7 +46,10 @@ Xload_even_decode load_even_next count2 count3 vdd vss sg13g2_nor2b_1
 * count 0000, even bits on the decide_o edge just before it.
 * The gated clocks idle high so that the output flops' masters stay shut while the streams shift.
 Xlatch_odd load_odd_hold load_odd_next decide_e vdd vss sg13g2_dlhq_1
-Xlatch_even load_even_hold load_even_next decide_o vdd vss sg13g2_dlhq_1
+* The even enable crosses from the count's clock, so it is taken by a flop on decide_o's rising
+* edge. A latch closing on decide_o's falling edge raced the count: the phase generator's decide
+* is low for only about 200 ps, so that edge comes about 400 ps after decide_e's rising edge.
+Xhold_even load_even_hold decide_o load_even_next reset_b vdd vss sg13g2_dfrbpq_1
 Xgate_odd load_odd_raw decide_e load_odd_hold vdd vss sg13g2_nand2b_1
 Xgate_even load_even_raw decide_o load_even_hold vdd vss sg13g2_nand2b_1
 Xgate_odd_buf load_odd load_odd_raw vdd vss sg13g2_buf_2
