@@ -36,8 +36,8 @@ XM2 x2 g vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=18 ad=0.714p as=0.714p pd=4.88u
 * At gain 2 the ramp reaches this floor about 330 ps into the cycle at slow, before the
 * detectors fire (about 180 ps after their trip), so VREF + 300 mV fires on a plate resting only
 * 140 mV below the trip and gain 2 falls well short of twice gain 1 there. Even an ideal linear
-* sink stopping at this floor gives only 1.15 times gain 1 at slow, and a lower floor is ruled out
-* because the plate at 0.4 VDDQ already falls below -0.2 V.
+* sink stopping near this floor gives only 1.15 times gain 1 at slow, and a lower floor is ruled
+* out because the plate at 0.4 VDDQ already falls below -0.2 V.
 XMfloor vdd vsteer top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * wire loads
