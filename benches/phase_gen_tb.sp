@@ -67,6 +67,9 @@ meas tran in_rise when v(in_en)=$&half rise=1 td=$&other_fall
 meas tran in_fall_next when v(in_en)=$&half fall=1 td=$&in_rise
 meas tran top_rise_next when v(top_rst_b)=$&half rise=1 td=$&in_rise
 meas tran dec_rise when v(decide)=$&half rise=1 td=$&ret_rise
+meas tran dec_fall when v(decide)=$&half fall=1 td=$&ret_rise
+let decide_low_ps = (dec_rise - dec_fall)*1e12
+echo "decide_low_ps = $&decide_low_ps"
 
 * supply power over two periods
 let t_end = t_clk + 2500p
