@@ -87,6 +87,12 @@ let last = length(time) - 1
 * of that span leaves the threshold unbracketed, and its fine searches are skipped. One
 * unbracketed code leaves the memory unprinted, so the codes after it are skipped. Code
 * -63 comes first because its threshold lies furthest from VREF.
+* Each code first runs 24 cycles of alternate bits about its span's middle. After a step
+* of the code the long trim cell's local bias settles over about 10 ns, and vref_gen's
+* output, lifted about 30 mV by the first conversions, falls back over about 45 ns. At slow
+* that drift put 10 mV between two fine searches run one after the other, so the two are
+* interleaved instead: every four cycles hold a trial after a 1 and one after a 0, in the
+* order 1-0 and 0-1 by turns, and a steady drift falls on both alike.
 let window = 0.040
 let memory_code = vector(3)*0
 let memory_code[0] = -63
@@ -98,6 +104,7 @@ let memory_bracketed = vector(3)*0
 let memory = 0
 let memory_stage = 0
 let memory_step = 0
+let settle = 24
 let centre = 0
 let near = 0.100
 let far = 0.550
@@ -117,13 +124,13 @@ while done eq 0
     else
       let code = memory_code[memory]
       let memory_step = 0
-      let memory_stage = 2
+      let memory_stage = 3
       let centre = 0
+      let side = 0
+      let near = 0.100
+      let far = 0.550
       if code ne 0
-        let memory_stage = 1
         let side = code/63
-        let near = 0.100
-        let far = 0.550
       end
     end
   end
@@ -133,6 +140,9 @@ while done eq 0
   end
   let code = memory_code[memory]
   let pad_offset = 0
+  if memory_stage eq 3
+    let pad_offset = side*(near + far)/2 + 0.064*(1 - 2*(memory_step % 2))
+  end
   if memory_stage eq 1
     let pad_offset = side*(near + far)/2
   end
@@ -141,7 +151,7 @@ while done eq 0
       let memory_low = vector(2)*0 + centre - window
       let memory_high = vector(2)*0 + centre + window
     end
-    let search = floor(memory_step/12)
+    let search = (floor(memory_step/2) + floor(memory_step/4)) % 2
     let trial = memory_step % 2
     let middle = (memory_low[search] + memory_high[search])/2
     let pad_offset = middle
@@ -183,6 +193,16 @@ while done eq 0
   resume
   let last = length(time) - 1
   let decision = v(q_plus)[last] gt half
+
+  * settling cycles, then the coarse search or, at code 0, the fine searches
+  if memory_stage eq 3
+    let memory_step = memory_step + 1
+    if memory_step eq settle
+      let memory_step = 0
+      let memory_stage = 1 + (code eq 0)
+    end
+    continue
+  end
 
   * coarse trials move the near or far end of the span, in magnitude from VREF
   if memory_stage eq 1
