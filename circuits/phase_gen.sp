@@ -52,7 +52,7 @@ XMarm_n arm other vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.
 * So decide follows retime by the strobe's half period, whatever the corner does to the gates.
 XMdec_ap dec_a in_en vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u
 XMdec_an dec_a in_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdec_ao dec_a in_en dec_ar vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+XMdec_ao dec_a in_en dec_ar vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdec_ar dec_ar decide vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 XMdec_bp dec_b dec_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMdec_bm dec_br darm vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
@@ -61,7 +61,9 @@ XMdec_bn dec_b dec_a vss vss sg13_lv_nmos w=11u l=0.13u ng=2 ad=1.87p as=3.74p p
 * decision flop and the deserializer's clock pins, about 60 fF
 * The return after in_en rises sets decide's low phase, which gates the deserializer's word
 * loads. With 3 um on the return stack and a 6 um pull-down it took 270 ps at slow and left
-* decide low for only about 220 ps (200 ps in the lane's late phase).
+* decide low for only about 220 ps (200 ps in the lane's late phase). The device on in_en stays
+* at 3 um: at 6 um its kick on in_en at the tracking start raised the slicer's memory at trim
+* code -63 from 1.25 to 3.75 mV at slow.
 XMdecide_p decide dec_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=3.48p as=4.06p pd=27.48u ps=32.06u
 XMdecide_n decide dec_b vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 XMdarm_p darm in_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

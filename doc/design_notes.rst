@@ -127,6 +127,32 @@ Shared top plate again
    error for rising and falling 2 mV/ps slews apart, and they differ by 55.6, 37.7 and 15.4 mV
    (slow, typical, fast). This is open.
 
+
+Bottom plates that track too slowly, open
+   At slow the bottom plates tracked with a time constant of about 130 to 145 ps, so about a
+   tenth of the last sample was still on them after 322 ps of tracking. The input switches are
+   wider, the PMOS sits in its own well tied to the input, and NAND gates drive the PMOS gates.
+   With retime taken from the other phase (see the phase generator) tracking gets 402 ps at slow.
+   The converter bench at slow (commit 08e5ce6) gives a switch resistance of 660.6 ohm against a
+   89.1 fF plate, 58.9 ps of Ron Cs against the 30 ps budget, and a tracking time constant of
+   76.7 ps. The memory bench finds no memory at trim code 0 at slow, but the budget stays open.
+
+
+Gain 2 short of twice gain 1, open
+   Over VREF + 100 to + 300 mV gain 2 gives only 1.079, 1.073 and 0.682 times the gain-1 figure
+   (slow, typical, fast, vtc bench, commit 4407db7). Read node by node at slow, the crossing
+   detector fires 180 ps after its trip (127 ps at typical, 92 ps at fast), while at gain 2 the
+   ramp reaches its floor 290 to 333 ps into the cycle, before any detector has fired. At VREF +
+   300 mV the signal side then fires on a plate resting just below its trip (137 mV below at
+   slow, 54 mV at fast), and its delay grows with level. The ramp also slows as the top plate
+   falls below about 0.5 V. The floor cannot go lower, because the plate at 0.4 VDDQ already
+   falls below -0.2 V, and an ideal sink that doubles exactly and stops near today's floor gives
+   only 1.15, 1.35 and 1.22 in a copy of the bench. The ramp variants tried (a 24 um steering
+   pair, no series switches, a steering pair per leg, no floor clamp, 14 and 11 sink copies)
+   gave 0.945 to 1.230 and broke the floor or the decision time, so the fix lies in the
+   converter: a detector that fires within about 90 ps of its trip at slow, a trip that follows
+   VREF, or a ramp that starts once the input switches have opened.
+
 Trim delay and time comparator
 ------------------------------
 
@@ -193,6 +219,20 @@ Threshold of the core bench
    8 mV above where the comparator balances. It now finds the threshold by bisection on the
    comparator's own decision and sets the pad 5 mV above it. A faster trim output stage moves
    that balance by several mV, so variants are compared after the search.
+
+
+Feet and tail left floating
+   The comparator's feet and tail floated while en was low, and at the next enable at slow the
+   last winner's foot was still lower. The cross pair coupled that into the sides, 22 to 25 mV
+   apart with the sign of the last decision. Holding the tail at ground while en is low, through
+   a 3 um NMOS driven from en's own inverter, holds the feet with it through the cross pair,
+   whose gates the precharge keeps high, and makes the feet equal. Holding them at VDD instead
+   pulled both sides to about 0.7 V at every enable, where the pair regenerates slowly at slow.
+   The side precharge went to 4 um with a 2 um equaliser, because the trim outputs stay high for
+   about 300 ps after en falls at slow and the sides then have under 200 ps to recover; at
+   1.5 um they were still 23 mV apart at the next enable on the drawn core. The core bench now
+   converts after a 1 and after a 0, and its thresholds lie 1 mV apart at every corner
+   (extracted core, commit 08e5ce6).
 
 Drawn slicer core
 -----------------
@@ -282,6 +322,37 @@ Comparator that does not clear at slow, open
    after a 1 and after a 0 still lie 35 mV apart (-21.9 and +13.1 mV), so the comparator still
    does not clear fully.
 
+
+Slicer memory at the trim extremes
+   The memory bench measures the threshold after a 1 and after a 0 at trim codes 0, +63 and -63,
+   so that each trim cell runs long once. At slow the codes +63 and -63 put the threshold about
+   460 mV from VREF, beyond the pad's range about VREF, so the bench moves the slicer's VREF input
+   by half of each trial's difference through a series source on vref_gen's output, and the pad
+   by the other half. It first read 10 mV at +63 and 7.5 mV at -63 at slow, and at typical the
+   fine search at +63 did not bracket (commit 08e5ce6). That was drift, not memory. After a code
+   step the long trim cell's sink gate settles over about 10 ns, since each discharge lifts it by
+   about 60 mV, and at slow the code-63 delay grows from 246.4 ps in the first cycle to 260.8 ps.
+   vref_gen's output also rises about 30 mV in the first conversions and falls back over about
+   45 ns. The bench ran the search after a 1 and then the one after a 0, so the drift between
+   them read as memory. It now runs 24 cycles of alternating bits at each code first and
+   interleaves the two searches, swapping their order each round. The memory is 1.25 mV at
+   every corner (memory bench, extracted core, commit 777a2b8), about half of it from the moved
+   VREF input. With the comparator's equaliser cut to 0.5 um in a copy of the extracted core the
+   bench reads 5.0 mV at +63 at slow, so it still sees a slicer that keeps its decision.
+
+Trim bias after a code step
+   The same settling moves the threshold at slow by about 30 mV over the first 30 ns after a step
+   of 126 codes. The core bench converts three cycles after the operating point, and with 16
+   more cycles at its code the slow decision time is 594.5 ps instead of 591.2 ps (a copy of the
+   core bench, commit 777a2b8). A 0.5 um sink and diode halves the drift but lengthens the
+   delays too much (126 ps at code 0 at slow), so it was not kept.
+
+h1 applied against the levels trained (DR7), open
+   The h1 bench now derives the h1 code from the two gain-2 levels as the logic does and applies
+   it at gain 1. The applied h1 is 1.075, 1.715 and 6.083 codes off the trained level difference
+   at slow, typical and fast against one code (h1 bench, commit 4407db7), because gain 2 bends
+   above VREF + 200 mV (see Gain 2 short of twice gain 1).
+
 Phase generator, DFE mux and deserializer
 -----------------------------------------
 
@@ -354,6 +425,65 @@ Bench maximum step
    `tran 1p` makes 1 ps ngspice's largest internal step, and a leaf bench took 36 s. A 5 to 10 ps
    step gives the same edges within 2 ps, because ngspice shortens its steps at every edge by
    itself. The lane decks use 10 to 20 ps for the same reason.
+
+
+Half-rate cycle counted for both phases
+   Retime from the opposite strobe edge plus 130 ps left the late phase 375 ps of tracking and
+   the early phase's decision 636 to 667 ps from its own input-switch edge, against 680 ps. Retime
+   now comes from the other phase's own input-switch edge through three gates, decide from the
+   same gates behind this phase's own edge, and the reset phases start at retime. The phase
+   generator bench carries two slicers' loads and a twin on the other phase, and gives retime
+   99.4 ps after the other phase's edge, decide 618.3 ps after retime, 402.2 ps of tracking and
+   123.3 ps of reset at slow (commit 08e5ce6). In the lane at slow the strobe path adds its duty
+   error, and the phases sample 594 and 656 ps apart at code 22. One conversion of each phase
+   that decides 1 reads as follows (lane bench at slow, extracted core, commit 08e5ce6, nodes
+   saved in a copy of its deck).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - event, after the phase's own sample
+        - even phase
+        - odd phase
+      * - cmp_en rises
+        - 51 ps
+        - 51 ps
+      * - later trim edge of the plus slicer
+        - 497 ps
+        - 460 ps
+      * - plus slicer's decision
+        - 527 ps
+        - 535 ps
+      * - other phase samples
+        - 594 ps
+        - 656 ps
+      * - retime
+        - 699 ps
+        - 760 ps
+      * - cmp_en falls
+        - 739 ps
+        - 805 ps
+      * - in_en rises, tracking starts
+        - 815 ps
+        - 884 ps
+      * - next sample
+        - 1250 ps
+        - 1250 ps
+
+   The early phase keeps 172 ps from its decision to retime and the late phase 366 ps of
+   tracking, against 400. With that duty error no retime delay gives both phases their budgets,
+   and the strobe path's duty error stays open with the strobe line.
+
+Load enable that raced the count
+   After the phase generator's change, decide is high for about 1 ns and low for about 200 ps.
+   The even half of the word register was enabled by a latch that closes on decide_o's falling
+   edge, which now came about 400 ps after decide_e's rising edge, while the count behind it
+   changes one clock-to-q and a gate after decide_e. At typical the even half then loaded one
+   shift early, and at slow the enable was lost, so the lane received 36 (typical) and 33 (slow)
+   of 144 bits wrong while every comparator decided right (commit 08e5ce6). The deserializer
+   bench had run with 50% clocks and saw nothing. The enable is now taken by a flop on decide_o's
+   rising edge, which holds it through the whole low phase, and the bench's decide clocks are
+   shaped as the phase generator gives them, with a row for its word errors.
 
 Strobe amplifier and delay line
 -------------------------------
@@ -445,6 +575,32 @@ Gain 2 about VREF
 Slicer deck cost
    Eight slicers in one characterisation deck cost 85 CPU s, mostly model evaluation. Four
    slicers give the same figures.
+
+
+Model sampled earlier than the lane
+   The model took its sampling instants from the strobe curve alone, while the lane samples at
+   the slicers' own input-switch edges, 68 to 99 ps later. The strobe line is now stepped with
+   both phase generators on it and the lane's simulator options, and the converter run puts two
+   slicers on each phase generator and gives the clock-to-sample delay with those loads. In the
+   lane the model's instants now lie 8 to 12 ps from the transistors' (lane bench at slow and
+   typical, commit 08e5ce6).
+
+One small-signal gain for a large swing
+   The transistor skews were input-referred by one gain taken at +/-50 mV, while the pad swings
+   about 290 mV each way. The converter run now gives the curve from VREF - 300 to VREF + 300 mV
+   at both gains, and the lane compares both eyes input-referred through that curve at the
+   trained strobe and trim codes. The run also gives the sampling lag of a rising and a falling
+   pad (1.8 and -8.2 ps at slow) and the memory of the last sample at three levels, and the
+   model holds both. At slow, the model's eye on the lane's bits is 241.5 mV with them, 278.2 mV
+   without the memory and 238.8 mV without the lags, against the transistors' 270.7 mV (lane
+   bench, commit 08e5ce6).
+
+Gain-2 curve and the learnt h1
+   With the large-signal curves taken from the slicer before its redesign, whose gain-2 curve
+   steepened above VREF + 200 mV, the logic bench learnt h1 as 13 to 15 codes against 9.9 to
+   10.5 in three of its 13 cases. With the parameters regenerated from the redesigned slicer
+   (make model-params) the bench passes all 13 cases, but the h1 bench's DR7 stage still finds
+   the applied h1 1.1 to 6.1 codes off at the corners (see Offset, trim and h1 benches).
 
 Byte-lane logic
 ---------------
