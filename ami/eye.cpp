@@ -70,17 +70,21 @@ double opening(const Pulse &pulse, double instant) {
     return main - spread;
 }
 
+// linear between samples, held at the ends
+double interpolate(const std::vector<double>& samples, double position) {
+    if (position <= 0)
+        return samples.front();
+    long below = static_cast<long>(std::floor(position));
+    if (below >= static_cast<long>(samples.size()) - 1)
+        return samples.back();
+    double fraction = position - below;
+    return samples[below] + fraction * (samples[below + 1] - samples[below]);
+}
+
 }  // namespace
 
 double Pulse::at(double time) const {
-    double position = time / sample_interval;
-    if (position <= 0)
-        return values.front();
-    long below = static_cast<long>(std::floor(position));
-    if (below >= static_cast<long>(values.size()) - 1)
-        return values.back();
-    double fraction = position - below;
-    return values[below] + fraction * (values[below + 1] - values[below]);
+    return interpolate(values, time / sample_interval);
 }
 
 double Cursors::of(long k) const {
@@ -154,14 +158,7 @@ double best_sample_offset(const Pulse &pulse, double crossing) {
 }
 
 double Pulse::slope_at(double time) const {
-    double position = time / sample_interval;
-    if (position <= 0)
-        return slopes.front();
-    long below = static_cast<long>(std::floor(position));
-    if (below >= static_cast<long>(slopes.size()) - 1)
-        return slopes.back();
-    double fraction = position - below;
-    return slopes[below] + fraction * (slopes[below + 1] - slopes[below]);
+    return interpolate(slopes, time / sample_interval);
 }
 
 Cursors cursors_at(const Pulse &pulse, double instant) {
