@@ -413,6 +413,8 @@ PAD_CAP = "200f"
 OUTER_LEVEL = 0.25
 # a measured level this far from its schedule means the pad was not where the run meant it
 LEVEL_TOLERANCE = 0.03
+# VREF's place as a fraction of VDDQ, about which the converter run sets its pads
+VREF_RATIO = 0.70
 FIRST_CLOCK = 200e-12
 # V from VREF, the levels gain 2 serves
 GAIN2_SPAN = (0.1, 0.3)
@@ -497,7 +499,7 @@ def converter(setting, clock_to_sample, ui=UI):
     vddq, vdd = setting.corner.vddq, setting.corner.vdd
     # The pads are set about the divider's nominal output; the figures are taken against the
     # VREF the divider really gives, read in the same run.
-    vref = 0.70 * vddq
+    vref = VREF_RATIO * vddq
     text, vectors, stop = slicer_deck(setting, vref, clock_to_sample, ui)
     run_dir = setting.run_dir / "slicer"
     text += control(stop, 10e-12, "slicer.txt", vectors)
@@ -533,6 +535,7 @@ def converter_figures(table, vdd, vddq, ui=UI):
         samples[phase], delays[phase] = sampling_instants(table, vdd, phase, count, ui)
 
     # every conversion: scheduled level, pad and previous pad from VREF, slope, skew
+    nominal = VREF_RATIO * vddq
     found = {}
     every_instant = []
     for name, phase, gain2, conversions in CONVERTER_RUNS:
@@ -553,9 +556,11 @@ def converter_figures(table, vdd, vddq, ui=UI):
             pad = float(np.interp(instant, times, table[f"pad_{name}"])) - reference
             slope = float(np.interp(instant + 20e-12, times, table[f"pad_{name}"])
                           - np.interp(instant - 20e-12, times, table[f"pad_{name}"])) / 40e-12
-            if not isinstance(level, str) and abs(pad - level) > LEVEL_TOLERANCE:
-                raise BlockError(f"slicer {name}: pad {pad * 1e3:.1f} mV from VREF at conversion {index}, "
-                                 f"scheduled {level * 1e3:.0f} mV")
+            # The schedule is about the divider's nominal output, so a pad that missed it is told
+            # apart from a VREF that sits off its place.
+            if not isinstance(level, str) and abs(pad + reference - nominal - level) > LEVEL_TOLERANCE:
+                raise BlockError(f"slicer {name}: pad {(pad + reference - nominal) * 1e3:.1f} mV from "
+                                 f"VREF's nominal level at conversion {index}, scheduled {level * 1e3:.0f} mV")
             previous = rows[-1]["pad"] if rows else pad
             rows.append({"index": index, "level": level, "pad": pad, "previous": previous, "slope": slope,
                          "skew": skew, "gain2": gain2})

@@ -253,7 +253,7 @@ MEMORY = (-0.2, 0.0, 0.2)
 
 
 def converter_table(memory=(0.04e-9, 0.02e-9, 0.01e-9), lag_rise=-5e-12, lag_fall=12e-12, delays=None,
-                    vref=0.842, swap=False, move=None, silent=()):
+                    vref=0.842, swap=False, move=None, silent=(), pad_base=None):
     """The converter run's vectors from a known converter: each conversion's skew is the curve's at
     the pad less the pad's slope times its lag, with `memory` (s/V at MEMORY's levels) times the
     last sample's lead over the level added; the gain-2 converter has half the skew. The pads are
@@ -279,7 +279,7 @@ def converter_table(memory=(0.04e-9, 0.02e-9, 0.01e-9), lag_rise=-5e-12, lag_fal
         if move and move[0] == name:
             points = [(t, level + move[1]) for t, level in points]
         pad = [level_at(points, t) for t in times]
-        table[f"pad_{name}"] = [vref + level for level in pad]
+        table[f"pad_{name}"] = [(vref if pad_base is None else pad_base) + level for level in pad]
         sig_edges, ref_edges = [], []
         previous = None
         for instant in instants[phase][:len(conversions)]:
@@ -338,6 +338,14 @@ def test_converter_curve_ends_where_its_edges_stop():
     # a missing edge inside the span is a broken run
     with pytest.raises(measure.MeasureError):
         blocks.converter_figures(converter_table(silent=(("e1", 7),)), VDD, 1.2)
+
+
+def test_converter_figures_take_levels_from_the_real_vref():
+    # pads about the nominal 0.84 V while the divider gives 120 mV less, as a mistapped divider
+    found = blocks.converter_figures(converter_table(vref=0.72, pad_base=0.84), VDD, 1.2)
+    assert found.vref == pytest.approx(0.72)
+    assert found.levels[0] == pytest.approx(-0.18, abs=0.01)
+    assert found.levels[-1] == pytest.approx(0.42, abs=0.01)
 
 
 def test_converter_figures_reject_garbled_runs(converter_run):
