@@ -6,8 +6,8 @@ words at 100 MHz. It is built in IHP SG13G2 at 1.2 V. This release has the data 
 transistors at the typical, slow and fast corners, with the slicer core drawn in Magic and
 simulated from its extracted netlist in every lane bench, the offset, trim and h1 benches on one
 slicer, the byte-lane training logic in SystemVerilog with a script that takes it through the
-kit's stock OpenROAD flow (whose detailed routing does not finish yet), the statistical model that the logic trains on, and an IBIS-AMI model for board
-teams. Every row of the specification is listed with its figures in section Specification rows.
+kit's stock OpenROAD flow (stopped by its bench before detailed routing), the statistical
+model that the logic trains on, and an IBIS-AMI model for board teams. Every row of the specification is listed with its figures in section Specification rows.
 
 Operation
 ---------
@@ -27,8 +27,8 @@ which edge came first. The two converters and the comparator form the drawn cell
 (section Drawn slicer core).
 
 The plus slicer of a phase has its threshold at VREF + h1 and the minus slicer at VREF - h1. The
-dfe_mux of a phase retimes both decisions after the opposite strobe edge and selects by the other
-phase's last decision, which removes the first post-cursor without a feedback path inside one
+dfe_mux of a phase retimes both decisions about 100 ps after the other phase's sampling edge
+and selects by the other phase's last decision, which removes the first post-cursor without a feedback path inside one
 UI. The deserializer shifts the two streams in on their own decide clocks and loads a 16-bit word
 every eight strobe periods, with word0 the earliest bit.
 
@@ -88,13 +88,11 @@ The lane figures come from the lane bench, which is what ``signoff run signoff/k
 as bench lane at each corner. At each corner it characterises the blocks, builds the model, trains
 the RTL of krivt_byte on that model in Icarus, and runs the transistor lane with the codes the
 logic found. Since the slicer core is drawn, signoff gives every bench its extracted netlist, so
-the lane runs four extracted slicer cores among schematic blocks. The extracted figures below
-are from ``signoff run`` on every configuration in a clean-clone CI run on commit 441d8e4 (the
-clean-clone CI run on commit 37b9237, with the same circuits, gave the same figures), and
-the schematic ones from the last lane runs before the core was drawn (commit 1261b49). A run of 184
-bits proves no low error rate. It shows that the lane carries PRBS7, not a bit error ratio. Eye
-height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter,
-from the model bench.
+the lane runs four extracted slicer cores among schematic blocks. Every figure in this datasheet
+without another run named is from ``signoff run`` on every configuration in the clean-clone CI
+run on commit 89b5ad9. A run of about 175 bits proves no low error rate. It shows that the
+lane carries PRBS7, not a bit error ratio. Eye height and width are model estimates at 1e-12 with
+2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -108,93 +106,73 @@ from the model bench.
    * - PRBS7 bits received wrong
      - 0
      - 0
-     - 30
      - 0
-     - lane bench, extracted core, 441d8e4
-   * - 
-     -
      - 0
-     - 12
-     - 0
-     - lane bench, schematic core, 1261b49
+     - lane bench, extracted core
    * - bits compared (simulated)
      - at least 127
-     - 144 (184)
-     - 144 (184)
-     - 144 (184)
-     - lane bench, both runs
+     - 144 (173)
+     - 144 (175)
+     - 144 (172)
+     - lane bench
    * - energy per bit, termination excluded
      - at most 8 pJ/bit at typical
-     - 4.83 pJ/bit
-     - 4.07 pJ/bit
-     - 5.79 pJ/bit
-     - lane bench, extracted core, 441d8e4
-   * - 
-     -
-     - 4.59 pJ/bit
-     - 3.90 pJ/bit
-     - 5.54 pJ/bit
-     - lane bench, schematic core, 1261b49
+     - 7.23 pJ/bit
+     - 6.26 pJ/bit
+     - 8.58 pJ/bit
+     - lane bench, extracted core
    * - eye at the selected comparators, transistors
      -
-     - 220.0 mV
-     - 120.4 mV
-     - 278.2 mV
-     - lane bench, extracted core, 441d8e4
+     - 251.7 mV
+     - 270.8 mV
+     - 211.5 mV
+     - lane bench, extracted core
    * - the same eye from the model
      -
-     - 265.4 mV
-     - 273.9 mV
-     - 263.0 mV
-     - lane bench, model, 441d8e4
+     - 237.4 mV
+     - 242.0 mV
+     - 206.4 mV
+     - lane bench, model
    * - model against transistors
      - at most 20%
-     - 20.7%
-     - 127.6%
-     - 5.5%
-     - lane bench, extracted core, 441d8e4
-   * - 
-     -
-     - 9.9%
-     - 63.1%
-     - 6.2%
-     - lane bench, schematic core, 1261b49
+     - 5.70%
+     - 10.62%
+     - 2.39%
+     - lane bench, extracted core and model
    * - eye height at 1e-12
      - at least 60 mV
-     - 189.9 mV
-     - 194.2 mV
-     - 145.8 mV
-     - model bench, model estimate from the extracted core, 441d8e4
+     - 127.6 mV
+     - 106.9 mV
+     - 69.7 mV
+     - model bench, model estimate from the extracted core
    * - eye width at 1e-12
      - at least 0.35 UI
-     - 0.619 UI
-     - 0.613 UI
-     - 0.519 UI
-     - model bench, model estimate from the extracted core, 441d8e4
+     - 0.618 UI
+     - 0.576 UI
+     - 0.561 UI
+     - model bench, model estimate from the extracted core
    * - slicer core decision time
      - at most 600 ps
-     - 459.8 ps
-     - 582.9 ps
-     - 383.4 ps
-     - core bench of signoff/slicer_core.toml, extracted, 441d8e4
-   * - 
-     -
-     - 414.8 ps
-     - 507.9 ps
-     - 351.8 ps
-     - the same bench, schematic without wire loads, 7162a3a
+     - 476.7 ps
+     - 591.2 ps
+     - 406.5 ps
+     - core bench of signoff/slicer_core.toml, extracted
 
 The corners are tt at 1.2 V and 27 C, ss at 1.14 V and 100 C with the passives at their slow
 extreme, and ff at 1.26 V and 0 C with the passives at their fast extreme, with VDDQ equal to
 VDD. The transistor eye is the opening at the selected comparators over the 128 conversions
-behind the compared words, from the time between the signal edge and the delayed reference edge
-and that corner's converter gain. The model gives the same quantity on the same bits and strobe
-code without noise.
+behind the compared words, input-referred through that corner's large-signal converter curve.
+The model gives the same quantity on the same bits, strobe code and trim codes without noise.
+The model samples where the lane does, through the loaded strobe path (8 to 12 ps apart in the
+lane bench), and holds the converter's curve from VREF - 300 to VREF + 300 mV at both gains, the
+sampling lag of rising and falling pads and the memory of the last sample, all from its own
+block runs at the corner. The term that moved each corner's figure most is the sampling lag:
+without it the model's eye would read 231.6, 239.2 and 204.1 mV (typical, slow, fast), and
+without the memory 262.1, 278.5 and 229.8 mV.
 
 Training on the model found these codes, which the transistor lane with the extracted cores then
-used (lane bench, clean-clone CI run on commit 441d8e4). The slicer figures are the lane bench's
-own block runs on the extracted core at ramp gain 1, and the gain-2 ratio and offset are taken
-at VREF + 100 and + 200 mV, the levels gain 2 serves.
+used. The slicer codes are the trim codes at gain 1, offset and h1 together, and the h1 codes
+are the sixteen phases' values over the eight lanes of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -203,31 +181,32 @@ at VREF + 100 and + 200 mV, the levels gain 2 serves.
      - dqs code
      - plus slicers
      - minus slicers
-     - slicer offset, converter gain, trim step
-     - gain-2 ratio, offset at gain 2
+     - h1 codes learnt
+     - trim step
    * - typical
-     - 18
-     - 11 (even), 11 (odd)
-     - -11 (even), -11 (odd)
-     - -0.36 mV, 1.912 mV/ps, 3.616 mV
-     - 1.344, 35.71 mV
-   * - slow
-     - 10
-     - 10 (even), 10 (odd)
-     - -8 (even), -8 (odd)
-     - -4.53 mV, 2.138 mV/ps, 5.569 mV
-     - 0.947, 43.97 mV
-   * - fast
-     - 23
-     - 8 (even), 8 (odd)
+     - 16
+     - 12 (even), 12 (odd)
      - -10 (even), -10 (odd)
-     - 1.54 mV, 2.198 mV/ps, 2.894 mV
-     - 1.092, 38.93 mV
+     - 10 to 13
+     - 1.79 ps
+   * - slow
+     - 22
+     - 9 (even), 9 (odd)
+     - -7 (even), -7 (odd)
+     - 7 to 8
+     - 2.20 ps
+   * - fast
+     - 20
+     - 20 (even), 20 (odd)
+     - -18 (even), -18 (odd)
+     - 15 to 21
+     - 1.29 ps
 
-At gain 2 the extracted converter falls well short of twice the gain-1 figure (on the schematic
-core the typical ratio was 1.65). Training measures the ratio and uses it for h1, so the lane at
-typical and fast is not affected, but at slow a ratio under 1 compresses the two gain-2 levels,
-and the h1 that training found there (9 codes) has not been checked against the channel's.
+The trim step is the lane bench's trim run (112.9, 138.5 and 81.1 ps at code 63) over 63 codes.
+Gain 2 gives only 1.07 times the gain-1 conversion over VREF + 100 to + 300 mV at typical and
+slow and 0.68 at fast (converter_gain2_ratio), so the h1 that the logic derives from its gain-2
+levels is 1.1 to 6.1 codes off the level difference it measured (row dr7_h1_error), most at fast. The lane still
+receives every bit at every corner, because its eye at the comparators is 210 to 270 mV.
 
 Specification rows
 ------------------
@@ -247,12 +226,11 @@ Blocks at the three corners
 ---------------------------
 
 Each leaf has its own bench (``make bench-CELL CORNER=...``), and signoff runs each at the three
-corners against the plan's budgets, held as rows of signoff/krivt.toml. The figures are from
-those benches on the schematic, run by ``python -m krivt.crossed`` at the locked corners. The
-converter, ramp and comparator rows are from ``signoff sim signoff/krivt.toml BENCH`` on commit
-7162a3a, where the converter and comparator schematics carry no wire loads (the drawn core's
-extraction supplies them) and the ramp has 13 sink copies. The extracted core's own gain and
-decision time are in section Drawn slicer core.
+corners against the plan's budgets, held as rows of signoff/krivt.toml. The converter bench runs
+two slicer cores from the extracted layout with their ramps and trim delays, and the other
+leaves run their schematics. The extracted core's own decision time is in section Drawn slicer
+core. The strobe line and amplifier have not changed since commit 441d8e4, and this run gives the
+same figures for them.
 
 .. list-table::
    :header-rows: 1
@@ -264,74 +242,74 @@ decision time are in section Drawn slicer core.
      - fast
    * - converter gain (mV/ps)
      - 1.6 to 2.2
-     - 2.618
-     - 2.674
-     - 2.874
+     - 2.638
+     - 2.743
+     - 2.640
    * - converter linearity (%)
      - at most 3
-     - 4.034
-     - 9.861
-     - 2.191
+     - 3.611
+     - 2.516
+     - 6.416
    * - gain-2 ratio
      - 1.96 to 2.04
-     - 2.263
-     - 1.904
-     - 2.137
+     - 1.073
+     - 1.079
+     - 0.682
    * - detector trip below VREF - 160 mV (mV)
      - 30 to 50
-     - 58.54
-     - 33.63
-     - 101.5
+     - 55.36
+     - 30.50
+     - 97.19
    * - lowest bottom plate, gain 1 (V)
      - at least -0.2
-     - -0.2286
-     - -0.1812
-     - -0.2062
+     - -0.2879
+     - -0.2840
+     - -0.2501
    * - lowest bottom plate, gain 2 (V)
      - at least -0.2
-     - -0.2571
-     - -0.2014
-     - -0.2391
-   * - sample error, rising less falling slew (mV)
-     - 
-     - 36.95
-     - 55.02
-     - 15.03
+     - -0.2921
+     - -0.2915
+     - -0.2600
+   * - input switch Ron Cs (ps)
+     - at most 30
+     - 30.62
+     - 58.87
+     - 14.79
    * - trim shortest delay (ps)
      - at most 100
-     - 95.54
-     - 133
-     - 67.6
+     - 106.1
+     - 145.5
+     - 75.53
    * - trim 16-code step deviation (%)
      - at most 5
-     - 2.68
-     - 4.013
-     - 6.807
+     - 7.125
+     - 2.659
+     - 9.062
    * - comparator, 1 ps resolved (ps)
      - at most 100
-     - 73.39
-     - 114.5
-     - 47.31
-   * - sampling instant after clk rises (ps)
-     - 
-     - 119
-     - 161.9
-     - 91.59
-   * - retime after clk falls (ps)
-     - 100 to 130
-     - 208.8
-     - 244.4
-     - 166
-   * - decide after clk rises (ps)
-     - 100 to 130
-     - 226.9
-     - 262.7
-     - 182.8
+     - 80.36
+     - 120.0
+     - 53.88
+   * - retime after the other phase samples (ps)
+     - 75 to 105 at slow
+     - 71.87
+     - 99.37
+     - 53.79
+   * - decide after retime (ps)
+     - 610 to 640
+     - 628.4
+     - 629.0
+     - 627.8
    * - tracking (ps)
      - at least 400
-     - 375.7
-     - 331.9
-     - 428.1
+     - 434.0
+     - 402.3
+     - 470.3
+   * - reset, retime to tracking (ps)
+     - at least 100
+     - 119.1
+     - 123.3
+     - 100.9
    * - DFE mux errors
      - 0
      - 0
@@ -339,9 +317,14 @@ decision time are in section Drawn slicer core.
      - 0
    * - DFE loop (ps)
      - at most 625
-     - 449.6
-     - 637.3
-     - 334.1
+     - 398.7
+     - 506.2
+     - 286.7
+   * - deserializer word errors, decide shaped as at slow
+     - 0
+     - 0
+     - 0
+     - 0
    * - strobe line at code 0 (ps)
      - at most 1000 at slow
      - 2293
@@ -386,65 +369,59 @@ outside the cell.
 
 .. image:: slicer_core_layout.png
 
-Layout of slicer_core, rendered by layout/render.py (``make layout-png``).
+Layout of slicer_core, rendered by layout/render.py (``make layout-png``) on commit 89b5ad9.
 
 ``signoff run signoff/slicer_core.toml`` checks the cell: zero DRC errors in the kit's KLayout
 deck, the LVS match of Magic's extraction against the schematic, and the decision-time bench on
-the extracted netlist with capacitance only. The cell is 51.1 um by 55.7 um (2844 um2) and its
-wiring adds 234.6 fF. On the critical nets the extraction gives 9.52 fF on each bottom plate,
-9.62 fF on the top-plate node, 4.23 fF on each detector node, 5.69 fF on each detector's
-second stage, 3.47 fF on each edge output and 10.40 and 10.36 fF on the comparator's two sides.
-The decision time below is that of the core bench of signoff/slicer_core.toml, and the converter
-gain is the one the same bench prints, at ramp gain 1. The schematic column is the core's
-schematic, which carries no wire loads since the cell is drawn. Runs on commit 7162a3a.
+the extracted netlist with capacitance only. The cell is 4081 um2 and its extracted wiring totals
+318.7 fF. The wider input switches with the PMOS in its own well, the NAND drives of the PMOS
+switch gates, the detector and edge resets and the comparator's precharge, equaliser and tail
+hold are drawn. The core bench converts after a 1 and after a 0 and gives the decision time at
+ramp gain 1.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - decision time, schematic
      - decision time, extracted
-     - converter gain, schematic
-     - converter gain, extracted
+     - threshold after a 1 less after a 0
    * - typical
-     - 414.8 ps
-     - 458.0 ps
-     - 2.372 mV/ps
-     - 2.045 mV/ps
+     - 476.7 ps
+     - -1 mV
    * - slow
-     - 507.9 ps
-     - 578.5 ps
-     - 2.091 mV/ps
-     - 1.817 mV/ps
+     - 591.2 ps
+     - -1 mV
    * - fast
-     - 351.8 ps
-     - 382.0 ps
-     - 2.614 mV/ps
-     - 2.289 mV/ps
+     - 406.5 ps
+     - -1 mV
 
-The locked limit is 600 ps at every corner. With the trim delay's 1 um output pull-down (section
-Known limits of this release) the extracted core decides in 459.8, 582.9 and 383.4 ps (clean-clone CI run on
-commit 441d8e4). The wiring on the bottom plates takes 12 to 14% of
-the converter gain, which the ramp's sink gives back with two more copies (13 instead of 11).
-Every bench of signoff/krivt.toml that instantiates a slicer, the lane among them, simulates the
-extracted core.
+The locked limit is 600 ps at every corner. The core bench converts three cycles after the
+operating point, before the trim bias has settled, and with 16 more cycles at its code the slow
+decision time reads 594.5 ps (design notes, Trim bias after a code step). Every bench of
+signoff/krivt.toml that instantiates a slicer, the lane among them, simulates the extracted core.
 
 Offset, trim and h1
 -------------------
 
-Three benches exercise one slicer with its real neighbours: the extracted core, the ramp, both
-trim delays, a phase generator clocked by a strobe behind 50 ohm, the bias and VREF from
-vref_gen. A threshold is the pad level, against VREF as sampled in the same cycle, at which the
-slicer changes its decision (offset bench) or at which both edges reach the comparator together
-(trim and h1 benches).
+Four benches exercise one slicer with its real neighbours: the extracted core, the ramp, both
+trim delays, a phase generator clocked by a strobe behind 50 ohm with a twin on the other phase,
+the bias and VREF from vref_gen. A threshold is the pad level, against VREF as sampled in the
+same cycle, at which the slicer changes its decision (offset and memory benches) or at which
+both edges reach the comparator together (trim and h1 benches).
 
 The offset bench draws 10 mismatch samples at fixed seeds at each corner. In each it runs the
 logic's even-split search on the 7-bit code with cal set, then searches the data-mode threshold
 once with every trial after a 1 and once after a 0, and prints the middle of the two as the
-residual offset and half their distance as the comparator's hysteresis. The trim bench gives the
-threshold at codes +63 and -63 with h1 at zero, and the h1 bench steps the plus and minus slicers
-of a phase from the code nearest +40 mV through every h1 code and back, as the logic applies h1
-around the trim code.
+residual offset. The memory bench runs without mismatch at trim codes -63, +63 and 0, so that
+each trim cell runs long once. At each code it first runs 24 cycles of alternating bits, then
+interleaves the searches after a 1 and after a 0, and prints the larger magnitude of their
+difference. The thresholds at +-63 lie about 280 to 480 mV from VREF, beyond the pad's range,
+so there the bench moves the slicer's VREF input by half of each trial's difference and the pad
+by the other half. The trim bench gives the threshold at codes +63 and -63 with h1 at zero, and
+the h1 bench steps the plus and minus slicers of a phase from the code nearest +40 mV through
+every h1 code and back, as the logic applies h1 around the trim code. It also derives an h1 code
+from two gain-2 levels as the logic does and applies it at gain 1 (review case DR7), and sets
+up DR1's case.
 
 .. list-table::
    :header-rows: 1
@@ -456,44 +433,44 @@ around the trim code.
      - fast
    * - offset left after the trim search, worst of 10 samples
      - at most 10 mV
-     - 7.5 mV
-     - 13.1 mV
-     - 5.0 mV
-   * - comparator hysteresis, half the after-1 to after-0 distance, range over the samples
-     -
-     - 3.1 to 4.4 mV
-     - 15.0 to 20.0 mV
-     - 0 to 1.3 mV
-   * - trim reach, smaller side (upward side)
+     - 3.1 mV
+     - 4.4 mV
+     - 3.1 mV
+   * - slicer memory, trim codes 0, +63 and -63
+     - at most 3 mV
+     - 1.25 mV
+     - 1.25 mV
+     - 1.25 mV
+   * - trim reach, smaller side
      - at least 40 mV
-     - 171.8 mV (229.2 mV)
-     - 171.3 mV (221.5 mV)
-     - 172.3 mV (183.5 mV)
+     - 170.2 mV
+     - 170.2 mV
+     - 169.7 mV
    * - h1 reach
      - at least 120 mV
-     - 190.6 mV
-     - 177.0 mV
-     - 146.1 mV
+     - 212.8 mV
+     - 209.7 mV
+     - 168.8 mV
    * - largest step between adjacent h1 codes up to 120 mV
      - at most 8 mV
-     - 4.67 mV
-     - 10.04 mV
-     - 3.84 mV
+     - 6.32 mV
+     - 7.90 mV
+     - 4.90 mV
    * - DR1 case, decision ahead of the retime edge
      - at least 80 ps (plan)
-     - 188.4 ps
-     - not set up
-     - 266.6 ps
+     - 202.0 ps
+     - 101.5 ps
+     - 264.9 ps
+   * - DR7 case, applied h1 against the trained level difference
+     - at most 1 code
+     - 1.72 codes
+     - 1.07 codes
+     - 6.06 codes
 
-The figures are from the offset, trim and h1 benches of signoff/krivt.toml on the extracted core
-in a clean-clone CI run on commit 441d8e4.
-
-The trim bench holds the pad above VREF - 170 mV, where the slow converter stops following it,
-so its downward reach is a lower bound. The h1 bench also prints the threshold moved by the same
-code count around the trim code and 30 codes above it, where the gain-2 levels sit (review case
-DR7): over 10 codes at typical 39.49 against 35.76 mV, over 8 codes at slow 39.06 against 22.51 mV,
-and over 12 codes at fast 38.54 against 32.69 mV. At slow the trim steps 30 codes up are far
-smaller than near the trim code, which is review case DR7 still showing there.
+The memory bench reads its thresholds in steps of 1.25 mV, and about half of the 1.25 mV comes
+from moving the VREF input. The trim bench holds the pad above VREF - 170 mV, so its downward
+reach is a lower bound. DR7 misses because gain 2 bends above VREF + 200 mV (section Known
+limits of this release).
 
 2 Gb/s stretch
 --------------
@@ -511,41 +488,36 @@ nothing.
      - bits compared (simulated)
      - trained codes
      - energy per bit
-     - run
    * - typical
      - 0
-     - 144 (184)
-     - dqs 14, h1 13 codes
-     - 4.55 pJ/bit
-     - lane_2g bench, clean-clone CI run on commit 37b9237
+     - 144 (174)
+     - dqs 12, slicers 14 and -12
+     - 6.94 pJ/bit
    * - slow
      - not measured
      -
      -
      -
-     - the same run
    * - fast
      - 0
-     - 144 (184)
-     - dqs 6, h1 11 codes
-     - 5.40 pJ/bit
-     - the same run
+     - 144 (173)
+     - dqs 18, slicers 20 and -18
+     - 8.18 pJ/bit
 
 At slow the strobe line passes a 1 GHz strobe only up to about code 20 and loses every edge from
 about code 22 up, because its stages take about 280 ps to trip and the strobe is high for 500 ps.
 The bench stops at its strobe-line run there and prints no figure. At typical the transistor
-eye at the comparators is 146.7 mV against the model's 250.6 mV on the same bits, and at fast
-217.7 against 225.3 mV. A run of 184 bits shows that the lane carries PRBS7 at 2 Gb/s, not an
-error rate.
+eye at the comparators is 193.8 mV against the model's 211.2 mV on the same bits, and at fast
+201.6 against 186.9 mV. A run of about 175 bits shows that the lane carries PRBS7 at 2 Gb/s, not
+an error rate.
 
 Power and CPU cost
 ------------------
 
-At typical the lane with the extracted cores takes 7.66 mW from vdd and 7.17 mW from vddq, of
-which 7.09 mW is the termination's, so 4.83 pJ/bit is counted (lane bench, clean-clone CI run on
-commit 441d8e4). The blocks' own benches give the split below, each on its schematic at typical
-with the loads its bench gives it (clean-clone CI run on commit 441d8e4). The trim delays' power
-depends on the code, so their total is given for codes 0 and 32.
+At typical the lane with the extracted cores takes 11.50 mW from vdd and 7.16 mW from vddq, of
+which 7.09 mW is the termination's, so 7.23 pJ/bit is counted (lane bench). The blocks' own
+benches give the split below, each at typical with the loads its bench gives it. The trim
+delays' power depends on the code, so their total is given for codes 0 and 32.
 
 .. list-table::
    :header-rows: 1
@@ -556,20 +528,20 @@ depends on the code, so their total is given for codes 0 and 32.
      - total
    * - converter pair with its ramp (vtc bench, gain 1)
      - 4
-     - 530.6 uW
-     - 2.12 mW
+     - 720.3 uW
+     - 2.88 mW
    * - trim delay (trim_delay bench, code 0 and 32)
      - 8
-     - 88.1 to 136.0 uW
-     - 0.70 to 1.09 mW
+     - 94.8 to 148.3 uW
+     - 0.76 to 1.19 mW
    * - time comparator
      - 4
-     - 88.4 uW
-     - 0.35 mW
-   * - phase generator with its clock buffers
+     - 324.3 uW
+     - 1.30 mW
+   * - phase generator with its clock buffers, driving two slicers
      - 2
-     - 1054.7 uW
-     - 2.11 mW
+     - 2376.4 uW
+     - 4.75 mW
    * - strobe amplifier
      - 1
      - 466.2 uW
@@ -580,12 +552,23 @@ depends on the code, so their total is given for codes 0 and 32.
      - 0.41 mW
    * - deserializer at 1.6 Gb/s
      - 1
-     - 678.9 uW
-     - 0.68 mW
+     - 685.0 uW
+     - 0.69 mW
    * - VREF divider (from vddq)
      - 1
      - 72.2 uW
      - 0.07 mW
+
+The phase generators now drive the slicers' wider input switches and their NAND gate drives,
+which is most of their 2.4 mW (phase_gen_power, pending).
+
+The CPU of each bench below is the user and system time of ``signoff sim`` of that bench alone
+on this machine, one ngspice thread a run, on commit 4407db7 or later with the same circuits
+for that bench. The whole clean-clone CI run took 2379 s of wall time and 223.0 CPU minutes,
+against the about 200 that a two-core machine can give it within its 120 minutes. What holds it
+there is the offset bench (eleven runs a corner of 33 conversions each, two phase generators and
+a slicer with its loads), the h1 bench, the two lanes and the flow bench's 15 minutes on two
+threads.
 
 .. list-table::
    :header-rows: 1
@@ -594,41 +577,41 @@ depends on the code, so their total is given for codes 0 and 32.
      - CPU per corner
      - what it runs
    * - lane
-     - 22.2 / 19.2 / 21.0 min (typical / slow / fast), wall time of one thread
-     - block runs, training in Icarus, 184-bit transistor lane with the extracted cores (7.2 s per simulated bit at typical, all parts counted)
+     - 10.6 min (three corners in 31.9 min)
+     - block runs, training in Icarus, about 175-bit transistor lane with the extracted cores
    * - lane_2g
-     - 23 to 24 min wall at typical and fast in the CI run on commit 37b9237, beside the other benches; 6 min at slow, where it stops
+     - not timed on its own
      - the lane bench at 2 Gb/s (at slow it stops at the strobe-line run)
    * - model
-     - about 2 min
-     - block runs, the statistical eye and the AMI model through pyibis-ami (under a second)
-   * - flow
-     - 40 min wall on two threads, then stopped (no corner)
-     - the stock OpenROAD flow up to the detailed router, which does not finish in that time
-   * - logic
-     - about 5.5 min (no corner)
-     - thirteen training cases in Icarus
-   * - reset
-     - about 2 s (no corner)
-     - reset test in Icarus
-   * - core
-     - 2.5 to 5 min
-     - decision time with the threshold search, extracted core
+     - 3.2 min (three corners in 9.7 min)
+     - block runs, training, the statistical eye and the AMI model through pyibis-ami
    * - offset
-     - about 100 s per mismatch sample, 10 samples a corner
-     - the even-split trim search and the data-mode threshold after a 1 and after a 0
-   * - trim
-     - about 1.8 min
-     - thresholds at codes 0 and +-63 on both slicers of a phase
+     - 19.5 min at typical and fast, 22.8 min at slow
+     - the even-split trim search and the thresholds after a 1 and after a 0, nominal and 10 mismatch samples
+   * - memory
+     - 6.9 min (three corners in 20.7 min)
+     - thresholds after a 1 and after a 0 at trim codes 0, +63 and -63
    * - h1
-     - 9 to 14 min
-     - threshold at every h1 code up and back on both slicers, the DR7 spans and the DR1 case
+     - 8.8 min (three corners in 26.5 min)
+     - threshold at every h1 code up and back on both slicers, the DR7 levels and the DR1 case
+   * - core
+     - 2.8 min at typical and fast, 3.8 min at slow
+     - decision time with the threshold search after a 1 and after a 0, extracted core
+   * - vtc
+     - 2.2 min at slow
+     - converter curves at both gains on two extracted cores, Ron Cs
+   * - logic
+     - 3.7 min (no corner)
+     - thirteen training cases in Icarus
+   * - flow
+     - 15 min wall on two threads, then stopped (no corner)
+     - the stock OpenROAD flow, stopped before detailed routing
+   * - phase_gen, dfe_mux, deserializer, trim, trim_delay, time_comparator
+     - under 1 min each
+     - the leaves' own benches
    * - slicer_core layout
      - under 1 min
      - Magic script, DRC in the kit's KLayout deck, LVS and extraction
-   * - block benches
-     - 10 s to 3.5 min each
-     - the leaves' own benches (the strobe line is the longest)
 
 IBIS-AMI model
 --------------
@@ -653,56 +636,49 @@ the statistical model's.
      - AMI eye height
      - ami_error_pct (at most 5%)
    * - typical
-     - 189.85 mV
-     - 189.85 mV
-     - 0.000
+     - 127.58 mV
+     - 127.53 mV
+     - 0.038
    * - slow
-     - 194.15 mV
-     - 194.15 mV
+     - 106.89 mV
+     - 106.89 mV
      - 0.000
    * - fast
-     - 145.75 mV
-     - 145.75 mV
-     - 0.000
+     - 69.71 mV
+     - 69.31 mV
+     - 0.574
 
-Both eyes are model estimates with 2 mV rms noise and 5 ps rms jitter (model bench, clean-clone CI run on commit 37b9237).
-They agree to the printed digit, because the library takes the same grid of 0.2 mV bins and
-3 ps offsets as the model. This checks the port to C++ and the AMI interface, not the model
-against the transistors, which is row model_vs_transistors.
+Both eyes are model estimates with 2 mV rms noise and 5 ps rms jitter (model bench). They agree
+within 0.6%, because the library takes the same grid of 0.2 mV bins and 3 ps offsets as the
+model and holds the same sampling lags and memory. This checks the port to C++ and the AMI
+interface, not the model against the transistors, which is row model_vs_transistors.
 
 Known limits of this release
 ----------------------------
 
-The plan's retime edge, 100 to 130 ps after the opposite strobe edge, came too early for a slow
-decision: at slow a one is decided about 100 ps after the reference edge, which comes 425 to 450
-ps after sampling. Retime and decide were moved about 80 ps later, which leaves 332 ps of
-tracking at slow against the 400 ps planned (the input switch's time constant is 50 to 70 ps).
-Even so, the schematic lane at slow received 12 of 144 compared bits wrong, every one a 1 taken
-as a 0, because the latest decisions for ones still missed the retime flop's setup. With the
-extracted cores the slow lane receives 30 of 144 wrong (51 ones received against about 72 sent),
-and that run was not traced further. At slow the transistor eye at the comparators is 120.4 mV
-against the model's 273.9 mV with the extracted cores (167 against 272 mV on the schematic), and
-at typical 220.0 against 265.4 mV, 20.7% against the 20% allowed (9.9% on the schematic). The
-converter is 9.9% nonlinear at slow and samples rising and falling slews 15 to 55 mV apart,
-neither of which the model holds. prbs_errors stays pending for the slow corner and
-model_vs_transistors for typical and slow.
+Gain 2 gives only 1.07 times the gain-1 conversion over VREF + 100 to + 300 mV at typical and
+slow and 0.68 at fast. The crossing detector fires 90 to 180 ps after its trip, and at gain 2 the
+ramp reaches its floor before any detector fires, so the upper levels fire on plates resting
+just below the trip. The logic measures the ratio in training, but it derives h1 from two levels
+at gain 2, where the curve bends, and the h1 it applies is 1.1 to 6.1 codes off the level
+difference it measured (h1 bench). The lane still receives every bit, but the DFE's h1 is not
+the channel's. The fix lies in the converter (a faster detector, a trip that follows VREF, or a
+ramp that starts once the input switches have opened) and not in the ramp, where seven variants
+were tried (design notes, Gain 2 short of twice gain 1).
 
-At slow the time comparator does not clear fully between conversions. The reference edge falls
-about 400 ps after the retime edge and the trim outputs follow it about 200 ps later, close to
-the next rise of cmp_en, so a conversion can start with the comparator's inputs still high and
-follow the last decision. The trim delay's output pull-down went from 0.4 um to 1 um for this,
-at 4 ps of decision time, but the offset bench still finds the thresholds after a 1 and after a
-0 30 to 40 mV apart at slow (0 to 9 mV at typical and fast). The offset left at slow reaches
-13.1 mV in one of ten samples, and the DR1 case of the h1 bench cannot be set up there, because
-the 0 that must come before it is never decided. offset_after_trim and dr1_decision_slack stay
-pending for the slow corner, and the h1 bench's largest step there (10.04 mV, h1_step) with
-them.
+The converter also misses its gain, linearity at typical and fast, trip and floor budgets, the
+input switches' Ron Cs is 58.9 ps at slow against 30 ps, the trim delay's shortest delay and
+uniformity and the comparator's resolve time miss at one corner or more, and the converter pair
+and phase generator take far more power than planned (720 and 2376 uW at typical against 200 and
+800 uW). The lane's energy still meets 8 pJ/bit at typical.
 
-The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink the
-strobe's high time by up to 164 ps. The converter misses its gain, linearity, trip and floor
-budgets at one corner or more, and its two top plates share the ramp node again, so rising and
-falling slews are sampled 15 to 55 mV apart. The gain-2 ratio is measured in training. Every
-such figure stands in signoff/pending with its value, and the design notes keep the attempts.
+The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink
+the strobe's high time by up to 164 ps. In the lane at slow at the trained code 22 the two phases
+sample 594 and 656 ps apart, and the late phase tracks for 366 ps against 400. The lane receives
+every bit there, but the half-rate cycle keeps no margin until the strobe line is redesigned.
+
+Every such figure stands in signoff/pending with its value, and the design notes keep the
+attempts.
 
 Plots
 -----
@@ -714,17 +690,19 @@ Channel insertion loss, model and the ngspice ladder, from ``make channel``.
 .. image:: lane_eye.png
 
 DQ at the receiver pad in the transistor lane at typical, folded on the strobe crossing, with the
-eye centre that the bench aims at (dashed), from ``make lane``.
+eye centre that the bench aims at (dashed), from ``make lane`` on commit 89b5ad9 (outside signoff
+the slicer core is its schematic).
 
 .. image:: model_eye.png
 
 The model's eye at 1e-12 at typical, with the threshold that calibration leaves and the strobe
-code nearest the eye centre, from ``make model-params``.
+code nearest the eye centre, from ``make model-params`` on commit 89b5ad9 (block runs on the
+slicer core's schematic, 149.2 mV against 127.6 mV from the extracted core).
 
 .. image:: training_trace.png
 
 Slicer codes and the strobe code of lane 0 through a training on the typical model, from ``make
-training-trace``.
+training-trace`` on commit 89b5ad9.
 
 Byte-lane logic
 ---------------
@@ -954,11 +932,12 @@ A failed check counts as a failure, and a bench that cannot run exits with an er
      - gain-2 ratio 1.74
      - training passes with h1 as in nominal, the ratio measured in training
 
-All thirteen cases were met on the typical parameters, with Icarus 13.0 and with Icarus 12.0.
-One training takes about 37 CPU seconds in the bench, most of it in the model lane and in cocotb,
-and the thirteen cases take about 5.5 CPU minutes. The h1 levels of one phase wander by about one gain-2 code with the part of the PRBS7
-pattern that their last 16 blocks happened to see, which is why each lane applies the mean of
-its two phases.
+All thirteen cases were met on the typical parameters regenerated from this release's slicer
+(``make model-params``) with Icarus 13.0. The previous release's logic was also run on Icarus 12.0.
+The thirteen cases take about 3.7 CPU minutes. The h1 levels of one phase wander by about one
+gain-2 code with the part of the PRBS7 pattern that their last 16 blocks happened to see, which
+is why each lane applies the mean of its two phases. With the parameters of the slicer before its
+redesign three cases learnt h1 too large (design notes, Gain-2 curve and the learnt h1).
 
 ``make reset`` asserts reset with the clocks running and counts unknown (x or z) bits on every
 output (252 bits) just after reset is asserted, at the end of reset and after its release, then
@@ -1006,17 +985,15 @@ Release check
 -------------
 
 ``signoff run --release`` applies the release bars, under which every open item fails and a
-missed row may stand only with its ``out_of_reach`` records of three attempts. It was started on
-both configurations on commit 37b9237. signoff/slicer_core.toml gave SIGNOFF PASS. The run of
-signoff/krivt.toml was stopped after 29 minutes, before its first checks had finished, so that
-the clean-clone CI run on the same commit had the machine to itself, and it listed nothing.
+missed row may stand only with its ``out_of_reach`` records of three attempts. It was not run on
+this release's commit, so that the clean-clone CI run had the machine to itself. Its last run,
+on commit 37b9237, gave SIGNOFF PASS for signoff/slicer_core.toml and was stopped on
+signoff/krivt.toml before it listed anything.
 
-The items it would judge are the rows of signoff/pending. Of the plan's block-budget rows, those
-whose attempts the design notes record carry ``out_of_reach`` with three or more of them: the
-strobe line's code-0 delay and duty error, the retime and decide delays, the phase generator's
-power, the converter's linearity, the trim delay's shortest delay and uniformity, and the
-comparator's resolve time. The specification's own rows live in the locked limits, and signoff
-refuses a second row of the same name in the project's file, so their attempts are recorded in
-signoff/pending and in the design notes instead. The tracking, control order, DFE loop,
-converter gain, gain-2 ratio, detector trip, floor and converter power rows have fewer than three
-recorded attempts and would fail a release.
+The items it would judge are the rows of signoff/pending. Of the plan's block-budget rows and the
+project's own, those whose attempts are recorded in doc/attempts carry ``out_of_reach`` with
+three or more of them: the strobe line's code-0 delay and duty error, the phase generator's
+power, the converter's linearity, the trim delay's shortest delay and uniformity, the
+comparator's resolve time and the DR7 h1 error. The converter gain, gain-2 ratio, detector trip,
+floor, Ron Cs and converter power rows have fewer than three recorded attempts and would fail a
+release, as would the flow's three rows, which are not measured.

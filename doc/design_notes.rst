@@ -127,7 +127,6 @@ Shared top plate again
    error for rising and falling 2 mV/ps slews apart, and they differ by 55.6, 37.7 and 15.4 mV
    (slow, typical, fast). This is open.
 
-
 Bottom plates that track too slowly, open
    At slow the bottom plates tracked with a time constant of about 130 to 145 ps, so about a
    tenth of the last sample was still on them after 322 ps of tracking. The input switches are
@@ -135,8 +134,8 @@ Bottom plates that track too slowly, open
    With retime taken from the other phase (see the phase generator) tracking gets 402 ps at slow.
    The converter bench at slow (commit 08e5ce6) gives a switch resistance of 660.6 ohm against a
    89.1 fF plate, 58.9 ps of Ron Cs against the 30 ps budget, and a tracking time constant of
-   76.7 ps. The memory bench finds no memory at trim code 0 at slow, but the budget stays open.
-
+   76.7 ps. The memory bench finds 1.25 mV of memory at trim code 0 at slow, but the budget stays
+   open.
 
 Gain 2 short of twice gain 1, open
    Over VREF + 100 to + 300 mV gain 2 gives only 1.079, 1.073 and 0.682 times the gain-1 figure
@@ -219,7 +218,6 @@ Threshold of the core bench
    8 mV above where the comparator balances. It now finds the threshold by bisection on the
    comparator's own decision and sets the pad 5 mV above it. A faster trim output stage moves
    that balance by several mV, so variants are compared after the search.
-
 
 Feet and tail left floating
    The comparator's feet and tail floated while en was low, and at the next enable at slow the
@@ -305,7 +303,7 @@ Converter floor at slow
 Time step
    A 20 ps maximum time step left 0.8 ps of skew error. The benches run with 10 ps.
 
-Comparator that does not clear at slow, open
+Comparator that does not clear at slow
    At slow on the schematic, top_rst_b falls 184 ps after the retime edge, the detector's
    reference edge 406 ps after it, and the trim outputs 596 to 682 ps after it, while cmp_en rises
    again at 604 ps. The comparator then starts a conversion with its inputs still high and follows
@@ -320,8 +318,9 @@ Comparator that does not clear at slow, open
    ps of decision time at slow (582.9 ps on the extracted core). Without mismatch at slow the
    search then ends at code 0 with 4.4 mV left, where it ran to code 63 before, but the threshold
    after a 1 and after a 0 still lie 35 mV apart (-21.9 and +13.1 mV), so the comparator still
-   does not clear fully.
-
+   did not clear fully. The feet and tail hold (see Feet and tail left floating) and the memory
+   bench closed it: the offset left after the search is 4.375 mV at worst of 10 samples at slow,
+   and DR1's case is set up with 101.8 ps of slack (offset and h1 benches, commit 4407db7).
 
 Slicer memory at the trim extremes
    The memory bench measures the threshold after a 1 and after a 0 at trim codes 0, +63 and -63,
@@ -349,9 +348,9 @@ Trim bias after a code step
 
 h1 applied against the levels trained (DR7), open
    The h1 bench now derives the h1 code from the two gain-2 levels as the logic does and applies
-   it at gain 1. The applied h1 is 1.075, 1.715 and 6.083 codes off the trained level difference
-   at slow, typical and fast against one code (h1 bench, commit 4407db7), because gain 2 bends
-   above VREF + 200 mV (see Gain 2 short of twice gain 1).
+   it at gain 1. The applied h1 is 1.075, 1.717 and 6.062 codes off the trained level difference
+   at slow, typical and fast against one code (h1 bench, clean-clone CI run on commit 89b5ad9),
+   because gain 2 bends above VREF + 200 mV (see Gain 2 short of twice gain 1).
 
 Phase generator, DFE mux and deserializer
 -----------------------------------------
@@ -426,7 +425,6 @@ Bench maximum step
    step gives the same edges within 2 ps, because ngspice shortens its steps at every edge by
    itself. The lane decks use 10 to 20 ps for the same reason.
 
-
 Half-rate cycle counted for both phases
    Retime from the opposite strobe edge plus 130 ps left the late phase 375 ps of tracking and
    the early phase's decision 636 to 667 ps from its own input-switch edge, against 680 ps. Retime
@@ -483,7 +481,14 @@ Load enable that raced the count
    of 144 bits wrong while every comparator decided right (commit 08e5ce6). The deserializer
    bench had run with 50% clocks and saw nothing. The enable is now taken by a flop on decide_o's
    rising edge, which holds it through the whole low phase, and the bench's decide clocks are
-   shaped as the phase generator gives them, with a row for its word errors.
+   shaped as the phase generator gives them, with a row for its word errors. The load pulse is
+   still decide's low phase, so the phase generator's decide now returns about 50 ps sooner at
+   slow after in_en rises (6 um for the return stack's lower device, 10 um in the next stage and
+   a 12 um pull-down), which leaves it low for 281.6 ps at slow against about 220 ps. The return device on in_en itself stays at 3 um, because at 6 um its kick on
+   in_en at the tracking start raised the memory at trim code -63 from 1.25 to 3.75 mV at slow
+   (memory bench, commit 4407db7 and a copy with 3 um). A load pulse started by each decide's
+   rising edge through a delay gate was tried and dropped: with the bench's clocks shaped as at
+   slow it lost 16 word bits, and it cost about 60 uW at typical.
 
 Strobe amplifier and delay line
 -------------------------------
@@ -576,14 +581,14 @@ Slicer deck cost
    Eight slicers in one characterisation deck cost 85 CPU s, mostly model evaluation. Four
    slicers give the same figures.
 
-
 Model sampled earlier than the lane
    The model took its sampling instants from the strobe curve alone, while the lane samples at
    the slicers' own input-switch edges, 68 to 99 ps later. The strobe line is now stepped with
    both phase generators on it and the lane's simulator options, and the converter run puts two
    slicers on each phase generator and gives the clock-to-sample delay with those loads. In the
-   lane the model's instants now lie 8 to 12 ps from the transistors' (lane bench at slow and
-   typical, commit 08e5ce6).
+   lane the model's instants now lie 6 to 12 ps from the transistors' (lane bench at three
+   corners, clean-clone CI run on commit 89b5ad9), and the model's eye is within 5.70, 10.62 and 2.39% of the transistors'
+   at typical, slow and fast.
 
 One small-signal gain for a large swing
    The transistor skews were input-referred by one gain taken at +/-50 mV, while the pad swings
@@ -750,7 +755,7 @@ Word sampling instant
    receiver had not made. The bench now reads the register on word_clk's rising edge, half a word
    period from any load, and its test holds a register that changes at the edge to an error.
 
-Slow corner, open
+Slow corner
    With the first slicer core every bit came out 0 at slow. The conversions decided right (the eye
    at the comparators was 206 mV), but the plus slicer's reference edge came about 470 ps after
    sampling, its output about 95 ps later, and retime 541 ps after sampling, so the retime flops
@@ -762,6 +767,15 @@ Slow corner, open
    to come. At slow the transistor eye is also 167 mV against the model's 272 mV, because the
    converter is 9.4% nonlinear there and samples rising and falling slews 55 mV apart, neither of
    which the model holds.
+   With the redesigned slicer every comparator decided right at slow (0 of 166 conversions
+   wrong, eye 270.7 mV), but the lane still took 33 of 144 bits wrong, every one an even bit
+   read as 0, and at typical it took 36 wrong, every even bit one shift late. Read node by node
+   in a copy of the lane deck, each phase's decision flop held the right bit, and the fault lay
+   in the deserializer's even load (see Load enable that raced the count). With the enable flop
+   alone the slow lane still read every even bit as 0: decide_o was low for about 200 ps, and the
+   load pulse behind the gate and buffer was 122 ps wide and reached only 0.18 V. With decide's
+   faster return the lane receives no bit wrong at slow (lane bench, extracted core, commit
+   28ccb94) and the phase generator bench gives decide low for 281.6 ps at slow.
 
 Block runs tied to 1.6 Gb/s
    The block characterisation and the lane held the 625 ps unit interval as a constant, with a

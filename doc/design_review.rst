@@ -217,3 +217,138 @@ again against those figures. The rows below keep that round's cases.
 The plan's energy budget, the DFE loop inside one UI with retimed decisions, the trim reach for
 40 mV of offset plus 120 mV of h1, the 2 mV quantisation residual, the eye estimate and the kT/C
 noise were rechecked by the same reviews and held.
+
+Third round
+-----------
+
+With the extracted slicer core the lane received 30 of 144 bits wrong at slow, the model and the
+transistors disagreed by 20.65% at typical and 127.6% at slow, the offset and h1 step rows missed
+at slow, and the logic did not route. The offset bench was run at slow on the schematic and one
+conversion was read after a 1 and after a 0, the strobe line was followed edge by edge at slow,
+the logic was synthesised on the kit's slow Liberty, and the model, the AMI model and their
+comparison were read. The AMI model was driven through pyibis-ami on two channels that the
+project does not use. The rows below keep that round's cases. Figures in the last column come
+from ``signoff sim`` of the bench named, on the extracted slicer core where a bench holds one,
+at the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV8
+     - The time comparator's feet and tail float while en is low. At the next enable at slow
+       they sit at 0.60 V against 0.75 V with the last winner's foot lower, and the cross devices
+       couple this into the sides, 22 to 25 mV apart 30 ps after enable. The offset bench gave
+       thresholds of -15.6 mV after a 1 and +10.6 mV after a 0.
+     - serious
+     - The tail is held at ground by en and the feet with it through the cross pair, whose gates
+       the precharge holds high. The sides have 4 um precharge devices and a 2 um equaliser.
+     - Row slicer_memory: 1.25 mV at slow, typical and fast (memory bench, commit 4407db7 with
+       the phase generator of the final commit). The core bench's thresholds after a 1 and after
+       a 0 lie 1 mV apart at every corner (commit 08e5ce6).
+   * - RV9
+     - At slow the reset chain starts 150 ps after retime, the trim outputs return 76 to 83 ps
+       before the next cmp_en, and the bottom plates track with a time constant of 130 to 145 ps
+       against a Ron Cs budget of 30 ps, so a tenth of the last sample is left after 322 ps of
+       tracking.
+     - serious
+     - Reset phases start at retime, faster detector and edge resets, wider input switches with
+       the PMOS in its own well tied to the input and NAND gate drive, and 400 ps of tracking.
+     - Phase generator rows tracking (402.2 ps at slow) and reset (123.3 ps at slow), and the
+       memory row at trim codes 0, +63 and -63. Not met: switch_ron_cs is 58.9 ps at slow and
+       30.6 ps at typical against 30 ps (vtc bench, commit 4407db7), with a tracking time
+       constant of 76.7 ps at slow, in signoff/pending.
+   * - RV10
+     - The comparator bench drops its inputs 45 ps after en falls, the core bench runs two
+       identical cycles, and the phase generator bench lacks the detectors' load on top_rst_b,
+       so no bench can see a slicer's memory.
+     - serious
+     - The comparator bench holds its inputs as the slicer does, the core bench converts after
+       a 1 and after a 0, the phase generator bench carries two slicers' loads and a twin on the
+       other phase, and the memory bench measures memory at three trim codes.
+     - Those benches at three corners. The deserializer bench now also runs with decide clocks
+       shaped as the phase generator gives them (see RV15).
+   * - RV11
+     - The model samples 68 to 99 ps earlier than the lane's input switches, input-refers the
+       transistor skews by one gain taken at +/-50 mV while the pad swings about 290 mV each
+       way, and takes its eye at its own nearest strobe code.
+     - serious
+     - Sampling instants through the loaded strobe path, large-signal converter curves from
+       VREF - 300 to VREF + 300 mV at both gains, sampling lags for rising and falling slews and
+       the remaining memory from the model's own block runs, and the eye at the trained codes.
+     - Row model_vs_transistors: 5.70, 10.62 and 2.39% at typical, slow and fast (lane bench,
+       clean-clone CI run on commit 89b5ad9). The model's instants lie 6 to 12 ps from the lane's.
+   * - RV12
+     - Each of the strobe line's 16 starved stages takes about 165 ps at slow and needs about as
+       long to settle as the 625 ps between edges, so the high pulse shrinks stage by stage:
+       164.5 ps of duty error, and the 1 GHz strobe is lost at the upper codes.
+     - serious
+     - Every node of the line settles before the next edge it carries at 1 GHz at slow, code 0 at
+       most 1 ns at slow, and rise and fall kept from becoming duty error.
+     - Not built yet: the strobe line bench at three corners and at 1 GHz, with the strobe line
+       rows in signoff/pending.
+   * - RV13
+     - krivt_byte synthesises to 31,089 cells with state held 16 and 32 times over, and the flow
+       had been tuned away from the platform's settings. Detailed routing did not finish in 40
+       minutes.
+     - serious
+     - One training engine that serves the lanes in turn from a small register file of codes,
+       and the kit's stock flow settings.
+     - Not built yet: the flow bench's rows and a cell count. The flow bench is stopped at 15
+       minutes, and its three rows stand in signoff/pending.
+   * - RV14
+     - The AMI model accepted a missing closing parenthesis, duplicate names and a wrong root
+       name, and gave eye heights of -0.8 to -1.6 V for a BER below about 1e-15 or noise below
+       about 0.5 mV, both inside its own ranges.
+     - moderate
+     - A strict parameter reader, ranges that the method holds, and corner values generated from
+       the model bench.
+     - Not built yet: the AMI unit tests and a pyibis-ami run on a channel that is not the
+       project's.
+   * - RV15
+     - With retime at the opposite strobe edge plus 130 ps, the late phase gets 375 ps of
+       tracking against 400, and the early phase's decision, counted from its own input-switch
+       edge, gets 636 to 667 ps against 680. No retime delay fits both phases once the duty
+       error passes 35 ps.
+     - serious
+     - Retime from the other phase's input-switch edge through three gates (99.4 ps at slow),
+       decide the same gates behind this phase's own edge, the reset phases starting at retime.
+       The strobe path's duty error stays with the strobe line.
+     - Phase generator rows retime_after_other, decide_after_retime, tracking and reset at slow,
+       and the lane at three corners with no bit wrong (clean-clone CI run on commit 89b5ad9). In the lane at slow the
+       phases sample 594 and 656 ps apart at code 22, and the late phase tracks for 366 ps
+       (design notes, Half-rate cycle counted for both phases). The change left decide low for
+       only about 200 ps at slow, which lost the deserializer's even loads; the deserializer's
+       enable flop and a faster decide return mend it, and its bench's row deserializer_errors
+       carries it.
+   * - RV16
+     - A signed memory row passes the -26.2 mV of RV8's slicer, and trim code +63 never runs
+       the signal cell long.
+     - serious
+     - The magnitude at trim codes 0, +63 and -63, with a measurement test that has a known
+       answer of each sign.
+     - Row slicer_memory and its unit test (tests/test_slicer_memory.py). Cut in a copy of the
+       extracted core, an equaliser of 0.5 um reads 5.0 mV at +63 at slow.
+   * - RV17
+     - Calibration and one lane's h1 levels take about 0.4 ms, while DDR4 reads stop for refresh
+       at least every 70 us, so every lane trained after the first stop adapts against a
+       misaligned reference.
+     - serious
+     - A pause input that freezes the engine and its time-outs, a discard and a relock after
+       each pause, and a fresh relock before each lane's h1 levels.
+     - Not built yet: a logic bench case with pauses.
+   * - RV18
+     - At 7.2 CPU s per bit the 127 compared bits alone take 15.2 CPU minutes, and CI needs
+       about 265 CPU minutes without the flow and 345 with it, against about 200.
+     - serious
+     - The lane's longest step, operating point and saved vectors, the memory searches in a
+       nominal bench of their own, the flow bench stopped at 15 minutes, and the CPU table
+       rebuilt from measured costs.
+     - CI's printed wall and CPU time and the datasheet's CPU table. Not met: the clean-clone CI run on commit 89b5ad9 took 223.0 CPU minutes
+       (2379 s wall on 8 cores), most of it in the offset bench (about 20 CPU minutes a corner),
+       the h1 bench (about 9), the two lanes and the flow bench's 15 minutes on two threads.

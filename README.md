@@ -22,50 +22,51 @@ cancels each slicer's offset.
 ## Results
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
-netlist; the other blocks are schematics. The extracted figures are from `signoff run` on every
-configuration in a clean-clone CI run on commit 37b9237 (the same as on commit 441d8e4, where the
-circuits were last changed), beside the last schematic-core lane runs (commit 1261b49). At every corner the lane bench characterises the blocks, builds the model,
-trains the byte-lane RTL on the model in Icarus and runs the transistor lane with the codes the
-logic found. Eye height and width are model estimates at 1e-12 with 2 mV rms noise and 5 ps rms
-DQ-to-DQS jitter. A lane run of 184 bits shows that the lane carries PRBS7, not an error rate.
+netlist; the other blocks are schematics. The figures are from `signoff run` on every
+configuration in a clean-clone CI run on commit 89b5ad9. At every corner the lane bench
+characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
+runs the transistor lane with the codes the logic found. Eye height and width are model
+estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of about 175
+bits shows that the lane carries PRBS7, not an error rate.
 
 | figure | limit | typical | slow | fast | run, view |
 |---|---|---|---|---|---|
-| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 30 | 0 | lane bench, extracted core |
-|  |  | 0 | 12 | 0 | lane bench, schematic core |
-| bits compared (bits simulated) | at least 127 | 144 (184) | 144 (184) | 144 (184) | lane bench, both |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 4.83 pJ/bit | 4.07 pJ/bit | 5.79 pJ/bit | lane bench, extracted core |
-| model eye against the transistors' on the same bits | at most 20% | 20.7% | 127.6% | 5.5% | lane bench, extracted core and model |
-|  |  | 9.9% | 63.1% | 6.2% | lane bench, schematic core and model |
-| eye height at 1e-12 after h1 | at least 60 mV | 189.9 mV | 194.2 mV | 145.8 mV | model bench, model estimate |
-| eye width at 1e-12 after h1 | at least 0.35 UI | 0.619 UI | 0.613 UI | 0.519 UI | model bench, model estimate |
-| slicer core decision time | at most 600 ps | 459.8 ps | 582.9 ps | 383.4 ps | core bench, extracted |
-|  |  | 414.8 ps | 507.9 ps | 351.8 ps | core bench, schematic without wire loads (7162a3a) |
+| PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 0 | 0 | lane bench, extracted core |
+| bits compared (bits simulated) | at least 127 | 144 (173) | 144 (175) | 144 (172) | lane bench |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 7.23 pJ/bit | 6.26 pJ/bit | 8.58 pJ/bit | lane bench, extracted core |
+| model eye against the transistors' on the same bits | at most 20% | 5.70% | 10.62% | 2.39% | lane bench, extracted core and model |
+| eye height at 1e-12 after h1 | at least 60 mV | 127.6 mV | 106.9 mV | 69.7 mV | model bench, model estimate |
+| eye width at 1e-12 after h1 | at least 0.35 UI | 0.618 UI | 0.576 UI | 0.561 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 476.7 ps | 591.2 ps | 406.5 ps | core bench, extracted |
 | slicer core DRC errors, LVS | 0, match | 0, match |  |  | signoff/slicer_core.toml, layout |
-| offset after the trim search, worst of 10 samples | at most 10 mV | 7.5 mV | 13.1 mV | 5.0 mV | offset bench, extracted core |
-| trim reach, smaller side | at least 40 mV | 171.8 mV | 171.3 mV | 172.3 mV | trim bench, extracted core |
-| h1 reach | at least 120 mV | 190.6 mV | 177.0 mV | 146.1 mV | h1 bench, extracted core |
-| largest h1 step up to 120 mV | at most 8 mV | 4.67 mV | 10.04 mV | 3.84 mV | h1 bench, extracted core |
+| offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 4.4 mV | 3.1 mV | offset bench, extracted core |
+| slicer memory, trim codes 0 and +-63 | at most 3 mV | 1.25 mV | 1.25 mV | 1.25 mV | memory bench, extracted core |
+| trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.7 mV | trim bench, extracted core |
+| h1 reach | at least 120 mV | 212.8 mV | 209.7 mV | 168.8 mV | h1 bench, extracted core |
+| largest h1 step up to 120 mV | at most 8 mV | 6.32 mV | 7.90 mV | 4.90 mV | h1 bench, extracted core |
+| DR1 case, decision ahead of retime | at least 80 ps | 202.0 ps | 101.5 ps | 264.9 ps | h1 bench, extracted core |
+| applied h1 against the trained levels (DR7) | at most 1 code | 1.72 | 1.07 | 6.06 | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
-| AMI model's eye height against the model's | at most 5% | 0.000% | 0.000% | 0.000% | model bench, model estimate |
-| router violations, setup and hold slack at slow and fast | 0, at least 0 ns | not measured |  |  | flow bench (detailed routing does not finish) |
+| AMI model's eye height against the model's | at most 5% | 0.038% | 0.000% | 0.574% | model bench, model estimate |
+| router violations, setup and hold slack at slow and fast | 0, at least 0 ns | not measured |  |  | flow bench (stopped at 15 minutes) |
 | PRBS7 bits received wrong at 2 Gb/s (compared) | stretch | 0 (144) | not measured | 0 (144) | lane_2g bench, extracted core |
 
-The drawn core is 2844 um2 and its wiring adds 234.6 fF. All four planted faults are built, two
-in circuits (one of them, VREF tapped one unit low, moves the model's eye height), one in the
-logic and one in the layout, and each is caught. At slow the lane with the extracted cores
-receives 30 of 144 compared bits wrong (12 with the schematic core), and its transistor eye lies
-far under the model's. At typical the model's eye is 20.7% over the transistors', against 20%.
-At slow the time comparator does not clear fully between conversions, which also leaves 13.1 mV
-of offset in one mismatch sample and keeps the review's DR1 case from being set up. The logic's
-OpenROAD flow does not finish detailed routing within its bench time, so its three rows are not
-measured. At 2 Gb/s the lane makes no error at typical, and at slow the strobe line loses the
-1 GHz strobe at its upper codes. These rows stay pending. Rows not met are listed in
-`signoff/pending` with their figures, and CI prints that list. The datasheet has every row of
-the specification at each corner, the drawn core, the slicer benches, the block figures, the
-training codes and trace, the register map, the AMI model, the flow, power by block and the CPU
-cost of each bench.
+The drawn core is 4081 um2. All four planted faults are built, two in circuits (one of them,
+VREF tapped one unit low, moves the model's eye height), one in the logic and one in the layout,
+and each is caught. The lane now carries PRBS7 at every corner. The slicer keeps 1.25 mV of its
+last decision at the trim extremes, and the model's eye lies within 11% of the transistors' at
+every corner. Gain 2 gives only about 1.07 times the gain-1 conversion over the levels it
+serves (0.68 at fast), so the h1 that the logic derives from its gain-2 levels is 1.1 to 6.1
+codes off, against one. The strobe line's stages do not settle between edges at slow (164.5 ps
+of duty error), the phase generators take 2.4 mW each at typical, and the logic's OpenROAD flow
+stops at its bench's 15 minutes before detailed routing, so its three rows are not measured. At
+2 Gb/s the lane makes no error at typical and fast, and at slow the strobe line loses the 1 GHz
+strobe at its upper codes. Rows not met are listed in `signoff/pending` with their figures, and
+CI prints that list with its wall and CPU time (2379 s and 223.0 CPU minutes in the run
+above, against about 200). The datasheet has every row of the specification at each corner, the
+drawn core, the slicer benches, the block figures, the training codes and trace, the register
+map, the AMI model, the flow, power by block and the CPU cost of each bench.
 
 ## Using it
 
