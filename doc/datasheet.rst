@@ -7,7 +7,8 @@ transistors at the typical, slow and fast corners, with the slicer core drawn in
 simulated from its extracted netlist in every lane bench, the offset, trim and h1 benches on one
 slicer, the byte-lane training logic in SystemVerilog with a script that takes it through the
 kit's stock OpenROAD flow (stopped by its bench before detailed routing), the statistical
-model that the logic trains on, and an IBIS-AMI model for board teams. Every row of the specification is listed with its figures in section Specification rows.
+model that the logic trains on, and an IBIS-AMI model for board teams. Every row of the
+specification is listed with its figures in section Specification rows.
 
 Operation
 ---------

@@ -248,9 +248,9 @@ at the commit given.
      - serious
      - The tail is held at ground by en and the feet with it through the cross pair, whose gates
        the precharge holds high. The sides have 4 um precharge devices and a 2 um equaliser.
-     - Row slicer_memory: 1.25 mV at slow, typical and fast (memory bench, commit 4407db7 with
-       the phase generator of the final commit). The core bench's thresholds after a 1 and after
-       a 0 lie 1 mV apart at every corner (commit 08e5ce6).
+     - Row slicer_memory: 1.25 mV at slow, typical and fast (memory bench, clean-clone CI run
+       on commit 89b5ad9). The core bench's thresholds after a 1 and after a 0 lie 1 mV apart at
+       every corner (the same run).
    * - RV9
      - At slow the reset chain starts 150 ps after retime, the trim outputs return 76 to 83 ps
        before the next cmp_en, and the bottom plates track with a time constant of 130 to 145 ps
@@ -259,10 +259,10 @@ at the commit given.
      - serious
      - Reset phases start at retime, faster detector and edge resets, wider input switches with
        the PMOS in its own well tied to the input and NAND gate drive, and 400 ps of tracking.
-     - Phase generator rows tracking (402.2 ps at slow) and reset (123.3 ps at slow), and the
-       memory row at trim codes 0, +63 and -63. Not met: switch_ron_cs is 58.9 ps at slow and
-       30.6 ps at typical against 30 ps (vtc bench, commit 4407db7), with a tracking time
-       constant of 76.7 ps at slow, in signoff/pending.
+     - Phase generator rows tracking (402.3 ps at slow) and reset (123.3 ps at slow), and the
+       memory row at trim codes 0, +63 and -63 (clean-clone CI run on commit 89b5ad9). Not met:
+       switch_ron_cs is 58.9 ps at slow and 30.6 ps at typical against 30 ps (the same run), with
+       a tracking time constant of 76.7 ps at slow, in signoff/pending.
    * - RV10
      - The comparator bench drops its inputs 45 ps after en falls, the core bench runs two
        identical cycles, and the phase generator bench lacks the detectors' load on top_rst_b,
@@ -319,13 +319,13 @@ at the commit given.
      - Retime from the other phase's input-switch edge through three gates (99.4 ps at slow),
        decide the same gates behind this phase's own edge, the reset phases starting at retime.
        The strobe path's duty error stays with the strobe line.
-     - Phase generator rows retime_after_other, decide_after_retime, tracking and reset at slow,
-       and the lane at three corners with no bit wrong (clean-clone CI run on commit 89b5ad9). In the lane at slow the
-       phases sample 594 and 656 ps apart at code 22, and the late phase tracks for 366 ps
-       (design notes, Half-rate cycle counted for both phases). The change left decide low for
-       only about 200 ps at slow, which lost the deserializer's even loads; the deserializer's
-       enable flop and a faster decide return mend it, and its bench's row deserializer_errors
-       carries it.
+     - Phase generator rows retime_after_other, decide_after_retime, tracking and reset at
+       slow, and the lane at three corners with no bit wrong (clean-clone CI run on commit
+       89b5ad9). In the lane at slow the phases sample 594 and 656 ps apart at code 22, and the
+       late phase tracks for 366 ps (design notes, Half-rate cycle counted for both phases).
+       The change left decide low for only about 200 ps at slow, and the deserializer lost its
+       even loads. A flop for the even enable and a faster decide return mend it, and the
+       deserializer bench's row deserializer_errors carries it.
    * - RV16
      - A signed memory row passes the -26.2 mV of RV8's slicer, and trim code +63 never runs
        the signal cell long.
@@ -349,6 +349,7 @@ at the commit given.
      - The lane's longest step, operating point and saved vectors, the memory searches in a
        nominal bench of their own, the flow bench stopped at 15 minutes, and the CPU table
        rebuilt from measured costs.
-     - CI's printed wall and CPU time and the datasheet's CPU table. Not met: the clean-clone CI run on commit 89b5ad9 took 223.0 CPU minutes
-       (2379 s wall on 8 cores), most of it in the offset bench (about 20 CPU minutes a corner),
-       the h1 bench (about 9), the two lanes and the flow bench's 15 minutes on two threads.
+     - CI's printed wall and CPU time and the datasheet's CPU table. Not met: the clean-clone
+       CI run on commit 89b5ad9 took 223.0 CPU minutes (2379 s wall on 8 cores), most of it in
+       the offset bench (about 20 CPU minutes a corner), the h1 bench (about 9), the two lanes
+       and the flow bench's 15 minutes on two threads.
