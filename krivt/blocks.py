@@ -485,7 +485,7 @@ def slicer_deck(setting, vref, clock_to_sample, ui=UI):
                  f"cmp_en_{phase} nbias pbias\n+ {zero} q_{name} qb_{name} vdd 0 slicer\n")
         vectors += [f"v(pad_{name})"] + [f"v(xs_{name}.{net})" for net in EDGE_NETS]
     text += "* termination at VREF's nominal level\n"
-    text += "Vterm_pad term_pad 0 {0.7*vddq}\nXterm term_pad vddq vdd 0 rx_term\n"
+    text += f"Vterm_pad term_pad 0 {{{VREF_RATIO:g}*vddq}}\nXterm term_pad vddq vdd 0 rx_term\n"
     vectors += ["v(vref)", "i(vterm_pad)", "v(clk_e)", "v(clk_o)", "v(in_en_e)", "v(in_en_o)"]
     last = schedule_times("o", count, clock_to_sample["o"], ui)[-1]
     return text, vectors, last + 0.9e-9
@@ -553,13 +553,14 @@ def converter_figures(table, vdd, vddq, ui=UI):
                     raise
                 skew = None
             reference = float(np.interp(instant, times, table["vref"]))
-            pad = float(np.interp(instant, times, table[f"pad_{name}"])) - reference
+            absolute = float(np.interp(instant, times, table[f"pad_{name}"]))
+            pad = absolute - reference
             slope = float(np.interp(instant + 20e-12, times, table[f"pad_{name}"])
                           - np.interp(instant - 20e-12, times, table[f"pad_{name}"])) / 40e-12
             # The schedule is about the divider's nominal output, so a pad that missed it is told
             # apart from a VREF that sits off its place.
-            if not isinstance(level, str) and abs(pad + reference - nominal - level) > LEVEL_TOLERANCE:
-                raise BlockError(f"slicer {name}: pad {(pad + reference - nominal) * 1e3:.1f} mV from "
+            if not isinstance(level, str) and abs(absolute - nominal - level) > LEVEL_TOLERANCE:
+                raise BlockError(f"slicer {name}: pad {(absolute - nominal) * 1e3:.1f} mV from "
                                  f"VREF's nominal level at conversion {index}, scheduled {level * 1e3:.0f} mV")
             previous = rows[-1]["pad"] if rows else pad
             rows.append({"index": index, "level": level, "pad": pad, "previous": previous, "slope": slope,
@@ -593,7 +594,7 @@ def converter_figures(table, vdd, vddq, ui=UI):
         raise BlockError("the termination drew no current")
     return Converter(levels=curves[0][0], skew=curves[0][1], levels_gain2=curves[1][0], skew_gain2=curves[1][1],
                      lag_rise=lags["rise"], lag_fall=lags["fall"], memory_levels=levels, memory=memory, vref=vref,
-                     term_ohm=(vddq - 0.7 * vddq) / current, clock_to_sample=delays)
+                     term_ohm=(vddq - VREF_RATIO * vddq) / current, clock_to_sample=delays)
 
 
 def local_level(points, skew):
