@@ -66,9 +66,10 @@ word-order: setup
 	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code0 --dqs-code 0
 	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/word_order/code31 --dqs-code 31
 
-# block benches at the crossed corners, outside CI; writes doc/crossed_corners.rst
+# block benches at the crossed corners and the lane at three of them, outside CI; writes
+# doc/crossed_corners.rst
 crossed: setup
-	$(PYTHON) -m krivt.crossed --jobs 4
+	$(PYTHON) -m krivt.crossed --jobs 4 --lane vdd_low_vddq_high --lane vdd_high_vddq_low --lane slow_cold
 
 # block runs and the statistical eye at one corner, with its plot
 model: setup ami

@@ -12,7 +12,7 @@ Rclk clk_src clk 50
 
 * bias and VREF for the slicer loads
 Xbias nbias pbias vload 0 bias
-Vvref vref_src 0 {0.7*vdd}
+Vvref vref_src 0 {0.7*vddq}
 Rvref vref_src vref 1k
 Cvref vref 0 2p
 

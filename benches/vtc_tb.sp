@@ -4,6 +4,8 @@
 Vdd vdd 0 {vdd}
 Vdd_g1 vdd_g1 0 {vdd}
 Vdd_g2 vdd_g2 0 {vdd}
+* VDDQ only as a level the control block reads
+Vddq vddq 0 {vddq}
 .param vref_level={0.7*vddq}
 .param period=1250p
 
@@ -87,7 +89,7 @@ XCs_copy cs_top 0 cap_cmim w=7.3u l=7.3u
 dc Vdc_in 1.0 0.4 -0.001
 let half = v(vdd)[0]/2
 meas dc trip when v(edge_dc)=$&half
-let margin = (0.7*v(vdd)[0] - 0.16 - trip)*1000
+let margin = (0.7*v(vddq)[0] - 0.16 - trip)*1000
 echo "trip_v = $&trip"
 echo "trip_margin_mv = $&margin"
 set trip_level = "$&trip"
@@ -95,7 +97,7 @@ set trip_level = "$&trip"
 * input switch: Ron from the in-phase current into the input at 100 MHz, bottom plate to the
 * held top plate as the only load, at inputs from 0.55 V to VDDQ
 * Each ac run starts a plot of its own, so the running worst is kept in set variables.
-let supply = v(vdd)[0]
+let supply = v(vddq)[0]
 set supply_level = "$&supply"
 set worst_ron = "0"
 set worst_tau = "0"

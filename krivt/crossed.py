@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -13,6 +14,8 @@ from . import deck, spice
 CORNER_FILE = spice.ROOT / "benches" / "crossed_corners.toml"
 CONFIGS = [spice.ROOT / "signoff" / "krivt.toml", spice.ROOT / "signoff" / "slicer_core.toml"]
 REPORT = spice.ROOT / "doc" / "crossed_corners.rst"
+LANE_FIGURES = ("bits_compared", "bit_errors")
+LANE_TIMEOUT = 3600
 
 
 class CrossedError(RuntimeError):
@@ -92,6 +95,16 @@ def rows_of(specs, benches):
     return rows
 
 
+def pick(corners, names):
+    """The named corners in the order given, or all of them when none is named."""
+    if not names:
+        return corners
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise CrossedError(f"no corner {', '.join(unknown)}; known: {', '.join(corners)}")
+    return {name: corners[name] for name in names}
+
+
 def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE):
     run_dir = run_root / bench / corner
     try:
@@ -101,14 +114,94 @@ def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE):
         return str(error)
 
 
-def write_report(results, corners, rows, path=REPORT, title="Crossed corners"):
+def run_lane(corner, run_root, corner_file=CORNER_FILE, timeout=LANE_TIMEOUT):
+    """One transistor lane at a corner of the corner file: what its summary holds, or an error."""
+    run_dir = run_root / "lane" / corner
+    run_dir.mkdir(parents=True, exist_ok=True)
+    summary = run_dir / "summary.json"
+    summary.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "krivt.lane", "--corner", corner, "--corner-file", str(corner_file),
+               "--run-dir", str(run_dir), "--summary", str(summary)]
+    try:
+        done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return {"corner": corner, "error": f"the lane ran past {timeout} s"}
+    (run_dir / "lane.log").write_text(done.stdout + done.stderr)
+    return lane_outcome(corner, summary, done.returncode, done.stderr)
+
+
+def lane_outcome(corner, summary, returncode, stderr=""):
+    """The lane's summary, checked: a run that wrote none, or failed without saying why, is an
+    error, and so is a summary without the figures the report needs."""
+    if not summary.is_file():
+        last = stderr.strip().splitlines()[-1:] or ["no output"]
+        return {"corner": corner, "error": f"no summary (exit {returncode}): {last[0]}"}
+    try:
+        found = json.loads(summary.read_text())
+    except json.JSONDecodeError as error:
+        return {"corner": corner, "error": f"unreadable summary: {error}"}
+    if "error" in found:
+        return found
+    figures = found.get("figures", {})
+    missing = [name for name in LANE_FIGURES if name not in figures]
+    if returncode != 0 or missing:
+        return {**found, "error": f"exit {returncode}, figures missing: {', '.join(missing) or 'none'}"}
+    return found
+
+
+def training_text(status):
+    if not status:
+        return "not reached"
+    flags = ", ".join(name for name, value in status.get("flags", {}).items() if value)
+    if status.get("fail"):
+        return f"failed at step {status.get('fail_step')} ({flags})"
+    return f"finished ({flags})"
+
+
+def codes_text(codes):
+    if not codes:
+        return ""
+    refs = ", ".join(f"{name} {value:+d}" for name, value in codes["ref"].items())
+    return f"dqs {codes['dqs']}, {refs}, gain2 {int(codes['gain2'])}, cal {int(codes['cal'])}"
+
+
+def lane_lines(lanes):
+    """The lane section of the report, with its misses and failed runs."""
+    lines = ["Lane", "----", "",
+             "PRBS7 through the drivers, channels and the transistor receiver, with the codes that",
+             "the logic trained on the model characterised at the same corner.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - bits compared", "     - bit errors", "     - training",
+             "     - codes"]
+    misses, failures = [], []
+    for corner, outcome in lanes.items():
+        figures = outcome.get("figures", {})
+        if "error" in outcome:
+            compared, errors = "run failed", "run failed"
+            failures.append(f"lane at {corner}: " + outcome["error"].replace(f"{spice.ROOT}/", ""))
+        else:
+            compared, errors = f"{figures['bits_compared']:g}", f"{figures['bit_errors']:g}"
+            if figures["bit_errors"] > 0:
+                errors += " miss"
+                misses.append(f"lane bit_errors = {figures['bit_errors']:g} at {corner} (limit at most 0)")
+        status = outcome.get("training")
+        if status and status.get("fail"):
+            misses.append(f"lane training at {corner}: {training_text(status)}")
+        lines += [f"   * - {corner}", f"     - {compared}", f"     - {errors}",
+                  f"     - {training_text(status)}", f"     - {codes_text(outcome.get('codes'))}"]
+    return lines + [""], misses, failures
+
+
+def write_report(results, corners, rows, path=REPORT, title="Crossed corners", lanes=None):
     """results[bench][corner] is a dict of figures, or the error of a run that failed."""
     lines = [title, "=" * len(title), "",
-             "Generated by ``make crossed`` (krivt/crossed.py) from the block benches on the schematic.",
+             "Generated by ``make crossed`` (krivt/crossed.py) from the block benches"
+             + (" and the transistor lane" if lanes else "") + " on the schematic.",
              "Do not edit by hand. A run that failed and every figure outside its row's bounds are",
              "listed as they came out.", "",
              "Corners: " + ", ".join(
-                 f"{name} ({c.process}, {c.vdd:g} V, {c.temp:g} C, passives {c.res})"
+                 f"{name} ({c.process}, VDD {c.vdd:g} V, VDDQ {c.vddq:g} V, {c.temp:g} C, "
+                 f"passives {c.res})"
                  for name, c in corners.items()) + ".", ""]
     misses, failures = [], []
     for bench in sorted(results):
@@ -119,9 +212,11 @@ def write_report(results, corners, rows, path=REPORT, title="Crossed corners"):
         for row in bench_rows:
             cells = []
             for corner in corners:
-                figures = results[bench][corner]
+                figures = results[bench].get(corner)
                 if not row.binds(corner):
                     cells.append("")
+                elif figures is None:
+                    cells.append("not run")
                 elif isinstance(figures, str):
                     cells.append("run failed")
                 elif row.figure not in figures:
@@ -138,10 +233,17 @@ def write_report(results, corners, rows, path=REPORT, title="Crossed corners"):
         if not bench_rows:
             lines += ["   * - (no row binds this bench)", "     -"] + ["     -" for _ in corners]
         for corner in corners:
-            if isinstance(results[bench][corner], str):
+            if corner not in results[bench]:
+                failures.append(f"{bench} at {corner}: not run")
+            elif isinstance(results[bench][corner], str):
                 failures.append(f"{bench} at {corner}: "
                                 + results[bench][corner].replace(f"{spice.ROOT}/", ""))
         lines.append("")
+    if lanes:
+        lane_text, lane_misses, lane_failures = lane_lines(lanes)
+        lines += lane_text
+        misses += lane_misses
+        failures += lane_failures
     lines += ["Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     lines += ["", "Runs that failed", "----------------", ""]
@@ -155,14 +257,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run-dir", default=str(spice.ROOT / "build" / "crossed"))
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--corner", action="append", help="only these corners of the corner file")
     parser.add_argument("--corner-file", default=str(CORNER_FILE))
+    parser.add_argument("--lane", action="append", default=[],
+                        help="run the transistor lane at this corner of the corner file too")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
     try:
-        corners = spice.corners(args.corner_file)
+        every_corner = spice.corners(args.corner_file)
         benches = deck_benches()
         specs = [spec for config in CONFIGS for spec in load_config(config)[1]]
         rows = rows_of(specs, benches)
+        corners = pick(every_corner, args.corner)
+        pick(every_corner, args.lane)
     except (CrossedError, spice.SpiceError, KeyError) as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1
@@ -179,7 +286,14 @@ def main(argv=None):
     results = json.loads(kept.read_text()) if args.bench and kept.is_file() else {}
     results = {name: runs for name, runs in results.items() if name in deck_benches()}
     results.update({bench: {} for bench in benches})
+    kept_lanes = run_root / "lanes.json"
+    lanes = json.loads(kept_lanes.read_text()) if args.bench and kept_lanes.is_file() else {}
+    lanes.update({corner: {} for corner in args.lane})
+
+    # The lanes go first, being the longest jobs. Each runs two ngspice processes at a time
+    # while it characterises the blocks.
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        lane_jobs = {pool.submit(run_lane, corner, run_root, args.corner_file): corner for corner in args.lane}
         jobs = {pool.submit(run_one, bench, path, corner, run_root, args.corner_file): (bench, corner)
                 for bench, path in benches.items() for corner in corners}
         for job in concurrent.futures.as_completed(jobs):
@@ -187,8 +301,13 @@ def main(argv=None):
             results[bench][corner] = job.result()
             print(f"{bench} at {corner}: "
                   f"{'failed' if isinstance(results[bench][corner], str) else 'done'}", flush=True)
+        for job in concurrent.futures.as_completed(lane_jobs):
+            corner = lane_jobs[job]
+            lanes[corner] = job.result()
+            print(f"lane at {corner}: {'failed' if 'error' in lanes[corner] else 'done'}", flush=True)
     kept.write_text(json.dumps(results, indent=1))
-    misses, failures = write_report(results, corners, rows, pathlib.Path(args.report))
+    kept_lanes.write_text(json.dumps(lanes, indent=1))
+    misses, failures = write_report(results, corners, rows, pathlib.Path(args.report), lanes=lanes)
     print(f"crossed: {len(misses)} misses, {len(failures)} failed runs, see {args.report}")
     return 1 if misses or failures else 0
 

@@ -2,6 +2,8 @@
 
 import argparse
 import dataclasses
+import json
+import pathlib
 import sys
 
 from . import blocks, measure, model, prbs, spice, training, waves
@@ -281,6 +283,9 @@ def instant_check(table, vdd, params, codes, found, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical", help="outside signoff only")
+    parser.add_argument("--corner-file", default=str(spice.LIMITS),
+                        help="TOML file whose [[corner]] tables hold the corner, outside signoff only")
+    parser.add_argument("--summary", help="write what came out of the run here as JSON")
     parser.add_argument("--run-dir")
     parser.add_argument("--eye", help="write a PNG of the pad eye here")
     parser.add_argument("--dqs-code", type=int, choices=range(32), metavar="0..31",
@@ -292,9 +297,17 @@ def main(argv=None):
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    summary = {"corner": args.corner}
+
+    def stop(error):
+        log(f"lane: {error}")
+        summary["error"] = str(error)
+        write_summary(args.summary, summary)
+        return 1
+
     bit_count = (SKIP_WORDS + COMPARED_WORDS + 1) * prbs.WORD_BITS + LEAD_BITS
     try:
-        setting = spice.setting(args.run_dir, args.corner)
+        setting = spice.setting(args.run_dir, args.corner, corner_file=args.corner_file)
         ui = UI
         if args.rate_gbps is not None:
             if not 1.0 <= args.rate_gbps <= 2.2:
@@ -304,6 +317,8 @@ def main(argv=None):
         codes, status = training.train(params, setting.run_dir / "training", seed=TRAINING_SEED)
         log(f"training: {status}")
         log(f"trained codes: {codes}")
+        summary["training"] = status
+        summary["codes"] = dataclasses.asdict(codes)
         skew = 0.0
         if args.dqs_code is not None:
             late = params.strobe_curve[args.dqs_code] - params.eye_centre
@@ -315,21 +330,29 @@ def main(argv=None):
         transistor, modelled, count = eye_comparison(table, setting, params, codes, data, start, window, log)
     except (spice.SpiceError, measure.MeasureError, prbs.CheckError, waves.WaveError, LaneError,
             blocks.BlockError, model.ModelError, training.TrainingError) as error:
-        log(f"lane: {error}")
-        return 1
+        return stop(error)
     log(f"lane: {powers}, shift {result.shift}, ones {result.ones}")
     log(f"eye over {count} conversions: transistors {transistor:.1f} mV, model {modelled:.1f} mV")
     if args.eye:
         from . import plots
         plots.pad_eye(table, start, params.ui, args.eye, setting.corner.name, params.eye_centre)
-    print(f"bits_simulated = {int((table['time'][-1] - start) / ui)}")
-    print(f"bits_compared = {result.bits_compared}")
-    print(f"bit_errors = {result.bit_errors}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
-    print(f"eye_transistor_mv = {transistor:.2f}")
-    print(f"eye_model_mv = {modelled:.2f}")
-    print(f"model_error_pct = {abs(modelled - transistor) / abs(transistor) * 100:.2f}")
+    figures = {"bits_simulated": int((table['time'][-1] - start) / ui),
+               "bits_compared": result.bits_compared,
+               "bit_errors": result.bit_errors,
+               "energy_pj_per_bit": round(energy, 4),
+               "eye_transistor_mv": round(transistor, 2),
+               "eye_model_mv": round(modelled, 2),
+               "model_error_pct": round(abs(modelled - transistor) / abs(transistor) * 100, 2)}
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    summary["figures"] = figures
+    write_summary(args.summary, summary)
     return 0
+
+
+def write_summary(path, summary):
+    if path:
+        pathlib.Path(path).write_text(json.dumps(summary, indent=1, default=str) + "\n")
 
 
 if __name__ == "__main__":

@@ -56,3 +56,101 @@ def test_report_lists_misses_and_failed_runs(tmp_path):
     assert failures == [f"vtc at {names[1]}: vtc: ngspice exit 1"]
     text = (tmp_path / "r.rst").read_text()
     assert "2.5 miss" in text and "run failed" in text
+
+
+def test_supply_crossings_move_vddq_against_vdd():
+    corners = spice.corners(crossed.CORNER_FILE)
+    low, high = corners["vdd_low_vddq_high"], corners["vdd_high_vddq_low"]
+    assert (low.vdd, low.vddq, low.process, low.temp) == (1.14, 1.26, "tt", 27)
+    assert (high.vdd, high.vddq) == (1.26, 1.14)
+    header = spice.header_text(low)
+    assert ".param vdd=1.14" in header and ".param vddq=1.26" in header
+
+
+def test_setting_takes_the_corner_from_the_corner_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    setting = spice.setting(tmp_path, "vdd_low_vddq_high", strict=False, corner_file=crossed.CORNER_FILE)
+    assert setting.corner.vddq == 1.26 and setting.corner.vdd == 1.14
+    assert ".param vddq=1.26" in setting.header.read_text()
+    with pytest.raises(spice.SpiceError):
+        spice.setting(tmp_path, "vdd_low_vddq_high", strict=False)
+
+
+def test_pick_keeps_the_order_given_and_rejects_unknown_corners():
+    corners = spice.corners(crossed.CORNER_FILE)
+    assert crossed.pick(corners, None) is corners
+    assert list(crossed.pick(corners, ["vdd_high_vddq_low", "slow_cold"])) == ["vdd_high_vddq_low", "slow_cold"]
+    with pytest.raises(crossed.CrossedError):
+        crossed.pick(corners, ["slow_cold", "nowhere"])
+
+
+def test_bench_missing_at_a_corner_is_a_failed_run(tmp_path):
+    corners = spice.corners(crossed.CORNER_FILE)
+    names = list(corners)
+    results = {"vtc": {name: {"gain_mv_per_ps": 1.9} for name in names[1:]}}
+    misses, failures = crossed.write_report(results, corners, [row(1.6, 2.2)], tmp_path / "r.rst")
+    assert misses == [] and failures == [f"vtc at {names[0]}: not run"]
+    assert "not run" in (tmp_path / "r.rst").read_text()
+
+
+# lane outcomes
+
+STATUS_DONE = {"status": 0x182, "fail": False, "fail_step": 0,
+               "flags": {"busy": False, "done": True, "fail": False, "final": True}}
+STATUS_FAILED = {"status": 0x3006, "fail": True, "fail_step": 3,
+                 "flags": {"busy": False, "done": True, "fail": True, "final": False}}
+CODES = {"dqs": 17, "ref": {"ep": 40, "em": -38, "op": 41, "om": -5}, "cal": False, "gain2": False, "force": 0}
+
+
+def summary(tmp_path, text):
+    path = tmp_path / "summary.json"
+    path.write_text(text)
+    return path
+
+
+def test_lane_outcome_passes_a_whole_summary(tmp_path):
+    text = ('{"corner": "slow_cold", "training": {"fail": false}, "figures": '
+            '{"bits_compared": 512, "bit_errors": 3}}')
+    found = crossed.lane_outcome("slow_cold", summary(tmp_path, text), 0)
+    assert found["figures"] == {"bits_compared": 512, "bit_errors": 3} and "error" not in found
+
+
+def test_lane_outcome_without_summary_or_figures_is_an_error(tmp_path):
+    missing = crossed.lane_outcome("slow_cold", tmp_path / "none.json", 1, "x\nTraceback: boom\n")
+    assert missing["error"] == "no summary (exit 1): Traceback: boom"
+    garbled = crossed.lane_outcome("slow_cold", summary(tmp_path, '{"figures": {"bits_comp'), 0)
+    assert garbled["error"].startswith("unreadable summary")
+    short = crossed.lane_outcome("slow_cold", summary(tmp_path, '{"figures": {"bits_compared": 512}}'), 0)
+    assert short["error"] == "exit 0, figures missing: bit_errors"
+    crashed = crossed.lane_outcome("slow_cold", summary(
+        tmp_path, '{"figures": {"bits_compared": 512, "bit_errors": 0}}'), 1)
+    assert crashed["error"] == "exit 1, figures missing: none"
+    stopped = crossed.lane_outcome("slow_cold", summary(tmp_path, '{"error": "no converter edge"}'), 1)
+    assert stopped["error"] == "no converter edge"
+
+
+def test_report_lists_lane_errors_training_and_failed_lanes(tmp_path):
+    corners = spice.corners(crossed.CORNER_FILE)
+    results = {"vtc": {name: {"gain_mv_per_ps": 1.9} for name in corners}}
+    lanes = {
+        "vdd_low_vddq_high": {"training": STATUS_FAILED, "codes": CODES,
+                              "error": "no converter edge within 1000 ps of a sample"},
+        "vdd_high_vddq_low": {"training": STATUS_DONE, "codes": CODES,
+                              "figures": {"bits_compared": 512, "bit_errors": 0}},
+        "slow_cold": {"training": STATUS_DONE, "codes": CODES,
+                      "figures": {"bits_compared": 508, "bit_errors": 2}},
+    }
+    misses, failures = crossed.write_report(results, corners, [row(1.6, 2.2)], tmp_path / "r.rst", lanes=lanes)
+    assert misses == ["lane training at vdd_low_vddq_high: failed at step 3 (done, fail)",
+                      "lane bit_errors = 2 at slow_cold (limit at most 0)"]
+    assert failures == ["lane at vdd_low_vddq_high: no converter edge within 1000 ps of a sample"]
+    text = (tmp_path / "r.rst").read_text()
+    assert "   * - vdd_high_vddq_low\n     - 512\n     - 0\n     - finished (done, final)\n" in text
+    assert "dqs 17, ep +40, em -38, op +41, om -5, gain2 0, cal 0" in text
+    assert "     - 2 miss" in text
+
+
+def test_lane_that_stopped_before_training_says_so(tmp_path):
+    lines, misses, failures = crossed.lane_lines({"slow_cold": {"error": "strobe line lost its edges"}})
+    assert "     - not reached" in lines and misses == []
+    assert failures == ["lane at slow_cold: strobe line lost its edges"]

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from krivt import lane, model, prbs
+from krivt import lane, model, prbs, spice
 from pwl import level_at, pwl_points
 
 UI = lane.UI
@@ -81,3 +83,29 @@ def test_run_end_follows_the_bit_rate():
     text = lane.control(95e-9, 1.2, 10, "lane.txt", ["v(word_clk)"], ui)
     end = next(line for line in text.splitlines() if line.startswith("let end_at"))
     assert float(end.split("+")[1]) == pytest.approx(10 * 16 * ui + lane.TAIL_UI * ui)
+
+
+def test_lane_runs_at_a_corner_of_another_corner_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    seen = {}
+
+    def characterise(setting, log, ui):
+        seen["corner"] = setting.corner
+        raise model.ModelError("stopped here")
+
+    monkeypatch.setattr(model, "characterise", characterise)
+    path = tmp_path / "summary.json"
+    status = lane.main(["--corner", "vdd_low_vddq_high", "--corner-file",
+                        str(spice.ROOT / "benches" / "crossed_corners.toml"),
+                        "--run-dir", str(tmp_path / "run"), "--summary", str(path)])
+    assert status == 1
+    assert (seen["corner"].vdd, seen["corner"].vddq) == (1.14, 1.26)
+    assert json.loads(path.read_text()) == {"corner": "vdd_low_vddq_high", "error": "stopped here"}
+
+
+def test_lane_at_an_unknown_corner_fails_with_its_summary(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    path = tmp_path / "summary.json"
+    assert lane.main(["--corner", "vdd_low_vddq_high", "--run-dir", str(tmp_path / "run"),
+                      "--summary", str(path)]) == 1
+    assert "unknown corner 'vdd_low_vddq_high'" in json.loads(path.read_text())["error"]
