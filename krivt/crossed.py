@@ -3,7 +3,9 @@
 import argparse
 import concurrent.futures
 import json
+import os
 import pathlib
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -81,6 +83,35 @@ def deck_benches(configs=CONFIGS):
     return found
 
 
+def post_commands(configs=CONFIGS):
+    """The command that reads each deck bench's log after its run, where it has one."""
+    return {bench["name"]: bench["post"] for config in configs for bench in load_config(config)[0]
+            if "deck" in bench and "post" in bench}
+
+
+def run_post(command, log, run_dir, timeout=600):
+    """Figures a bench's post command prints from its deck's log, which it finds in the run
+    folder as signoff leaves it. A post that fails or prints nothing is a failed run."""
+    (run_dir / "run.log").write_text(log.read_text())
+    environment = {**os.environ, "SIGNOFF_DIR": str(run_dir)}
+    environment.pop("SIGNOFF_CORNER", None)
+    try:
+        done = subprocess.run(shlex.split(command), cwd=spice.ROOT, env=environment, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SpiceError(f"{command} ran past {timeout} s") from error
+    (run_dir / "post.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = spice.FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if done.returncode != 0 or not figures:
+        last = (done.stderr.strip().splitlines() or ["no output"])[-1]
+        raise spice.SpiceError(f"{command} (exit {done.returncode}, {len(figures)} figures): {last}")
+    return figures
+
+
 def rows_of(specs, benches):
     """Rows whose figure a deck bench prints, with the corners they name."""
     rows = []
@@ -105,11 +136,14 @@ def pick(corners, names):
     return {name: corners[name] for name in names}
 
 
-def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE):
+def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE, post=None):
     run_dir = run_root / bench / corner
     try:
         setting = spice.setting(run_dir, corner, strict=False, corner_file=corner_file)
-        return spice.run(deck.wrap(path, setting), run_dir, bench)
+        figures = spice.run(deck.wrap(path, setting), run_dir, bench)
+        if post:
+            figures.update(run_post(post, run_dir / f"{bench}.log", run_dir))
+        return figures
     except spice.SpiceError as error:
         return str(error)
 
@@ -294,8 +328,9 @@ def main(argv=None):
     # while it characterises the blocks.
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         lane_jobs = {pool.submit(run_lane, corner, run_root, args.corner_file): corner for corner in args.lane}
-        jobs = {pool.submit(run_one, bench, path, corner, run_root, args.corner_file): (bench, corner)
-                for bench, path in benches.items() for corner in corners}
+        posts = post_commands()
+        jobs = {pool.submit(run_one, bench, path, corner, run_root, args.corner_file, posts.get(bench)):
+                (bench, corner) for bench, path in benches.items() for corner in corners}
         for job in concurrent.futures.as_completed(jobs):
             bench, corner = jobs[job]
             results[bench][corner] = job.result()

@@ -154,3 +154,23 @@ def test_lane_that_stopped_before_training_says_so(tmp_path):
     lines, misses, failures = crossed.lane_lines({"slow_cold": {"error": "strobe line lost its edges"}})
     assert "     - not reached" in lines and misses == []
     assert failures == ["lane at slow_cold: strobe line lost its edges"]
+
+
+def test_memory_bench_keeps_its_post_command():
+    assert crossed.post_commands() == {"memory": ".venv/bin/python -m krivt.slicer_memory"}
+
+
+def test_post_figures_are_read_and_a_silent_post_fails(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text("threshold = 1\n")
+    script = tmp_path / "post.py"
+    script.write_text("import os, pathlib\n"
+                      "text = (pathlib.Path(os.environ['SIGNOFF_DIR']) / 'run.log').read_text()\n"
+                      "print('echoed = ' + text.split('=')[1].strip())\n")
+    assert crossed.run_post(f"python3 {script}", log, tmp_path) == {"echoed": 1.0}
+    script.write_text("import sys\nprint('nothing to read', file=sys.stderr)\n")
+    with pytest.raises(spice.SpiceError, match="0 figures"):
+        crossed.run_post(f"python3 {script}", log, tmp_path)
+    script.write_text("import sys\nsys.exit(3)\n")
+    with pytest.raises(spice.SpiceError, match="exit 3"):
+        crossed.run_post(f"python3 {script}", log, tmp_path)
