@@ -174,3 +174,12 @@ def test_post_figures_are_read_and_a_silent_post_fails(tmp_path):
     script.write_text("import sys\nsys.exit(3)\n")
     with pytest.raises(spice.SpiceError, match="exit 3"):
         crossed.run_post(f"python3 {script}", log, tmp_path)
+
+
+def test_make_crossed_runs_the_lane_at_corners_of_the_corner_file():
+    makefile = (spice.ROOT / "Makefile").read_text()
+    recipe = makefile.split("\ncrossed:", 1)[1].split("\n\n", 1)[0]
+    lanes = recipe.split("--lane ")[1:]
+    names = [lane.split()[0] for lane in lanes]
+    assert names == ["vdd_low_vddq_high", "vdd_high_vddq_low", "slow_cold"]
+    assert set(names) <= set(spice.corners(crossed.CORNER_FILE))
