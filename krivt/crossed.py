@@ -180,6 +180,8 @@ def lane_outcome(corner, summary, returncode, stderr=""):
     missing = [name for name in LANE_FIGURES if name not in figures]
     if returncode != 0 or missing:
         return {**found, "error": f"exit {returncode}, figures missing: {', '.join(missing) or 'none'}"}
+    if figures["bits_compared"] <= 0:
+        return {**found, "error": "no bits compared"}
     return found
 
 

@@ -125,6 +125,9 @@ def test_lane_outcome_without_summary_or_figures_is_an_error(tmp_path):
     crashed = crossed.lane_outcome("slow_cold", summary(
         tmp_path, '{"figures": {"bits_compared": 512, "bit_errors": 0}}'), 1)
     assert crashed["error"] == "exit 1, figures missing: none"
+    empty = crossed.lane_outcome("slow_cold", summary(
+        tmp_path, '{"figures": {"bits_compared": 0, "bit_errors": 0}}'), 0)
+    assert empty["error"] == "no bits compared"
     stopped = crossed.lane_outcome("slow_cold", summary(tmp_path, '{"error": "no converter edge"}'), 1)
     assert stopped["error"] == "no converter edge"
 
