@@ -68,8 +68,11 @@ word-order: setup
 
 # block benches at the crossed corners and the lane at three of them, outside CI; writes
 # doc/crossed_corners.rst
+# NETLIST=build/signoff/krivt/spec/lane/typical/cells.spice (left by make signoff) runs them with
+# the drawn core's extraction
 crossed: setup
-	$(PYTHON) -m krivt.crossed --jobs 4 --lane vdd_low_vddq_high --lane vdd_high_vddq_low --lane slow_cold
+	$(PYTHON) -m krivt.crossed --jobs 4 --lane vdd_low_vddq_high --lane vdd_high_vddq_low --lane slow_cold \
+		$(if $(NETLIST),--netlist $(NETLIST))
 
 # block runs and the statistical eye at one corner, with its plot
 model: setup ami

@@ -285,6 +285,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", help="outside signoff only")
     parser.add_argument("--corner-file", default=str(spice.LIMITS),
                         help="TOML file whose [[corner]] tables hold the corner, outside signoff only")
+    parser.add_argument("--netlist", help="leaf cells from this netlist instead of the schematics, outside signoff only")
     parser.add_argument("--summary", help="write what came out of the run here as JSON")
     parser.add_argument("--run-dir")
     parser.add_argument("--eye", help="write a PNG of the pad eye here")
@@ -307,7 +308,8 @@ def main(argv=None):
 
     bit_count = (SKIP_WORDS + COMPARED_WORDS + 1) * prbs.WORD_BITS + LEAD_BITS
     try:
-        setting = spice.setting(args.run_dir, args.corner, corner_file=args.corner_file)
+        setting = spice.setting(args.run_dir, args.corner, corner_file=args.corner_file,
+                                netlist=args.netlist)
         ui = UI
         if args.rate_gbps is not None:
             if not 1.0 <= args.rate_gbps <= 2.2:

@@ -124,7 +124,9 @@ class Setting:
         return "\n".join(lines) + "\n"
 
 
-def setting(run_dir=None, corner_name="typical", strict=True, corner_file=LIMITS):
+def setting(run_dir=None, corner_name="typical", strict=True, corner_file=LIMITS, netlist=None):
+    """Models and cells for one corner. Outside signoff the leaf cells are the schematics, or
+    the text of netlist, such as the one signoff writes with the drawn core's extraction."""
     env_corner = corner_from_env()
     if env_corner is not None:
         return Setting(env_corner, pathlib.Path(os.environ["SIGNOFF_HEADER"]),
@@ -137,9 +139,18 @@ def setting(run_dir=None, corner_name="typical", strict=True, corner_file=LIMITS
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
     header.write_text(header_text(table[corner_name]))
-    netlist = run_dir / "cells.spice"
-    netlist.write_text(cells_text(strict=strict))
-    return Setting(table[corner_name], header, netlist, run_dir)
+    if netlist is not None:
+        netlist = pathlib.Path(netlist)
+        if not netlist.is_file():
+            raise SpiceError(f"no netlist {netlist}")
+        cells = netlist.read_text()
+        if ".subckt" not in cells.lower():
+            raise SpiceError(f"{netlist} holds no subcircuit")
+    else:
+        cells = cells_text(strict=strict)
+    cells_path = run_dir / "cells.spice"
+    cells_path.write_text(cells)
+    return Setting(table[corner_name], header, cells_path, run_dir)
 
 
 def spiceinit_text():

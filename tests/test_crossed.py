@@ -76,6 +76,35 @@ def test_setting_takes_the_corner_from_the_corner_file(tmp_path, monkeypatch):
         spice.setting(tmp_path, "vdd_low_vddq_high", strict=False)
 
 
+def test_setting_takes_its_cells_from_a_given_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt slicer_core a b\nR1 a b 1k\n.ends slicer_core\n")
+    setting = spice.setting(tmp_path / "run", "slow_cold", corner_file=crossed.CORNER_FILE, netlist=drawn)
+    assert setting.netlist.read_text() == drawn.read_text()
+    schematic = spice.setting(tmp_path / "plain", "slow_cold", corner_file=crossed.CORNER_FILE)
+    assert "R1 a b 1k" not in schematic.netlist.read_text()
+    with pytest.raises(spice.SpiceError, match="no netlist"):
+        spice.setting(tmp_path / "run", "slow_cold", corner_file=crossed.CORNER_FILE,
+                      netlist=tmp_path / "missing.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing here\n")
+    with pytest.raises(spice.SpiceError, match="no subcircuit"):
+        spice.setting(tmp_path / "run", "slow_cold", corner_file=crossed.CORNER_FILE, netlist=empty)
+
+
+def test_report_names_the_view(tmp_path):
+    corners = spice.corners(crossed.CORNER_FILE)
+    chosen = {"slow_cold": corners["slow_cold"]}
+    report = tmp_path / "report.rst"
+    crossed.write_report({"bias": {"slow_cold": {}}}, chosen, [], report,
+                         view="with the leaf cells of build/cells.spice")
+    assert "on the schematic" not in report.read_text()
+    assert "with the leaf cells of build/cells.spice." in report.read_text()
+    crossed.write_report({"bias": {"slow_cold": {}}}, chosen, [], report)
+    assert "on the schematic." in report.read_text()
+
+
 def test_pick_keeps_the_order_given_and_rejects_unknown_corners():
     corners = spice.corners(crossed.CORNER_FILE)
     assert crossed.pick(corners, None) is corners
