@@ -697,7 +697,9 @@ def trim(setting):
         text += f"Xload_{name} out_{name} 0 en lq_{name} lqb_{name} vdd 0 time_comparator\n"
         vectors += [f"v(in_{name})", f"v(out_{name})"]
     run_dir = setting.run_dir / "trim"
-    text += control(STROBE + 500e-12, 10e-12, "trim.txt", vectors)
+    # The run ends 900 ps after the second edge. At slow and 0 C the cell at code 56 took more
+    # than the 400 ps it once had.
+    text += control(STROBE + 1000e-12, 10e-12, "trim.txt", vectors)
     spice.run(text, run_dir, "trim")
     return trim_figures(waves.read_table(run_dir / "trim.txt"), vdd)
 
