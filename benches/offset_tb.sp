@@ -73,6 +73,8 @@ save v(vdd) v(retime) v(q_plus) v(vref)
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
+* The step stays at 10 ps. At slow, 15 and 20 ps moved the trim code or the residual of
+* mismatch samples 1 and 3 by a search step, and 5 ps gave the figures of 10 ps.
 tran 10p 44.5n
 let last = length(time) - 1
 let supply = v(vdd)[last]
