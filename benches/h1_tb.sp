@@ -102,8 +102,9 @@ let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
 * The run stops itself after the DR7 cycles; held codes at slow can take it past 200 ns.
-* The step stays at 10 ps. At slow, 20 and 25 ps took the largest h1 step from 7.90 to 8.08
-* and 8.12 mV and moved the DR1 slack by 7 ps.
+* The step stays at 10 ps. At slow, 15, 20 and 25 ps took the largest h1 step from 7.90 to
+* 7.93, 8.08 and 8.12 mV and moved the DR1 slack by 2 to 8 ps, while 5 ps moved them by
+* 0.01 mV and 0.6 ps.
 tran 10p 400n
 let last = length(time) - 1
 let supply = v(vdd)[last]

@@ -74,7 +74,8 @@ save v(vdd) v(retime) v(q_plus) v(vref)
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
-* The step stays at 10 ps. At slow, 20 ps put 3.75 mV of memory at code +63 against 1.25 mV.
+* The step stays at 10 ps. At slow, 15 and 20 ps put 2.5 and 3.75 mV of memory at code +63
+* against 1.25 mV, and 5 ps gave 1.25 mV.
 tran 10p 200n
 let last = length(time) - 1
 let supply = v(vdd)[last]
