@@ -2,6 +2,12 @@
 
 .include $ROOT/circuits/slicer.sp
 
+* KLU in place of ngspice's default solver, for 5 to 15% less CPU. At slow the figures agree
+* with the default solver's within 0.001 mV. At typical the default solver falls back to a
+* transient operating point while KLU's converges by stepping, and thresholds move by 0.8 mV
+* at most, less than one search step.
+.option klu
+
 * supplies
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
@@ -68,6 +74,8 @@ save v(vdd) v(retime) v(q_plus) v(vref)
 let period = 1250e-12
 let first_stop = 1420e-12
 stop when time > $&first_stop
+* The step stays at 10 ps. At slow, 15 and 20 ps put 2.5 and 3.75 mV of memory at code +63
+* against 1.25 mV, and 5 ps gave 1.25 mV.
 tran 10p 200n
 let last = length(time) - 1
 let supply = v(vdd)[last]
