@@ -2,10 +2,9 @@
 
 .include $ROOT/circuits/slicer.sp
 
-* KLU in place of ngspice's default solver, for 5 to 15% less CPU. At slow the figures agree
-* with the default solver's within 0.001 mV. At typical the default solver falls back to a
-* transient operating point while KLU's converges by stepping, and thresholds move by 0.8 mV
-* at most, less than one search step.
+* KLU costs 5 to 15% less CPU than the default solver and moves no threshold by a search step.
+* At typical it also finds the operating point by stepping, where the default solver fell back
+* to a transient one.
 .option klu
 
 * supplies
