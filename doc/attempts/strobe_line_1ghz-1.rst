@@ -1,0 +1,8 @@
+strobe_line_1ghz, attempt 1
+===========================
+
+Tried: two handshaked rising-edge lines of five starved stages, 2.0 um gate-capacitance code units, rearm as soon as a stage has reset.
+
+Figure: 20 codes at slow, edges lost from code 20 up.
+
+Run: dqs_delay bench, schematic, signoff sim at the three corners on the working tree ahead of commit 2fecce6 (not committed); the run stopped at its last figure, so the figures are read from the per-code measures in its run log.
