@@ -548,11 +548,6 @@ XMkeep_back_p d d_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p 
 XMkeep_back_n d d_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Cw_d d vss 1f
 Cw_d_b d_b vss 0.5f
-* power-up state
-* A weak copy of the strobe level, far below the keeper, gives the latch the state of the last
-* strobe edge in the operating point, so the first edge of either line moves the output.
-XMpowerup_p d in_f vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMpowerup_n d in_f vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * phase splitter
 XMsplit_p p d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
