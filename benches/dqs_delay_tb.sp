@@ -60,19 +60,16 @@ Epad pad 0 dqs_t dqs_c 1
 .control
 set noaskquit
 
-* One run per code, codes in rising order. The output edge of the second 800 MHz strobe rise
-* is taken as the first rise of delayed after that strobe edge plus the last code's delay
-* less 150 ps (200 ps at code 0), so an edge launched one period earlier is never taken, since
-* a delay reaches at most about two periods. From 3.85 ns the strobe runs at 1 GHz, and the
-* rises of delayed after 7 ns, which all come from 1 GHz strobe edges, must be one period
-* apart and high for half of it.
+* One run per code. The line starts from rest with the pads idle, so the n-th output rise
+* belongs to the n-th strobe rise, and the second is taken so that the line has run one whole
+* cycle. From 3.85 ns the strobe runs at 1 GHz, and the first three rises of delayed that the
+* 1 GHz edges launch must be one period apart and high for half of it.
 let delay = vector(32)
 let skew = vector(32)
 let duty = vector(32)
 let path_duty = vector(32)
 let carried = vector(32)
 let power = vector(32)
-let lower = 200e-12
 let code = 0
 while code < 32
   let bit4 = floor(code/16)
@@ -87,7 +84,7 @@ while code < 32
   alterparam b0 = $&bit0
   reset
   save v(strobe) v(pad) v(delayed) v(delayed_b) i(vline) v(vdd_line)
-  tran 10p 10.5n
+  tran 10p 11.5n
   let supply = v(vdd_line)[0]
   let half = supply/2
 
@@ -96,8 +93,7 @@ while code < 32
   meas tran strobe_fall when v(strobe)=$&half fall=1 from=$&strobe_rise
   meas tran pad_rise when v(pad)=0 rise=2
   meas tran pad_fall when v(pad)=0 fall=1 from=$&pad_rise
-  let search = strobe_rise + lower
-  meas tran rise when v(delayed)=$&half rise=1 from=$&search
+  meas tran rise when v(delayed)=$&half rise=2
   meas tran fall when v(delayed)=$&half fall=1 from=$&rise
   meas tran rise_b when v(delayed_b)=$&half rise=1 from=$&rise
   let delay[code] = rise - strobe_rise
@@ -108,16 +104,17 @@ while code < 32
   let power_end = strobe_rise + 1.25e-9
   meas tran line_current avg i(vline) from=$&strobe_rise to=$&power_end
   let power[code] = -line_current*supply*1e6
-  let lower = delay[code] - 150e-12
 
   * 1 GHz
   let fast1 = -1
   let fast2 = -1
   let fast3 = -1
   let fast_fall = -1
-  meas tran fast1 when v(delayed)=$&half rise=1 from=7e-9
-  meas tran fast2 when v(delayed)=$&half rise=2 from=7e-9
-  meas tran fast3 when v(delayed)=$&half rise=3 from=7e-9
+  meas tran strobe_fast when v(strobe)=$&half rise=4
+  let launched = strobe_fast + delay[code] - 150e-12
+  meas tran fast1 when v(delayed)=$&half rise=1 from=$&launched
+  meas tran fast2 when v(delayed)=$&half rise=2 from=$&launched
+  meas tran fast3 when v(delayed)=$&half rise=3 from=$&launched
   meas tran fast_fall when v(delayed)=$&half fall=1 from=$&fast2
   let gap1 = abs(fast2 - fast1 - 1e-9)
   let gap2 = abs(fast3 - fast2 - 1e-9)

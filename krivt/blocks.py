@@ -306,13 +306,9 @@ def pad_crossings(table, start):
     return rises, falls
 
 
-def phase_figures(table, vdd, start, strobe=STROBE):
+def phase_figures(table, vdd, start):
     """Delays of the last edges in the run: pad rise to clk_e rise and to in_en_e fall, pad fall
-    to clk_o rise and to in_en_o fall.
-
-    The line's output latch can come up in the state that one phase's first edge would give it,
-    and that phase then reads one strobe period late. The two phases differ by the duty error
-    alone, so a phase that reads about a period later than the other is taken a period earlier."""
+    to clk_o rise and to in_en_o fall."""
     times = table["time"]
     rises, falls = pad_crossings(table, start)
     figures = {}
@@ -323,14 +319,6 @@ def phase_figures(table, vdd, start, strobe=STROBE):
         if len(pairs) < 2:
             raise BlockError(f"{wave}: fewer than two edges through the line")
         figures[name] = pairs[-1][1] - pairs[-1][0]
-    for even, odd in (("line_even", "line_odd"), ("even", "odd")):
-        apart = figures[odd] - figures[even]
-        if abs(apart) <= strobe / 4:
-            continue
-        if abs(abs(apart) - strobe) > strobe / 4:
-            raise BlockError(f"{even} and {odd} are {apart * 1e12:.0f} ps apart, neither a duty error "
-                             "nor a first edge held by the output latch")
-        figures[odd if apart > 0 else even] -= strobe
     return figures
 
 

@@ -226,31 +226,6 @@ def test_phase_figures_known_answer():
                                                      pytest.approx(2.68e-9, abs=1e-12))
 
 
-def drop_first_rise(table, wave):
-    """The table with the wave held at its level before its first rise up to its first fall, as
-    when the output latch comes up in the state that edge would give it."""
-    values = list(table[wave])
-    high = [v > VDD / 2 for v in values]
-    first = high.index(True)
-    back = high.index(False, first)
-    values[first:back] = [values[first - 1]] * (back - first)
-    return {**table, wave: values}
-
-
-def test_phase_figures_take_a_held_first_edge_a_period_earlier():
-    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.77e-9, delay_clk_odd=2.70e-9)
-    for wave in ("clk_o", "clk_e"):
-        figures = blocks.phase_figures(drop_first_rise(table, wave), VDD, 0.3e-9)
-        assert figures["line_even"] == pytest.approx(2.69e-9, abs=1e-12)
-        assert figures["line_odd"] == pytest.approx(2.70e-9, abs=1e-12)
-
-
-def test_phase_figures_reject_phases_half_a_period_apart():
-    table = strobe_table(delay_even=2.75e-9, delay_clk=2.69e-9, delay_odd=2.77e-9, delay_clk_odd=2.70e-9 + T / 2)
-    with pytest.raises(blocks.BlockError):
-        blocks.phase_figures(table, VDD, 0.3e-9)
-
-
 def test_phase_figures_rejects_a_still_strobe():
     table = strobe_table(2.75e-9, 2.69e-9, 2.77e-9)
     table["dqs_t"] = [0.9] * len(table["time"])

@@ -1,8 +1,8 @@
 strobe_line_delay0, attempt 2
 =============================
 
-Tried: two handshaked rising-edge lines of five starved stages, 2.0 um gate-capacitance code units, rearm as soon as a stage has reset.
+Tried: 8 starved stages at 130 uA.
 
-Figure: 1058.6 ps at code 0 at slow.
+Figure: code 0 at 1776 ps at slow, fast reach 969 ps.
 
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the working tree ahead of commit 2fecce6 (not committed); the run stopped at its last figure, so the figures are read from the per-code measures in its run log.
+Run: dqs_delay bench, schematic, slow corner (fast for the reach), an earlier run of the same bench whose commit was not recorded.

@@ -1,8 +1,8 @@
 strobe_line_delay0, attempt 3
 =============================
 
-Tried: six stages, 2.15 um units, and each stage rearmed two gates after its reset (the present line).
+Tried: chains of ramp cells with a NAND latch each.
 
-Figure: 1197.5 ps at code 0 at slow.
+Figure: code 0 at 1.0 to 1.5 ns at slow, edges lost at codes 30 and 31 at slow.
 
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the netlist committed as 2fecce6.
+Run: dqs_delay bench, schematic, slow corner (fast for the reach), an earlier run of the same bench whose commit was not recorded.

@@ -1,8 +1,8 @@
 strobe_line_duty_error, attempt 1
 =================================
 
-Tried: two handshaked rising-edge lines of five starved stages, 2.0 um gate-capacitance code units, rearm as soon as a stage has reset.
+Tried: the present line with a 2x output stage.
 
-Figure: 67.6 ps at fast, code 31, and 61.9 ps at slow, code 27.
+Figure: 191 ps at slow.
 
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the working tree ahead of commit 2fecce6 (not committed); the run stopped at its last figure, so the figures are read from the per-code measures in its run log.
+Run: dqs_delay bench, schematic, an earlier run of the same bench whose commit was not recorded.

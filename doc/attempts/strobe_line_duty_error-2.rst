@@ -1,8 +1,8 @@
 strobe_line_duty_error, attempt 2
 =================================
 
-Tried: the same lines with six stages and 2.1 um units.
+Tried: chains of ramp cells with a NAND latch each.
 
-Figure: 85.8 ps at slow.
+Figure: 26 to 29 ps at slow, with edges lost at codes 30 and 31.
 
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the working tree ahead of commit 2fecce6 (not committed).
+Run: dqs_delay bench, schematic, an earlier run of the same bench whose commit was not recorded.

@@ -1,8 +1,8 @@
 strobe_line_duty_error, attempt 3
 =================================
 
-Tried: six stages, 2.15 um units, and each stage rearmed two gates after its reset (the present line).
+Tried: the present line loaded by an inv_2 in place of the phase generator's clock input.
 
-Figure: 59.9 ps at slow, 51.1 ps at fast and 47.1 ps at typical.
+Figure: 84 ps at slow.
 
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the netlist committed as 2fecce6.
+Run: dqs_delay bench, schematic, an earlier run of the same bench whose commit was not recorded.

@@ -1,8 +1,0 @@
-strobe_line_step, attempt 2
-===========================
-
-Tried: the same lines with six stages and 2.1 um units.
-
-Figure: 66.9 ps at slow.
-
-Run: dqs_delay bench, schematic, signoff sim at the three corners on the working tree ahead of commit 2fecce6 (not committed).
