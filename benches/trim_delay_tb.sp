@@ -89,7 +89,9 @@ Xoff_sig stim en 0 0 vdd vdd vdd vdd vdd vdd nbias pbias vdd 0 trim_path
 Xon_sig stim en 0 vdd vdd vdd vdd vdd vdd vdd nbias pbias vdd 0 trim_path
 
 .control
-tran 10p 1.75n
+* The run ends 900 ps after the second edge. At slow and 0 C the cells from code 52 up
+* took more than the 400 ps it once had.
+tran 10p 2.25n
 let half = mean(v(vdd)) / 2
 
 * delays on the second edge, after the floating bottom plates have settled
