@@ -89,6 +89,12 @@ def post_commands(configs=CONFIGS):
             if "deck" in bench and "post" in bench}
 
 
+def expected_failures(configs=CONFIGS):
+    """The measures that each deck bench's search expects to fail, as its may_fail lists them."""
+    return {bench["name"]: tuple(bench["may_fail"]) for config in configs for bench in load_config(config)[0]
+            if "deck" in bench and "may_fail" in bench}
+
+
 def run_post(command, log, run_dir, timeout=600):
     """Figures a bench's post command prints from its deck's log, which it finds in the run
     folder as signoff leaves it. A post that fails or prints nothing is a failed run."""
@@ -136,11 +142,11 @@ def pick(corners, names):
     return {name: corners[name] for name in names}
 
 
-def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE, post=None, netlist=None):
+def run_one(bench, path, corner, run_root, corner_file=CORNER_FILE, post=None, netlist=None, may_fail=()):
     run_dir = run_root / bench / corner
     try:
         setting = spice.setting(run_dir, corner, strict=False, corner_file=corner_file, netlist=netlist)
-        figures = spice.run(deck.wrap(path, setting), run_dir, bench)
+        figures = spice.run(deck.wrap(path, setting), run_dir, bench, may_fail=may_fail)
         if post:
             figures.update(run_post(post, run_dir / f"{bench}.log", run_dir))
         return figures
@@ -337,8 +343,9 @@ def main(argv=None):
         lane_jobs = {pool.submit(run_lane, corner, run_root, args.corner_file,
                                  netlist=args.netlist): corner for corner in args.lane}
         posts = post_commands()
+        allowed = expected_failures()
         jobs = {pool.submit(run_one, bench, path, corner, run_root, args.corner_file, posts.get(bench),
-                            args.netlist):
+                            args.netlist, allowed.get(bench, ())):
                 (bench, corner) for bench, path in benches.items() for corner in corners}
         for job in concurrent.futures.as_completed(jobs):
             bench, corner = jobs[job]

@@ -215,3 +215,21 @@ def test_make_crossed_runs_the_lane_at_corners_of_the_corner_file():
     names = [lane.split()[0] for lane in lanes]
     assert names == ["vdd_low_vddq_high", "vdd_high_vddq_low", "slow_cold"]
     assert set(names) <= set(spice.corners(crossed.CORNER_FILE))
+
+
+def test_deck_bench_keeps_its_expected_failures(tmp_path, monkeypatch):
+    assert "fast1" in crossed.expected_failures()["dqs_delay"]
+    seen = {}
+
+    def fake_run(text, run_dir, name, may_fail=()):
+        seen["may_fail"] = may_fail
+        return {"delay0_ps": 900.0}
+
+    monkeypatch.setattr(crossed.spice, "run", fake_run)
+    monkeypatch.setattr(crossed.deck, "wrap", lambda path, setting: "* deck\n")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    figures = crossed.run_one("dqs_delay", tmp_path / "deck.sp", "slow_cold", tmp_path,
+                              may_fail=("fast1",))
+    assert figures == {"delay0_ps": 900.0} and seen["may_fail"] == ("fast1",)
+    crossed.run_one("dqs_delay", tmp_path / "deck.sp", "slow_cold", tmp_path)
+    assert seen["may_fail"] == ()
