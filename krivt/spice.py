@@ -18,6 +18,7 @@ LEAVES = [
 LEVELS = ["slicer", "krivt_rx", "strobe_pads"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+MEASURE_ERROR = re.compile(r"error:\s+measure\s+(\w+)\s", re.IGNORECASE)
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|singular matrix|"
                    r"timestep too small|no such|not found", re.IGNORECASE)
 
@@ -160,6 +161,26 @@ def spiceinit_text():
     return text + "\nset num_threads=1\n"
 
 
+def log_problems(log, may_fail=()):
+    """Lines of an ngspice log that void its run. A measure that the bench's search expects to
+    fail may print both its 'failed' line and its 'out of interval' error."""
+    problems = []
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.lstrip().startswith("warning:") and "stepping failed" in lowered:
+            # gmin or source stepping that gave way to the next method; a final failure
+            # still ends in an error line
+            continue
+        expected = MEASURE_ERROR.search(line)
+        if expected and expected.group(1) in may_fail:
+            continue
+        if "failed" in lowered and not any(word in line for word in may_fail):
+            problems.append(line.strip())
+        elif FATAL.search(line) and "warning" not in lowered:
+            problems.append(line.strip())
+    return problems
+
+
 def run(deck, run_dir, name, may_fail=(), timeout=3600):
     """Run one deck in its own folder and return the figures it echoed as `name = number`."""
     run_dir = pathlib.Path(run_dir)
@@ -177,17 +198,7 @@ def run(deck, run_dir, name, may_fail=(), timeout=3600):
         raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
     log = done.stdout + done.stderr
     log_path.write_text(log)
-    problems = []
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.lstrip().startswith("warning:") and "stepping failed" in lowered:
-            # gmin or source stepping that gave way to the next method; a final failure
-            # still ends in an error line
-            continue
-        if "failed" in lowered and not any(word in line for word in may_fail):
-            problems.append(line.strip())
-        elif FATAL.search(line) and "warning" not in lowered:
-            problems.append(line.strip())
+    problems = log_problems(log, may_fail)
     if done.returncode != 0:
         problems.append(f"ngspice exit {done.returncode}")
     if problems:

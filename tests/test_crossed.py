@@ -233,3 +233,16 @@ def test_deck_bench_keeps_its_expected_failures(tmp_path, monkeypatch):
     assert figures == {"delay0_ps": 900.0} and seen["may_fail"] == ("fast1",)
     crossed.run_one("dqs_delay", tmp_path / "deck.sp", "slow_cold", tmp_path)
     assert seen["may_fail"] == ()
+
+
+def test_expected_measure_failures_do_not_void_a_run():
+    log = ("meas tran fast1 when v(delayed)=5.7e-01 rise=1 from=8.4e-09 failed!\n"
+           "Error: measure  fast1  when(WHEN) : out of interval\n"
+           "delay0_ps = 3039.3\n")
+    assert spice.log_problems(log, ("fast1", "fast2")) == []
+    assert len(spice.log_problems(log)) == 2
+    lost = ("meas tran rise when v(delayed)=5.7e-01 rise=2 failed!\n"
+            "Error: measure  rise  when(WHEN) : out of interval\n"
+            "Error: &rise: no such variable.\n")
+    assert len(spice.log_problems(lost, ("fast1",))) == 3
+    assert spice.log_problems("Error: measure  fast10  when(WHEN) : out of interval\n", ("fast1",))
