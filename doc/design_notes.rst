@@ -54,6 +54,24 @@ VREF kick with free-running capacitors
    plate returns to its own sample first. The bench's kick figure is kept as a worst case, and
    the lane's own VREF is printed by the lane bench.
 
+Supplies apart
+   VDD and VDDQ come from separate regulators, each within 1.2 V +-5%. At VDD 1.14 V and VDDQ
+   1.26 V (typical process, 27 C) the pad and VREF sit 84 mV higher against the converter's
+   detector trip (0.610 V), its top-plate start and its ramp floor, which all follow VDD. At gain
+   2 the VREF + 300 mV plate then rests on the floor only 80 to 110 mV below the trip and fires
+   57 ps late. The converter bench there gives a gain-2 ratio of 0.722, 5.40% linearity and a
+   trip 111.5 mV below VREF - 160 mV, against 1.44, 2.57% and 55.4 mV at typical (schematic,
+   commit 094fcea), and the ratio and linearity follow the trip's distance at every corner. The
+   lane still trains and receives every bit there (crossed-corner report). A detector load
+   widened from 1 to 1.6 um raised the trip to 0.661 V and the ratio to 1.08 at this crossing,
+   but put the trip 19.6 mV above VREF - 160 mV at slow, so a fixed shift only trades one corner
+   for another. The fix, a trip that follows VREF, stays open with the detector trip row.
+
+Benches that took VREF from VDD
+   The phase generator bench set its slicer loads' VREF to 0.7 VDD, and the converter bench took
+   its trip margin against 0.7 VDD and ended its switch sweep at VDD. Both now use VDDQ, which
+   changes nothing at the three corners, where VDDQ equals VDD.
+
 Converters and ramp
 -------------------
 
@@ -300,8 +318,16 @@ Converter floor at slow
    At slow the converter stops following the pad between VREF - 170 and VREF - 190 mV. The pad is
    held above VREF - 170 mV, so the trim bench's downward reach is a lower bound.
 
-Time step
-   A 20 ps maximum time step left 0.8 ps of skew error. The benches run with 10 ps.
+Time step and solver
+   A 20 ps maximum time step left 0.8 ps of skew error. The benches run with 10 ps. At slow, 15,
+   20 and 25 ps took the largest h1 step from 7.90 to 7.93, 8.08 and 8.12 mV, and 15 and 20 ps
+   put 2.5 and 3.75 mV of memory at code +63 against 1.25 mV, while 5 ps moved h1 by 0.01 mV and
+   left memory and offset as they were. Model evaluation takes about 90% of each run. KLU halves
+   the solver's share, which takes 5 to 15% off a run, and at typical it finds the operating point
+   by stepping, where the default solver fell back to a transient one. With KLU every figure at
+   slow stays within 0.001 mV, and at typical h1 moves by at most 0.23 mV and the memory
+   thresholds at code -63 by less than one 1.25 mV search step (signoff sim, extracted core,
+   commits af974a5 and 366493c).
 
 Comparator that does not clear at slow
    At slow on the schematic, top_rst_b falls 184 ps after the retime edge, the detector's
@@ -531,6 +557,21 @@ Strobe-line bench cost
    output with a phase generator's clock input, as in the lane, and its strobe amplifier bench
    drives the pads from 40 ohm through both packages into the termination.
 
+Line bench driven from kit inverters
+   The line bench drove the line from kit inverters at 800 MHz only, so it saw neither the
+   amplifier's share of the duty error nor whether a code carries a 1 GHz strobe. It now drives
+   the pads from 40 ohm through both packages into the termination and the strobe amplifier, runs
+   three periods at 800 MHz and then 1 GHz, and prints the duty error from the pad crossing
+   through amplifier and line at every code and the number of codes whose first three 1 GHz
+   output rises are one period apart and high for half of it. Its first form paired each output
+   rise with the strobe rise that came at least the last code's delay less 150 ps before it,
+   which holds only for delays under about two periods. The line of 16 stages takes 3039 ps at
+   slow, and that rule read 1789 ps. The line starts from rest with the pads idle, so the bench
+   pairs the second output rise with the second strobe rise again, and looks for the 1 GHz rises
+   from the first 1 GHz strobe rise plus the code's delay. At slow it reads 3039.3 ps at code 0,
+   148.6 ps of line duty error, 149.9 ps for amplifier and line, and 17 codes of 32 that carry
+   1 GHz (dqs_delay bench, schematic, commit 21a6812). It costs about 2.9 CPU minutes a corner.
+
 Duty error and code-0 delay at slow, open
    At slow the line's nodes take about 280 ps to trip, so from about code 16 they do not settle
    within half a period and the high pulse shrinks at every stage (164 ps at code 31 with the
@@ -546,6 +587,29 @@ Duty error and code-0 delay at slow, open
    every gate costs 50 to 60 ps, so a 1.1 to 1.5 ns reach needs at least four elements in series,
    and code 0 then takes 1.0 to 1.5 ns. A coarse and fine split, where code 0 skips the coarse
    cells, is the direction left.
+   The line is still the one of 16 stages, and its duty error at slow is 148.6 ps on the bench
+   that drives it from the pads (commit 21a6812).
+
+Rising-edge lines, not kept
+   Two matched lines of six starved stages were built, one carrying the strobe's rising edges
+   and the other its inverse's. Each stage fires on its input through a 16/0.5 um sink of about
+   210 uA, is reset by a handshake once the next stage has fired, and re-arms two gates later,
+   and a self-timed pulse from each line's last stage sets or resets the output latch. At slow
+   this took code 0 from 3040 to 1197.5 ps and the duty error from 164.5 to 59.9 ps (47.1 and
+   51.1 ps at typical and fast), the amplifier and line together gave 59.4 ps, and at slow and
+   0 C the line passed every 800 MHz edge (dqs_delay bench, schematic, commit 2fecce6). The code
+   units are NMOS gates (2.15/0.5 um), one per LSB, behind transmission gates. A gate holds less
+   charge over the ramp at slow, where the threshold is higher, which cancels the lower starving
+   current there, so a step at slow was 1.00 times the same step at fast, against 1.53 times with
+   MIM units. The lane at slow received its 144 bits with no error on it.
+   It was not kept. Its stages draw 1.9 mW at typical against 0.31 mW for the line of 16 stages,
+   and the lane then took 8.26 pJ/bit at typical against the 8 allowed (lane bench, schematic
+   line, commit 629eb04). A stage holding six units needs 250 to 350 ps to reset at slow, so it
+   carried a 1 GHz strobe at 14 codes of 32 there, its largest step at slow was 68.6 ps with one
+   step of -0.95 ps, and its output latch has no defined state at power-up, so a phase can lose
+   its first edge. Earlier cuts of five stages reached 953.6 to 1058.6 ps at code 0 at slow and
+   20 codes at 1 GHz, with 63 to 92 ps of duty error. Stages that fire and reset this way are the
+   direction, with a shorter reset and far less current.
 
 Capacitor multiplier
    A kit MIM capacitor written with m=2 gave a NaN operating point, because the kit's cap_cmim
@@ -564,6 +628,12 @@ Trim steps read short in a stepped run
    short (1.32 to 1.39 ps against 1.59 ps with the code held), because bit 0's series midpoint
    settles slowly through its off junction. The trim curve now comes from cells held at fixed
    codes.
+
+Trim runs too short at slow and 0 C
+   At slow and 0 C the kit inverter that drives the trim cells crossed at 1419 ps and the code-56
+   cell's output at 1751 ps, 1 ps after the trim run's end, so the lane stopped in its block runs
+   there, and the trim delay bench lost its cells from code 52 up. Both runs now end 900 ps after
+   the second edge (code 63 at 1773 ps).
 
 Trim and strobe curves from bit sums
    Adding up the bit delays missed trim code 63 by 2.2 ps at slow, where the delay flattens at
