@@ -608,8 +608,14 @@ Rising-edge lines, not kept
    carried a 1 GHz strobe at 14 codes of 32 there, its largest step at slow was 68.6 ps with one
    step of -0.95 ps, and its output latch has no defined state at power-up, so a phase can lose
    its first edge. Earlier cuts of five stages reached 953.6 to 1058.6 ps at code 0 at slow and
-   20 codes at 1 GHz, with 63 to 92 ps of duty error. Stages that fire and reset this way are the
-   direction, with a shorter reset and far less current.
+   20 codes at 1 GHz, with 63 to 92 ps of duty error. Its power is charge, not contention. At
+   typical and code 16, 808 of the 1894 uW recharge the stages' timing nodes after each firing,
+   once the stage's input switch is already off, 333 uW go to the stage inverters, 208 uW to the
+   arm logic and 123 uW to the static bias. Stages scaled to 0.3 with sinks and code units at
+   0.55 to 0.6 took 0.97 to 1.17 mW at typical but lost reach, monotonicity or duty error at slow
+   or fast (dqs_delay bench, schematic, variants of commit 629eb04 that were not committed).
+   Stages that fire and reset this way are the direction, with fewer stages, less logic per stage
+   and a defined power-up state.
 
 Capacitor multiplier
    A kit MIM capacitor written with m=2 gave a NaN operating point, because the kit's cap_cmim
