@@ -91,7 +91,7 @@ the RTL of krivt_byte on that model in Icarus, and runs the transistor lane with
 logic found. Since the slicer core is drawn, signoff gives every bench its extracted netlist, so
 the lane runs four extracted slicer cores among schematic blocks. Every figure in this datasheet
 without another run named is from ``signoff run`` on every configuration in the clean-clone CI
-run on commit 89b5ad9. A run of about 175 bits proves no low error rate. It shows that the
+run on commit 027af84. A run of about 175 bits proves no low error rate. It shows that the
 lane carries PRBS7, not a bit error ratio. Eye height and width are model estimates at 1e-12 with
 2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench.
 
@@ -230,8 +230,9 @@ Each leaf has its own bench (``make bench-CELL CORNER=...``), and signoff runs e
 corners against the plan's budgets, held as rows of signoff/krivt.toml. The converter bench runs
 two slicer cores from the extracted layout with their ramps and trim delays, and the other
 leaves run their schematics. The extracted core's own decision time is in section Drawn slicer
-core. The strobe line and amplifier have not changed since commit 441d8e4, and this run gives the
-same figures for them.
+core. The strobe line bench drives the line from the terminated pads through the strobe
+amplifier, three periods at 800 MHz and then 1 GHz, and counts the codes whose first three 1 GHz
+output rises are one period apart and high for half of it.
 
 .. list-table::
    :header-rows: 1
@@ -329,32 +330,55 @@ same figures for them.
    * - strobe line at code 0 (ps)
      - at most 1000 at slow
      - 2293
-     - 3040
+     - 3039
      - 1739
    * - strobe line reach (ps)
      - at least 1000 at fast
-     - 1280
-     - 1551
+     - 1279
+     - 1550
      - 1054
    * - strobe line largest step (ps)
      - at most 60 at slow
-     - 46.12
-     - 53.25
-     - 39.14
+     - 46.65
+     - 53.18
+     - 39.04
    * - strobe line duty error (ps)
      - at most 20
-     - 6.413
-     - 164.5
-     - 8.22
+     - 4.066
+     - 148.6
+     - 8.315
+   * - strobe line codes that carry 1 GHz
+     - 32 at slow
+     - 32
+     - 17
+     - 32
+   * - strobe amplifier and line duty error (ps)
+     - at most 20
+     - 6.874
+     - 149.9
+     - 13.04
    * - strobe amplifier duty error (ps)
      - at most 20
      - 3.861
      - 1.186
      - 4.455
 
-A figure outside its budget stands in signoff/pending with its value. ``make crossed`` runs the
-same benches at the crossed corners (slow at 0 C, fast at 100 C with 1.14 V, and the passives
-against the transistors) and records them in the crossed-corners report in doc/.
+A figure outside its budget stands in signoff/pending with its value.
+
+``make crossed`` runs the same benches at the crossed corners (slow at 0 C, fast at 100 C with
+1.14 V, the passives against the transistors, and VDD and VDDQ at opposite ends of their ranges
+at typical) and the transistor lane at the two supply crossings and at slow and 0 C, and records
+them in the crossed-corner report in doc/. The report of this release was made with the leaf
+cells that ``signoff sim`` writes for the model bench at typical on commit d744c44, which hold
+the drawn core's extraction and the same schematics as this release. The lane trains and
+receives all 144 compared bits with VDD at 1.14 V and VDDQ at 1.26 V (strobe code 10, eye
+212.6 mV at the comparators) and with VDD at 1.26 V and VDDQ at 1.14 V (strobe code 7). The
+converter's detector trip follows VDD while VREF follows VDDQ, so its gain-2 ratio falls to 0.34
+with VDDQ above VDD, and its trip, floors and linearity miss at most crossings. At slow and 0 C
+the strobe line loses the strobe's edges and the lane stops in its strobe-line run, the core
+decides in 635.9 ps, and the memory bench brackets no threshold. At fast, 100 C and 1.14 V one
+converter level gives no edge in the converter bench's window. The report lists 54 misses and
+4 failed runs.
 
 Drawn slicer core
 -----------------
@@ -505,9 +529,10 @@ nothing.
      - dqs 18, slicers 20 and -18
      - 8.18 pJ/bit
 
-At slow the strobe line passes a 1 GHz strobe only up to about code 20 and loses every edge from
-about code 22 up, because its stages take about 280 ps to trip and the strobe is high for 500 ps.
-The bench stops at its strobe-line run there and prints no figure. At typical the transistor
+At slow the strobe line carries a 1 GHz strobe at only 17 of its 32 codes (dqs_delay bench),
+because its stages take about 280 ps to trip and the strobe is high for 500 ps. The lane_2g
+bench stops at its strobe-line run there ("the strobe line reaches further than 1.9 times its
+code-0 delay") and prints no figure. At typical the transistor
 eye at the comparators is 193.8 mV against the model's 211.2 mV on the same bits, and at fast
 201.6 against 186.9 mV. A run of about 175 bits shows that the lane carries PRBS7 at 2 Gb/s, not
 an error rate.
@@ -547,10 +572,10 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
      - 1
      - 466.2 uW
      - 0.47 mW
-   * - strobe line
+   * - strobe line (code 16)
      - 1
-     - 406.0 uW
-     - 0.41 mW
+     - 309.0 uW
+     - 0.31 mW
    * - deserializer at 1.6 Gb/s
      - 1
      - 685.0 uW
@@ -563,56 +588,61 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
 The phase generators now drive the slicers' wider input switches and their NAND gate drives,
 which is most of their 2.4 mW (phase_gen_power, pending).
 
-The CPU of each bench below is the user and system time of ``signoff sim`` of that bench alone
-on this machine, one ngspice thread a run, on commit 4407db7 or later with the same circuits
-for that bench. The whole clean-clone CI run took 2379 s of wall time and 223.0 CPU minutes,
-against the about 200 that a two-core machine can give it within its 120 minutes. What holds it
-there is the offset bench (eleven runs a corner of 33 conversions each, two phase generators and
-a slicer with its loads), the h1 bench, the two lanes and the flow bench's 15 minutes on two
-threads.
+The clean-clone CI run on commit 027af84 took 1969 s of wall time and 206.7 CPU minutes on this
+eight-core machine, against the about 200 that a two-core machine can give it within its 120
+minutes, so it is still 6.7 minutes over. The table gives each bench's share in that run, as the
+time from each run's deck to its last output summed over its runs, one ngspice thread a run
+(the flow runs two threads). KLU in the offset, h1 and memory benches took about 6, 6 and 3
+minutes off the run on commit 89b5ad9, and the strobe line bench's 1 GHz periods and its
+amplifier added 3. What holds the run above 200 is the offset bench (eleven runs a corner of 33
+conversions each, two phase generators and a slicer with its loads), the h1 bench, the two
+lanes and the flow bench's 15 minutes on two threads.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - CPU per corner
+     - three corners
      - what it runs
-   * - lane
-     - 10.6 min (three corners in 31.9 min)
-     - block runs, training in Icarus, about 175-bit transistor lane with the extracted cores
-   * - lane_2g
-     - not timed on its own
-     - the lane bench at 2 Gb/s (at slow it stops at the strobe-line run)
-   * - model
-     - 3.2 min (three corners in 9.7 min)
-     - block runs, training, the statistical eye and the AMI model through pyibis-ami
    * - offset
-     - 19.5 min at typical and fast, 22.8 min at slow
+     - 48.4 min (30 mismatch runs)
      - the even-split trim search and the thresholds after a 1 and after a 0, nominal and 10 mismatch samples
-   * - memory
-     - 6.9 min (three corners in 20.7 min)
-     - thresholds after a 1 and after a 0 at trim codes 0, +63 and -63
+   * - lane
+     - 33.5 min
+     - block runs, training in Icarus, about 175-bit transistor lane with the extracted cores
    * - h1
-     - 8.8 min (three corners in 26.5 min)
+     - 23.2 min
      - threshold at every h1 code up and back on both slicers, the DR7 levels and the DR1 case
-   * - core
-     - 2.8 min at typical and fast, 3.8 min at slow
-     - decision time with the threshold search after a 1 and after a 0, extracted core
-   * - vtc
-     - 2.2 min at slow
-     - converter curves at both gains on two extracted cores, Ron Cs
-   * - logic
-     - 3.7 min (no corner)
-     - thirteen training cases in Icarus
+   * - lane_2g
+     - 21.2 min
+     - the lane bench at 2 Gb/s (at slow it stops at the strobe-line run)
+   * - memory
+     - 16.7 min
+     - thresholds after a 1 and after a 0 at trim codes 0, +63 and -63
    * - flow
-     - 15 min wall on two threads, then stopped (no corner)
+     - 14.9 min wall on two threads, then stopped (no corner)
      - the stock OpenROAD flow, stopped before detailed routing
-   * - phase_gen, dfe_mux, deserializer, trim, trim_delay, time_comparator
-     - under 1 min each
+   * - dqs_delay
+     - 8.3 min
+     - the strobe line from the pads through the amplifier at every code, 800 MHz and 1 GHz
+   * - model
+     - 5.9 min
+     - block runs, training, the statistical eye and the AMI model through pyibis-ami
+   * - vtc
+     - 4.5 min
+     - converter curves at both gains on two extracted cores, Ron Cs
+   * - trim, logic, trim_delay, deserializer, dfe_mux
+     - 2.3 to 3.5 min each (logic has no corner)
+     - the leaves' own benches and thirteen training cases in Icarus
+   * - phase_gen, time_comparator, dqs_amp, vref_gen
+     - 1 min or less each
      - the leaves' own benches
-   * - slicer_core layout
-     - under 1 min
-     - Magic script, DRC in the kit's KLayout deck, LVS and extraction
+   * - core (signoff/slicer_core.toml)
+     - 10.3 min, and under a minute for the Magic script, DRC, LVS and extraction
+     - decision time with the threshold search after a 1 and after a 0, extracted core
+   * - faults
+     - about 3 min wall for the three of signoff/krivt.toml
+     - the trim, model and logic rows rerun on the patched copies
 
 IBIS-AMI model
 --------------
@@ -673,10 +703,21 @@ uniformity and the comparator's resolve time miss at one corner or more, and the
 and phase generator take far more power than planned (720 and 2376 uW at typical against 200 and
 800 uW). The lane's energy still meets 8 pJ/bit at typical.
 
-The strobe line takes 3.04 ns at code 0 at slow against 1 ns, and at slow its top codes shrink
-the strobe's high time by up to 164 ps. In the lane at slow at the trained code 22 the two phases
-sample 594 and 656 ps apart, and the late phase tracks for 366 ps against 400. The lane receives
-every bit there, but the half-rate cycle keeps no margin until the strobe line is redesigned.
+The strobe line takes 3.04 ns at code 0 at slow against 1 ns, at slow its top codes shrink the
+strobe's high time by up to 148.6 ps (149.9 ps with the amplifier), and only 17 of its 32 codes
+carry a 1 GHz strobe there. At slow and 0 C it loses the 800 MHz strobe's edges, so the lane
+stops there before it runs. In the lane at slow at the trained code 22 the two phases sample 594
+and 656 ps apart, and the late phase tracks for 366 ps against 400. The lane receives every bit
+at slow, but the half-rate cycle keeps no margin until the strobe line is redesigned. Two
+handshaked rising-edge lines took code 0 to 1197.5 ps and the duty error to 59.9 ps at slow and
+carried the strobe at slow and 0 C, but drew 1.9 mW at typical, and the lane's energy then rose
+to 8.26 pJ/bit against 8, so they are not in this release (design notes, Rising-edge lines, not
+kept).
+
+VDD and VDDQ may sit at opposite ends of their ranges. The lane trains and receives every bit at
+both supply crossings, but the converter's detector trip follows VDD while VREF follows VDDQ, so
+with VDDQ 120 mV above VDD its gain-2 ratio falls to 0.34 and its trip lies 111.5 mV below
+VREF - 160 mV (crossed-corner report).
 
 Every such figure stands in signoff/pending with its value, and the design notes keep the
 attempts.
@@ -993,8 +1034,8 @@ signoff/krivt.toml before it listed anything.
 
 The items it would judge are the rows of signoff/pending. Of the plan's block-budget rows and the
 project's own, those whose attempts are recorded in doc/attempts carry ``out_of_reach`` with
-three or more of them: the strobe line's code-0 delay and duty error, the phase generator's
-power, the converter's linearity, the trim delay's shortest delay and uniformity, the
-comparator's resolve time and the DR7 h1 error. The converter gain, gain-2 ratio, detector trip,
+three or more of them: the strobe line's code-0 delay, duty error and 1 GHz codes, the strobe
+path's duty error, the phase generator's power, the converter's linearity, the trim delay's
+shortest delay and uniformity, the comparator's resolve time and the DR7 h1 error. The converter gain, gain-2 ratio, detector trip,
 floor, Ron Cs and converter power rows have fewer than three recorded attempts and would fail a
 release, as would the flow's three rows, which are not measured.

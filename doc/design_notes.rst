@@ -323,8 +323,10 @@ Time step and solver
    20 and 25 ps took the largest h1 step from 7.90 to 7.93, 8.08 and 8.12 mV, and 15 and 20 ps
    put 2.5 and 3.75 mV of memory at code +63 against 1.25 mV, while 5 ps moved h1 by 0.01 mV and
    left memory and offset as they were. Model evaluation takes about 90% of each run. KLU halves
-   the solver's share, which takes 5 to 15% off a run, and at typical it finds the operating point
-   by stepping, where the default solver fell back to a transient one. With KLU every figure at
+   the solver's share, which takes 5 to 15% off a run. In the nominal runs at typical it finds the
+   operating point by stepping, where the default solver fell back to a transient one, but the
+   offset bench's mismatch runs at typical still fall back (clean-clone CI run on commit
+   027af84, where signoff notes it). With KLU every figure at
    slow stays within 0.001 mV, and at typical h1 moves by at most 0.23 mV and the memory
    thresholds at code -63 by less than one 1.25 mV search step (signoff sim, extracted core,
    commits af974a5 and 366493c).

@@ -290,8 +290,13 @@ at the commit given.
      - serious
      - Every node of the line settles before the next edge it carries at 1 GHz at slow, code 0 at
        most 1 ns at slow, and rise and fall kept from becoming duty error.
-     - Not built yet: the strobe line bench at three corners and at 1 GHz, with the strobe line
-       rows in signoff/pending.
+     - The strobe line bench now drives the line from the pads through the amplifier at
+       800 MHz and then 1 GHz, with rows strobe_line_1ghz and strobe_path_duty_error. Not met:
+       the line of 16 stages carries 1 GHz at 17 codes of 32 at slow, with 148.6 ps of duty
+       error and 3039 ps at code 0 (clean-clone CI run on commit 027af84). Two handshaked
+       rising-edge lines reached 1197.5 ps and 59.9 ps but drew 1.9 mW and took the lane to
+       8.26 pJ/bit at typical, so they were not kept (design notes, Rising-edge lines, not
+       kept). The rows stand in signoff/pending with their recorded attempts.
    * - RV13
      - krivt_byte synthesises to 31,089 cells with state held 16 and 32 times over, and the flow
        had been tuned away from the platform's settings. Detailed routing did not finish in 40

@@ -23,7 +23,7 @@ cancels each slicer's offset.
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
 netlist; the other blocks are schematics. The figures are from `signoff run` on every
-configuration in a clean-clone CI run on commit 89b5ad9. At every corner the lane bench
+configuration in a clean-clone CI run on commit 027af84. At every corner the lane bench
 characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
 runs the transistor lane with the codes the logic found. Eye height and width are model
 estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of about 175
@@ -44,8 +44,8 @@ bits shows that the lane carries PRBS7, not an error rate.
 | trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.7 mV | trim bench, extracted core |
 | h1 reach | at least 120 mV | 212.8 mV | 209.7 mV | 168.8 mV | h1 bench, extracted core |
 | largest h1 step up to 120 mV | at most 8 mV | 6.32 mV | 7.90 mV | 4.90 mV | h1 bench, extracted core |
-| DR1 case, decision ahead of retime | at least 80 ps | 202.0 ps | 101.5 ps | 264.9 ps | h1 bench, extracted core |
-| applied h1 against the trained levels (DR7) | at most 1 code | 1.72 | 1.07 | 6.06 | h1 bench, extracted core |
+| DR1 case, decision ahead of retime | at least 80 ps | 202.6 ps | 101.5 ps | 264.9 ps | h1 bench, extracted core |
+| applied h1 against the trained levels (DR7) | at most 1 code | 1.73 | 1.07 | 6.06 | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
 | AMI model's eye height against the model's | at most 5% | 0.038% | 0.000% | 0.574% | model bench, model estimate |
@@ -58,13 +58,16 @@ and each is caught. The lane now carries PRBS7 at every corner. The slicer keeps
 last decision at the trim extremes, and the model's eye lies within 11% of the transistors' at
 every corner. Gain 2 gives only about 1.07 times the gain-1 conversion over the levels it
 serves (0.68 at fast), so the h1 that the logic derives from its gain-2 levels is 1.1 to 6.1
-codes off, against one. The strobe line's stages do not settle between edges at slow (164.5 ps
-of duty error), the phase generators take 2.4 mW each at typical, and the logic's OpenROAD flow
+codes off, against one. The strobe line's stages do not settle between edges at slow (148.6 ps
+of duty error, 3.04 ns at code 0, 17 of 32 codes carrying a 1 GHz strobe), and a line of
+rising-edge stages that settles far better was not kept, because it took the lane's energy to
+8.26 pJ/bit. The phase generators take 2.4 mW each at typical, and the logic's OpenROAD flow
 stops at its bench's 15 minutes before detailed routing, so its three rows are not measured. At
-2 Gb/s the lane makes no error at typical and fast, and at slow the strobe line loses the 1 GHz
-strobe at its upper codes. Rows not met are listed in `signoff/pending` with their figures, and
-CI prints that list with its wall and CPU time (2379 s and 223.0 CPU minutes in the run
-above, against about 200). The datasheet has every row of the specification at each corner, the
+2 Gb/s the lane makes no error at typical and fast. `make crossed` runs the block benches and
+the lane at crossed corners: the lane receives every bit with VDD and VDDQ at opposite ends of
+their ranges, and at slow and 0 C it stops, because the strobe line loses edges there. Rows not
+met are listed in `signoff/pending` with their figures, and CI prints that list with its wall
+and CPU time (1969 s and 206.7 CPU minutes in the run above, against about 200). The datasheet has every row of the specification at each corner, the
 drawn core, the slicer benches, the block figures, the training codes and trace, the register
 map, the AMI model, the flow, power by block and the CPU cost of each bench.
 
@@ -76,7 +79,7 @@ map, the AMI model, the flow, power by block and the CPU cost of each bench.
 | `make test` | sets up the environment, runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make model` | the model bench at `CORNER`: block runs and the statistical eye |
 | `make logic`, `make reset` | the byte-lane logic's self-checking bench and its reset test in Icarus |
-| `make crossed` | every block bench at the crossed corners, written to doc/crossed_corners.rst (outside CI) |
+| `make crossed` | every block bench at the crossed corners and the lane at the two supply crossings and at slow and 0 C, written to doc/crossed_corners.rst (outside CI; `NETLIST=` takes the leaf cells from a netlist that signoff wrote, with the drawn core's extraction) |
 | `make layout` | draws the slicer core with Magic into build/layout/slicer_core.gds (`make layout-png` renders doc/slicer_core_layout.png) |
 | `make ami` | builds the IBIS-AMI model into build/ami/ |
 | `make flow` | runs krivt_byte through the stock OpenROAD flow into build/flow and prints its router violations and slacks |
