@@ -473,7 +473,7 @@ up DR1's case.
      - 169.7 mV
    * - h1 reach
      - at least 120 mV
-     - 212.8 mV
+     - 212.9 mV
      - 209.7 mV
      - 168.8 mV
    * - largest step between adjacent h1 codes up to 120 mV
@@ -483,12 +483,12 @@ up DR1's case.
      - 4.90 mV
    * - DR1 case, decision ahead of the retime edge
      - at least 80 ps (plan)
-     - 202.0 ps
+     - 202.6 ps
      - 101.5 ps
      - 264.9 ps
    * - DR7 case, applied h1 against the trained level difference
      - at most 1 code
-     - 1.72 codes
+     - 1.73 codes
      - 1.07 codes
      - 6.06 codes
 

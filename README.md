@@ -42,7 +42,7 @@ bits shows that the lane carries PRBS7, not an error rate.
 | offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 4.4 mV | 3.1 mV | offset bench, extracted core |
 | slicer memory, trim codes 0 and +-63 | at most 3 mV | 1.25 mV | 1.25 mV | 1.25 mV | memory bench, extracted core |
 | trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.7 mV | trim bench, extracted core |
-| h1 reach | at least 120 mV | 212.8 mV | 209.7 mV | 168.8 mV | h1 bench, extracted core |
+| h1 reach | at least 120 mV | 212.9 mV | 209.7 mV | 168.8 mV | h1 bench, extracted core |
 | largest h1 step up to 120 mV | at most 8 mV | 6.32 mV | 7.90 mV | 4.90 mV | h1 bench, extracted core |
 | DR1 case, decision ahead of retime | at least 80 ps | 202.6 ps | 101.5 ps | 264.9 ps | h1 bench, extracted core |
 | applied h1 against the trained levels (DR7) | at most 1 code | 1.73 | 1.07 | 6.06 | h1 bench, extracted core |
