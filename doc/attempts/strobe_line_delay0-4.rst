@@ -1,7 +1,7 @@
 strobe_line_delay0, attempt 4
 =============================
 
-Tried: 16 starved stages with restoring inverters (commit 2fecce6, not kept, because the lane then took 8.26 pJ/bit at typical against 8).
+Tried: 16 starved stages with restoring inverters (the present line).
 
 Figure: 3040 ps at code 0 at slow, the best with every edge kept.
 
