@@ -3,8 +3,6 @@
 .include $ROOT/circuits/slicer.sp
 
 * KLU costs 5 to 15% less CPU than the default solver and moves no threshold by a search step.
-* At typical it also finds the operating point by stepping, where the default solver fell back
-* to a transient one.
 .option klu
 
 * supplies
