@@ -71,28 +71,29 @@ def load_config(path):
     return benches, specs
 
 
-def deck_benches(configs=CONFIGS):
-    """Every deck bench of the configurations, by name."""
-    found = {}
-    for config in configs:
-        for bench in load_config(config)[0]:
-            if "deck" in bench:
-                found[bench["name"]] = spice.ROOT / bench["deck"]
+def deck_bench_tables(configs=CONFIGS):
+    """The table of every deck bench of the configurations, by name."""
+    found = {bench["name"]: bench for config in configs for bench in load_config(config)[0]
+             if "deck" in bench}
     if not found:
         raise CrossedError("the configurations hold no deck bench")
     return found
 
 
+def deck_benches(configs=CONFIGS):
+    """Every deck bench's deck, by name."""
+    return {name: spice.ROOT / bench["deck"] for name, bench in deck_bench_tables(configs).items()}
+
+
 def post_commands(configs=CONFIGS):
     """The command that reads each deck bench's log after its run, where it has one."""
-    return {bench["name"]: bench["post"] for config in configs for bench in load_config(config)[0]
-            if "deck" in bench and "post" in bench}
+    return {name: bench["post"] for name, bench in deck_bench_tables(configs).items() if "post" in bench}
 
 
 def expected_failures(configs=CONFIGS):
     """The measures that each deck bench's search expects to fail, as its may_fail lists them."""
-    return {bench["name"]: tuple(bench["may_fail"]) for config in configs for bench in load_config(config)[0]
-            if "deck" in bench and "may_fail" in bench}
+    return {name: tuple(bench["may_fail"]) for name, bench in deck_bench_tables(configs).items()
+            if "may_fail" in bench}
 
 
 def run_post(command, log, run_dir, timeout=600):
@@ -107,11 +108,7 @@ def run_post(command, log, run_dir, timeout=600):
     except subprocess.TimeoutExpired as error:
         raise spice.SpiceError(f"{command} ran past {timeout} s") from error
     (run_dir / "post.log").write_text(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = spice.figures_in(done.stdout, command)
     if done.returncode != 0 or not figures:
         last = (done.stderr.strip().splitlines() or ["no output"])[-1]
         raise spice.SpiceError(f"{command} (exit {done.returncode}, {len(figures)} figures): {last}")
@@ -313,6 +310,7 @@ def main(argv=None):
     try:
         every_corner = spice.corners(args.corner_file)
         benches = deck_benches()
+        every_bench = set(benches)
         specs = [spec for config in CONFIGS for spec in load_config(config)[1]]
         rows = rows_of(specs, benches)
         corners = pick(every_corner, args.corner)
@@ -331,7 +329,7 @@ def main(argv=None):
     kept = run_root / "results.json"
     # a sweep of some benches keeps the last results of the others
     results = json.loads(kept.read_text()) if args.bench and kept.is_file() else {}
-    results = {name: runs for name, runs in results.items() if name in deck_benches()}
+    results = {name: runs for name, runs in results.items() if name in every_bench}
     results.update({bench: {} for bench in benches})
     kept_lanes = run_root / "lanes.json"
     lanes = json.loads(kept_lanes.read_text()) if args.bench and kept_lanes.is_file() else {}

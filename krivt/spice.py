@@ -203,8 +203,13 @@ def run(deck, run_dir, name, may_fail=(), timeout=3600):
         problems.append(f"ngspice exit {done.returncode}")
     if problems:
         raise SpiceError(f"{name}: see {log_path}: " + "; ".join(problems[:5]))
+    return figures_in(log, name)
+
+
+def figures_in(text, name):
+    """The figures a run printed as `name = number`; a figure that is no number fails."""
     figures = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:

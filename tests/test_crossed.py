@@ -206,6 +206,9 @@ def test_post_figures_are_read_and_a_silent_post_fails(tmp_path):
     script.write_text("import sys\nsys.exit(3)\n")
     with pytest.raises(spice.SpiceError, match="exit 3"):
         crossed.run_post(f"python3 {script}", log, tmp_path)
+    script.write_text("print('echoed = nan-ish')\n")
+    with pytest.raises(spice.SpiceError, match="unreadable figure"):
+        crossed.run_post(f"python3 {script}", log, tmp_path)
 
 
 def test_make_crossed_runs_the_lane_at_corners_of_the_corner_file():
