@@ -81,6 +81,19 @@ double interpolate(const std::vector<double>& samples, double position) {
     return samples[below] + fraction * (samples[below + 1] - samples[below]);
 }
 
+// The spectra leave a ripple of round-off on the distribution functions. Where it comes near the
+// target rate the tail search would stop on the ripple, so such a rate is refused.
+void check_precision(const std::vector<double> &ones, const std::vector<double> &zeros, double ber) {
+    double ripple = 0;
+    for (size_t n = 1; n < ones.size(); ++n) {
+        ripple = std::max(ripple, ones[n - 1] - ones[n]);
+        ripple = std::max(ripple, zeros[n] - zeros[n - 1]);
+    }
+    if (ripple > ber / 10)
+        throw std::runtime_error("the eye at a rate of " + std::to_string(ber) +
+                                 " lies below the method's numerical ripple of " + std::to_string(ripple));
+}
+
 }  // namespace
 
 double Pulse::at(double time) const {
@@ -357,6 +370,7 @@ Eye statistical_eye(const double *impulse, long length, double sample_interval, 
         ones.emplace_back();
         zeros.emplace_back();
         pattern_cdfs(taps, slopes, spread, settings.noise, grid, ones.back(), zeros.back());
+        check_precision(ones.back(), zeros.back(), settings.ber);
     }
 
     // jitter mixing

@@ -21,19 +21,19 @@
     (Model_Specific
         (h1_trained (Usage In) (Type Boolean) (List True False) (Default True)
             (Description "take h1 from the channel's post cursor at the sampling instant, rounded to h1_step, as training does"))
-        (h1 (Usage In) (Type Float) (Range 0.038 0.0 0.2)
+        (h1 (Usage In) (Type Float) (Range 0.038 -0.2 0.2)
             (Description "V, DFE tap when h1_trained is False, half-swing at the pad"))
         (h1_step (Usage In) (Type Float) (Corner 0.00366 0.00787 0.00290)
             (Description "V, trim step that a trained h1 is rounded to"))
         (vref_offset (Usage In) (Type Float) (Corner -0.0040 0.0095 -0.0201)
             (Description "V, VREF less the middle of the pad's two DC levels"))
-        (slicer_offset (Usage In) (Type Float) (Range 0.0 -0.02 0.02)
+        (slicer_offset (Usage In) (Type Float) (Range 0.0 -0.2 0.2)
             (Description "V, slicer offset left after the trim"))
-        (noise (Usage In) (Type Float) (Range 0.002 0.0 0.02)
+        (noise (Usage In) (Type Float) (Range 0.002 0.001 0.02)
             (Description "V rms, Gaussian noise at the pad for every decision"))
         (jitter (Usage In) (Type Float) (Range 5e-12 0.0 50e-12)
             (Description "s rms, Gaussian DQ-to-DQS jitter for every sampling instant"))
-        (ber (Usage In) (Type Float) (Range 1e-12 1e-18 1e-3)
+        (ber (Usage In) (Type Float) (Range 1e-12 1e-14 1e-3)
             (Description "error rate at which the eye is taken"))
         (sampling_offset (Usage In) (Type Float) (Range 0.0 -312.5e-12 312.5e-12)
             (Description "s, sampling instant after the eye centre that the receiver finds"))

@@ -13,8 +13,6 @@
 
 namespace {
 
-const char *root_name = "krivt_rx";
-
 std::string format(const char *name, double value) {
     char text[64];
     std::snprintf(text, sizeof text, "(%s %.9g)", name, value);
@@ -55,7 +53,7 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
         cancel_h1(impulse_matrix, row_size, sample_interval, instant, bit_time, eye.h1_applied);
 
         receiver = new krivt::Receiver(settings, sample_interval, bit_time, instant, eye.h1_applied);
-        receiver->parameters_out = std::string("(") + root_name + " " + format("eye_height", eye.height) +
+        receiver->parameters_out = std::string("(") + krivt::root_name + " " + format("eye_height", eye.height) +
                                    format("eye_width", eye.width_ui) + format("h1_applied", eye.h1_applied) +
                                    format("sampling_time", instant) + ")";
         char text[160];

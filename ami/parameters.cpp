@@ -4,10 +4,13 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <set>
 #include <stdexcept>
 #include <vector>
 
 namespace krivt {
+
+const char *const root_name = "krivt_rx";
 
 namespace {
 
@@ -67,7 +70,7 @@ void assign(Settings &settings, const std::string &name, const std::string &valu
         settings.h1_trained = boolean_of(name, value);
     } else if (name == "h1") {
         settings.h1 = number_of(name, value);
-        require(std::fabs(settings.h1) <= 0.5, name, "within 0.5 V");
+        require(std::fabs(settings.h1) <= 0.2, name, "within 0.2 V");
     } else if (name == "h1_step") {
         settings.h1_step = number_of(name, value);
         require(settings.h1_step >= 0 && settings.h1_step <= 0.05, name, "0 to 50 mV");
@@ -76,19 +79,19 @@ void assign(Settings &settings, const std::string &name, const std::string &valu
         require(std::fabs(settings.vref_offset) <= 0.5, name, "within 0.5 V");
     } else if (name == "slicer_offset") {
         settings.slicer_offset = number_of(name, value);
-        require(std::fabs(settings.slicer_offset) <= 0.5, name, "within 0.5 V");
+        require(std::fabs(settings.slicer_offset) <= 0.2, name, "within 0.2 V");
     } else if (name == "noise") {
         settings.noise = number_of(name, value);
-        require(settings.noise >= 0 && settings.noise <= 0.1, name, "0 to 100 mV");
+        require(settings.noise >= 1e-3 && settings.noise <= 0.02, name, "1 to 20 mV");
     } else if (name == "jitter") {
         settings.jitter = number_of(name, value);
-        require(settings.jitter >= 0 && settings.jitter <= 100e-12, name, "0 to 100 ps");
+        require(settings.jitter >= 0 && settings.jitter <= 50e-12, name, "0 to 50 ps");
     } else if (name == "ber") {
         settings.ber = number_of(name, value);
-        require(settings.ber > 0 && settings.ber < 0.5, name, "between 0 and 0.5");
+        require(settings.ber >= 1e-14 && settings.ber <= 1e-3, name, "1e-14 to 1e-3");
     } else if (name == "sampling_offset") {
         settings.sampling_offset = number_of(name, value);
-        require(std::fabs(settings.sampling_offset) <= 1e-9, name, "within 1 ns");
+        require(std::fabs(settings.sampling_offset) <= 312.5e-12, name, "within 312.5 ps");
     } else if (name == "lag_rise" || name == "lag_fall") {
         double lag = number_of(name, value);
         require(std::fabs(lag) <= 100e-12, name, "within 100 ps");
@@ -98,7 +101,7 @@ void assign(Settings &settings, const std::string &name, const std::string &valu
         require(std::fabs(settings.memory) <= 0.2, name, "within 0.2");
     } else if (name == "seed") {
         double seed = number_of(name, value);
-        require(seed >= 0 && seed == std::floor(seed) && seed < 4e9, name, "a whole number from 0");
+        require(seed >= 0 && seed == std::floor(seed) && seed <= 1e6, name, "a whole number from 0 to 1000000");
         settings.seed = static_cast<long>(seed);
     } else {
         throw std::runtime_error("unknown parameter " + name);
@@ -109,11 +112,26 @@ void assign(Settings &settings, const std::string &name, const std::string &valu
 
 Settings parse_settings(const std::string &text) {
     std::vector<std::string> tokens = tokens_of(text);
-    if (tokens.size() < 3 || tokens.front() != "(" || tokens.back() != ")" || tokens[1] == "(" ||
-        tokens[1] == ")")
+    if (tokens.size() < 3 || tokens.front() != "(" || tokens[1] == "(" || tokens[1] == ")")
         throw std::runtime_error("the parameter string is not '(root (name value)...)': '" + text + "'");
 
+    // every parenthesis closed, and the root's closed last
+    long depth = 0;
+    for (size_t index = 0; index < tokens.size(); ++index) {
+        if (tokens[index] == "(")
+            ++depth;
+        else if (tokens[index] == ")")
+            --depth;
+        if (depth < 0 || (depth == 0 && index + 1 < tokens.size()))
+            throw std::runtime_error("unbalanced parentheses in the parameter string: '" + text + "'");
+    }
+    if (depth != 0)
+        throw std::runtime_error("unbalanced parentheses in the parameter string: '" + text + "'");
+    if (tokens[1] != root_name)
+        throw std::runtime_error("root name '" + tokens[1] + "' is not " + root_name);
+
     Settings settings;
+    std::set<std::string> seen;
     size_t index = 2;
     while (index < tokens.size() - 1) {
         if (tokens[index] != "(" || index + 3 >= tokens.size() || tokens[index + 1] == "(" ||
@@ -121,6 +139,8 @@ Settings parse_settings(const std::string &text) {
             tokens[index + 3] != ")")
             throw std::runtime_error("garbled parameter string near token " + std::to_string(index) + ": '" +
                                      text + "'");
+        if (!seen.insert(tokens[index + 1]).second)
+            throw std::runtime_error("parameter " + tokens[index + 1] + " is given twice");
         assign(settings, tokens[index + 1], tokens[index + 2]);
         index += 4;
     }

@@ -21,7 +21,10 @@ struct Settings {
     long seed = 7;
 };
 
-// Throws std::runtime_error on a garbled string, an unknown name or a value out of range.
+extern const char *const root_name;
+
+// Throws std::runtime_error on a garbled string, a wrong root, an unknown or repeated name, or a
+// value outside the .ami file's range.
 Settings parse_settings(const std::string &text);
 
 }  // namespace krivt

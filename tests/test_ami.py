@@ -411,3 +411,96 @@ def test_bench_with_a_closed_eye_leaves_the_error_unprinted(synthetic_channel, m
     assert status == 0
     assert list(figures) == ["eye_height_mv", "eye_width_ui"]
     assert float(figures["eye_height_mv"]) < 0
+
+
+# strict parameter reader
+
+def init_raw(text, cursors=(MAIN, POST)):
+    """AMI_Init called straight, with a parameter string that pyibis-ami would not write."""
+    library = ctypes.CDLL(str(ami.IBIS_FILE.with_suffix(".so")))
+    library.AMI_Init.restype = ctypes.c_long
+    impulse = ramp_impulse(list(cursors))
+    outputs, message, handle = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    status = library.AMI_Init((ctypes.c_double * impulse.size)(*impulse), ctypes.c_long(impulse.size),
+                              ctypes.c_long(0), ctypes.c_double(STEP), ctypes.c_double(UI),
+                              ctypes.c_char_p(text.encode()), ctypes.byref(outputs), ctypes.byref(handle),
+                              ctypes.byref(message))
+    text = (message.value or b"").decode()
+    if status == 1:
+        library.AMI_Close(handle)
+    return status, text
+
+
+def test_well_formed_string_is_taken():
+    assert init_raw("(krivt_rx (h1 0.03) (noise 0.002))")[0] == 1
+
+
+@pytest.mark.parametrize("text, words", [
+    ("(krivt_rx (h1 0.03)", "unbalanced"),
+    ("(krivt_rx (h1 0.03)))", "unbalanced"),
+    ("(krivt_rx (h1 0.03) (h1 0.02))", "given twice"),
+    ("(krivt_tx (h1 0.03))", "root name 'krivt_tx'"),
+    ("(krivt_rx (gain 2))", "unknown parameter"),
+])
+def test_malformed_string_fails_with_a_message(text, words):
+    status, message = init_raw(text)
+    assert status == 0
+    assert message.startswith("krivt_rx:") and words in message
+
+
+def ami_ranges():
+    files = ami.load()
+    ranges = {}
+    for name, parameter in files.model_specific.items():
+        if parameter.pusage == "In" and parameter.pformat == "Range":
+            ranges[name] = (float(parameter.pmin), float(parameter.pmax))
+    return ranges
+
+
+def test_every_range_of_the_ami_file_is_held_at_both_ends():
+    ranges = ami_ranges()
+    assert {"h1", "slicer_offset", "noise", "jitter", "ber", "sampling_offset", "memory", "seed"} <= set(ranges)
+    for name, (low, high) in ranges.items():
+        for value in (low, high):
+            text = f"{int(value)}" if name == "seed" else f"{value!r}"
+            status, message = init_raw(f"(krivt_rx ({name} {text}))")
+            assert status == 1, f"{name} {text}: {message}"
+        width = high - low
+        for value in (low - 0.01 * width, high + 0.01 * width):
+            text = f"{int(round(value)) - (1 if value < low else -1)}" if name == "seed" else f"{value!r}"
+            status, message = init_raw(f"(krivt_rx ({name} {text}))")
+            assert status == 0 and "must be" in message, f"{name} {text} taken"
+
+
+def test_eye_holds_at_the_lowest_rate_and_noise():
+    # the eye at the range's lowest rate and noise is a known answer of the noise tail
+    status, message = init_raw("(krivt_rx (h1_trained False) (h1 0.0) (vref_offset 0) (ber 1e-14) (noise 0.001)"
+                               " (jitter 0))", cursors=(MAIN,))
+    assert status == 1, message
+    height = float(message.split("eye ")[1].split(" mV")[0]) * 1e-3
+    assert height == pytest.approx(2 * (MAIN - norm.isf(1e-14) * 1e-3), abs=0.5e-3)
+    # below the range the rate is refused, never turned into a negative eye
+    assert init_raw("(krivt_rx (ber 1e-16))")[0] == 0
+    assert init_raw("(krivt_rx (noise 0.0002))")[0] == 0
+
+
+def test_other_channel_h1_is_the_channel_own_cursor():
+    """A single-pole line (time constant 400 ps) typed in here, not the project's channel, through
+    pyibis-ami: the trained h1 is the pulse response one UI after the sampling instant."""
+    tau = 400e-12
+    t = np.arange(0, 30 * UI, STEP)
+    start = 2 * UI
+    impulse = np.where(t >= start, np.exp(-(t - start) / tau) / tau, 0.0)
+
+    def pulse(time):
+        def step(x):
+            return np.where(x >= start, 1 - np.exp(-(x - start) / tau), 0.0)
+        return float((step(time) - step(time - UI)) / 2)
+
+    eye = ami.run(impulse, STEP, UI, {**QUIET, "h1_trained": True, "h1_step": 0.0})
+    expected = pulse(eye.sampling_time + UI)
+    assert expected > 0.05
+    assert eye.h1_applied == pytest.approx(expected, rel=0.01)
+    # a doubled time constant gives a larger h1
+    slow = np.where(t >= start, np.exp(-(t - start) / (2 * tau)) / (2 * tau), 0.0)
+    assert ami.run(slow, STEP, UI, {**QUIET, "h1_trained": True, "h1_step": 0.0}).h1_applied > eye.h1_applied

@@ -139,13 +139,13 @@ equalised = receiver.initOut        # impulse response after the DFE
 | parameter | usage | default | effect |
 |---|---|---|---|
 | `h1_trained` | In | True | takes h1 from the channel's post cursor at the sampling instant, rounded to `h1_step` as training finds it; False applies `h1` |
-| `h1` | In | 0.038 V | DFE tap applied when `h1_trained` is False (0 to 0.2 V) |
+| `h1` | In | 0.038 V | DFE tap applied when `h1_trained` is False (-0.2 to 0.2 V) |
 | `h1_step` | In | 4.35 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
 | `vref_offset` | In | -3.7 mV | VREF less the middle of the pad's two DC levels |
-| `slicer_offset` | In | 0 V | offset left after the trim (-20 to 20 mV); the eye is taken about `vref_offset + slicer_offset` |
-| `noise` | In | 2 mV rms | Gaussian noise at the pad, drawn for every decision |
+| `slicer_offset` | In | 0 V | offset left after the trim (-0.2 to 0.2 V); the eye is taken about `vref_offset + slicer_offset` |
+| `noise` | In | 2 mV rms | Gaussian noise at the pad, drawn for every decision (1 to 20 mV) |
 | `jitter` | In | 5 ps rms | Gaussian DQ-to-DQS jitter, drawn for every sampling instant |
-| `ber` | In | 1e-12 | error rate at which the eye is taken |
+| `ber` | In | 1e-12 | error rate at which the eye is taken (1e-14 to 1e-3) |
 | `sampling_offset` | In | 0 s | sampling instant after the eye centre (within +/-100 ps, the strobe code's step sets it) |
 | `seed` | In | 7 | seed of the noise and jitter drawn in `AMI_GetWave` |
 | `ui` | Info | 625 ps | unit interval the receiver is built for; the model uses the simulator's bit time |
