@@ -316,7 +316,8 @@ def main(argv=None):
                 raise LaneError(f"bit rate {args.rate_gbps} Gb/s lies outside 1.0 to 2.2 Gb/s")
             ui = 1e-9 / args.rate_gbps
         params = model.characterise(setting, log, ui)
-        codes, status = training.train(params, setting.run_dir / "training", seed=TRAINING_SEED)
+        lane_codes, status = training.train(params, setting.run_dir / "training", seed=TRAINING_SEED)
+        codes = lane_codes[0]
         log(f"training: {status}")
         log(f"trained codes: {codes}")
         summary["training"] = status

@@ -101,16 +101,19 @@ def codes_of(result, lane=0):
 
 
 def train(params, run_dir, seed=1):
-    """Trains the real RTL on eight model lanes; returns lane 0's data-mode codes and the status."""
+    """Trains the real RTL on eight model lanes; returns every lane's data-mode codes, lane 0
+    first, and the status."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     runner = build(run_dir)
     result = run_case(runner, run_dir, "training", params, lane_setup(seed))
     if not result["finished"]:
         raise TrainingError("training did not finish")
+    if len(result.get("codes", [])) != LANES:
+        raise TrainingError(f"training read back codes of {len(result.get('codes', []))} lanes, not {LANES}")
     status = {key: result[key] for key in ("status", "fail", "flags", "fail_step", "final_code",
                                            "final_length", "final_errors", "h1", "trim1", "trim2")}
-    return codes_of(result), status
+    return [codes_of(result, lane) for lane in range(LANES)], status
 
 
 def plot_trace(trace, path):

@@ -382,35 +382,80 @@ def test_garbled_ibis_file_fails(tmp_path):
 
 # model bench
 
-def bench(monkeypatch, tmp_path, capsys, ibis_file, **changes):
+# strobe code 8 samples the synthetic channel 0.016 UI from its eye centre
+BYTE = [codes(dqs=8, trim=2, h1=17)] * training.LANES
+
+
+def bench(monkeypatch, tmp_path, capsys, ibis_file, lanes=BYTE, compared=None, **changes):
     real_eye = ami.eye
+
+    def ami_eye(params, trained, odd):
+        if compared is not None:
+            compared.append((trained, odd))
+        return real_eye(params, trained, odd, ibis_file)
+
     monkeypatch.setattr(model, "characterise", lambda *args, **kwargs: synthetic_params(**changes))
-    # strobe code 8 samples the synthetic channel 0.016 UI from its eye centre
-    trained = codes(dqs=8, trim=2, h1=17)
-    monkeypatch.setattr(training, "train", lambda params, run_dir, seed: (trained, {"status": 2}))
-    monkeypatch.setattr(ami, "eye", lambda params, trained, odd: real_eye(params, trained, odd, ibis_file))
+    monkeypatch.setattr(training, "train", lambda params, run_dir, seed: (list(lanes), {"status": 2}))
+    monkeypatch.setattr(ami, "eye", ami_eye)
     status = model_bench.main(["--corner", "typical", "--run-dir", str(tmp_path / "run")])
-    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    out, err = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in out.splitlines()), err
+
+
+def with_odd_h1(h1):
+    """Codes of the byte's other lanes with the odd phase's h1 code changed."""
+    changed = codes(dqs=8, trim=2, h1=17)
+    changed.ref.update(op=2 + h1, om=2 - h1)
+    return changed
 
 
 def test_bench_prints_the_error(synthetic_channel, monkeypatch, tmp_path, capsys):
-    status, figures = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE)
+    status, figures, log = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE)
     assert status == 0
     assert list(figures) == ["eye_height_mv", "eye_width_ui", "ami_error_pct"]
     assert float(figures["ami_error_pct"]) < 0.5
+    assert log.count("model: lane ") == 16
+
+
+def test_bench_takes_the_lowest_lane_and_compares_at_its_codes(synthetic_channel, monkeypatch, tmp_path, capsys):
+    # an h1 code of 26 in place of 17 over-corrects the channel's 31 mV h1 by 42 mV
+    lanes = list(BYTE)
+    lanes[5] = with_odd_h1(26)
+    compared = []
+    status, figures, log = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE, lanes, compared)
+    assert status == 0
+    assert compared == [(lanes[5], True)]
+    assert float(figures["ami_error_pct"]) < 0.5
+    line = next(line for line in log.splitlines() if line.startswith("model: lane 5 odd phase"))
+    assert f": {figures['eye_height_mv']} mV by" in line
+    assert "op +28 om -24" in line
+    assert f"lowest eye {figures['eye_height_mv']} mV at lane 5 odd phase" in log
+    assert float(figures["eye_height_mv"]) == pytest.approx(80.3, abs=1.0)
 
 
 def test_bench_fails_without_the_library(synthetic_channel, monkeypatch, tmp_path, capsys):
-    status, figures = bench(monkeypatch, tmp_path, capsys, tmp_path / "absent.ibs")
+    status, figures, _ = bench(monkeypatch, tmp_path, capsys, tmp_path / "absent.ibs")
     assert status == 1
     assert list(figures) == ["eye_height_mv", "eye_width_ui"]
 
 
 def test_bench_with_a_closed_eye_leaves_the_error_unprinted(synthetic_channel, monkeypatch, tmp_path, capsys):
-    status, figures = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE, vref=0.6)
+    status, figures, _ = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE, vref=0.6)
     assert status == 0
     assert list(figures) == ["eye_height_mv", "eye_width_ui"]
     assert float(figures["eye_height_mv"]) < 0
+
+
+def test_bench_with_one_lane_closed_leaves_the_error_unprinted(synthetic_channel, monkeypatch, tmp_path, capsys):
+    lanes = list(BYTE)
+    lanes[3] = with_odd_h1(46)
+    compared = []
+    status, figures, log = bench(monkeypatch, tmp_path, capsys, ami.IBIS_FILE, lanes, compared)
+    assert status == 0
+    assert list(figures) == ["eye_height_mv", "eye_width_ui"]
+    assert float(figures["eye_height_mv"]) < 0 and float(figures["eye_width_ui"]) == 0
+    assert compared == []
+    assert "eye at lane 3 odd phase is closed" in log
 
 
 # strict parameter reader
