@@ -3,7 +3,7 @@
 + sign m5 m4 m3 m2 m1 m0 q qb vdd vss
 
 * converters and comparator
-Xcore pad vref cal top top_rst_b in_en cmp_en edge_sig edge_ref late_sig late_ref q qb vdd vss
+Xcore pad vref cal gain2 top top_rst_b in_en cmp_en edge_sig edge_ref late_sig late_ref q qb vdd vss
 + slicer_core
 Xramp top ramp_en gain2 nbias vdd vss ramp
 

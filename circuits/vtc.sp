@@ -1,5 +1,5 @@
 * vtc: bottom-plate sampling voltage-to-time converter with gated crossing detector
-.subckt vtc in vref cal top top_rst_b in_en det_en edge vdd vss
+.subckt vtc in vref cal gain2 top top_rst_b in_en det_en edge vdd vss
 
 * input select
 * The NMOS switch gates follow in_en through pass gates steered by cal, and the PMOS switch
@@ -54,6 +54,14 @@ XMd_n cross bp vss vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.139p as=2.278p pd=7
 * load, sets the trip near 0.6 V at slow
 XMd_load cross det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_rst cross det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* second load at gain 2
+* Gain 2 ramps the plates twice as fast, and with one load the detector still fired 180 ps after
+* its trip at slow, after the ramp had reached its floor, so the upper levels fired on resting
+* plates and gain 2 bent above VREF + 150 mV. A second 1 um load doubles the current that
+* charges cross and lifts the trip by 80 to 95 mV (VREF - 113 mV at slow, - 163 mV at fast), which
+* gain 2 can spare, since it serves levels from VREF + 100 mV up.
+Xboost_nand boost_b det_en gain2 vdd vss sg13g2_nand2_1
+XMd_boost cross boost_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * skewed toward the rising cross and the rising edge
 * The 4 um NMOS answers cross lower on its slow rise: against 2 um the edge comes about 15 ps
 * sooner at slow on the drawn core.
