@@ -58,13 +58,15 @@ proc pin {net channel x y direction} {
 # (up or down), source and drain stripes face the other way. Even stripes carry the first net,
 # odd stripes the second, counted from the left, or from the right when flipped. With a tongue,
 # the gate leaves sideways on Metal1 by that offset and the stripes face the gate's side.
-proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {tongue 0}} {
+# Without gatevia, a wide device takes the narrow device's gate tongue, since the generator's
+# gate via pad is too wide for another gate one finger pitch away.
+proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {tongue 0} {gatevia 1}} {
     global pitch
     set activewidth [expr {0.3 + $pitch * $nf}]
     set topc [expr {$gate eq "up"}]
     set botc [expr {$gate ne "up"}]
     set sign [expr {$gate eq "up" ? 1 : -1}]
-    set viagate [expr {$w >= 1.0 && $tongue == 0 ? 100 : 0}]
+    set viagate [expr {$w >= 1.0 && $tongue == 0 && $gatevia ? 100 : 0}]
     set conn [expr {$nf > 1}]
     if {$type eq "p"} {
         set left [expr {$activewidth / 2 + 0.31}]
@@ -129,16 +131,20 @@ proc mos {name type w nf x y gate nets gatenet sdchannel gatechannel {flip 0} {t
     }
 }
 
-# Standard cell from the kit with its origin at (x, y), input and output vias on Metal1.
-proc stdcell {name cell x y inputnet outputnet channel} {
-    array set inputs  {sg13g2_inv_1 {0.47 1.685} sg13g2_inv_2 {0.445 1.685}}
-    array set outputs {sg13g2_inv_1 {0.97 2.4} sg13g2_inv_2 {1.32 1.685}}
+# Standard cell from the kit with its origin at (x, y), a via on the Metal1 of each pin named
+# in pinnets, a list of pins and their nets.
+proc stdcell {name cell x y pinnets channel} {
+    array set places {
+        sg13g2_inv_1,A {0.47 1.685} sg13g2_inv_1,Y {0.97 2.4}
+        sg13g2_inv_2,A {0.445 1.685} sg13g2_inv_2,Y {1.32 1.685}
+        sg13g2_nand2_1,A {1.435 1.685} sg13g2_nand2_1,B {0.475 1.685} sg13g2_nand2_1,Y {0.96 2.4}
+    }
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell
     identify $name
     select clear
-    foreach {net place} [list $inputnet $inputs($cell) $outputnet $outputs($cell)] {
-        lassign $place px py
+    foreach {pinname net} $pinnets {
+        lassign $places($cell,$pinname) px py
         set px [expr {$x + $px}]
         set py [expr {$y + $py}]
         square via1 $px $py 0.2
@@ -241,9 +247,12 @@ proc converter {} {
 
     # crossing detector, every terminal on cross facing the channel between the rows
     mos Md_n n 3.35 2 -10.79 $yn up {vss cross} bp M Mn 0 1.0
-    mos Md_load p 1.0 1 -10.535 $yp up {vdd cross} det_b M Pg
+    # The gain-2 load shares the first load's drain stripe, so that it adds almost no junction
+    # on cross.
+    mos Md_load p 1.0 1 -10.535 $yp up {vdd cross} det_b M Pg 1 0 0
+    mos Md_boost p 1.0 1 -11.045 $yp up {vdd cross} boost_b M Pg 0 0 0
     mos Md_rst n 1.0 1 -12.455 $yn down {vss cross} det_b M Ng
-    mos Md2_p p 0.5 1 -11.69 $yp down {vdd fire} cross Pg M
+    mos Md2_p p 0.5 1 -12.2 $yp down {vdd fire} cross Pg M
     mos Md2_n n 2.0 2 -13.865 $yn up {vss fire} cross Ng M
     mos Md2_rst p 1.5 1 -13.28 $yp down {vdd fire} top_rst_b Pg M
     mos Md3_p p 2.0 3 -15.2 $yp up {vdd edge} fire M Pg
@@ -269,9 +278,10 @@ proc converter {} {
     mos Ms_nref_n n 1.0 1 -29.695 $yn down {ng_ref in_en} cal M Ng
     mos Ms_nref_off n 0.5 1 -32.92 $yn down {ng_ref vss} cal_b M Ng
 
-    # control inverters, on the guard ring's lower side
-    stdcell Xcal_inv sg13g2_inv_1 -19.3 0.25 cal cal_b Ng
-    stdcell Xdet_inv sg13g2_inv_2 -12.0 0.25 top_rst_b det_b Ng
+    # control gates, on the guard ring's lower side
+    stdcell Xcal_inv sg13g2_inv_1 -19.3 0.25 {A cal Y cal_b} Ng
+    stdcell Xdet_inv sg13g2_inv_2 -12.0 0.25 {A top_rst_b Y det_b} Ng
+    stdcell Xboost_nand sg13g2_nand2_1 -10.08 0.25 {A top_rst_b B gain2 Y boost_b} Ng
 
     # wells, taps and guard ring
     rect nwell -30.45 16.3 -8.41 20.55
@@ -296,6 +306,8 @@ proc converter {} {
     track top_rst_b Ng 6.4 {-16.3}
     track in_en Ng 5.9 {-26.7}
     track fire Ng 5.9 {-14.6}
+    track boost_b Ng 5.9 {-10.3}
+    track gain2 Ng 6.9 {-8.6}
 
     # source and drain channel between the rows
     track vdd M 16.2 {-34.2} 0.44
@@ -322,6 +334,7 @@ proc converter {} {
     track in_en Pg 21.7 {-26.7}
     track top_rst_b Pg 21.7 {-16.3}
     track fire Pg 21.7 {-14.6}
+    track boost_b Pg 21.7 {-10.3}
     track cal Pg 21.2 {-27.3}
     track pg_ref Pg 21.2 {-25.0}
     track cal_b Pg 20.7 {-30.0}
@@ -333,6 +346,8 @@ proc converter {} {
     riser vref -1.3 {14.6} 0.24 $bottom
     riser det_b -11.2 {6.9 22.2}
     riser fire -14.6 {5.9 21.7}
+    riser boost_b -10.3 {5.9 21.7}
+    riser gain2 -8.6 {6.9} 0.24 $bottom
     riser edge -15.6 {14.1} 0.24 $bottom
     riser top_rst_b -16.3 {6.4 15.1 21.7} 0.24 $bottom
     riser pg_in -22.0 {15.6 20.7}
@@ -500,6 +515,7 @@ proc slicer_core {} {
     jumper top_rst_b -2.5 -16.3 16.3
     jumper cal -3.0 -27.3 27.3
     jumper in_en -3.5 -26.7 26.7
+    jumper gain2 -1.5 -8.6 8.6
     jumper vdd -4.3 -35.4 35.4 0.8
     jumper vss -5.5 -35.4 35.4 0.8
     foreach side {-1 1} {
@@ -507,6 +523,7 @@ proc slicer_core {} {
         riser cal $x -3.0 0.24 -1.35
         riser top_rst_b [expr {$side * 16.3}] -2.5 0.24 -1.35
         riser in_en [expr {$side * 26.7}] -3.5 0.24 -1.35
+        riser gain2 [expr {$side * 8.6}] -1.5 0.24 -1.35
         riser vdd [expr {$side * 34.2}] -4.3 0.8 -1.35
         riser vss [expr {$side * 35.4}] -5.5 0.8 -1.35
         riser vref [expr {$side * 1.3}] -2.0 0.24 -1.35
@@ -527,6 +544,7 @@ proc slicer_core {} {
             q metal4 7.6 $low qb metal4 -7.6 $low] {
         portlabel $name $layer $x $y
     }
+    portlabel gain2 metal3 0.0 -1.5
 }
 
 # build
