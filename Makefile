@@ -5,7 +5,7 @@ CORNER ?= typical
 LEAVES := rx_term vref_gen bias dqs_amp dqs_delay phase_gen vtc ramp trim_delay \
           time_comparator dfe_mux deserializer
 
-.PHONY: setup test unit signoff lane channel benches word-order crossed layout layout-png flow ami rows
+.PHONY: setup test unit signoff lane channel channel-levels benches word-order crossed layout layout-png flow ami rows
 
 setup: .venv/installed
 
@@ -52,9 +52,14 @@ lane: setup
 	mkdir -p build/lane
 	$(PYTHON) -m krivt.lane --corner $(CORNER) --run-dir build/lane/$(CORNER) --eye build/lane/eye_$(CORNER).png
 
-# regenerates benches/channel.sp and doc/channel_loss.png
+# regenerates benches/channel.sp, doc/channel_loss.png and benches/channel_levels.sp
 channel: setup
 	$(PYTHON) -m krivt.channel write
+	$(PYTHON) -m krivt.channel_levels write
+
+# regenerates benches/channel_levels.sp, the channel's (1, 1) and (1, 0) levels for the h1 bench
+channel-levels: setup
+	$(PYTHON) -m krivt.channel_levels write
 
 bench-%: setup
 	$(PYTHON) -m krivt.deck benches/$*_tb.sp --corner $(CORNER) --run-dir build/bench/$*/$(CORNER)

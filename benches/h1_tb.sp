@@ -1,6 +1,7 @@
 * slicer threshold over the h1 codes around a +40 mV trim, the DR1 decision at 120 mV and the DR7 h1 code
 
 .include $ROOT/circuits/slicer.sp
+.include $ROOT/benches/channel_levels.sp
 
 * KLU costs 5 to 15% less CPU than the default solver and moves no threshold by a search step.
 * At typical it also finds the operating point by stepping, where the default solver fell back
@@ -92,7 +93,10 @@ set num_threads=1
 * two static levels 200 and 120 mV above VREF, the (1, 1) and (1, 0) levels of a 40 mV h1.
 * Code 63 is read first, and a level above its threshold ends DR7 unmeasured. At gain 2 that
 * threshold is about 238 mV at slow and 225 mV at fast, so the levels sit below the plan's
-* first estimate of 240 and 160 mV.
+* first estimate of 240 and 160 mV. The same run then brackets the (1, 0) and (1, 1) levels
+* that the project's channel gives at the eye centre, which the generated channel levels file
+* picks by VDDQ. A channel level above code 63's threshold, or a VDDQ of no corner, leaves the
+* channel case unmeasured and the static case as it is.
 * Only the vectors read below are kept.
 save v(vdd) v(vref) v(retime) v(in_en) v(q_plus) v(qb_plus) v(xmux.plus_r)
 save v(xplus.late_sig) v(xplus.late_ref) v(xplus.edge_sig) v(xplus.edge_ref)
@@ -179,6 +183,17 @@ let bracket_low = 0
 let trim2 = 0
 let level10_codes = 0
 let level11_codes = 0
+let dr7_read_limit = 40
+
+* channel case state, its levels 0 at a VDDQ that no corner has
+let channel11 = channel_level11_mv
+let channel10 = channel_level10_mv
+let channel_failed = (channel10 le 0) or (channel11 le channel10)
+let channel10_codes = 0
+let channel11_codes = 0
+if channel_failed
+  echo "dr7 channel case not run: VDDQ $&channel_vddq V is none of the corners' 1.14, 1.2 and 1.26 V"
+end
 while stage lt 9
   * pad range, above the point where the signal detector fires as soon as it is enabled
   if pad_mv lt low_mv
@@ -337,7 +352,11 @@ while stage lt 9
         let pad_mv = measured
       else
         let holds = 0
-        let dr7_failed = dr7_failed + missing
+        if dr7_phase le 4
+          let dr7_failed = dr7_failed + missing
+        else
+          let channel_failed = channel_failed + missing
+        end
         let dr7_reads = dr7_reads + 1
         let gain2_threshold[plus + 63] = measured
         let gain2_known[plus + 63] = 1
@@ -349,9 +368,12 @@ while stage lt 9
           let step2 = (gain2_threshold[126] - gain2_threshold[63])/63
           let target = 0
           let dr7_phase = 2
+          if gain2_threshold[126] le channel11
+            let channel_failed = 1
+          end
           if (step2 le 0) or (gain2_threshold[126] le level11)
             let dr7_failed = 1
-            let dr7_phase = 5
+            let dr7_phase = 7
           end
         end
         if dr7_phase eq 0
@@ -359,8 +381,9 @@ while stage lt 9
           let dr7_phase = 1
         end
 
-        * the target between codes k and k + 1, read once each, the next code from a secant
-        * through the last two codes read
+        * The target lies between codes k and k + 1, read once each, the next code from a secant
+        * through the last two codes read. Phases 2 to 4 are the static case, 5 and 6 the
+        * channel's, which may read 16 codes more.
         let local_step = step2
         if (dr7_phase ge 2) and (last_code ne previous_code)
           let local_step = (last_value - previous_value)/(last_code - previous_code)
@@ -369,12 +392,15 @@ while stage lt 9
           end
         end
         let bracket_low = last_code + floor((target - last_value)/local_step)
-        let resolving = (dr7_phase ge 2) and (dr7_phase le 4)
+        let resolving = (dr7_phase ge 2) and (dr7_phase le 6)
         while resolving
           let k = bracket_low
-          if (k lt -63) or (k gt 62) or (dr7_reads gt 40)
-            let dr7_failed = 1
-            let dr7_phase = 5
+          if (k lt -63) or (k gt 62) or (dr7_reads gt dr7_read_limit)
+            if dr7_phase le 4
+              let dr7_failed = 1
+            end
+            let channel_failed = 1
+            let dr7_phase = 7
             break
           end
           if gain2_known[k + 63] eq 0
@@ -392,8 +418,17 @@ while stage lt 9
               let bracket_low = k + 1
             else
               let fraction = (target - gain2_threshold[k + 63])/(gain2_threshold[k + 64] - gain2_threshold[k + 63])
+              if dr7_phase eq 6
+                let channel11_codes = k + fraction
+              end
+              if dr7_phase eq 5
+                let channel10_codes = k + fraction
+                let target = channel11
+              end
               if dr7_phase eq 4
                 let level11_codes = k + fraction
+                let target = channel10
+                let dr7_read_limit = dr7_reads + 16
               end
               if dr7_phase eq 3
                 let level10_codes = k + fraction
@@ -404,13 +439,16 @@ while stage lt 9
                 let target = level10
               end
               let dr7_phase = dr7_phase + 1
+              if (dr7_phase eq 5) and channel_failed
+                let dr7_phase = 7
+              end
               let bracket_low = last_code + floor((target - last_value)/local_step)
             end
           end
-          let resolving = (dr7_phase ge 2) and (dr7_phase le 4)
+          let resolving = (dr7_phase ge 2) and (dr7_phase le 6)
         end
 
-        if dr7_phase ge 5
+        if dr7_phase ge 7
           alter @vgain2[dc] = 0
           let next_stage = 9
         else
@@ -657,55 +695,104 @@ while (c le trim + reach) and (c le 63)
   end
   let c = c + 1
 end
-let level10_gain1 = -1
-let c = trim1
-while (c lt trim + reach) and (c lt 63)
-  if (known[c + 63] eq 1) and (known[c + 64] eq 1) and (threshold[c + 63] le level10) and (threshold[c + 64] gt level10)
-    let level10_gain1 = c + (level10 - threshold[c + 63])/(threshold[c + 64] - threshold[c + 63])
+* the static case at index 0, the channel's at 1
+let case_level11 = vector(2)
+let case_level10 = vector(2)
+let case_level11_codes = vector(2)
+let case_level10_codes = vector(2)
+let case_done = vector(2)
+let case_level11[0] = level11
+let case_level10[0] = level10
+let case_level11_codes[0] = level11_codes
+let case_level10_codes[0] = level10_codes
+let case_done[0] = (dr7_phase ge 5) and (dr7_failed eq 0)
+let case_level11[1] = channel11
+let case_level10[1] = channel10
+let case_level11_codes[1] = channel11_codes
+let case_level10_codes[1] = channel10_codes
+let case_done[1] = (dr7_phase eq 7) and (dr7_failed eq 0) and (channel_failed eq 0)
+let case_gain1_codes = vector(2)
+let case_ratio = vector(2)
+let case_h1 = vector(2)
+let case_applied_mv = vector(2)
+let case_true_mv = vector(2)
+let case_ideal = vector(2)
+let case_accepted = vector(2)
+let dr7_case = 0
+while dr7_case lt 2
+  let target10 = case_level10[dr7_case]
+  let target11 = case_level11[dr7_case]
+  let gain1_codes = -1
+  let c = trim1
+  while (c lt trim + reach) and (c lt 63)
+    if (known[c + 63] eq 1) and (known[c + 64] eq 1) and (threshold[c + 63] le target10) and (threshold[c + 64] gt target10)
+      let gain1_codes = c + (target10 - threshold[c + 63])/(threshold[c + 64] - threshold[c + 63])
+    end
+    let c = c + 1
   end
-  let c = c + 1
-end
-let dr7_level10 = level10_codes - trim2
-let dr7_level10_gain1 = level10_gain1 - trim1
-let dr7_difference = level11_codes - level10_codes
-let dr7_ratio = 0
-if dr7_level10 gt 0
-  let dr7_ratio = dr7_level10_gain1/dr7_level10
-end
-let dr7_accepted = (dr7_phase eq 5) and (dr7_failed eq 0) and (level10_gain1 ge 0) and (dr7_level10 gt 0) and (dr7_difference gt 0) and (dr7_difference lt 2*dr7_level10)
-let dr7_h1 = floor(dr7_difference/2*dr7_ratio + 0.5)
-if dr7_h1 gt 63
-  let dr7_h1 = 63
-end
-let dr7_true_mv = (level11 - level10)/2
-let dr7_applied_mv = 0
-let dr7_ideal = -1
-if trim1 + dr7_h1 gt 63
-  let dr7_accepted = 0
-end
-if dr7_accepted
-  let dr7_accepted = (known[trim1 + dr7_h1 + 63] eq 1) and (known[trim1 - dr7_h1 + 63] eq 1)
-end
-if dr7_accepted
-  let dr7_applied_mv = (threshold[trim1 + dr7_h1 + 63] - threshold[trim1 - dr7_h1 + 63])/2
-  let previous_shift = 0
-  let x = 1
-  while (x le 63) and (dr7_ideal lt 0)
-    if (trim1 + x gt 63) or (trim1 - x lt -63)
-      break
-    end
-    if (known[trim1 + x + 63] eq 0) or (known[trim1 - x + 63] eq 0)
-      break
-    end
-    let shift = (threshold[trim1 + x + 63] - threshold[trim1 - x + 63])/2
-    if shift ge dr7_true_mv
-      let dr7_ideal = x - 1 + (dr7_true_mv - previous_shift)/(shift - previous_shift)
-    end
-    let previous_shift = shift
-    let x = x + 1
+  let stepped10 = case_level10_codes[dr7_case] - trim2
+  let stepped10_gain1 = gain1_codes - trim1
+  let difference = case_level11_codes[dr7_case] - case_level10_codes[dr7_case]
+  let ratio = 0
+  if stepped10 gt 0
+    let ratio = stepped10_gain1/stepped10
   end
+  let accepted = (case_done[dr7_case] eq 1) and (gain1_codes ge 0) and (stepped10 gt 0) and (difference gt 0) and (difference lt 2*stepped10)
+  let h1_code = floor(difference/2*ratio + 0.5)
+  if h1_code gt 63
+    let h1_code = 63
+  end
+  let true_mv = (target11 - target10)/2
+  let applied_mv = 0
+  let ideal = -1
+  if trim1 + h1_code gt 63
+    let accepted = 0
+  end
+  if accepted
+    let accepted = (known[trim1 + h1_code + 63] eq 1) and (known[trim1 - h1_code + 63] eq 1)
+  end
+  if accepted
+    let applied_mv = (threshold[trim1 + h1_code + 63] - threshold[trim1 - h1_code + 63])/2
+    let previous_shift = 0
+    let x = 1
+    while (x le 63) and (ideal lt 0)
+      if (trim1 + x gt 63) or (trim1 - x lt -63)
+        break
+      end
+      if (known[trim1 + x + 63] eq 0) or (known[trim1 - x + 63] eq 0)
+        break
+      end
+      let shift = (threshold[trim1 + x + 63] - threshold[trim1 - x + 63])/2
+      if shift ge true_mv
+        let ideal = x - 1 + (true_mv - previous_shift)/(shift - previous_shift)
+      end
+      let previous_shift = shift
+      let x = x + 1
+    end
+  end
+  let case_gain1_codes[dr7_case] = gain1_codes
+  let case_ratio[dr7_case] = ratio
+  let case_h1[dr7_case] = h1_code
+  let case_applied_mv[dr7_case] = applied_mv
+  let case_true_mv[dr7_case] = true_mv
+  let case_ideal[dr7_case] = ideal
+  let case_accepted[dr7_case] = accepted and (ideal ge 0)
+  let dr7_case = dr7_case + 1
 end
+let level10_gain1 = case_gain1_codes[0]
+let dr7_ratio = case_ratio[0]
+let dr7_h1 = case_h1[0]
+let dr7_applied_mv = case_applied_mv[0]
+let dr7_true_mv = case_true_mv[0]
+let dr7_ideal = case_ideal[0]
 let dr7_error_codes = abs(dr7_h1 - dr7_ideal)
+let channel10_gain1 = case_gain1_codes[1]
+let channel_ratio = case_ratio[1]
+let channel_h1 = case_h1[1]
+let channel_applied_mv = case_applied_mv[1]
+let channel_true_mv = case_true_mv[1]
+let channel_ideal = case_ideal[1]
+let dr7_channel_error_codes = abs(channel_h1 - channel_ideal)
 
 let code0_mv = threshold[63]
 let trim_mv = base - code0_mv
@@ -740,7 +827,7 @@ end
 * A level out of reach, a lost edge or codes outside the sweeps leave the error unprinted.
 let dr7_top_mv = gain2_threshold[126]
 echo "dr7_gain2_top_mv = $&dr7_top_mv"
-if dr7_accepted and (dr7_ideal ge 0)
+if case_accepted[0] eq 1
   echo "dr7_gain2_trim = $&trim2"
   echo "dr7_level11_codes = $&level11_codes"
   echo "dr7_level10_codes = $&level10_codes"
@@ -752,5 +839,20 @@ if dr7_accepted and (dr7_ideal ge 0)
   echo "dr7_true_mv = $&dr7_true_mv"
   echo "dr7_ideal_codes = $&dr7_ideal"
   echo "dr7_error_codes = $&dr7_error_codes"
+end
+echo "dr7_channel_level11_mv = $&channel11"
+echo "dr7_channel_level10_mv = $&channel10"
+if case_accepted[1] eq 1
+  echo "dr7_channel_gain2_trim = $&trim2"
+  echo "dr7_channel_level11_codes = $&channel11_codes"
+  echo "dr7_channel_level10_codes = $&channel10_codes"
+  echo "dr7_channel_gain1_trim = $&trim1"
+  echo "dr7_channel_level10_gain1_codes = $&channel10_gain1"
+  echo "dr7_channel_ratio = $&channel_ratio"
+  echo "dr7_channel_h1_code = $&channel_h1"
+  echo "dr7_channel_applied_mv = $&channel_applied_mv"
+  echo "dr7_channel_true_mv = $&channel_true_mv"
+  echo "dr7_channel_ideal_codes = $&channel_ideal"
+  echo "dr7_channel_error_codes = $&dr7_channel_error_codes"
 end
 .endc
