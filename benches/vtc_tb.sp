@@ -76,6 +76,7 @@ Xtref4 edge_ref4 vdd 0 0 0 0 0 0 0 nbias pbias late_ref4 vdd 0 trim_delay
 * static converter for the detector trip, tracking with its detector enabled
 Vdc_in dc_in 0 {vdd}
 Xdc dc_in vref 0 0 vdd 0 vdd vdd edge_dc vdd 0 vtc
+Xdc2 dc_in vref 0 vdd vdd 0 vdd vdd edge_dc2 vdd 0 vtc
 
 * converter tracking with its top plate held, for the input switch's Ron Cs
 * The sampling capacitor's own size beside it gives Cs at the corner.
@@ -93,6 +94,9 @@ let margin = (0.7*v(vddq)[0] - 0.16 - trip)*1000
 echo "trip_v = $&trip"
 echo "trip_margin_mv = $&margin"
 set trip_level = "$&trip"
+meas dc trip_gain2 when v(edge_dc2)=$&half
+let below_vref = (0.7*v(vddq)[0] - trip_gain2)*1000
+echo "trip_gain2_below_vref_mv = $&below_vref"
 
 * input switch: Ron from the in-phase current into the input at 100 MHz, bottom plate to the
 * held top plate as the only load, at inputs from 0.55 V to VDDQ
