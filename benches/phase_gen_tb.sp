@@ -45,6 +45,10 @@ Xclock_gate gate_y decide 0 vload 0 sg13g2_nand2b_1
 Cw_retime retime 0 4f
 Cw_decide decide 0 10f
 
+* The slicer loads' sampling plates float behind open switches at the operating point; the
+* node shunts and gmin stepping settle them, as in the lane.
+.option rshunt=1e10 itl1=300 gminsteps=100
+
 .control
 set noaskquit
 tran 5p 4.2n

@@ -73,11 +73,13 @@ XMdarm_n darm in_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 * Each window gate opens on the clock through one PMOS and closes on retime through the NMOS
 * stack, so both edges of the window are one stage from their cause. The PMOS on retime only
 * holds the gate high, since the clock has already opened it.
-* 4 top-plate reset PMOS, the detector resets and wiring, about 120 fF
-XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.03p as=3.045p pd=16.03u ps=24.045u
+* 4 top-plate reset PMOS, the detector resets, the gain-2 gates and wiring, about 135 fF
+* 15.5 um up releases the plates 21 ps before the input enable falls at fast and 36 ps at slow,
+* inside the 20 to 40 ps the order needs; 22 um down resets them 47 ps after retime at slow.
+XPrst_a top_rst_b clk_b vdd vdd sg13_lv_pmos w=15.5u l=0.13u ng=4 ad=2.2475p as=3.37125p pd=17.7475u ps=26.62125u
 XPrst_b top_rst_b retime vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNrst_b top_rst_b retime rst_s vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
-XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=22.9u ps=34.35u
+XNrst_b top_rst_b retime rst_s vss sg13_lv_nmos w=22u l=0.13u ng=4 ad=3.19p as=4.785p pd=25.19u ps=37.785u
+XNrst_a rst_s clk_b vss vss sg13_lv_nmos w=22u l=0.13u ng=4 ad=3.19p as=4.785p pd=25.19u ps=37.785u
 
 * input enable
 * It falls one stage behind top_rst_b as the clock rises. It rises once the clock has fallen and

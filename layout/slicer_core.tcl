@@ -191,6 +191,15 @@ proc riser {net x ys {width 0.24} {reach {}}} {
     foreach y $ys { square via3 $x $y 0.2 }
 }
 
+# Vertical Metal2 link joining Metal3 tracks of one net at the given heights, with Via2 at each.
+proc link {net x ys {width 0.2}} {
+    set ys [lsort -real $ys]
+    set half [expr {$width / 2}]
+    wire metal2 $net [expr {$x - $half}] [expr {[lindex $ys 0] - 0.15}] \
+        [expr {$x + $half}] [expr {[lindex $ys end] + 0.15}]
+    foreach y $ys { square via2 $x $y 0.2 }
+}
+
 # Horizontal Metal3 jumper with no pins, for ports and straps.
 proc jumper {net y x1 x2 {width 0.24}} {
     set half [expr {$width / 2}]
@@ -306,8 +315,8 @@ proc converter {} {
     track top_rst_b Ng 6.4 {-16.3}
     track in_en Ng 5.9 {-26.7}
     track fire Ng 5.9 {-14.6}
-    track boost_b Ng 5.9 {-10.3}
-    track gain2 Ng 6.9 {-8.6}
+    track boost_b Ng 2.65 {-7.1}
+    track gain2 Ng 1.935
 
     # source and drain channel between the rows
     track vdd M 16.2 {-34.2} 0.44
@@ -334,11 +343,11 @@ proc converter {} {
     track in_en Pg 21.7 {-26.7}
     track top_rst_b Pg 21.7 {-16.3}
     track fire Pg 21.7 {-14.6}
-    track boost_b Pg 21.7 {-10.3}
     track cal Pg 21.2 {-27.3}
     track pg_ref Pg 21.2 {-25.0}
     track cal_b Pg 20.7 {-30.0}
     track pg_in Pg 20.7 {-22.0}
+    track boost_b Pg 19.07 {-7.1}
 
     leftover
 
@@ -346,10 +355,13 @@ proc converter {} {
     riser vref -1.3 {14.6} 0.24 $bottom
     riser det_b -11.2 {6.9 22.2}
     riser fire -14.6 {5.9 21.7}
-    riser boost_b -10.3 {5.9 21.7}
-    riser gain2 -8.6 {6.9} 0.24 $bottom
+    riser gain2 -9.605 {1.935} 0.24 $bottom
     riser edge -15.6 {14.1} 0.24 $bottom
     riser top_rst_b -16.3 {6.4 15.1 21.7} 0.24 $bottom
+    link boost_b -7.1 {2.65 19.07}
+    wire metal2 boost_b -11.145 18.45 -10.945 19.22
+    wire metal2 boost_b -9.22 2.0 -9.02 2.8
+    wire metal2 gain2 -9.705 1.25 -9.505 2.085
     riser pg_in -22.0 {15.6 20.7}
     riser pg_ref -25.0 {15.6 21.2}
     riser in_en -26.7 {5.9 15.1 21.7} 0.24 $bottom
@@ -515,7 +527,7 @@ proc slicer_core {} {
     jumper top_rst_b -2.5 -16.3 16.3
     jumper cal -3.0 -27.3 27.3
     jumper in_en -3.5 -26.7 26.7
-    jumper gain2 -1.5 -8.6 8.6
+    jumper gain2 -1.5 -9.605 9.605
     jumper vdd -4.3 -35.4 35.4 0.8
     jumper vss -5.5 -35.4 35.4 0.8
     foreach side {-1 1} {
@@ -523,7 +535,7 @@ proc slicer_core {} {
         riser cal $x -3.0 0.24 -1.35
         riser top_rst_b [expr {$side * 16.3}] -2.5 0.24 -1.35
         riser in_en [expr {$side * 26.7}] -3.5 0.24 -1.35
-        riser gain2 [expr {$side * 8.6}] -1.5 0.24 -1.35
+        riser gain2 [expr {$side * 9.605}] -1.5 0.24 -1.35
         riser vdd [expr {$side * 34.2}] -4.3 0.8 -1.35
         riser vss [expr {$side * 35.4}] -5.5 0.8 -1.35
         riser vref [expr {$side * 1.3}] -2.0 0.24 -1.35
