@@ -156,19 +156,37 @@ Bottom plates that track too slowly, open
    open.
 
 Gain 2 short of twice gain 1, open
-   Over VREF + 100 to + 300 mV gain 2 gives only 1.079, 1.073 and 0.682 times the gain-1 figure
-   (slow, typical, fast, vtc bench, commit 4407db7). Read node by node at slow, the crossing
-   detector fires 180 ps after its trip (127 ps at typical, 92 ps at fast), while at gain 2 the
-   ramp reaches its floor 290 to 333 ps into the cycle, before any detector has fired. At VREF +
-   300 mV the signal side then fires on a plate resting just below its trip (137 mV below at
-   slow, 54 mV at fast), and its delay grows with level. The ramp also slows as the top plate
-   falls below about 0.5 V. The floor cannot go lower, because the plate at 0.4 VDDQ already
-   falls below -0.2 V, and an ideal sink that doubles exactly and stops near today's floor gives
-   only 1.15, 1.35 and 1.22 in a copy of the bench. The ramp variants tried (a 24 um steering
-   pair, no series switches, a steering pair per leg, no floor clamp, 14 and 11 sink copies)
-   gave 0.945 to 1.230 and broke the floor or the decision time, so the fix lies in the
-   converter: a detector that fires within about 90 ps of its trip at slow, a trip that follows
-   VREF, or a ramp that starts once the input switches have opened.
+   Read node by node at slow, the crossing detector fires about 180 ps after its plate passes the
+   trip (about 85 ps for its first stage to lift cross, 50 and 45 ps for the two stages behind
+   it), while at gain 2 the ramp reaches its floor 290 to 333 ps into the cycle, so the upper
+   levels fire on plates that have stopped just below the trip, and their delay grows with level.
+   The h1 that the logic derives from the (1, 1) and (1, 0) levels at gain 2 then comes out too
+   large, most at fast (11.2 codes against one at the channel's own levels, h1 bench, commit
+   3e3b773). A second 1 um detector load is now switched in at gain 2 by a NAND of the detector
+   enable and gain2. It doubles the current that lifts cross and raises the gain-2 trip by 80 to
+   95 mV, which gain 2 can spare because it serves levels from VREF + 100 mV up, and gain 1 is
+   untouched. The error at the channel's levels falls to 5.2 codes at fast and 2.3 codes at
+   typical and stays at 2.3 codes at slow (h1 bench, commit 1bcd0ee). A load three times the
+   single one was faster still, but its trip came within 7 mV of VREF at typical with VDD at
+   1.26 V and VDDQ at 1.14 V, and 21 mV above it at slow and 0 C. The rest is the ramp, which
+   slows as the top plate falls below about 0.6 V: its steering switch kicks the top plate at the
+   start, its idle device on 0.7 VDD takes current once the tail falls below it, and the floor
+   follower conducts from 0.3 V above its floor. With a behavioural sink that stays constant to a
+   sharp floor, the derived h1 lies within 3% of the true value at every corner, but no kit ramp
+   came close at slow without slowing the decision there (25 designs, the best 21% off at slow
+   with its VREF + 144 mV edge 59 ps late, design record dr7_h1_error_channel attempt 2). The fix
+   lies in a detector that fires within about 50 ps of its trip at gain 1 too.
+
+Gain-2 load beside the detector enable
+   The first route of the gain-2 load's gate ran its riser beside the detector enable det_b and
+   put 1.9 fF between them, with 0.3 fF more from gain2. At gain 1 that net is static, but the
+   extra load on det_b delayed the detector's enable, the low end of the gain-1 curve at slow
+   moved by 1.5%, and the h1 bench's largest step at slow rose from 7.90 to 8.25 mV against 8.
+   Taking the two capacitors out of the extracted netlist restored the curve. boost_b now runs on
+   its own Metal2 link away from det_b and gain2 enters from below, which leaves 0.27 fF between
+   boost_b and det_b and det_b at 7.0 fF against 6.8 fF before the gain-2 load (phase_gen bench
+   extraction at fast, commit fa99f31), and the largest step at slow is 7.93 mV (h1 bench,
+   extracted core, commit fa99f31).
 
 Trim delay and time comparator
 ------------------------------
@@ -375,10 +393,13 @@ Trim bias after a code step
    delays too much (126 ps at code 0 at slow), so it was not kept.
 
 h1 applied against the levels trained (DR7), open
-   The h1 bench now derives the h1 code from the two gain-2 levels as the logic does and applies
-   it at gain 1. The applied h1 is 1.075, 1.717 and 6.062 codes off the trained level difference
-   at slow, typical and fast against one code (h1 bench, clean-clone CI run on commit 89b5ad9),
-   because gain 2 bends above VREF + 200 mV (see Gain 2 short of twice gain 1).
+   The h1 bench derives the h1 code from two gain-2 levels as the logic does and applies it at
+   gain 1. Its first case holds the pad at 200 and 120 mV above VREF, below the levels that the
+   project's channel gives, where gain 2 bends most, so it read 1.1 to 6.1 codes off while the
+   channel's levels were 2.3 to 11.2 codes off. The bench now also takes the channel's (1, 1) and
+   (1, 0) levels at the model's eye centre at each corner (229 and 152 mV at slow, 240 and 166 mV
+   at typical, 252 and 181 mV at fast, from a generated include), and row dr7_h1_error_channel
+   holds them (see Gain 2 short of twice gain 1).
 
 Phase generator, DFE mux and deserializer
 -----------------------------------------
@@ -420,6 +441,17 @@ Retime and decide windows, open
    falling edges are kept. The same spread puts ramp_en 47 ps after the sampling instant at slow
    (budget 40 ps), in_en back 185 ps after retime at slow (budget 100 ps), and the sampling
    instant 162 ps after the clock at slow.
+
+Plate reset behind the gain-2 gates
+   The gain-2 detector load's four NAND inputs and their wiring added about 13 fF to top_rst_b
+   per phase. The plates were then released 3 ps later at fast, so in_en fell only 18.1 ps after
+   the release against the 20 ps that the phase order needs, and at slow the reset came 50.2 ps
+   after retime against 50 ps (control_order 0 at fast and slow, clean-clone CI run on commit
+   8c38067). The reset PMOS went from 14 to 15.5 um and the NMOS stack from 20 to 22 um: in_en
+   now falls 21.1, 27.8 and 36.0 ps after the release (fast, typical, slow) and the reset comes
+   47.4 ps after retime at slow (phase_gen bench, extracted core, commit fa99f31). At 15.5 um the
+   bench's operating point at typical failed on the bias node. The bench now runs with the lane's
+   node shunts and gmin stepping, which moved no timing figure by more than 0.05 ps.
 
 Phase generator power, open
    One phase generator takes 952 uW at typical against 800 uW. Smaller end and clock drivers gave
@@ -677,6 +709,12 @@ One small-signal gain for a large swing
    model holds both. At slow, the model's eye on the lane's bits is 241.5 mV with them, 278.2 mV
    without the memory and 238.8 mV without the lags, against the transistors' 270.7 mV (lane
    bench, commit 08e5ce6).
+
+Eye of lane 0 alone
+   The model bench took the eye at 1e-12 for lane 0's trained codes only, while the eight lanes
+   of the byte learn h1 of 15 to 21 codes per phase at fast and each code of excess h1 takes
+   about twice its step off the eye there. The bench now takes the eye for every lane and phase
+   at its own codes and prints the lowest height and the narrowest width of the sixteen.
 
 Gain-2 curve and the learnt h1
    With the large-signal curves taken from the slicer before its redesign, whose gain-2 curve
