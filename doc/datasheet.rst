@@ -91,9 +91,11 @@ the RTL of krivt_byte on that model in Icarus, and runs the transistor lane with
 logic found. Since the slicer core is drawn, signoff gives every bench its extracted netlist, so
 the lane runs four extracted slicer cores among schematic blocks. Every figure in this datasheet
 without another run named is from ``signoff run`` on every configuration in the clean-clone CI
-run on commit 027af84. A run of about 175 bits proves no low error rate. It shows that the
+run on commit 688cc59. A run of about 175 bits proves no low error rate. It shows that the
 lane carries PRBS7, not a bit error ratio. Eye height and width are model estimates at 1e-12 with
-2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench.
+2 mV rms noise and 5 ps rms DQ-to-DQS jitter, from the model bench, which takes the eye for every
+lane and phase of the byte at the codes that training gave it and reports the lowest height and
+the narrowest width.
 
 .. list-table::
    :header-rows: 1
@@ -113,50 +115,50 @@ lane carries PRBS7, not a bit error ratio. Eye height and width are model estima
    * - bits compared (simulated)
      - at least 127
      - 144 (173)
-     - 144 (175)
+     - 144 (174)
      - 144 (172)
      - lane bench
    * - energy per bit, termination excluded
      - at most 8 pJ/bit at typical
-     - 7.23 pJ/bit
-     - 6.26 pJ/bit
-     - 8.58 pJ/bit
+     - 7.28 pJ/bit
+     - 6.27 pJ/bit
+     - 8.62 pJ/bit
      - lane bench, extracted core
    * - eye at the selected comparators, transistors
      -
-     - 251.7 mV
-     - 270.8 mV
-     - 211.5 mV
+     - 274.7 mV
+     - 248.2 mV
+     - 240.7 mV
      - lane bench, extracted core
    * - the same eye from the model
      -
-     - 237.4 mV
-     - 242.0 mV
-     - 206.4 mV
+     - 247.1 mV
+     - 221.5 mV
+     - 229.3 mV
      - lane bench, model
    * - model against transistors
      - at most 20%
-     - 5.70%
-     - 10.62%
-     - 2.39%
+     - 10.03%
+     - 10.76%
+     - 4.73%
      - lane bench, extracted core and model
-   * - eye height at 1e-12
+   * - eye height at 1e-12, lowest of 8 lanes by 2 phases
      - at least 60 mV
-     - 127.6 mV
-     - 106.9 mV
-     - 69.7 mV
+     - 132.3 mV
+     - 104.0 mV
+     - 92.9 mV
      - model bench, model estimate from the extracted core
-   * - eye width at 1e-12
+   * - eye width at 1e-12, narrowest of the 16
      - at least 0.35 UI
-     - 0.618 UI
-     - 0.576 UI
-     - 0.561 UI
+     - 0.598 UI
+     - 0.570 UI
+     - 0.539 UI
      - model bench, model estimate from the extracted core
    * - slicer core decision time
      - at most 600 ps
-     - 476.7 ps
-     - 591.2 ps
-     - 406.5 ps
+     - 480.3 ps
+     - 593.0 ps
+     - 409.3 ps
      - core bench of signoff/slicer_core.toml, extracted
 
 The corners are tt at 1.2 V and 27 C, ss at 1.14 V and 100 C with the passives at their slow
@@ -168,8 +170,8 @@ The model samples where the lane does, through the loaded strobe path (8 to 12 p
 lane bench), and holds the converter's curve from VREF - 300 to VREF + 300 mV at both gains, the
 sampling lag of rising and falling pads and the memory of the last sample, all from its own
 block runs at the corner. The term that moved each corner's figure most is the sampling lag:
-without it the model's eye would read 231.6, 239.2 and 204.1 mV (typical, slow, fast), and
-without the memory 262.1, 278.5 and 229.8 mV.
+without it the model's eye would read 239.7, 218.6 and 227.0 mV (typical, slow, fast), and
+without the memory 270.5, 253.4 and 253.2 mV.
 
 Training on the model found these codes, which the transistor lane with the extracted cores then
 used. The slicer codes are the trim codes at gain 1, offset and h1 together, and the h1 codes
@@ -185,29 +187,32 @@ are the sixteen phases' values over the eight lanes of the logic.
      - h1 codes learnt
      - trim step
    * - typical
-     - 16
-     - 12 (even), 12 (odd)
-     - -10 (even), -10 (odd)
-     - 10 to 13
+     - 17
+     - 10 (even), 10 (odd)
+     - -8 (even), -8 (odd)
+     - 8 to 10
      - 1.79 ps
    * - slow
-     - 22
-     - 9 (even), 9 (odd)
-     - -7 (even), -7 (odd)
-     - 7 to 8
+     - 9
+     - 8 (even), 8 (odd)
+     - -6 (even), -6 (odd)
+     - 6 to 8
      - 2.20 ps
    * - fast
      - 20
-     - 20 (even), 20 (odd)
-     - -18 (even), -18 (odd)
-     - 15 to 21
+     - 17 (even), 17 (odd)
+     - -15 (even), -15 (odd)
+     - 13 to 17
      - 1.29 ps
 
 The trim step is the lane bench's trim run (112.9, 138.5 and 81.1 ps at code 63) over 63 codes.
-Gain 2 gives only 1.07 times the gain-1 conversion over VREF + 100 to + 300 mV at typical and
-slow and 0.68 at fast (converter_gain2_ratio), so the h1 that the logic derives from its gain-2
-levels is 1.1 to 6.1 codes off the level difference it measured (row dr7_h1_error), most at fast. The lane still
-receives every bit at every corner, because its eye at the comparators is 210 to 270 mV.
+The slicer codes are lane 0's; the other lanes' differ from them by at most one code, and the
+model bench takes the eye at 1e-12 for every lane and phase at its own codes and reports the
+lowest. Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over VREF + 100 to + 300 mV
+(converter_gain2_ratio), so the h1 that the logic derives from its gain-2 levels is 1.1 to 2.0
+codes off at the h1 bench's static levels (row dr7_h1_error) and 1.3 to 5.1 codes off at the
+channel's (1, 1) and (1, 0) levels (row dr7_h1_error_channel), most at fast. The lane receives
+every bit at every corner, with 241 to 275 mV of eye at the comparators.
 
 Specification rows
 ------------------
@@ -244,19 +249,19 @@ output rises are one period apart and high for half of it.
      - fast
    * - converter gain (mV/ps)
      - 1.6 to 2.2
-     - 2.638
-     - 2.743
-     - 2.640
+     - 2.639
+     - 2.760
+     - 2.636
    * - converter linearity (%)
      - at most 3
-     - 3.611
-     - 2.516
-     - 6.416
+     - 3.710
+     - 2.775
+     - 6.487
    * - gain-2 ratio
      - 1.96 to 2.04
-     - 1.073
-     - 1.079
-     - 0.682
+     - 1.582
+     - 1.411
+     - 1.439
    * - detector trip below VREF - 160 mV (mV)
      - 30 to 50
      - 55.36
@@ -264,14 +269,14 @@ output rises are one period apart and high for half of it.
      - 97.19
    * - lowest bottom plate, gain 1 (V)
      - at least -0.2
-     - -0.2879
-     - -0.2840
-     - -0.2501
+     - -0.2857
+     - -0.2823
+     - -0.2474
    * - lowest bottom plate, gain 2 (V)
      - at least -0.2
-     - -0.2921
-     - -0.2915
-     - -0.2600
+     - -0.2912
+     - -0.2899
+     - -0.2615
    * - input switch Ron Cs (ps)
      - at most 30
      - 30.62
@@ -281,7 +286,7 @@ output rises are one period apart and high for half of it.
      - at most 100
      - 106.1
      - 145.5
-     - 75.53
+     - 75.5
    * - trim 16-code step deviation (%)
      - at most 5
      - 7.125
@@ -290,18 +295,18 @@ output rises are one period apart and high for half of it.
    * - comparator, 1 ps resolved (ps)
      - at most 100
      - 80.36
-     - 120.0
+     - 120.02
      - 53.88
    * - retime after the other phase samples (ps)
      - 75 to 105 at slow
-     - 71.87
-     - 99.37
-     - 53.79
+     - 72.38
+     - 99.93
+     - 54.17
    * - decide after retime (ps)
      - 610 to 640
+     - 627.9
      - 628.4
-     - 629.0
-     - 627.8
+     - 627.4
    * - tracking (ps)
      - at least 400
      - 434.0
@@ -309,9 +314,9 @@ output rises are one period apart and high for half of it.
      - 470.3
    * - reset, retime to tracking (ps)
      - at least 100
-     - 119.1
-     - 123.3
-     - 100.9
+     - 118.6
+     - 122.8
+     - 100.6
    * - DFE mux errors
      - 0
      - 0
@@ -319,9 +324,9 @@ output rises are one period apart and high for half of it.
      - 0
    * - DFE loop (ps)
      - at most 625
-     - 398.7
-     - 506.2
-     - 286.7
+     - 401.7
+     - 510.0
+     - 288.2
    * - deserializer word errors, decide shaped as at slow
      - 0
      - 0
@@ -394,14 +399,14 @@ outside the cell.
 
 .. image:: slicer_core_layout.png
 
-Layout of slicer_core, rendered by layout/render.py (``make layout-png``) on commit 89b5ad9.
+Layout of slicer_core, rendered by layout/render.py (``make layout-png``) on commit fa99f31.
 
 ``signoff run signoff/slicer_core.toml`` checks the cell: zero DRC errors in the kit's KLayout
 deck, the LVS match of Magic's extraction against the schematic, and the decision-time bench on
 the extracted netlist with capacitance only. The cell is 4081 um2 and its extracted wiring totals
-318.7 fF. The wider input switches with the PMOS in its own well, the NAND drives of the PMOS
-switch gates, the detector and edge resets and the comparator's precharge, equaliser and tail
-hold are drawn. The core bench converts after a 1 and after a 0 and gives the decision time at
+329.7 fF. The wider input switches with the PMOS in its own well, the NAND drives of the PMOS
+switch gates, the detector and edge resets, the gain-2 detector load with its NAND gate and the
+comparator's precharge, equaliser and tail hold are drawn. The core bench converts after a 1 and after a 0 and gives the decision time at
 ramp gain 1.
 
 .. list-table::
@@ -411,14 +416,14 @@ ramp gain 1.
      - decision time, extracted
      - threshold after a 1 less after a 0
    * - typical
-     - 476.7 ps
-     - -1 mV
+     - 480.3 ps
+     - 0 mV
    * - slow
-     - 591.2 ps
-     - -1 mV
+     - 593.0 ps
+     - -2 mV
    * - fast
-     - 406.5 ps
-     - -1 mV
+     - 409.3 ps
+     - 0 mV
 
 The locked limit is 600 ps at every corner. The core bench converts three cycles after the
 operating point, before the trim bias has settled, and with 16 more cycles at its code the slow
@@ -445,8 +450,10 @@ so there the bench moves the slicer's VREF input by half of each trial's differe
 by the other half. The trim bench gives the threshold at codes +63 and -63 with h1 at zero, and
 the h1 bench steps the plus and minus slicers of a phase from the code nearest +40 mV through
 every h1 code and back, as the logic applies h1 around the trim code. It also derives an h1 code
-from two gain-2 levels as the logic does and applies it at gain 1 (review case DR7), and sets
-up DR1's case.
+from two gain-2 levels as the logic does and applies it at gain 1 (review case DR7), once with
+the pad at 200 and 120 mV above VREF and once at the (1, 1) and (1, 0) levels that the channel
+gives at the eye centre (229 and 152 mV at slow, 240 and 166 mV at typical, 252 and 181 mV at
+fast, from ``make channel-levels``), and sets up DR1's case.
 
 .. list-table::
    :header-rows: 1
@@ -459,43 +466,48 @@ up DR1's case.
    * - offset left after the trim search, worst of 10 samples
      - at most 10 mV
      - 3.1 mV
+     - 3.8 mV
      - 4.4 mV
-     - 3.1 mV
    * - slicer memory, trim codes 0, +63 and -63
      - at most 3 mV
-     - 1.25 mV
+     - 2.5 mV
      - 1.25 mV
      - 1.25 mV
    * - trim reach, smaller side
      - at least 40 mV
      - 170.2 mV
      - 170.2 mV
-     - 169.7 mV
+     - 169.5 mV
    * - h1 reach
      - at least 120 mV
-     - 212.9 mV
+     - 212.8 mV
      - 209.7 mV
-     - 168.8 mV
+     - 165.3 mV
    * - largest step between adjacent h1 codes up to 120 mV
      - at most 8 mV
-     - 6.32 mV
-     - 7.90 mV
-     - 4.90 mV
+     - 6.21 mV
+     - 7.93 mV
+     - 5.37 mV
    * - DR1 case, decision ahead of the retime edge
      - at least 80 ps (plan)
-     - 202.6 ps
-     - 101.5 ps
-     - 264.9 ps
-   * - DR7 case, applied h1 against the trained level difference
+     - 200.9 ps
+     - 100.9 ps
+     - 261.9 ps
+   * - DR7 case, applied h1 against the trained level difference, pad at 200 and 120 mV
      - at most 1 code
-     - 1.73 codes
+     - 1.72 codes
      - 1.07 codes
-     - 6.06 codes
+     - 2.00 codes
+   * - DR7 case at the channel's (1, 1) and (1, 0) levels
+     - at most 1 code
+     - 2.26 codes
+     - 1.28 codes
+     - 5.15 codes
 
 The memory bench reads its thresholds in steps of 1.25 mV, and about half of the 1.25 mV comes
 from moving the VREF input. The trim bench holds the pad above VREF - 170 mV, so its downward
-reach is a lower bound. DR7 misses because gain 2 bends above VREF + 200 mV (section Known
-limits of this release).
+reach is a lower bound. DR7 misses because gain 2 still gives more codes per mV at the upper
+levels than below them (section Known limits of this release).
 
 2 Gb/s stretch
 --------------
@@ -516,8 +528,8 @@ nothing.
    * - typical
      - 0
      - 144 (174)
-     - dqs 12, slicers 14 and -12
-     - 6.94 pJ/bit
+     - dqs 13, slicers 12 and -10
+     - 6.97 pJ/bit
    * - slow
      - not measured
      -
@@ -526,22 +538,22 @@ nothing.
    * - fast
      - 0
      - 144 (173)
-     - dqs 18, slicers 20 and -18
-     - 8.18 pJ/bit
+     - dqs 19, slicers 17 and -15
+     - 8.21 pJ/bit
 
 At slow the strobe line carries a 1 GHz strobe at only 17 of its 32 codes (dqs_delay bench),
 because its stages take about 280 ps to trip and the strobe is high for 500 ps. The lane_2g
 bench stops at its strobe-line run there ("the strobe line reaches further than 1.9 times its
 code-0 delay") and prints no figure. At typical the transistor
-eye at the comparators is 193.8 mV against the model's 211.2 mV on the same bits, and at fast
-201.6 against 186.9 mV. A run of about 175 bits shows that the lane carries PRBS7 at 2 Gb/s, not
+eye at the comparators is 221.1 mV against the model's 235.3 mV on the same bits, and at fast
+235.4 against 215.5 mV. A run of about 175 bits shows that the lane carries PRBS7 at 2 Gb/s, not
 an error rate.
 
 Power and CPU cost
 ------------------
 
-At typical the lane with the extracted cores takes 11.50 mW from vdd and 7.16 mW from vddq, of
-which 7.09 mW is the termination's, so 7.23 pJ/bit is counted (lane bench). The blocks' own
+At typical the lane with the extracted cores takes 11.57 mW from vdd and 7.16 mW from vddq, of
+which 7.09 mW is the termination's, so 7.28 pJ/bit is counted (lane bench). The blocks' own
 benches give the split below, each at typical with the loads its bench gives it. The trim
 delays' power depends on the code, so their total is given for codes 0 and 32.
 
@@ -554,8 +566,8 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
      - total
    * - converter pair with its ramp (vtc bench, gain 1)
      - 4
-     - 720.3 uW
-     - 2.88 mW
+     - 721.6 uW
+     - 2.89 mW
    * - trim delay (trim_delay bench, code 0 and 32)
      - 8
      - 94.8 to 148.3 uW
@@ -566,8 +578,8 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
      - 1.30 mW
    * - phase generator with its clock buffers, driving two slicers
      - 2
-     - 2376.4 uW
-     - 4.75 mW
+     - 2408.2 uW
+     - 4.82 mW
    * - strobe amplifier
      - 1
      - 466.2 uW
@@ -588,15 +600,17 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
 The phase generators now drive the slicers' wider input switches and their NAND gate drives,
 which is most of their 2.4 mW (phase_gen_power, pending).
 
-The clean-clone CI run on commit 027af84 took 1969 s of wall time and 206.7 CPU minutes on this
+The clean-clone CI run on commit 688cc59 took 2921 s of wall time and 282.4 CPU minutes on this
 eight-core machine, against the about 200 that a two-core machine can give it within its 120
-minutes, so it is still 6.7 minutes over. The table gives each bench's share in that run, as the
+minutes, so it is 82.4 minutes over. The table gives each bench's share in that run, as the
 time from each run's deck to its last output summed over its runs, one ngspice thread a run
 (the flow runs two threads). KLU in the offset, h1 and memory benches took about 6, 6 and 3
 minutes off the run on commit 89b5ad9, and the strobe line bench's 1 GHz periods and its
 amplifier added 3. What holds the run above 200 is the offset bench (eleven runs a corner of 33
-conversions each, two phase generators and a slicer with its loads), the h1 bench, the two
-lanes and the flow bench's 15 minutes on two threads.
+conversions each, two phase generators and a slicer with its loads), the h1 bench with its
+second DR7 case, the two lanes and the flow bench's 15 minutes on two threads. The two
+configurations and their benches run side by side on the eight cores, so each share includes
+the time its runs waited for a core.
 
 .. list-table::
    :header-rows: 1
@@ -605,40 +619,40 @@ lanes and the flow bench's 15 minutes on two threads.
      - three corners
      - what it runs
    * - offset
-     - 48.4 min (30 mismatch runs)
+     - 79.5 min (30 mismatch runs)
      - the even-split trim search and the thresholds after a 1 and after a 0, nominal and 10 mismatch samples
    * - lane
-     - 33.5 min
+     - 45.2 min
      - block runs, training in Icarus, about 175-bit transistor lane with the extracted cores
    * - h1
-     - 23.2 min
+     - 38.5 min
      - threshold at every h1 code up and back on both slicers, the DR7 levels and the DR1 case
    * - lane_2g
-     - 21.2 min
+     - 28.4 min
      - the lane bench at 2 Gb/s (at slow it stops at the strobe-line run)
    * - memory
-     - 16.7 min
+     - 25.9 min
      - thresholds after a 1 and after a 0 at trim codes 0, +63 and -63
    * - flow
-     - 14.9 min wall on two threads, then stopped (no corner)
+     - 15.0 min wall on two threads, then stopped (no corner)
      - the stock OpenROAD flow, stopped before detailed routing
    * - dqs_delay
-     - 8.3 min
+     - 10.3 min
      - the strobe line from the pads through the amplifier at every code, 800 MHz and 1 GHz
    * - model
-     - 5.9 min
+     - 9.3 min
      - block runs, training, the statistical eye and the AMI model through pyibis-ami
    * - vtc
-     - 4.5 min
+     - 7.8 min
      - converter curves at both gains on two extracted cores, Ron Cs
    * - trim, logic, trim_delay, deserializer, dfe_mux
-     - 2.3 to 3.5 min each (logic has no corner)
+     - 3.4 to 7.2 min each (logic has no corner)
      - the leaves' own benches and thirteen training cases in Icarus
    * - phase_gen, time_comparator, dqs_amp, vref_gen
-     - 1 min or less each
+     - 1.7 min or less each
      - the leaves' own benches
    * - core (signoff/slicer_core.toml)
-     - 10.3 min, and under a minute for the Magic script, DRC, LVS and extraction
+     - 14.8 min, and under a minute for the Magic script, DRC, LVS and extraction
      - decision time with the threshold search after a 1 and after a 0, extracted core
    * - faults
      - about 3 min wall for the three of signoff/krivt.toml
@@ -656,8 +670,8 @@ from the termination bench, and 218 fF of pad capacitance) and the 40 ohm pseudo
 driver of the channel model. The README has its parameters and how to load it into pyibis-ami.
 
 The model bench runs the built library through pyibis-ami on the project's channel with the
-model's parameters at each corner and prints ami_error_pct, the AMI model's eye height against
-the statistical model's.
+model's parameters at each corner, at the trained codes of the lane and phase whose model eye is
+lowest, and prints ami_error_pct, the AMI model's eye height against the statistical model's.
 
 .. list-table::
    :header-rows: 1
@@ -667,40 +681,41 @@ the statistical model's.
      - AMI eye height
      - ami_error_pct (at most 5%)
    * - typical
-     - 127.58 mV
-     - 127.53 mV
-     - 0.038
+     - 132.28 mV
+     - 132.28 mV
+     - 0.002
    * - slow
-     - 106.89 mV
-     - 106.89 mV
-     - 0.000
+     - 103.98 mV
+     - 104.03 mV
+     - 0.042
    * - fast
-     - 69.71 mV
-     - 69.31 mV
-     - 0.574
+     - 92.86 mV
+     - 92.46 mV
+     - 0.431
 
 Both eyes are model estimates with 2 mV rms noise and 5 ps rms jitter (model bench). They agree
-within 0.6%, because the library takes the same grid of 0.2 mV bins and 3 ps offsets as the
+within 0.5%, because the library takes the same grid of 0.2 mV bins and 3 ps offsets as the
 model and holds the same sampling lags and memory. This checks the port to C++ and the AMI
 interface, not the model against the transistors, which is row model_vs_transistors.
 
 Known limits of this release
 ----------------------------
 
-Gain 2 gives only 1.07 times the gain-1 conversion over VREF + 100 to + 300 mV at typical and
-slow and 0.68 at fast. The crossing detector fires 90 to 180 ps after its trip, and at gain 2 the
-ramp reaches its floor before any detector fires, so the upper levels fire on plates resting
-just below the trip. The logic measures the ratio in training, but it derives h1 from two levels
-at gain 2, where the curve bends, and the h1 it applies is 1.1 to 6.1 codes off the level
-difference it measured (h1 bench). The lane still receives every bit, but the DFE's h1 is not
-the channel's. The fix lies in the converter (a faster detector, a trip that follows VREF, or a
-ramp that starts once the input switches have opened) and not in the ramp, where seven variants
-were tried (design notes, Gain 2 short of twice gain 1).
+Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over VREF + 100 to + 300 mV, against 2.
+A second detector load, switched in at gain 2, lifts the gain-2 trip so that the detector fires
+before the ramp reaches its floor, but the ramp still slows as the top plate falls below about
+0.6 V, so gain 2 gives more codes per mV at the upper levels than below them. The logic derives
+h1 from two levels at gain 2, and the h1 it applies is 1.1 to 2.0 codes off at the h1 bench's
+static levels and 1.3 to 5.1 codes off at the channel's own levels, most at fast (h1 bench). The
+DFE's h1 is therefore larger than the channel's at fast, but the model's eye at 1e-12 is still
+at least 92.9 mV high and 0.539 UI wide on every lane and phase, and the lane receives every
+bit. The rest of the fix lies in a detector that fires within about 50 ps of its trip at gain 1
+too; the ramp designs tried are in the design notes (Gain 2 short of twice gain 1).
 
 The converter also misses its gain, linearity at typical and fast, trip and floor budgets, the
 input switches' Ron Cs is 58.9 ps at slow against 30 ps, the trim delay's shortest delay and
 uniformity and the comparator's resolve time miss at one corner or more, and the converter pair
-and phase generator take far more power than planned (720 and 2376 uW at typical against 200 and
+and phase generator take far more power than planned (722 and 2408 uW at typical against 200 and
 800 uW). The lane's energy still meets 8 pJ/bit at typical.
 
 The strobe line takes 3.04 ns at code 0 at slow against 1 ns, at slow its top codes shrink the
@@ -737,14 +752,15 @@ the slicer core is its schematic).
 
 .. image:: model_eye.png
 
-The model's eye at 1e-12 at typical, with the threshold that calibration leaves and the strobe
-code nearest the eye centre, from ``make model-params`` on commit 89b5ad9 (block runs on the
-slicer core's schematic, 149.2 mV against 127.6 mV from the extracted core).
+The model's eye at 1e-12 at typical for the lane and phase whose eye is lowest of the byte's
+sixteen (lane 5, even phase), with the threshold that training leaves and the trained strobe code,
+from ``make model-params`` on commit fa99f31 (block runs on the slicer core's schematic, 146.6 mV
+against 132.3 mV from the extracted core in the CI run).
 
 .. image:: training_trace.png
 
 Slicer codes and the strobe code of lane 0 through a training on the typical model, from ``make
-training-trace`` on commit 89b5ad9.
+training-trace`` on commit fa99f31.
 
 Byte-lane logic
 ---------------

@@ -358,3 +358,9 @@ at the commit given.
        CI run on commit 89b5ad9 took 223.0 CPU minutes (2379 s wall on 8 cores), most of it in
        the offset bench (about 20 CPU minutes a corner), the h1 bench (about 9), the two lanes
        and the flow bench's 15 minutes on two threads.
+   * - RV19
+     - The model bench judged lane 0's codes alone; DR7 used levels below the channel's, hiding
+       fast's excess h1.
+     - serious
+     - Eye rows over every lane and phase, DR7 at channel levels, a gain-2 detector load.
+     - Model bench; dr7_h1_error_channel, pending.

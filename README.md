@@ -23,7 +23,7 @@ cancels each slicer's offset.
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
 netlist; the other blocks are schematics. The figures are from `signoff run` on every
-configuration in a clean-clone CI run on commit 027af84. At every corner the lane bench
+configuration in a clean-clone CI run on commit 688cc59. At every corner the lane bench
 characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
 runs the transistor lane with the codes the logic found. Eye height and width are model
 estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of about 175
@@ -32,33 +32,35 @@ bits shows that the lane carries PRBS7, not an error rate.
 | figure | limit | typical | slow | fast | run, view |
 |---|---|---|---|---|---|
 | PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 0 | 0 | lane bench, extracted core |
-| bits compared (bits simulated) | at least 127 | 144 (173) | 144 (175) | 144 (172) | lane bench |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 7.23 pJ/bit | 6.26 pJ/bit | 8.58 pJ/bit | lane bench, extracted core |
-| model eye against the transistors' on the same bits | at most 20% | 5.70% | 10.62% | 2.39% | lane bench, extracted core and model |
-| eye height at 1e-12 after h1 | at least 60 mV | 127.6 mV | 106.9 mV | 69.7 mV | model bench, model estimate |
-| eye width at 1e-12 after h1 | at least 0.35 UI | 0.618 UI | 0.576 UI | 0.561 UI | model bench, model estimate |
-| slicer core decision time | at most 600 ps | 476.7 ps | 591.2 ps | 406.5 ps | core bench, extracted |
+| bits compared (bits simulated) | at least 127 | 144 (173) | 144 (174) | 144 (172) | lane bench |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 7.28 pJ/bit | 6.27 pJ/bit | 8.62 pJ/bit | lane bench, extracted core |
+| model eye against the transistors' on the same bits | at most 20% | 10.03% | 10.76% | 4.73% | lane bench, extracted core and model |
+| eye height at 1e-12 after h1, lowest of the byte's 8 lanes by 2 phases | at least 60 mV | 132.3 mV | 104.0 mV | 92.9 mV | model bench, model estimate |
+| eye width at 1e-12 after h1, narrowest of the 16 | at least 0.35 UI | 0.598 UI | 0.570 UI | 0.539 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 480.3 ps | 593.0 ps | 409.3 ps | core bench, extracted |
 | slicer core DRC errors, LVS | 0, match | 0, match |  |  | signoff/slicer_core.toml, layout |
-| offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 4.4 mV | 3.1 mV | offset bench, extracted core |
-| slicer memory, trim codes 0 and +-63 | at most 3 mV | 1.25 mV | 1.25 mV | 1.25 mV | memory bench, extracted core |
-| trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.7 mV | trim bench, extracted core |
-| h1 reach | at least 120 mV | 212.9 mV | 209.7 mV | 168.8 mV | h1 bench, extracted core |
-| largest h1 step up to 120 mV | at most 8 mV | 6.32 mV | 7.90 mV | 4.90 mV | h1 bench, extracted core |
-| DR1 case, decision ahead of retime | at least 80 ps | 202.6 ps | 101.5 ps | 264.9 ps | h1 bench, extracted core |
-| applied h1 against the trained levels (DR7) | at most 1 code | 1.73 | 1.07 | 6.06 | h1 bench, extracted core |
+| offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 3.8 mV | 4.4 mV | offset bench, extracted core |
+| slicer memory, trim codes 0 and +-63 | at most 3 mV | 2.5 mV | 1.25 mV | 1.25 mV | memory bench, extracted core |
+| trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.5 mV | trim bench, extracted core |
+| h1 reach | at least 120 mV | 212.8 mV | 209.7 mV | 165.3 mV | h1 bench, extracted core |
+| largest h1 step up to 120 mV | at most 8 mV | 6.21 mV | 7.93 mV | 5.37 mV | h1 bench, extracted core |
+| DR1 case, decision ahead of retime | at least 80 ps | 200.9 ps | 100.9 ps | 261.9 ps | h1 bench, extracted core |
+| applied h1 against the trained levels (DR7), pad at 200 and 120 mV | at most 1 code | 1.72 | 1.07 | 2.00 | h1 bench, extracted core |
+| the same at the channel's (1, 1) and (1, 0) levels | at most 1 code | 2.26 | 1.28 | 5.15 | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
-| AMI model's eye height against the model's | at most 5% | 0.038% | 0.000% | 0.574% | model bench, model estimate |
+| AMI model's eye height against the model's | at most 5% | 0.002% | 0.042% | 0.431% | model bench, model estimate |
 | router violations, setup and hold slack at slow and fast | 0, at least 0 ns | not measured |  |  | flow bench (stopped at 15 minutes) |
 | PRBS7 bits received wrong at 2 Gb/s (compared) | stretch | 0 (144) | not measured | 0 (144) | lane_2g bench, extracted core |
 
 The drawn core is 4081 um2. All four planted faults are built, two in circuits (one of them,
 VREF tapped one unit low, moves the model's eye height), one in the logic and one in the layout,
-and each is caught. The lane now carries PRBS7 at every corner. The slicer keeps 1.25 mV of its
-last decision at the trim extremes, and the model's eye lies within 11% of the transistors' at
-every corner. Gain 2 gives only about 1.07 times the gain-1 conversion over the levels it
-serves (0.68 at fast), so the h1 that the logic derives from its gain-2 levels is 1.1 to 6.1
-codes off, against one. The strobe line's stages do not settle between edges at slow (148.6 ps
+and each is caught. The lane now carries PRBS7 at every corner. The slicer keeps at most 2.5 mV of
+its last decision at the trim extremes, and the model's eye lies within 11% of the transistors'
+at every corner. Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over the levels it serves,
+against 2, so the h1 that the logic derives from its gain-2 levels is 1.1 to 2.0 codes off at
+the h1 bench's static levels and 1.3 to 5.1 codes off at the channel's own, against one; the
+model's eye at 1e-12 is still at least 92.9 mV high and 0.539 UI wide on every lane and phase. The strobe line's stages do not settle between edges at slow (148.6 ps
 of duty error, 3.04 ns at code 0, 17 of 32 codes carrying a 1 GHz strobe), and a line of
 rising-edge stages that settles far better was not kept, because it took the lane's energy to
 8.26 pJ/bit. The phase generators take 2.4 mW each at typical, and the logic's OpenROAD flow
@@ -67,7 +69,7 @@ stops at its bench's 15 minutes before detailed routing, so its three rows are n
 the lane at crossed corners: the lane receives every bit with VDD and VDDQ at opposite ends of
 their ranges, and at slow and 0 C it stops, because the strobe line loses edges there. Rows not
 met are listed in `signoff/pending` with their figures, and CI prints that list with its wall
-and CPU time (1969 s and 206.7 CPU minutes in the run above, against about 200). The datasheet has every row of the specification at each corner, the
+and CPU time (2921 s and 282.4 CPU minutes in the run above, against about 200). The datasheet has every row of the specification at each corner, the
 drawn core, the slicer benches, the block figures, the training codes and trace, the register
 map, the AMI model, the flow, power by block and the CPU cost of each bench.
 
