@@ -839,6 +839,13 @@ cycles for the whole step, and a step that ends with a flag stops the training.
    saturated at +/-63, are loaded and the sweep is repeated. At its new code the checkers lock
    again and free-run over FINAL_WORDS words, and each lane's error count is kept in ERRORS.
 
+The trained strobe code holds for the supply and the temperature at which it was trained. The
+strobe path's delay before the code follows both VDD and the die temperature, and nothing tracks
+it while the code is held: from the pad's crossing to the even phase's sample at code 0 it takes
+2.72 ns at typical, 3.58 ns at slow and 2.10 ns at fast (lane bench, clean-clone CI run on commit
+688cc59), against a unit interval of 625 ps. Training must therefore be repeated after the supply
+or the temperature has moved, within the specification's 1.14 to 1.26 V and 0 to 100 C.
+
 .. list-table::
    :header-rows: 1
 

@@ -142,22 +142,28 @@ equalised = receiver.initOut        # impulse response after the DFE
 |---|---|---|---|
 | `h1_trained` | In | True | takes h1 from the channel's post cursor at the sampling instant, rounded to `h1_step` as training finds it; False applies `h1` |
 | `h1` | In | 0.038 V | DFE tap applied when `h1_trained` is False (-0.2 to 0.2 V) |
-| `h1_step` | In | 4.35 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
-| `vref_offset` | In | -3.7 mV | VREF less the middle of the pad's two DC levels |
+| `h1_step` | In | 3.66 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
+| `vref_offset` | In | -4.0 mV | VREF less the middle of the pad's two DC levels |
 | `slicer_offset` | In | 0 V | offset left after the trim (-0.2 to 0.2 V); the eye is taken about `vref_offset + slicer_offset` |
 | `noise` | In | 2 mV rms | Gaussian noise at the pad, drawn for every decision (1 to 20 mV) |
-| `jitter` | In | 5 ps rms | Gaussian DQ-to-DQS jitter, drawn for every sampling instant |
+| `jitter` | In | 5 ps rms | Gaussian DQ-to-DQS jitter, drawn for every sampling instant (0 to 50 ps) |
 | `ber` | In | 1e-12 | error rate at which the eye is taken (1e-14 to 1e-3) |
-| `sampling_offset` | In | 0 s | sampling instant after the eye centre (within +/-100 ps, the strobe code's step sets it) |
-| `seed` | In | 7 | seed of the noise and jitter drawn in `AMI_GetWave` |
+| `sampling_offset` | In | 0 s | sampling instant after the eye centre that the receiver finds (-312.5 to 312.5 ps) |
+| `lag_rise` | In | 0 s | the converter's sampling lag for a rising pad: the pad is held as it was this long before the sampling instant (-100 to 100 ps) |
+| `lag_fall` | In | 0 s | the same for a falling pad (-100 to 100 ps) |
+| `memory` | In | 0 | part of the converter's last sample, one strobe period before, that it holds in the next (-0.2 to 0.2) |
+| `seed` | In | 7 | seed of the noise and jitter drawn in `AMI_GetWave` (0 to 1,000,000) |
 | `ui` | Info | 625 ps | unit interval the receiver is built for; the model uses the simulator's bit time |
 | `eye_height`, `eye_width` | Out | | eye height in V and open width in UI at `ber` |
 | `h1_applied`, `sampling_time` | Out | | DFE tap in V, and the sampling instant after the first sample of the impulse response |
 
-The defaults are the typical corner's. At slow `h1_step` is 6.16 mV and `vref_offset` 10.5 mV,
-at fast 3.55 mV and -20.0 mV. The model bench runs the library through pyibis-ami at every corner
-on the project's channel and prints `ami_error_pct`, its eye height against the statistical
-model's. The waveform and clock-time conventions are given in more detail in the model's own notes
+`h1_step` and `vref_offset` carry a value for each corner, and their defaults are the typical
+corner's: at slow `h1_step` is 7.87 mV and `vref_offset` 9.5 mV, at fast 2.90 mV and -20.1 mV. The
+model bench runs the library through pyibis-ami at every corner on the project's channel and
+prints `ami_error_pct`, its eye height against the statistical model's. That agreement holds
+with `lag_rise`, `lag_fall` and `memory` set as the model bench sets them, from the statistical
+model's parameters at the corner; at their defaults of 0 the eye leaves out the converter's
+sampling lags and memory. The waveform and clock-time conventions are given in more detail in the model's own notes
 (IBIS-AMI model of the receiver, section Conventions).
 
 ## Layout of the repository
