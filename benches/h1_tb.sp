@@ -1,4 +1,5 @@
-* slicer threshold over the h1 codes around a +40 mV trim, the DR1 decision at 120 mV and the DR7 h1 code
+* slicer threshold over the h1 codes around a +40 mV trim and from trim code 0, the DR1 decision at
+* 120 mV and the DR7 h1 code
 
 .include $ROOT/circuits/slicer.sp
 .include $ROOT/benches/channel_levels.sp
@@ -84,8 +85,9 @@ set num_threads=1
 * Stages: 0, code 0 on both slicers. 1, up: the plus slicer from code 1, the trim code t
 * is the one nearest +40 mV, and the minus slicer follows t - h1 from there, until
 * h1 = 46, which covers 120 mV and the DR7 codes. 2, the plus slicer at 63. 3, the minus
-* slicer at t - 63. 4, back: the minus slicer from eight codes past 120 mV down to code -1,
-* since codes t - h1 of 0 and above are the plus slicer's from the way up. 5, both
+* slicer at t - 63. 4, back: the minus slicer from eight codes past 120 mV below t, and t
+* codes further, so that it passes 120 mV below code 0 as well, up to code -1, since codes
+* t - h1 of 0 and above are the plus slicer's from the way up. 5, both
 * slicers at t again. 6, DR1: the plus slicer at the code nearest 120 mV above t, its
 * threshold after a 0 by five halvings from 8 mV under to 40 mV over the edge threshold.
 * 7, after one more 0, the pad 5 mV above that threshold, and the decision against the
@@ -126,6 +128,7 @@ let known = vector(127)*0
 let trim = -1
 let reach = 46
 let back_reach = reach
+let back_start = -reach
 let pad_mv = 0
 let step_mv = 3
 let slope = 0.5
@@ -528,7 +531,7 @@ while stage lt 9
       let threshold[code + 63] = measured
       let known[code + 63] = 1
       let step_mv = 3
-      if code gt trim - back_reach
+      if code gt back_start
         let step_mv = measured - previous_threshold
       end
       let previous_threshold = measured
@@ -566,9 +569,17 @@ while stage lt 9
       if back_reach gt reach
         let back_reach = reach
       end
-      let minus = trim - back_reach
-      let plus = trim + back_reach
+      * The sweep starts trim codes further down, so that it also reaches 120 mV below code 0,
+      * and the pad starts on the mean step of the plus side for those codes.
+      let back_extra = trim
+      if trim - back_reach - back_extra lt -63
+        let back_extra = trim - back_reach + 63
+      end
+      let back_start = trim - back_reach - back_extra
+      let minus = back_start
+      let plus = 2*trim - back_start
       let pad_mv = 2*threshold[trim + 63] - threshold[trim + back_reach + 63]
+      let pad_mv = pad_mv - back_extra*(threshold[trim + back_reach + 63] - threshold[trim + 63])/back_reach
       let repeats = 6
       let slope = 0.5
       let fresh = 1
@@ -664,6 +675,58 @@ while h lt reach
     end
   end
   let h = h + 1
+end
+
+* largest step between adjacent codes of a slicer with no offset to cancel: from trim code 0 the
+* plus slicer up and the minus slicer down, every step until the shift has reached 120 mV. A side
+* whose codes stop or leave a gap before 120 mV leaves the figure unprinted.
+let base0 = threshold[63]
+let largest_up0 = 0
+let largest_down0 = 0
+let counted0 = 0
+let up_open = 1
+let down_open = 1
+let reached_up0 = 0
+let reached_down0 = 0
+let h = 0
+while h lt 63
+  if up_open eq 1
+    let lower = h + 63
+    if (known[lower] eq 0) or (known[lower + 1] eq 0)
+      let up_open = 0
+    else
+      let step = abs(threshold[lower + 1] - threshold[lower])
+      let counted0 = counted0 + 1
+      if step gt largest_up0
+        let largest_up0 = step
+      end
+      if threshold[lower + 1] - base0 ge 120
+        let reached_up0 = 1
+        let up_open = 0
+      end
+    end
+  end
+  if down_open eq 1
+    let upper = 63 - h
+    if (known[upper] eq 0) or (known[upper - 1] eq 0)
+      let down_open = 0
+    else
+      let step = abs(threshold[upper] - threshold[upper - 1])
+      let counted0 = counted0 + 1
+      if step gt largest_down0
+        let largest_down0 = step
+      end
+      if base0 - threshold[upper - 1] ge 120
+        let reached_down0 = 1
+        let down_open = 0
+      end
+    end
+  end
+  let h = h + 1
+end
+let largest0 = largest_up0
+if largest_down0 gt largest0
+  let largest0 = largest_down0
 end
 
 * DR7: the same code count at the trim code and 30 codes up, where the gain-2 levels sit
@@ -808,6 +871,12 @@ echo "minus_top_lower_bound = $&minus_top_bound"
 echo "range_mv = $&range_mv"
 echo "steps_counted = $&counted"
 echo "step_mv = $&largest"
+echo "steps_counted_code0 = $&counted0"
+echo "step_code0_plus_mv = $&largest_up0"
+echo "step_code0_minus_mv = $&largest_down0"
+if (reached_up0 eq 1) and (reached_down0 eq 1)
+  echo "step_code0_mv = $&largest0"
+end
 echo "return_error_mv = $&return_error_mv"
 echo "dr7_codes = $&dr7_codes"
 echo "dr7_trim_mv = $&dr7_trim_mv"
