@@ -392,6 +392,16 @@ Trim bias after a code step
    core bench, commit 777a2b8). A 0.5 um sink and diode halves the drift but lengthens the
    delays too much (126 ps at code 0 at slow), so it was not kept.
 
+h1 step from trim code 0, open
+   The h1 bench counted the steps of the 120 mV h1 range from the trim code nearest +40 mV, so on
+   the minus side it stopped near VREF - 80 mV, while a slicer with no offset to cancel carries
+   h1 from code 0 down to about code -16 at slow. The trim's time step per code is nearly
+   constant, but the converter's gain falls below VREF, and the step there is 8.949 mV at slow
+   against 8 (h1 bench, extracted core, commit 8bf464c). The bench now also counts every step
+   from code 0 on both slicers, and its back sweep reaches 120 mV below code 0 (row
+   h1_step_code0). Shorter steps for every code met it at slow, but the fast corner's gain-1
+   reach then ended at the channel's (1, 0) level (design records h1_step_code0-1 and -2).
+
 h1 applied against the levels trained (DR7), open
    The h1 bench derives the h1 code from two gain-2 levels as the logic does and applies it at
    gain 1. Its first case holds the pad at 200 and 120 mV above VREF, below the levels that the
