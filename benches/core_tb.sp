@@ -53,7 +53,7 @@ Vm0 m0 0 0
 Xcore pad vref 0 0 top top_rst_b in_en cmp_en edge_sig edge_ref late_sig late_ref q qb vdd_core 0
 + slicer_core
 Xramp top ramp_en 0 nbias vdd_ramp 0 ramp
-Xtsig edge_sig 0 0 m5 m4 m3 m2 m1 m0 nbias pbias late_sig vdd_trim 0 trim_delay
+Xtsig edge_sig 0 0 m5 m4 m3 m2 m1 m0 nbias pbias late_sig vdd_trim 0 trim_delay unit=1.35u
 Xtref edge_ref vdd 0 m5 m4 m3 m2 m1 m0 nbias pbias late_ref vdd_trim 0 trim_delay
 
 * next stage, the dfe_mux retime flop D inputs

@@ -34,14 +34,14 @@ Rcmp cmp_src cmp_en 50
 Xsig1 pad vref 0 0 top1 top_rst_b in_en top_rst_b edge_sig1 vdd 0 vtc
 Xref1 vref vref 0 0 top1 top_rst_b in_en top_rst_b edge_ref1 vdd 0 vtc
 Xramp1 top1 ramp_en 0 nbias vdd_r1 0 ramp
-Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay
+Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay unit=1.35u
 Xtref1 edge_ref1 vdd 0 0 0 0 0 0 0 nbias pbias late_ref1 vdd 0 trim_delay
 
 * gain 2
 Xsig2 pad vref 0 vdd top2 top_rst_b in_en top_rst_b edge_sig2 vdd 0 vtc
 Xref2 vref vref 0 vdd top2 top_rst_b in_en top_rst_b edge_ref2 vdd 0 vtc
 Xramp2 top2 ramp_en vdd nbias vdd_r2 0 ramp
-Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay
+Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay unit=1.35u
 Xtref2 edge_ref2 vdd 0 0 0 0 0 0 0 nbias pbias late_ref2 vdd 0 trim_delay
 
 .control

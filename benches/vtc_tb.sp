@@ -53,24 +53,24 @@ Rcmp cmp_src cmp_en 50
 Xcore1 pad vref 0 0 top1 top_rst_b in_en cmp_en edge_sig1 edge_ref1 late_sig1 late_ref1 q1 qb1
 + vdd 0 slicer_core
 Xramp1 top1 ramp_en 0 nbias vdd 0 ramp
-Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay
+Xtsig1 edge_sig1 0 0 0 0 0 0 0 0 nbias pbias late_sig1 vdd 0 trim_delay unit=1.35u
 Xtref1 edge_ref1 vdd 0 0 0 0 0 0 0 nbias pbias late_ref1 vdd 0 trim_delay
 Xcore2 pad vref 0 vdd top2 top_rst_b in_en cmp_en edge_sig2 edge_ref2 late_sig2 late_ref2 q2 qb2
 + vdd 0 slicer_core
 Xramp2 top2 ramp_en vdd nbias vdd 0 ramp
-Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay
+Xtsig2 edge_sig2 0 0 0 0 0 0 0 0 nbias pbias late_sig2 vdd 0 trim_delay unit=1.35u
 Xtref2 edge_ref2 vdd 0 0 0 0 0 0 0 nbias pbias late_ref2 vdd 0 trim_delay
 
 * converter pairs whose bottom plates are read, at gain 1 and gain 2
 Xsig1 pad vref 0 0 top3 top_rst_b in_en top_rst_b edge_sig3 vdd_g1 0 vtc
 Xref1 vref vref 0 0 top3 top_rst_b in_en top_rst_b edge_ref3 vdd_g1 0 vtc
 Xramp3 top3 ramp_en 0 nbias vdd_g1 0 ramp
-Xtsig3 edge_sig3 0 0 0 0 0 0 0 0 nbias pbias late_sig3 vdd 0 trim_delay
+Xtsig3 edge_sig3 0 0 0 0 0 0 0 0 nbias pbias late_sig3 vdd 0 trim_delay unit=1.35u
 Xtref3 edge_ref3 vdd 0 0 0 0 0 0 0 nbias pbias late_ref3 vdd 0 trim_delay
 Xsig2 pad vref 0 vdd top4 top_rst_b in_en top_rst_b edge_sig4 vdd_g2 0 vtc
 Xref2 vref vref 0 vdd top4 top_rst_b in_en top_rst_b edge_ref4 vdd_g2 0 vtc
 Xramp4 top4 ramp_en vdd nbias vdd_g2 0 ramp
-Xtsig4 edge_sig4 0 0 0 0 0 0 0 0 nbias pbias late_sig4 vdd 0 trim_delay
+Xtsig4 edge_sig4 0 0 0 0 0 0 0 0 nbias pbias late_sig4 vdd 0 trim_delay unit=1.35u
 Xtref4 edge_ref4 vdd 0 0 0 0 0 0 0 nbias pbias late_ref4 vdd 0 trim_delay
 
 * static converter for the detector trip, tracking with its detector enabled

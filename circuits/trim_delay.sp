@@ -1,5 +1,6 @@
 * trim_delay: 6-bit current-starved delay with binary switched MIM load
-.subckt trim_delay in side sign code5 code4 code3 code2 code1 code0 nbias pbias out vdd vss
+.subckt trim_delay in side sign code5 code4 code3 code2 code1 code0 nbias pbias out vdd vss unit=1.5u
+* unit is the side of the square MIM unit of the switched load, which sets the step per code
 
 * code steering
 Xapply apply sign side vdd vss sg13g2_xor2_1
@@ -37,21 +38,21 @@ Cw_a a vss 3f
 * An off unit still loads a through its floating bottom plate and the switch junction. The bottom plates
 * settle to their working level during the first edge, so the first edge after power-up comes about 20 ps late.
 * Bit 0 is two units in series. Its switch is trimmed to 0.22 um to make its step half of bit 1.
-Xc0a a h0 cap_cmim w=1.5u l=1.5u
-Xc0b h0 f0 cap_cmim w=1.5u l=1.5u
+Xc0a a h0 cap_cmim w={unit} l={unit}
+Xc0b h0 f0 cap_cmim w={unit} l={unit}
 XMs0 f0 on0 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
 * The series midpoint gets its DC level through one small off junction.
 XMh0 h0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* 1.5 um MIM unit (3.7 fF) and a 1.2 um switch per unit, near 5 ps of switch time constant
-Xc1 a f1 cap_cmim w=1.5u l=1.5u m=1
+* 1.5 um MIM unit (3.7 fF) by default and a 1.2 um switch per unit, near 5 ps of switch time constant
+Xc1 a f1 cap_cmim w={unit} l={unit} m=1
 XMs1 f1 on1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc2 a f2 cap_cmim w=1.5u l=1.5u m=2
+Xc2 a f2 cap_cmim w={unit} l={unit} m=2
 XMs2 f2 on2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc3 a f3 cap_cmim w=1.5u l=1.5u m=4
+Xc3 a f3 cap_cmim w={unit} l={unit} m=4
 XMs3 f3 on3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=4 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc4 a f4 cap_cmim w=1.5u l=1.5u m=8
+Xc4 a f4 cap_cmim w={unit} l={unit} m=8
 XMs4 f4 on4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=8 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-Xc5 a f5 cap_cmim w=1.5u l=1.5u m=16
+Xc5 a f5 cap_cmim w={unit} l={unit} m=16
 XMs5 f5 on5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=16 ad=0.204p as=0.408p pd=1.88u ps=3.76u
 
 * output stage

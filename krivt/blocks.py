@@ -669,14 +669,21 @@ def lag_from(row, curve, memory):
 # curve.
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 63, 15, 31, 47)
 TRIM_CHECKS = (15, 31, 47)
-# The two cells of a slicer are the same circuit, so cells with the code steered away give the
-# other sign.
+# The cell steered away is measured at these codes only, since its delay moves little with them.
 TRIM_OFF_CODES = (0, 63)
+# Side of the switched MIM unit of each of a slicer's two cells, as the slicer instantiates them:
+# the signal side, which a negative code delays, has the shorter step.
+TRIM_UNITS = {"ref": "1.5u", "sig": "1.35u"}
 
 
 def trim_cells():
-    cells = [(f"on{code}", "vdd", 0, code) for code in TRIM_CODES]
-    cells += [(f"off{code}", "0", 0, code) for code in TRIM_OFF_CODES]
+    """(name, side, sign, code, unit) of every cell run: the reference cell applied at positive
+    codes (on) and steered away at negative ones (roff), the signal cell applied at negative codes
+    (son) and steered away at positive ones (off)."""
+    cells = [(f"on{code}", "vdd", 0, code, TRIM_UNITS["ref"]) for code in TRIM_CODES]
+    cells += [(f"off{code}", "0", 0, code, TRIM_UNITS["sig"]) for code in TRIM_OFF_CODES]
+    cells += [(f"son{code}", "0", 1, code, TRIM_UNITS["sig"]) for code in TRIM_CODES]
+    cells += [(f"roff{code}", "vdd", 1, code, TRIM_UNITS["ref"]) for code in TRIM_OFF_CODES]
     return cells
 
 
@@ -689,11 +696,11 @@ def trim(setting):
     text += "Vstim stim_s 0 PULSE({vdd} 0 50p 40p 40p 450p 1.25n)\nRstim stim_s stim 50\n"
     text += "Ven en_s 0 PULSE(0 {vdd} 0 40p 40p 900p 1.25n)\nRen en_s en 50\n"
     vectors = []
-    for name, side, sign, code in trim_cells():
+    for name, side, sign, code, unit in trim_cells():
         magnitude = " ".join(rail(bit) for bit in bits_of(code, 6))
         text += f"Xdrive_{name} in_{name} stim vdd 0 sg13g2_inv_1\n"
         text += (f"Xt_{name} in_{name} {side} {rail(sign)} {magnitude} nbias pbias out_{name} vdd 0 "
-                 "trim_delay\n")
+                 f"trim_delay unit={unit}\n")
         text += f"Xload_{name} out_{name} 0 en lq_{name} lqb_{name} vdd 0 time_comparator\n"
         vectors += [f"v(in_{name})", f"v(out_{name})"]
     run_dir = setting.run_dir / "trim"
@@ -708,7 +715,7 @@ def trim_figures(table, vdd):
     """Delay of each cell's second rising edge, by cell name."""
     times = table["time"]
     delays = {}
-    for name, _, _, _ in trim_cells():
+    for name, *_ in trim_cells():
         inputs = measure.crossings(times, table[f"in_{name}"], vdd / 2)
         outputs = measure.crossings(times, table[f"out_{name}"], vdd / 2)
         if len(inputs) < 2 or len(outputs) < 2:
@@ -720,27 +727,34 @@ def trim_figures(table, vdd):
     return delays
 
 
-def trim_curve(delays):
-    """Delays of the applied cell for magnitudes 0..63, and the largest misfit at a check code."""
-    missing = [name for name, _, _, _ in trim_cells() if name not in delays]
+def trim_curve(delays, prefix="on"):
+    """Delays of an applied cell for magnitudes 0..63 (the reference cell's with prefix on, the
+    signal cell's with son), and the largest misfit at a check code."""
+    missing = [name for name, *_ in trim_cells() if name not in delays]
     if missing:
         raise BlockError(f"trim delays missing for {missing}")
-    on = {code: delays[f"on{code}"] for code in TRIM_CODES}
+    on = {code: delays[f"{prefix}{code}"] for code in TRIM_CODES}
     curve = piecewise_curve(on, 64, 8)
     return curve, largest_misfit(curve, on, TRIM_CHECKS)
 
 
 def trim_skews(delays):
-    """Added reference-minus-signal skew for signed codes -63..63, zero at code 0, and the fit's
-    misfit. A positive code delays the reference edge, a negative one the signal edge; the cell
-    steered away sits at its shortest delay, taken as linear in the code between its two runs."""
-    on, misfit = trim_curve(delays)
-    low, high = (delays[f"off{code}"] for code in TRIM_OFF_CODES)
-    off = [low + (high - low) * code / 63 for code in range(64)]
-    base = on[0] - off[0]
-    negative = [off[m] - on[m] - base for m in range(63, 0, -1)]
-    positive = [on[m] - off[m] - base for m in range(64)]
-    return negative + positive, misfit
+    """Added reference-minus-signal skew for signed codes -63..63, zero at code 0, and the larger
+    misfit of the two cells' fits. A positive code delays the reference edge, a negative one the
+    signal edge; the cell steered away sits at its shortest delay, taken as linear in the code
+    between its two runs."""
+    ref_on, ref_misfit = trim_curve(delays, "on")
+    sig_on, sig_misfit = trim_curve(delays, "son")
+
+    def steered(prefix):
+        low, high = (delays[f"{prefix}{code}"] for code in TRIM_OFF_CODES)
+        return [low + (high - low) * code / 63 for code in range(64)]
+
+    sig_off, ref_off = steered("off"), steered("roff")
+    base = ref_on[0] - sig_off[0]
+    negative = [ref_off[m] - sig_on[m] - base for m in range(63, 0, -1)]
+    positive = [ref_on[m] - sig_off[m] - base for m in range(64)]
+    return negative + positive, max(ref_misfit, sig_misfit)
 
 
 # one corner

@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -397,9 +398,13 @@ def test_static_curve_takes_the_memory_out_and_averages():
 
 # trim
 
-def trim_delays(step=1.7e-12, bit0=0.0, off_slope=0.0):
+def trim_delays(step=1.7e-12, bit0=0.0, off_slope=0.0, sig_step=None):
+    sig_step = step if sig_step is None else sig_step
     delays = {f"on{code}": 114e-12 + step * code + (bit0 if code & 1 else 0.0) for code in blocks.TRIM_CODES}
+    delays.update({f"son{code}": 114e-12 + sig_step * code + (bit0 if code & 1 else 0.0)
+                   for code in blocks.TRIM_CODES})
     delays.update({f"off{code}": 114e-12 + off_slope * code for code in blocks.TRIM_OFF_CODES})
+    delays.update({f"roff{code}": 114e-12 + off_slope * code for code in blocks.TRIM_OFF_CODES})
     return delays
 
 
@@ -420,8 +425,9 @@ def test_trim_curve_keeps_a_short_bit():
 
 
 def test_trim_curve_follows_a_flattening_delay():
-    delays = {f"on{code}": 160e-12 + 2.6e-12 * code - 0.005e-12 * code ** 2 for code in blocks.TRIM_CODES}
-    delays.update({f"off{code}": 160e-12 for code in blocks.TRIM_OFF_CODES})
+    delays = {f"{prefix}{code}": 160e-12 + 2.6e-12 * code - 0.005e-12 * code ** 2
+              for code in blocks.TRIM_CODES for prefix in ("on", "son")}
+    delays.update({f"{prefix}{code}": 160e-12 for code in blocks.TRIM_OFF_CODES for prefix in ("off", "roff")})
     curve, misfit = blocks.trim_curve(delays)
     assert curve[63] == pytest.approx(delays["on63"]) and curve[40] == pytest.approx(delays["on40"])
     assert curve[61] - 160e-12 == pytest.approx(2.6e-12 * 61 - 0.005e-12 * 61 ** 2, abs=0.1e-12)
@@ -437,9 +443,40 @@ def test_trim_skews_subtract_the_steered_cell():
     assert skews[0] == pytest.approx(-63 * 1.69e-12)
 
 
+def test_trim_skews_take_each_sign_from_its_own_cell():
+    skews, _ = blocks.trim_skews(trim_delays(step=1.7e-12, sig_step=1.4e-12))
+    assert skews[63 + 20] == pytest.approx(20 * 1.7e-12)
+    assert skews[63 - 20] == pytest.approx(-20 * 1.4e-12)
+    # swapped: the signal cell the longer step
+    skews, _ = blocks.trim_skews(trim_delays(step=1.4e-12, sig_step=1.7e-12))
+    assert skews[63 + 20] == pytest.approx(20 * 1.4e-12)
+    assert skews[63 - 20] == pytest.approx(-20 * 1.7e-12)
+
+
+def test_trim_skews_subtract_the_reference_cell_steered_away():
+    delays = trim_delays()
+    delays["roff63"] += 0.63e-12
+    skews, _ = blocks.trim_skews(delays)
+    assert skews[0] == pytest.approx(-63 * 1.7e-12 + 0.63e-12)
+    assert skews[63 + 63] == pytest.approx(63 * 1.7e-12)
+
+
+def test_trim_units_are_the_slicers():
+    text = (pathlib.Path(__file__).resolve().parents[1] / "circuits" / "slicer.sp").read_text()
+    sig = re.search(r"^Xtsig .* trim_delay unit=(\S+)$", text, re.M)
+    ref = re.search(r"^Xtref .* trim_delay(?: unit=(\S+))?$", text, re.M)
+    assert sig and ref
+    assert sig.group(1) == blocks.TRIM_UNITS["sig"]
+    assert (ref.group(1) or "1.5u") == blocks.TRIM_UNITS["ref"]
+
+
 def test_trim_skews_need_every_cell():
     delays = trim_delays()
     del delays["on47"]
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_skews(delays)
+    delays = trim_delays()
+    del delays["son31"]
     with pytest.raises(blocks.BlockError):
         blocks.trim_skews(delays)
 
@@ -447,8 +484,8 @@ def test_trim_skews_need_every_cell():
 def test_trim_figures_second_edge():
     times = grid(1.8e-9, 2e-12)
     table = {"time": times}
-    for name, _, _, code in blocks.trim_cells():
-        delay = 114e-12 + (1.7e-12 * code if name.startswith("on") else 0.0)
+    for name, _, _, code, _ in blocks.trim_cells():
+        delay = 114e-12 + (1.7e-12 * code if name.startswith(("on", "son")) else 0.0)
         first = 130e-12 if code == 63 else 114e-12
         inputs = [0.07e-9, 1.32e-9]
         table[f"in_{name}"] = square(times, [inputs[0], 0.6e-9, inputs[1]])
