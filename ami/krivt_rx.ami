@@ -1,8 +1,9 @@
 | KRIVT read-data receiver, one DQ bit at 1.6 Gb/s
 |
-| Voltages are at the pad. Corner values are typ, slow and fast, from the model bench at each
-| corner on the statistical model's parameters (h1_step is the mean trim step over codes -16 to
-| +16, vref_offset is VREF less the middle of the pad's two DC levels). slicer_offset is the
+| Voltages are at the pad. Corner values are typ, slow and fast, typed in from the statistical
+| model's parameters of krivt/model_bench.py at each corner on commit 54dc614, block runs on the
+| slicer core's schematic (h1_step is the mean trim step over codes -16 to +16, vref_offset is
+| VREF less the middle of the pad's two DC levels). slicer_offset is the
 | threshold that the trained codes leave after DFE correction, from VREF.
 (krivt_rx
     (Description "KRIVT time-domain slicers with a loop-unrolled one-tap DFE, statistical eye at the BER target")
@@ -23,9 +24,9 @@
             (Description "take h1 from the channel's post cursor at the sampling instant, rounded to h1_step, as training does"))
         (h1 (Usage In) (Type Float) (Range 0.038 -0.2 0.2)
             (Description "V, DFE tap when h1_trained is False, half-swing at the pad"))
-        (h1_step (Usage In) (Type Float) (Corner 0.00366 0.00787 0.00290)
+        (h1_step (Usage In) (Type Float) (Corner 0.00618 0.00907 0.00441)
             (Description "V, trim step that a trained h1 is rounded to"))
-        (vref_offset (Usage In) (Type Float) (Corner -0.0040 0.0095 -0.0201)
+        (vref_offset (Usage In) (Type Float) (Corner -0.0035 0.0117 -0.0220)
             (Description "V, VREF less the middle of the pad's two DC levels"))
         (slicer_offset (Usage In) (Type Float) (Range 0.0 -0.2 0.2)
             (Description "V, slicer offset left after the trim"))

@@ -24,7 +24,10 @@ with bottom-plate sampling. The ramp's current sink runs all the time, and at th
 instant ramp_en steers its current onto the top-plate node, so each bottom plate falls from its
 sample and fires its crossing detector when it reaches the trip level. A higher input fires
 later. Two 6-bit trim delays, one on each edge, move the threshold, and a time comparator decides
-which edge came first. The two converters and the comparator form the drawn cell slicer_core
+which edge came first. A positive code delays the reference edge and raises the threshold, a
+negative one delays the signal edge and lowers it. Below VREF the converter gives fewer ps per
+mV, so the signal side's delay has a step about 20% shorter (1.35 um MIM units against 1.5 um),
+which keeps the millivolt steps of both signs close. The two converters and the comparator form the drawn cell slicer_core
 (section Drawn slicer core).
 
 The plus slicer of a phase has its threshold at VREF + h1 and the minus slicer at VREF - h1. The
@@ -568,7 +571,7 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
      - 4
      - 721.6 uW
      - 2.89 mW
-   * - trim delay (trim_delay bench, code 0 and 32)
+   * - trim delay, reference side (trim_delay bench, code 0 and 32)
      - 8
      - 94.8 to 148.3 uW
      - 0.76 to 1.19 mW

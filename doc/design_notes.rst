@@ -392,15 +392,19 @@ Trim bias after a code step
    core bench, commit 777a2b8). A 0.5 um sink and diode halves the drift but lengthens the
    delays too much (126 ps at code 0 at slow), so it was not kept.
 
-h1 step from trim code 0, open
+h1 step from trim code 0
    The h1 bench counted the steps of the 120 mV h1 range from the trim code nearest +40 mV, so on
    the minus side it stopped near VREF - 80 mV, while a slicer with no offset to cancel carries
    h1 from code 0 down to about code -16 at slow. The trim's time step per code is nearly
-   constant, but the converter's gain falls below VREF, and the step there is 8.949 mV at slow
-   against 8 (h1 bench, extracted core, commit 8bf464c). The bench now also counts every step
-   from code 0 on both slicers, and its back sweep reaches 120 mV below code 0 (row
+   constant, but the converter gives fewer ps per mV below VREF, and the step there was 8.949 mV
+   at slow against 8 (h1 bench, extracted core, commit 8bf464c). The bench now also counts every
+   step from code 0 on both slicers, and its back sweep reaches 120 mV below code 0 (row
    h1_step_code0). Shorter steps for every code met it at slow, but the fast corner's gain-1
-   reach then ended at the channel's (1, 0) level (design records h1_step_code0-1 and -2).
+   reach then ended at the channel's (1, 0) level (design records h1_step_code0-1 and -2). Only
+   the signal side's trim delay, which negative codes apply, now has 1.35 um units: the largest
+   step from code 0 is 5.56, 6.94 and 5.08 mV at typical, slow and fast, and the applied h1 of
+   DR7 at static levels is within 0.18, 0.34 and 0.67 codes (h1 bench, extracted core, commit
+   54dc614), since the minus slicer's half of h1 no longer overshoots in mV.
 
 h1 applied against the levels trained (DR7), open
    The h1 bench derives the h1 code from two gain-2 levels as the logic does and applies it at

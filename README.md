@@ -142,8 +142,8 @@ equalised = receiver.initOut        # impulse response after the DFE
 |---|---|---|---|
 | `h1_trained` | In | True | takes h1 from the channel's post cursor at the sampling instant, rounded to `h1_step` as training finds it; False applies `h1` |
 | `h1` | In | 0.038 V | DFE tap applied when `h1_trained` is False (-0.2 to 0.2 V) |
-| `h1_step` | In | 3.66 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
-| `vref_offset` | In | -4.0 mV | VREF less the middle of the pad's two DC levels |
+| `h1_step` | In | 6.18 mV | trim step that a trained h1 is rounded to (0 takes h1 exactly) |
+| `vref_offset` | In | -3.5 mV | VREF less the middle of the pad's two DC levels |
 | `slicer_offset` | In | 0 V | offset left after the trim (-0.2 to 0.2 V); the eye is taken about `vref_offset + slicer_offset` |
 | `noise` | In | 2 mV rms | Gaussian noise at the pad, drawn for every decision (1 to 20 mV) |
 | `jitter` | In | 5 ps rms | Gaussian DQ-to-DQS jitter, drawn for every sampling instant (0 to 50 ps) |
@@ -158,7 +158,7 @@ equalised = receiver.initOut        # impulse response after the DFE
 | `h1_applied`, `sampling_time` | Out | | DFE tap in V, and the sampling instant after the first sample of the impulse response |
 
 `h1_step` and `vref_offset` carry a value for each corner, and their defaults are the typical
-corner's: at slow `h1_step` is 7.87 mV and `vref_offset` 9.5 mV, at fast 2.90 mV and -20.1 mV. The
+corner's: at slow `h1_step` is 9.07 mV and `vref_offset` 11.7 mV, at fast 4.41 mV and -22.0 mV. The
 model bench runs the library through pyibis-ami at every corner on the project's channel and
 prints `ami_error_pct`, its eye height against the statistical model's. That agreement holds
 with `lag_rise`, `lag_fall` and `memory` set as the model bench sets them, from the statistical
