@@ -8,8 +8,8 @@ namespace krivt {
 struct Settings {
     bool h1_trained = true;
     double h1 = 0.038;
-    double h1_step = 3.66e-3;
-    double vref_offset = -4.0e-3;
+    double h1_step = 6.18e-3;
+    double vref_offset = -3.5e-3;
     double slicer_offset = 0.0;
     double noise = 2e-3;
     double jitter = 5e-12;
