@@ -147,15 +147,15 @@ the narrowest width.
      - lane bench, extracted core and model
    * - eye height at 1e-12, lowest of 8 lanes by 2 phases
      - at least 60 mV
-     - 132.3 mV
-     - 104.0 mV
-     - 92.9 mV
+     - 126.4 mV
+     - 86.8 mV
+     - 101.5 mV
      - model bench, model estimate from the extracted core
    * - eye width at 1e-12, narrowest of the 16
      - at least 0.35 UI
      - 0.598 UI
-     - 0.570 UI
-     - 0.539 UI
+     - 0.556 UI
+     - 0.548 UI
      - model bench, model estimate from the extracted core
    * - slicer core decision time
      - at most 600 ps
@@ -212,9 +212,10 @@ The trim step is the lane bench's trim run (112.9, 138.5 and 81.1 ps at code 63)
 The slicer codes are lane 0's; the other lanes' differ from them by at most one code, and the
 model bench takes the eye at 1e-12 for every lane and phase at its own codes and reports the
 lowest. Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over VREF + 100 to + 300 mV
-(converter_gain2_ratio), so the h1 that the logic derives from its gain-2 levels is 1.1 to 2.0
-codes off at the h1 bench's static levels (row dr7_h1_error) and 1.3 to 5.1 codes off at the
-channel's (1, 1) and (1, 0) levels (row dr7_h1_error_channel), most at fast. The lane receives
+(converter_gain2_ratio). With the signal side's shorter trim step the h1 that the logic derives
+from its gain-2 levels is within 0.7 codes at the h1 bench's static levels (row dr7_h1_error) and
+within 0.6 codes at the channel's (1, 1) and (1, 0) levels at typical and slow, but 3.9 codes off
+at fast (row dr7_h1_error_channel, clean-clone CI run on commit a3b0330). The lane receives
 every bit at every corner, with 241 to 275 mV of eye at the comparators.
 
 Specification rows
@@ -469,48 +470,55 @@ fast, from ``make channel-levels``), and sets up DR1's case.
    * - offset left after the trim search, worst of 10 samples
      - at most 10 mV
      - 3.1 mV
-     - 3.8 mV
      - 4.4 mV
+     - 5.6 mV
    * - slicer memory, trim codes 0, +63 and -63
      - at most 3 mV
      - 2.5 mV
-     - 1.25 mV
+     - 2.5 mV
      - 1.25 mV
    * - trim reach, smaller side
      - at least 40 mV
-     - 170.2 mV
-     - 170.2 mV
-     - 169.5 mV
+     - 172.6 mV
+     - 173.1 mV
+     - 171.5 mV
    * - h1 reach
      - at least 120 mV
-     - 212.8 mV
-     - 209.7 mV
-     - 165.3 mV
+     - 215.3 mV
+     - 212.4 mV
+     - 164.4 mV
    * - largest step between adjacent h1 codes up to 120 mV
      - at most 8 mV
-     - 6.21 mV
-     - 7.93 mV
-     - 5.37 mV
+     - 5.56 mV
+     - 6.94 mV
+     - 4.06 mV
+   * - largest step from trim code 0 up to 120 mV, plus slicer up and minus slicer down
+     - at most 8 mV
+     - 5.56 mV
+     - 6.94 mV
+     - 5.08 mV
    * - DR1 case, decision ahead of the retime edge
      - at least 80 ps (plan)
-     - 200.9 ps
-     - 100.9 ps
-     - 261.9 ps
+     - 200.4 ps
+     - 99.7 ps
+     - 260.9 ps
    * - DR7 case, applied h1 against the trained level difference, pad at 200 and 120 mV
      - at most 1 code
-     - 1.72 codes
-     - 1.07 codes
-     - 2.00 codes
+     - 0.18 codes
+     - 0.34 codes
+     - 0.67 codes
    * - DR7 case at the channel's (1, 1) and (1, 0) levels
      - at most 1 code
-     - 2.26 codes
-     - 1.28 codes
-     - 5.15 codes
+     - 0.42 codes
+     - 0.58 codes
+     - 3.93 codes
 
 The memory bench reads its thresholds in steps of 1.25 mV, and about half of the 1.25 mV comes
 from moving the VREF input. The trim bench holds the pad above VREF - 170 mV, so its downward
-reach is a lower bound. DR7 misses because gain 2 still gives more codes per mV at the upper
-levels than below them (section Known limits of this release).
+reach is a lower bound. The figures of this table and the eye rows of section Performance are from the clean-clone CI run on commit a3b0330; the
+other figures of this datasheet are from the run named with them. DR7 at the channel's levels
+misses at fast, because gain 2 still gives more codes per mV at the upper levels than below them
+there (section Known limits of this release).
 
 2 Gb/s stretch
 --------------
@@ -708,10 +716,10 @@ Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over VREF + 100 to + 300 m
 A second detector load, switched in at gain 2, lifts the gain-2 trip so that the detector fires
 before the ramp reaches its floor, but the ramp still slows as the top plate falls below about
 0.6 V, so gain 2 gives more codes per mV at the upper levels than below them. The logic derives
-h1 from two levels at gain 2, and the h1 it applies is 1.1 to 2.0 codes off at the h1 bench's
-static levels and 1.3 to 5.1 codes off at the channel's own levels, most at fast (h1 bench). The
+h1 from two levels at gain 2, and at the channel's own levels at fast the h1 it applies is 3.9
+codes off (h1 bench, clean-clone CI run on commit a3b0330). The
 DFE's h1 is therefore larger than the channel's at fast, but the model's eye at 1e-12 is still
-at least 92.9 mV high and 0.539 UI wide on every lane and phase, and the lane receives every
+at least 86.8 mV high and 0.548 UI wide on every lane and phase, and the lane receives every
 bit. The rest of the fix lies in a detector that fires within about 50 ps of its trip at gain 1
 too; the ramp designs tried are in the design notes (Gain 2 short of twice gain 1).
 

@@ -364,3 +364,9 @@ at the commit given.
      - serious
      - Eye rows over every lane and phase, DR7 at channel levels, a gain-2 detector load.
      - Model bench; dr7_h1_error_channel, pending.
+   * - RV20
+     - The h1 bench counted steps from +40 mV only, missing the minus slicer's 8.9 mV steps below
+       VREF at slow.
+     - serious
+     - Steps counted from code 0 on both slicers; a 20% shorter signal-side trim step.
+     - h1 bench, row h1_step_code0.

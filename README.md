@@ -23,7 +23,7 @@ cancels each slicer's offset.
 
 The slicer core is drawn (layout/slicer_core.tcl) and every bench simulates its extracted
 netlist; the other blocks are schematics. The figures are from `signoff run` on every
-configuration in a clean-clone CI run on commit 688cc59. At every corner the lane bench
+configuration in a clean-clone CI run on commit a3b0330. At every corner the lane bench
 characterises the blocks, builds the model, trains the byte-lane RTL on the model in Icarus and
 runs the transistor lane with the codes the logic found. Eye height and width are model
 estimates at 1e-12 with 2 mV rms noise and 5 ps rms DQ-to-DQS jitter. A lane run of about 175
@@ -32,24 +32,25 @@ bits shows that the lane carries PRBS7, not an error rate.
 | figure | limit | typical | slow | fast | run, view |
 |---|---|---|---|---|---|
 | PRBS7 bits received wrong at 1.6 Gb/s | 0 | 0 | 0 | 0 | lane bench, extracted core |
-| bits compared (bits simulated) | at least 127 | 144 (173) | 144 (174) | 144 (172) | lane bench |
-| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 7.28 pJ/bit | 6.27 pJ/bit | 8.62 pJ/bit | lane bench, extracted core |
-| model eye against the transistors' on the same bits | at most 20% | 10.03% | 10.76% | 4.73% | lane bench, extracted core and model |
-| eye height at 1e-12 after h1, lowest of the byte's 8 lanes by 2 phases | at least 60 mV | 132.3 mV | 104.0 mV | 92.9 mV | model bench, model estimate |
-| eye width at 1e-12 after h1, narrowest of the 16 | at least 0.35 UI | 0.598 UI | 0.570 UI | 0.539 UI | model bench, model estimate |
-| slicer core decision time | at most 600 ps | 480.3 ps | 593.0 ps | 409.3 ps | core bench, extracted |
+| bits compared (bits simulated) | at least 127 | 144 (173) | 144 (175) | 144 (172) | lane bench |
+| energy per bit, clock buffers in, termination out | at most 8 pJ/bit at typical | 7.27 pJ/bit | 6.29 pJ/bit | 8.60 pJ/bit | lane bench, extracted core |
+| model eye against the transistors' on the same bits | at most 20% | 10.87% | 10.94% | 6.88% | lane bench, extracted core and model |
+| eye height at 1e-12 after h1, lowest of the byte's 8 lanes by 2 phases | at least 60 mV | 126.4 mV | 86.8 mV | 101.5 mV | model bench, model estimate |
+| eye width at 1e-12 after h1, narrowest of the 16 | at least 0.35 UI | 0.598 UI | 0.556 UI | 0.548 UI | model bench, model estimate |
+| slicer core decision time | at most 600 ps | 477.9 ps | 588.7 ps | 407.6 ps | core bench, extracted |
 | slicer core DRC errors, LVS | 0, match | 0, match |  |  | signoff/slicer_core.toml, layout |
-| offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 3.8 mV | 4.4 mV | offset bench, extracted core |
-| slicer memory, trim codes 0 and +-63 | at most 3 mV | 2.5 mV | 1.25 mV | 1.25 mV | memory bench, extracted core |
-| trim reach, smaller side | at least 40 mV | 170.2 mV | 170.2 mV | 169.5 mV | trim bench, extracted core |
-| h1 reach | at least 120 mV | 212.8 mV | 209.7 mV | 165.3 mV | h1 bench, extracted core |
-| largest h1 step up to 120 mV | at most 8 mV | 6.21 mV | 7.93 mV | 5.37 mV | h1 bench, extracted core |
-| DR1 case, decision ahead of retime | at least 80 ps | 200.9 ps | 100.9 ps | 261.9 ps | h1 bench, extracted core |
-| applied h1 against the trained levels (DR7), pad at 200 and 120 mV | at most 1 code | 1.72 | 1.07 | 2.00 | h1 bench, extracted core |
-| the same at the channel's (1, 1) and (1, 0) levels | at most 1 code | 2.26 | 1.28 | 5.15 | h1 bench, extracted core |
+| offset after the trim search, worst of 10 samples | at most 10 mV | 3.1 mV | 4.4 mV | 5.6 mV | offset bench, extracted core |
+| slicer memory, trim codes 0 and +-63 | at most 3 mV | 2.5 mV | 2.5 mV | 1.25 mV | memory bench, extracted core |
+| trim reach, smaller side | at least 40 mV | 172.6 mV | 173.1 mV | 171.5 mV | trim bench, extracted core |
+| h1 reach | at least 120 mV | 215.3 mV | 212.4 mV | 164.4 mV | h1 bench, extracted core |
+| largest h1 step up to 120 mV | at most 8 mV | 5.56 mV | 6.94 mV | 4.06 mV | h1 bench, extracted core |
+| largest h1 step up to 120 mV from trim code 0, both slicers | at most 8 mV | 5.56 mV | 6.94 mV | 5.08 mV | h1 bench, extracted core |
+| DR1 case, decision ahead of retime | at least 80 ps | 200.4 ps | 99.7 ps | 260.9 ps | h1 bench, extracted core |
+| applied h1 against the trained levels (DR7), pad at 200 and 120 mV | at most 1 code | 0.18 | 0.34 | 0.67 | h1 bench, extracted core |
+| the same at the channel's (1, 1) and (1, 0) levels | at most 1 code | 0.42 | 0.58 | 3.93 | h1 bench, extracted core |
 | logic bench failures (cases) | 0 (at least 4) | 0 (13) |  |  | logic bench, RTL in Icarus on the typical model |
 | unknown output bits after reset (checked) | 0 (at least 100) | 0 (4852) |  |  | reset bench, RTL in Icarus |
-| AMI model's eye height against the model's | at most 5% | 0.002% | 0.042% | 0.431% | model bench, model estimate |
+| AMI model's eye height against the model's | at most 5% | 0.000% | 0.065% | 1.018% | model bench, model estimate |
 | router violations, setup and hold slack at slow and fast | 0, at least 0 ns | not measured |  |  | flow bench (stopped at 15 minutes) |
 | PRBS7 bits received wrong at 2 Gb/s (compared) | stretch | 0 (144) | not measured | 0 (144) | lane_2g bench, extracted core |
 
@@ -58,9 +59,10 @@ VREF tapped one unit low, moves the model's eye height), one in the logic and on
 and each is caught. The lane now carries PRBS7 at every corner. The slicer keeps at most 2.5 mV of
 its last decision at the trim extremes, and the model's eye lies within 11% of the transistors'
 at every corner. Gain 2 gives 1.41 to 1.58 times the gain-1 conversion over the levels it serves,
-against 2, so the h1 that the logic derives from its gain-2 levels is 1.1 to 2.0 codes off at
-the h1 bench's static levels and 1.3 to 5.1 codes off at the channel's own, against one; the
-model's eye at 1e-12 is still at least 92.9 mV high and 0.539 UI wide on every lane and phase. The strobe line's stages do not settle between edges at slow (148.6 ps
+against 2; the h1 that the logic derives from its gain-2 levels is within 0.7 codes at the h1
+bench's static levels and within 0.6 codes at the channel's own levels at typical and slow, but
+3.9 codes off at fast, against one. The model's eye at 1e-12 is at least 86.8 mV high and 0.548 UI
+wide on every lane and phase. The strobe line's stages do not settle between edges at slow (148.6 ps
 of duty error, 3.04 ns at code 0, 17 of 32 codes carrying a 1 GHz strobe), and a line of
 rising-edge stages that settles far better was not kept, because it took the lane's energy to
 8.26 pJ/bit. The phase generators take 2.4 mW each at typical, and the logic's OpenROAD flow
@@ -69,7 +71,7 @@ stops at its bench's 15 minutes before detailed routing, so its three rows are n
 the lane at crossed corners: the lane receives every bit with VDD and VDDQ at opposite ends of
 their ranges, and at slow and 0 C it stops, because the strobe line loses edges there. Rows not
 met are listed in `signoff/pending` with their figures, and CI prints that list with its wall
-and CPU time (2921 s and 282.4 CPU minutes in the run above, against about 200). The datasheet has every row of the specification at each corner, the
+and CPU time (3021 s and 285.0 CPU minutes in the run above, against about 200). The datasheet has every row of the specification at each corner, the
 drawn core, the slicer benches, the block figures, the training codes and trace, the register
 map, the AMI model, the flow, power by block and the CPU cost of each bench.
 
