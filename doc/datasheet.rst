@@ -611,9 +611,10 @@ delays' power depends on the code, so their total is given for codes 0 and 32.
 The phase generators now drive the slicers' wider input switches and their NAND gate drives,
 which is most of their 2.4 mW (phase_gen_power, pending).
 
-The clean-clone CI run on commit 688cc59 took 2921 s of wall time and 282.4 CPU minutes on this
+The clean-clone CI run on commit a3b0330 took 3021 s of wall time and 285.0 CPU minutes on this
 eight-core machine, against the about 200 that a two-core machine can give it within its 120
-minutes, so it is 82.4 minutes over. The table gives each bench's share in that run, as the
+minutes, so it is 85.0 minutes over (the run on commit 688cc59 took 2921 s and 282.4 CPU
+minutes). The table gives each bench's share in the run on commit 688cc59, as the
 time from each run's deck to its last output summed over its runs, one ngspice thread a run
 (the flow runs two threads). KLU in the offset, h1 and memory benches took about 6, 6 and 3
 minutes off the run on commit 89b5ad9, and the strobe line bench's 1 GHz periods and its

@@ -871,6 +871,18 @@ Slicer core missing from the lane's netlist
    slicer_core, and signoff's netlist holds only the cells a bench names. The hand runs had used
    every leaf. The lane bench now names the core.
 
+h1 bench past its time-out at fast
+   With the back sweep carried past 120 mV below code 0 the h1 bench runs about 175 cycles at
+   fast against 162, and in the clean-clone CI run on commit 10c4131, with two more h1 runs on
+   the machine beside it, it had not finished within its 20 minutes at fast. The bench now has
+   30 minutes; its cycles are counted, not timed.
+
+Fault patch after the trim change
+   The planted fault that ties the reference trim delay's side pin quoted the slicer's trim lines
+   as its context, and once the signal side's line carried its unit the patch no longer applied,
+   so the clean-clone CI run on commit a3b0330 failed on it. The patch now quotes the new lines;
+   on a patched copy the trim bench reads a reach of -78.3 mV at typical, and the fault is caught.
+
 Operating point of the lane
    The lane's operating point failed in every stepping method whenever the DQ pattern's mean
    level changed ("trouble with node dq"). The converters' sampling plates float behind open
